@@ -3,9 +3,13 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import measure  # noqa: E402
 
 TAPS = 72
 
@@ -107,22 +111,10 @@ def rest_state(flops, vdd, internal, cell_lines=(), top=None):
 
 def read_wrdata(path, count):
     """Time and `count` vectors from a wrdata file (each vector written as a time/value pair)."""
-    path = Path(path)
-    if not path.is_file():
-        raise TdcError(f"no data file {path}")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise TdcError(f"{path}: unreadable data ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * count:
-        raise TdcError(f"{path}: expected {2 * count} columns of data, found {data.shape[1]} "
-                       f"in {data.shape[0]} rows")
-    t = data[:, 0]
-    # ngspice repeats a breakpoint's time point; keep the later copy
-    keep = np.append(np.diff(t) > 0, True)
-    data = data[keep]
-    if not np.all(np.isfinite(data)):
-        raise TdcError(f"{path}: data holds NaN or infinite values")
+        data = measure.load_table(path, 2 * count)
+    except measure.MeasureError as error:
+        raise TdcError(str(error)) from None
     return data[:, 0], data[:, 1::2].T
 
 

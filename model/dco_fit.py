@@ -14,6 +14,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import measure  # noqa: E402
+
 COARSE_BITS = 7
 FINE_CELLS = 64
 COARSE_MAX = (1 << COARSE_BITS) - 1
@@ -367,18 +371,10 @@ def run_ngspice(text, work, name, osdi, timeout=600):
 
 def read_columns(path, count):
     """wrdata output with a single scale: time then `count` columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise DcoFitError(f"no simulation data in {path}")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise DcoFitError(f"unreadable simulation data in {path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != count + 1:
-        raise DcoFitError(f"{path} holds {data.shape} values, expected {count + 1} columns")
-    t = data[:, 0]
-    keep = np.append(np.diff(t) > 0, True)
-    return data[keep].T
+        return measure.load_table(path, count + 1).T
+    except measure.MeasureError as error:
+        raise DcoFitError(str(error)) from None
 
 
 @dataclass

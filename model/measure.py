@@ -309,6 +309,26 @@ def raw_vectors(path, names, plot=0):
     return {n: vectors[n.lower()] for n in names}
 
 
+def load_table(path, columns):
+    """A numeric table written by wrdata, as rows, with `columns` columns and the first one time.
+
+    ngspice repeats the time point of a breakpoint; the later copy is kept. A missing file, a word that
+    is no number, a row of another length, fewer than two rows or a NaN fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no data file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable data ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != columns:
+        raise MeasureError(f"{path}: expected {columns} columns of data, found {data.shape[1]} in {data.shape[0]} rows")
+    data = data[np.append(np.diff(data[:, 0]) > 0, True)]
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: data holds NaN or infinite values")
+    return data
+
+
 def read_wrdata(path, names):
     """Vectors written by wrdata, as name -> array, plus 'scale' for the first column.
 
