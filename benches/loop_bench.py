@@ -32,17 +32,19 @@ TARGET_N = 20.625
 FRAC_BITS = 24
 TAPS = 72
 
-# settling run
-SETTLE_REFS = 18
+# settling run, sized from the model for the same start
 SETTLE_STEP_REF = 4
 SETTLE_STEP_S = 20e-12
+SETTLE_HOLD = 3
+SETTLE_MARGIN = 3
+SETTLE_LIMIT = 40
+# the remainder left at the base word is known only after the run, so the model runs over its whole range
+START_PHASES = np.linspace(-0.5, 0.5, 11)
 
 # transistor run
 XTOR_REFS = 10
 XTOR_STEP_REF = 5
 XTOR_STEP_S = 60e-12
-
-RUN_MINUTES = 60
 
 # the sampler's first flops decide about this long after REF reaches the TDC's flops (sampler input buffers)
 SAMPLER_SKEW_S = 10e-12
@@ -53,6 +55,16 @@ REF_EDGE_S = 20e-12
 REF_SOURCE_OHM = 200
 FIRST_REF_S = 2e-9
 MAX_STEP_S = 3e-12
+# ngspice's default chgtol (1e-14 C) is about a hundred times the charge on a 0.15 fF net at 0.7 V, which
+# leaves those nets out of its step control; the runs then stop with 'Timestep too small' at ff
+CHGTOL = 3e-16
+# With any XSPICE device in a deck ngspice drops trtol from 7 to 1. The block benches run at 7, and so
+# do these decks, which takes a quarter of their time points away.
+XTRTOL = 7
+
+# budget: CPU of one device at one time point, and time points a nanosecond, measured on the tt decks
+DEVICE_POINT_S = 50e-6
+POINTS_PER_NS = {"settle": 400, "xtor": 345}
 
 
 class LoopError(RuntimeError):
@@ -91,18 +103,60 @@ def ref_edge_times(references, step_ref, step_s):
 
 # runs
 
-def run_ngspice(deck_path, minutes):
+def run_ngspice(deck_path, planned_stop=None):
+    """Run a deck to its end or to its planned stop; the CPU seconds that it took."""
     log = deck_path.with_suffix(".log")
     with open(log, "w") as out:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise LoopError(f"{deck_path.name} had not finished after {minutes} minutes") from None
-    measure.check_log(log)
-    if done.returncode != 0:
-        raise LoopError(f"ngspice exited with {done.returncode} on {deck_path.name}; see {log}")
-    return log
+        run = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=out,
+                               stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(run.pid, 0)
+    measure.check_log(log, interrupted_by=planned_stop)
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise LoopError(f"ngspice exited with {code} on {deck_path.name}; see {log}")
+    return usage.ru_utime + usage.ru_stime
+
+
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
+
+
+def device_count(netlist, top):
+    """Transistors under the subcircuit top, through every level of X instances."""
+    cells, name = {}, None
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        match = SUBCKT.match(line)
+        if match:
+            name = match.group(1).lower()
+            cells[name] = {"devices": 0, "children": []}
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None and words[0][0] in "Nn":
+            cells[name]["devices"] += 1
+        elif name is not None and words[0][0] in "Xx":
+            cells[name]["children"].append(words[-1].lower())
+
+    def count(cell):
+        if cell not in cells:
+            raise LoopError(f"{netlist} has no subcircuit {cell}")
+        return cells[cell]["devices"] + sum(count(child) for child in cells[cell]["children"])
+
+    return count(top.lower())
+
+
+def budget_cpu_min(devices, points):
+    return devices * points * DEVICE_POINT_S / 60
+
+
+def time_points(data_file):
+    """Rows of a wrdata file, one a time point, less its header."""
+    path = Path(data_file)
+    if not path.is_file():
+        raise LoopError(f"no data file {path}")
+    with open(path) as data:
+        return sum(1 for _ in data) - 1
 
 
 def compile_logic(top_text, top_name, folder, extra_sources=()):
@@ -163,17 +217,33 @@ def read_reference_log(path):
     return rows
 
 
-def held_lock(rows, hold=3):
-    """Index of the first reference from which the logic's lock flag stays high to the end, if held for hold refs.
-
-    The flag itself rises only after eight references in a row within +-2 TDC steps."""
-    flags = [row.locked for row in rows]
+def held_from(flags, hold=SETTLE_HOLD):
+    """Index of the first row from which a lock flag stays high to the end, if it stays so for hold rows."""
+    flags = [bool(flag) for flag in flags]
     if not flags or not flags[-1]:
         return None
     first = len(flags)
     while first > 0 and flags[first - 1]:
         first -= 1
     return first if len(flags) - first >= hold else None
+
+
+def held_lock(rows, hold=SETTLE_HOLD):
+    """Reference from which the logic's lock flag stays high to the end, if held for hold references.
+
+    The flag itself rises only after eight references in a row within +-2 TDC steps."""
+    return held_from([row.locked for row in rows], hold)
+
+
+def settle_length(lock_rows, hold=SETTLE_HOLD, margin=SETTLE_MARGIN, limit=SETTLE_LIMIT):
+    """References that the settling run may take: the model's latest lock over its starts, the hold and a margin.
+
+    A start from which the model holds no lock within limit references is left out of the bound and counted
+    in the bench's output; a run that starts there ends unlocked at the bound and fails."""
+    locking = [row for row in lock_rows if row is not None]
+    if not locking:
+        raise LoopError(f"the model holds no lock within {limit} references from any of {len(lock_rows)} starts")
+    return max(locking) + hold + margin
 
 
 # decks
@@ -210,14 +280,16 @@ def common_lines(header, netlist, vdd, references, step_ref, step_s):
     ]
 
 
-def control_lines(stop_s, data_file, saves):
+def control_lines(stop_s, data_file, saves, stop_when=None):
     return [
-        ".option method=trap",
+        f".option method=trap chgtol={CHGTOL:.0e}",
         "* Every node starts at 0 V: the operating point of the TDC and DCO together fails at some corners,",
         "* and the logic holds the DCO stopped and the divider in reset for the first nanosecond anyway.",
         f".tran 1p {stop_s:.6e} 0 {MAX_STEP_S:.3e} uic",
         ".control",
         "set num_threads=1",
+        f"set xtrtol={XTRTOL}",
+        *([f"stop when {stop_when}"] if stop_when else []),
         "run",
         "set wr_vecnames",
         "set wr_singlescale",
@@ -227,13 +299,25 @@ def control_lines(stop_s, data_file, saves):
     ]
 
 
-def settle_deck(header, netlist, vdd, vvp, dco_edge_s):
+def settle_stop(references):
+    return FIRST_REF_S + (references + 0.6) * REF_PERIOD
+
+
+def xtor_stop():
+    return FIRST_REF_S + (XTOR_REFS + 1.6) * REF_PERIOD
+
+
+def settle_stop_when(vdd):
+    return f"v(done) > {vdd / 2:g}"
+
+
+def settle_deck(header, netlist, vdd, vvp, dco_edge_s, references):
     """Behavioural oscillator and divider in the logic's engine; TDC and sampler as transistors."""
-    outputs = ["dco", "c1", "c2", "g2", "g1", "g0", "tdc_en", "div_out"]
-    stop = FIRST_REF_S + (SETTLE_REFS + 0.6) * REF_PERIOD
+    outputs = ["dco", "c1", "c2", "g2", "g1", "g0", "tdc_en", "div_out", "done"]
+    stop = settle_stop(references)
     lines = [
         "akeclk closed-loop settling run: behavioural oscillator and divider, TDC and sampler as transistors",
-        *common_lines(header, netlist, vdd, SETTLE_REFS, SETTLE_STEP_REF, SETTLE_STEP_S),
+        *common_lines(header, netlist, vdd, references, SETTLE_STEP_REF, SETTLE_STEP_S),
         f".model dco_edge dac_bridge out_low=0 out_high={vdd:.4f} out_undef=0 t_rise={dco_edge_s:.3e} t_fall={dco_edge_s:.3e}",
         f".model loop_engine d_cosim simulation=\"ivlng\" sim_args=[\"./{vvp.name}\"] delay=1e-12",
         f"ain [{' '.join(logic_inputs())}] [{' '.join('d_' + n for n in logic_inputs())}] to_logic",
@@ -245,7 +329,7 @@ def settle_deck(header, netlist, vdd, vvp, dco_edge_s):
         "Cload clk_out 0 {20f*cscale}",
         "Cdiv dco 0 {0.5f*cscale}",
     ]
-    lines += control_lines(stop, "settle.txt", ["ref", "dco", "div_out"])
+    lines += control_lines(stop, "settle.txt", ["ref", "dco", "div_out"], settle_stop_when(vdd))
     return "\n".join(lines) + "\n"
 
 
@@ -313,13 +397,13 @@ REFERENCE_LOG = """
 """
 
 
-def settle_top(settings, dco_parameters, div_delays_fs):
+def settle_top(settings, dco_parameters, div_delays_fs, hold=SETTLE_HOLD):
     """The settling run's engine: logic, behavioural oscillator and behavioural divider."""
     dco_params = ", ".join(f".{name}({float(value):.9e})" for name, value in dco_parameters.items())
     div_params = ", ".join(f".{name}({int(round(value))})" for name, value in div_delays_fs.items())
     return f"""`timescale 1fs/1fs
 module loop_settle ({INPUT_PORTS}
-    output wire [7:0]  out_bus
+    output wire [8:0]  out_bus
 );
 {CORE_WIRES.format(**settings)}
     akeclk_core core ({CORE_PORTS.format(**settings)}
@@ -332,7 +416,20 @@ module loop_settle ({INPUT_PORTS}
     );
     div_behav #({div_params}) divider (.din({{dco, div_rst_n, p}}), .dout({{div_out, c1, c2, g}}));
 
-    assign out_bus = {{dco, c1, c2, g, tdc_en, div_out}};
+    // the run ends once the lock flag has been logged high on more than hold references in a row
+    integer held;
+    reg done;
+    initial begin
+        held = 0;
+        done = 1'b0;
+    end
+    always @(posedge ref_clk) begin
+        #300000;
+        held = locked ? held + 1 : 0;
+        if (held > {hold}) done = 1'b1;
+    end
+
+    assign out_bus = {{dco, c1, c2, g, tdc_en, div_out, done}};
 {REFERENCE_LOG}
 endmodule
 """
@@ -365,7 +462,7 @@ endmodule
 def xtor_deck(header, netlist, vdd, vvp):
     """Every analog block as transistors, the logic in the loop."""
     outputs = ["dco_en", *bus("coarse", 7), *bus("fine", 64), *bus("p", 4), "div_rst_n", "tdc_en"]
-    stop = FIRST_REF_S + (XTOR_REFS + 1.6) * REF_PERIOD
+    stop = xtor_stop()
     lines = [
         "akeclk ten references on transistors: DCO, divider, TDC, sampler and output buffer, logic in the loop",
         *common_lines(header, netlist, vdd, XTOR_REFS + 1, XTOR_STEP_REF, XTOR_STEP_S),
@@ -505,20 +602,25 @@ def dco_ramp(dco):
     return dco.rise / 0.8
 
 
+def model_settle(dco, tdc_step, tdc_offset, settings, start_phase, references=SETTLE_LIMIT):
+    """The model's reference log for the settling run's start and REF step."""
+    from model import blocks, loop
+
+    ports = {key: value for key, value in settings.items() if key not in ("codes", "kdco")}
+    return loop.logic_response(blocks.Blocks.from_fit(dco, tdc_step, tdc_offset), ports, SETTLE_STEP_S,
+                               SETTLE_STEP_REF, references, start_phase=start_phase)
+
+
 def model_agreement(rows, dco, tdc_step, tdc_offset, settings):
     """The model's theta for the settling run's REF step against the logic's, as an RMS error in percent.
 
     At N = 20.625 theta carries the modulator's error, so this measures the agreement on that pattern as
     much as on the step; it is printed for the record and is not the specification's step comparison."""
-    from model import blocks, loop
-
     if len(rows) <= SETTLE_STEP_REF + 2:
         raise LoopError("the settling run is too short to compare with the model")
-    ports = {key: value for key, value in settings.items() if key not in ("codes", "kdco")}
-    model = loop.theta_response(blocks.Blocks.from_fit(dco, tdc_step, tdc_offset), ports, SETTLE_STEP_S,
-                                SETTLE_STEP_REF, len(rows), start_phase=rows[4].theta)
+    model = model_settle(dco, tdc_step, tdc_offset, settings, rows[4].theta, len(rows))
     logic = np.array([row.theta for row in rows])
-    return measure.step_response_error_pct(np.asarray(model)[:logic.size], logic)
+    return measure.step_response_error_pct(model.theta[:logic.size], logic)
 
 
 def main():
@@ -541,36 +643,82 @@ def main():
     print(f"preset_fine = {settings['codes'][1]}")
     print(f"fit_kdco_mhz_per_lsb = {settings['kdco'] / 1e6:.4f}")
 
+    # size the settling run from the model for the same start, before it is made
+    model_rows = [held_from(model_settle(dco, tdc_step, tdc_offset, settings, phase).locked) for phase in START_PHASES]
+    for phase, row in zip(START_PHASES, model_rows):
+        print(f"model lock declared at reference {row} from a start {phase:+.1f} period off", file=sys.stderr)
+    try:
+        settle_refs = settle_length(model_rows)
+        unsized = None
+        locking = [row for row in model_rows if row is not None]
+        print(f"model_lock_ref_latest = {max(locking)}")
+        print(f"model_lock_ref_earliest = {min(locking)}")
+        print(f"model_starts_unlocked = {len(model_rows) - len(locking)}")
+        print(f"settle_refs_planned = {settle_refs}")
+    except LoopError as error:
+        # the transistor run is still made, for its own figures
+        settle_refs, unsized = None, error
+        print(f"the settling run is not made: {error}", file=sys.stderr)
+
+    devices = {"settle": sum(device_count(netlist, cell) for cell in ("tdc", "sampler", "outbuf")),
+               "xtor": sum(device_count(netlist, cell) for cell in ("tdc", "sampler", "outbuf", "dco", "div"))}
+    spans = {"xtor": xtor_stop()}
+    if settle_refs is not None:
+        spans["settle"] = settle_stop(settle_refs)
+    for name in spans:
+        print(f"{name}_devices = {devices[name]}")
+        points = POINTS_PER_NS[name] * spans[name] * 1e9
+        print(f"{name}_budget_cpu_min = {budget_cpu_min(devices[name], points):.1f}")
+
     behaviour = [ROOT / "benches" / "behav" / "dco_behav.v", ROOT / "benches" / "behav" / "div_behav.v"]
     runs = {}
     for name, top, deck in (("settle", settle_top(settings, dco_behav_parameters(dco), div_internal_delays(delays_fs, dco)), settle_deck),
                             ("xtor", xtor_top(settings), xtor_deck)):
+        if name not in spans:
+            continue
         work = folder / name
         work.mkdir(parents=True, exist_ok=True)
         shutil.copy(Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit", work / ".spiceinit")
         vvp = compile_logic(top, f"loop_{name}", work, behaviour if name == "settle" else ())
-        text = deck(header, netlist, vdd, vvp, dco_ramp(dco)) if name == "settle" else deck(header, netlist, vdd, vvp)
+        if name == "settle":
+            text = deck(header, netlist, vdd, vvp, dco_ramp(dco), settle_refs)
+        else:
+            text = deck(header, netlist, vdd, vvp)
         (work / f"{name}.sp").write_text(text)
         runs[name] = work / f"{name}.sp"
 
+    stops = {"settle": settle_stop_when(vdd)}
     with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
-        futures = {name: pool.submit(run_ngspice, path, RUN_MINUTES) for name, path in runs.items()}
-        for name, future in futures.items():
-            future.result()
+        futures = {name: pool.submit(run_ngspice, path, stops.get(name)) for name, path in runs.items()}
+        cpu = {name: future.result() for name, future in futures.items()}
 
     for name in runs:
+        points = time_points(folder / name / f"{name}.txt")
+        print(f"{name}_cpu_min = {cpu[name] / 60:.1f}")
+        print(f"{name}_time_points = {points}")
+        print(f"{name}_cpu_us_per_device_point = {1e6 * cpu[name] / (points * devices[name]):.1f}")
         count, largest = engine_reversals(folder / name / f"{name}.log")
         print(f"{name}_engine_reversals = {count}")
         print(f"{name}_engine_reversal_max_ps = {largest * 1e12:.3f}")
 
-    period = 1 / (TARGET_N * REF_HZ)
-    settle_rows = read_reference_log(folder / "settle" / "reference.log")
-    settle = settle_figures(settle_rows, tdc_step, period)
     rows = read_reference_log(folder / "xtor" / "reference.log")
     data = measure.read_wrdata(folder / "xtor" / "xtor.txt", ["v(ref)", "v(dco)", "v(div_out)", "v(clk_out)"])
     xtor = xtor_figures(rows, data["scale"], data, vdd)
-    for name, value in {**settle, **xtor}.items():
+    for name, value in xtor.items():
         print(f"{name} = {value}")
+    if unsized is not None:
+        raise unsized
+
+    period = 1 / (TARGET_N * REF_HZ)
+    settle_rows = read_reference_log(folder / "settle" / "reference.log")
+    settle = settle_figures(settle_rows, tdc_step, period)
+    for name, value in settle.items():
+        print(f"{name} = {value}")
+    if settle["settle_locked"]:
+        logic_row = held_lock(settle_rows)
+        model_row = held_from(model_settle(dco, tdc_step, tdc_offset, settings, settle_rows[4].theta).locked)
+        print(f"settle_lock_ref = {logic_row}")
+        print(f"model_lock_ref_same_start = {model_row}")
     try:
         print(f"settle_model_theta_error_pct = {model_agreement(settle_rows, dco, tdc_step, tdc_offset, settings):.2f}")
     except Exception as error:  # the record figure must not hide the lock figures

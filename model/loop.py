@@ -1045,9 +1045,23 @@ class LogicConfig:
 LOGIC_DITHER_BITS = 14
 
 
+@dataclass
+class LogicResponse:
+    """The model's reference log: theta (periods) and the lock flag, one row a REF edge."""
+
+    theta: np.ndarray
+    locked: np.ndarray
+
+
 def theta_response(blocks, config, step_s, step_ref, refs, release_ref=1, start_phase=0.0, seed=0,
                    settings=None):
-    """The model's theta, one value a REF edge, for a REF phase step, as the logic's reference log reads it.
+    """The model's theta, one value a REF edge; see logic_response."""
+    return logic_response(blocks, config, step_s, step_ref, refs, release_ref, start_phase, seed, settings).theta
+
+
+def logic_response(blocks, config, step_s, step_ref, refs, release_ref=1, start_phase=0.0, seed=0,
+                   settings=None):
+    """The model's theta and lock flag, one row a REF edge, for a REF phase step, as the logic's log reads them.
 
     blocks: model.blocks.Blocks at the corner (period(coarse, fine), tdc_step,
     tdc_offset); from the DCO fit, Blocks(corner, dco.period, tdc_step, tdc_offset).
@@ -1055,7 +1069,7 @@ def theta_response(blocks, config, step_s, step_ref, refs, release_ref=1, start_
     Every REF edge from step_ref on comes step_s seconds later. Row k is the
     log line 300 ps after REF edge k (edge 0 the first): theta of the word
     read at edge k - 2, in DCO periods, positive when the DCO lags, 0 before
-    the base is set. The divider is released on edge release_ref, so the word
+    the base is set, and locked the detector's flag after that word. The divider is released on edge release_ref, so the word
     of edge release_ref + 1 sets the base and row release_ref + 3 holds its
     remainder; start_phase (periods) is that remainder, best taken from the
     logic's own log. With dither on, the model's shaped dither stands in for
@@ -1078,12 +1092,12 @@ def theta_response(blocks, config, step_s, step_ref, refs, release_ref=1, start_
     loop.restart(start_phase)
     loop.close(config.integral, config.gains, acquisition=True)
 
-    words = {}
+    words, flags = {}, {}
     for k in range(release_ref, max(refs - THETA_LAG, release_ref)):
         if k == step_ref:
             loop.shift_reference(step_s)
         words[k] = loop.step()
-    rows = np.zeros(refs)
-    for k in range(refs):
-        rows[k] = words.get(k - THETA_LAG, 0) / PHASE_STEPS
-    return rows
+        flags[k] = loop.detector.locked
+    rows = range(-THETA_LAG, refs - THETA_LAG)
+    return LogicResponse(theta=np.array([words.get(k, 0) / PHASE_STEPS for k in rows]),
+                         locked=np.array([flags.get(k, False) for k in rows], dtype=bool))

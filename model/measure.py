@@ -378,14 +378,20 @@ def read_wrdata(path, names):
     return out
 
 
-def check_log(path):
-    """Fail on an ngspice log that shows an aborted or failed run."""
+def check_log(path, interrupted_by=None):
+    """Fail on an ngspice log that shows an aborted or failed run.
+
+    interrupted_by: a deck's own `stop when` condition, such as "v(done) > 0.35". A run that it ends is
+    complete, so its interruption passes; any other interruption fails."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no ngspice log {path}")
     text = path.read_text(errors="replace")
-    for pattern in (r"aborted", r"timestep too small", r"simulation interrupted",
-                    r"fatal error", r"no such vector", r"error on line", r"singular matrix"):
+    patterns = [r"aborted", r"timestep too small", r"simulation interrupted",
+                r"fatal error", r"no such vector", r"error on line", r"singular matrix"]
+    if interrupted_by and re.search(r"condition met: stop\s+when " + re.escape(interrupted_by) + r"\s*$", text, re.M):
+        patterns.remove(r"simulation interrupted")
+    for pattern in patterns:
         if re.search(pattern, text, re.IGNORECASE):
             raise MeasureError(f"{path}: ngspice reports '{pattern}'")
     return text

@@ -113,3 +113,41 @@ def test_transistor_run_ignores_a_divider_pulse_before_the_first_ref_edge():
     codes = [32] * 6 + [34] * 6
     found = lb.xtor_figures([lb.Reference(k, 0, 0, code, 4, 0, 1) for k, code in enumerate(codes)], t, waves, 0.7)
     assert found["xtor_wrong_counts"] == 0
+
+
+def test_settling_run_is_the_latest_model_lock_plus_hold_and_margin():
+    assert lb.settle_length([14, 21, 17], hold=3, margin=3) == 27
+    assert lb.settle_length([21, 14], hold=3, margin=3) == lb.settle_length([14, 21], hold=3, margin=3)
+    assert lb.settle_length([12], hold=0, margin=0) == 12
+
+
+def test_settling_run_leaves_out_starts_that_do_not_lock_and_needs_one_that_does():
+    assert lb.settle_length([14, None, 17], hold=3, margin=3) == 23
+    with pytest.raises(lb.LoopError):
+        lb.settle_length([None, None])
+    with pytest.raises(lb.LoopError):
+        lb.settle_length([])
+
+
+def test_model_lock_row_is_where_its_flag_stays_high():
+    assert lb.held_from([False] * 5 + [True] * 6, hold=3) == 5
+    assert lb.held_from([True, True, False, True, True], hold=3) is None
+    assert lb.held_from(np.array([0, 1, 1, 1, 1]), hold=4) == 1
+
+
+def test_devices_are_counted_through_every_level(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt leaf a b\nN1 a b 0 0 nmos_rvt\nN2 a b 0 0 pmos_rvt\nC1 a 0 1f\n.ends leaf\n"
+                       ".subckt top a b\nX1 a b leaf\nX2 b a leaf\nN3 a a 0 0 nmos_rvt\n.ends top\n")
+    assert lb.device_count(netlist, "leaf") == 2
+    assert lb.device_count(netlist, "top") == 5
+    with pytest.raises(lb.LoopError):
+        lb.device_count(netlist, "nocell")
+
+
+def test_time_points_count_rows_and_a_missing_file_fails(tmp_path):
+    data = tmp_path / "run.txt"
+    data.write_text("time v(a)\n0 0\n1e-12 0.1\n2e-12 0.2\n")
+    assert lb.time_points(data) == 3
+    with pytest.raises(lb.LoopError):
+        lb.time_points(tmp_path / "none.txt")

@@ -244,3 +244,23 @@ def test_wrdata_fails_on_missing_vector(rc):
 def test_check_log_fails_on_an_aborted_run():
     with pytest.raises(MeasureError, match="timestep too small|aborted"):
         measure.check_log(CASES / "model_aborted.log")
+
+
+STOPPED = "1 : condition met: stop  when v(done) > 0.35\ndoAnalyses: pause requested\nrun simulation interrupted\n"
+
+
+def test_check_log_passes_a_run_ended_by_its_own_stop(tmp_path):
+    log = tmp_path / "settle.log"
+    log.write_text("Doing analysis at TEMP = 25.000000\n" + STOPPED)
+    measure.check_log(log, interrupted_by="v(done) > 0.35")
+    with pytest.raises(MeasureError, match="interrupted"):
+        measure.check_log(log)
+    with pytest.raises(MeasureError, match="interrupted"):
+        measure.check_log(log, interrupted_by="v(done) > 0.3")
+
+
+def test_check_log_fails_an_abort_even_after_its_own_stop(tmp_path):
+    log = tmp_path / "settle.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 2.03e-09\nrun simulation(s) aborted\n" + STOPPED)
+    with pytest.raises(MeasureError, match="timestep too small|aborted"):
+        measure.check_log(log, interrupted_by="v(done) > 0.35")

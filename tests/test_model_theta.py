@@ -159,3 +159,12 @@ def test_model_theta_follows_the_logic(tmp_path, n, step_ref, step_fs, limit):
     for wrong in (np.roll(model, 1), np.roll(model, -1)):
         assert step_response_error_pct(wrong, logic) > 14.0
     assert step_response_error_pct(-model, logic) > 50.0
+
+
+def test_lock_flag_rises_after_the_step_settles_and_matches_theta():
+    step_ref, refs = 6, 40
+    response = L.logic_response(linear_blocks(), kp_only_ports(), 60e-12, step_ref, refs)
+    assert np.array_equal(response.theta, L.theta_response(linear_blocks(), kp_only_ports(), 60e-12, step_ref, refs))
+    assert response.locked.shape == (refs,)
+    assert not response.locked[:step_ref + 8].any()
+    assert response.locked[-1]

@@ -1,22 +1,24 @@
-# The settling run at tt does not declare lock
+# The settling run at tt did not declare lock
 
-The first settling run of the loop bench at tt (`signoff sim signoff/akeclk.toml loop --corner tt`, TDC and
-sampler as transistors, DCO and divider behavioural, logic in the loop) ran 22 references at 5.15625 GHz
-with a 20 ps REF step at reference 4. The logic decoded every word (no count slip, miss or damaged word),
-p alternated between 20 and 21 as the modulator asks, and the fine code stayed between 31 and 38 around
-its preset of 36. The lock flag never rose.
+The first settling runs of the loop bench at tt (TDC and sampler as transistors, DCO and divider
+behavioural, logic in the loop) ran 22 references at 5.15625 GHz with a 20 ps REF step at reference 4. The
+logic decoded every word (no count slip, miss or damaged word), p alternated between 20 and 21 as the
+modulator asks, and the fine code stayed between 31 and 38 around its preset of 36. The lock flag never
+rose.
 
-Working the modulator's P out of the logged phase by hand leaves an error that fell from 0.22 to 0.03
-periods over ten references and then jumped to 0.14 at reference 15, with the fine code stepping by 3 LSB
-in one reference. The lock window is +-2 TDC steps, 0.06 periods at tt, so the error sits at the edge of
-the window for most of the run.
+Cause: the run was too short. The model, given the same fits, presets, gains and step, first declares lock
+at reference 20 to 21 from the start that run had, and at 22 to 30 over the whole range of remainders that
+the base word can leave (start phases of -0.5 to +0.5 period). The detector asks for eight words in a row
+within +-2 TDC steps (+-0.06 period at tt), and under the acquisition gains the error still wanders by about
+0.05 period while the fine code moves by 2 to 3 LSB a reference. A copy of the tt run lengthened to 30
+references, with nothing else changed, raised the logic's flag at reference 21, as the model predicted.
 
-The cause is not found yet. Two candidates stand out. The phase fraction is scaled by the preset period
-(16 x T / step from the TDC fit), and a scale error leaves part of P in the fully cancelled error that the
-lock detector sees, which g_T held at its nominal code can't take out. The acquisition gains (Kp 0.234)
-also move the code by about 16 LSB a period, so a residue of 0.1 period moves it by 3 LSB.
+Fix: the bench runs the model for the same start before it makes the run, over eleven start phases from
+-0.5 to +0.5 period, and bounds the run at the latest declaration plus the three references of held lock
+that it judges plus three more. The logic's own flag still decides: the deck stops as soon as the flag has
+been logged high on four references in a row, so a run costs only what its own start needs. Both the
+model's references and the logic's are printed.
 
-The next runs log the logic's cancelled error and period estimate per reference, and rerun with the
-measured period and g_T from the estimator. The ten references on transistors alone in the same bench
-counted all ten divider cycles right and moved the fine code up by 5 LSB after a 60 ps late REF step,
-which is the right sign.
+The settling run starts on the acquisition gains because every closing of the loop in the logic does, after
+a wake as after a start. Tracking gains alone were no quicker in the model: from the worst start the loop
+did not hold lock within 40 references.
