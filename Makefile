@@ -1,14 +1,27 @@
 # akeclk build and checks
 
 PYTHON ?= python3
+VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all build rtl lint-rtl test test-slow signoff lock-typical lock pending clean
+# signoff's command benches call python3, so the project's environment goes first on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export OPENBLAS_NUM_THREADS := 1
+export TMPDIR ?= /tmp
+
+.PHONY: all build venv rtl test test-slow signoff lock-typical lock pending clean
 
 all: build
 
-build: rtl
+build: venv rtl
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # rtl tables are generated from the divider model; the generator is committed beside them
 rtl: build/rtl/akeclk_core.vvp build/rtl/synth.log
@@ -19,22 +32,22 @@ build/rtl/akeclk_core.vvp: $(RTL)
 
 build/rtl/synth.log: $(RTL)
 	mkdir -p build/rtl
-	TMPDIR=/tmp yosys -q -l $@ -p "read_slang $(RTL) --top akeclk_core; synth -top akeclk_core; stat" > /dev/null
+	yosys -q -l $@ -p "read_slang $(RTL) --top akeclk_core; synth -top akeclk_core; stat" > /dev/null
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: venv
+	python3 -m pytest -q tests
 
-test-slow:
-	$(PYTHON) -m pytest -q -m slow tests
+test-slow: venv
+	python3 -m pytest -q -m slow tests
 
-signoff:
+signoff: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 lock:
 	signoff lock
 
 # the typical-corner closed loop, with its figures
-lock-typical:
+lock-typical: venv
 	signoff sim signoff/akeclk.toml loop --corner tt
 
 pending:
