@@ -83,20 +83,27 @@ First review
      - costs jitter margin
      - R4's loop and a fine step of 2.5 MHz or less, or a first-order dither of the fine code.
      - jitter row at ss with each term
-     - Partly run. The div bench (transistors, tt, ss, ff) judged 65 to 74 sampled words with REF a quarter period or more from the launching edges and found none wrong. The ten-reference transistor run is in the loop bench. The phase_sweep bench is not built and is listed as pending.0
+     - Partly run. The model bench prints the jitter terms at every corner (residue 1.35, TDC 0.80 and fine
+       code 2.25 ps at ss, model), but the DCO's own noise has not been simulated, so there is no total. The
+       fine step is 4.36 MHz on ss against the 2.5 MHz budgeted, and the fine-code dither is not built; both
+       are listed as pending.
    * - R11
      - The closed-loop runs and CI overran their time.
      - blocks the lock rows by time-out
      - Settling runs of 110 ns or less with preset integral and acquisition gains, parallel jobs,
        short DCO bench, faults on block rows.
      - one timed CI run on 8 cores
-     - Partly run. The div bench (transistors, tt, ss, ff) judged 65 to 74 sampled words with REF a quarter period or more from the launching edges and found none wrong. The ten-reference transistor run is in the loop bench. The phase_sweep bench is not built and is listed as pending.1
+     - Run once. A whole .ci/run of this tree in a fresh clone on 8 cores took 5,980 s of wall time, with
+       the ss loop bench last to finish (its settling run took 63.3 CPU-minutes). Its CPU figure printed 0 s
+       because `times` ran in a subshell; .ci/run now calls it in its own shell. The settling runs are longer
+       than the 110 ns that this fix planned: 98 ns at tt and 114 ns at ss, with bounds of 146 and 142 ns.
    * - R12
      - With tracking gains alone relock takes 244 to 300 ns.
      - costs the relock margin
      - Acquisition gains for the first 32 references after wake.
      - model relock, worst of 50 seeds per sign at every corner
-     - Partly run. The div bench (transistors, tt, ss, ff) judged 65 to 74 sampled words with REF a quarter period or more from the launching edges and found none wrong. The ten-reference transistor run is in the loop bench. The phase_sweep bench is not built and is listed as pending.2
+     - Run. The model bench's relock row, the worst of 50 seeds for each sign of the error at N = 20.625, 25.3
+       and 26, is 164, 140 and 280 ns at tt, ss and ff with the acquisition gains (model).
 
 Second review
 -------------
@@ -147,3 +154,74 @@ at the time.
      - Fixed in the model bench, which dithers and fails below 15 dB of headroom (25.9 dB at tt, model).
        The logic's 14-bit dither gives only 9.2 dB, so the row is measured with the model's 20-bit
        dither, and the logic's dither width is still open.
+
+Review of the first loop
+------------------------
+
+The first closed loop was reviewed in the same way once its runs were in. Its cases came from the loop
+bench's own logs, copies of its decks and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - The settling run ran 18 references, while the model with the same fits and start first declares
+       lock at reference 20 to 21 at tt, so the run could not show lock at any corner.
+     - blocks lock_typical and lock_corners
+     - The bench runs the model for the same start over the whole range of start phases before the run,
+       prints its references, and bounds the run at the latest declaration plus the hold and a margin. The
+       deck stops once the logic's flag has been held, so a run costs what its own start needs.
+     - unit tests of the length rule and the stop; the tt loop bench
+     - Run. The unit tests pass. In a .ci/run of this tree the tt settling run was bounded at 36 references
+       (the model's latest of 23 to 30 over the starts, none from +-0.5 period), raised the logic's flag
+       at reference 21 (model for the same start 17) and ended itself at 24; ss raised it at 25 (model 29)
+       in a bound of 35. lock_typical is met.
+   * - V2
+     - At ff both loop runs stop at the first REF edge with 'Timestep too small', and the ten transistor
+       references at tt stopped the same way at 42.2 ns in a CI run.
+     - blocks the lock rows
+     - chgtol=3e-16 in every loop deck at every corner (doc/notes/loop-ff-first-edge.md), with trtol kept
+       at 7 under XSPICE (doc/notes/loop-xspice-trtol.md).
+     - the loop bench at tt, ss and ff
+     - Partly run. In that .ci/run every tt and ss run went to its end; the ten transistor references
+       counted 10 of 10 cycles right and moved the code up 5 LSB at both. At ff both runs still stopped
+       just after a REF edge (2.10 and 6.30 ns) with trtol at 7, so lock_corners stays pending.
+   * - V3
+     - The status cells of R10 to R12 repeated R1's and said nothing of jitter.
+     - misleads the reader
+     - Each status written from the run that covers it.
+     - this table
+     - Done.
+   * - V4
+     - In a fresh clone `make test` and `make lock-typical` stopped on missing Python packages.
+     - blocks the README's commands
+     - Both targets build build/venv from requirements.txt and put it first on PATH for signoff's benches;
+       .ci/run calls `make test`. cocotb, which nothing imports, left requirements.txt.
+     - the README's commands in a fresh clone
+     - Run. In a fresh clone `make lock-typical` built build/venv and started the loop bench's fits, and
+       .ci/run built the environment with `make build` and ran `make test`.
+   * - V5
+     - The routed logic misses setup by 3.5 ns at the slow corner and 0.8 ns at the fast one.
+     - blocks the slack rows, and its fix moves the loop's latency
+     - Register the configuration and pipeline the decode-to-code path, carrying the latency into the
+       model and the gains.
+     - flow bench slack rows; model bench; the tt lock
+     - Not done. The slack rows stay pending.
+   * - V6
+     - The settling run costs about 1.8 CPU-minutes a reference, and the longer runs will not fit CI's two
+       hours unless each is budgeted; the bench's own 60-minute kill turned a slow run into a failed row.
+     - blocks CI
+     - Each loop run is bounded by a count of references and printed with its CPU budget and the CPU it
+       took, the 60-minute kill is gone and signoff's `minutes` is the only wall-clock limit, trtol is kept
+       at 7, and .ci/run prints its wall and CPU time.
+     - one timed CI run
+     - Partly run. The tt settling run took 59.5 CPU-minutes over 25 references and the transistor run
+       30.4 (budgets 89.4 for the whole bound and 31.4), and the whole .ci/run took 5,980 s on 8 cores (R11).
+       The total CPU is still far above what 2 cores could run in two hours.

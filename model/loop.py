@@ -1069,7 +1069,8 @@ def logic_response(blocks, config, step_s, step_ref, refs, release_ref=1, start_
     Every REF edge from step_ref on comes step_s seconds later. Row k is the
     log line 300 ps after REF edge k (edge 0 the first): theta of the word
     read at edge k - 2, in DCO periods, positive when the DCO lags, 0 before
-    the base is set, and locked the detector's flag after that word. The divider is released on edge release_ref, so the word
+    the base is set, and locked the detector's flag after that word. The
+    divider is released on edge release_ref, so the word
     of edge release_ref + 1 sets the base and row release_ref + 3 holds its
     remainder; start_phase (periods) is that remainder, best taken from the
     logic's own log. With dither on, the model's shaped dither stands in for

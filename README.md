@@ -43,10 +43,11 @@ corner.
 | TDC range (ps), -40 / 125 C | 379 / 455 | 502 / 611 | 295 / 353 | at least 260 | tdc bench, transistors |
 | TDC worst DNL over 16 mismatch seeds (LSB) | 0.231 | 0.249 | 0.215 | at most 0.5 | tdc_mismatch bench, transistors with a sensitivity model of each flop's offset |
 | divider wrong counts, sampler word errors | 0, 0 | 0, 0 | 0, 0 | | div bench, transistors |
-| settling run: lock reached and held | not declared in 22 references | not run to the end | stops at the first REF edge | lock | loop bench settling run, TDC and sampler transistors, DCO and divider behavioural |
-| settling run: logic's phase against the model's for the same start (RMS over peak) | 4.97 % | | | | loop bench settling run against model/loop.py; includes the modulator's pattern, so it is not the specification's step comparison |
-| ten references on transistors: divider cycles counted right | 10 of 10 | not run to the end | stops at the first REF edge | all | loop bench transistor run |
-| ten references on transistors: code move after a 60 ps REF step | +5 LSB (right sign) | not run to the end | stops at the first REF edge | positive | loop bench transistor run |
+| settling run: lock declared at reference (model for the same start), held to the run's end | 21 (17), held 4 | 25 (29), held 4 | stops at 2.10 ns, 'Timestep too small' | lock | loop bench settling run in .ci/run; TDC, sampler and output buffer transistors, DCO and divider behavioural |
+| settling run: references run of the model's bound, CPU (min) | 25 of 36, 59.5 | 29 of 35, 63.3 | | | loop bench settling run in .ci/run |
+| settling run: logic's phase against the model's for the same start (RMS over peak) | 3.32 % | 13.86 % | | | loop bench settling run against model/loop.py; includes the modulator's pattern, so it is not the specification's step comparison |
+| ten references on transistors: divider cycles counted right | 10 of 10 | 10 of 10 | stops at 6.30 ns, 'Timestep too small' | all | loop bench transistor run in .ci/run |
+| ten references on transistors: code move after a 60 ps REF step | +5 LSB (right sign) | +5 LSB (right sign) | | positive | loop bench transistor run in .ci/run |
 | relock after standby (ns) | 164 | 140 | 280 | at most 300 | model bench, model |
 | cold lock (us) | 1.10 | 1.10 | 1.10 | at most 10 | model bench, model |
 | modulator noise at f_ref/2, cancellation on against off (dB) | 18.7 | 18.0 | 18.7 | at least 12 | model bench, model |
@@ -57,15 +58,18 @@ corner.
 | logic: routing violations, cells, area | 0, 20,904, 2,250 um2 | | | 0 | flow bench |
 | logic: unknown outputs after reset | 0 | | | 0 | logic bench, Icarus |
 
-The closed loop is not yet signed off at any corner. At tt the settling run decodes every word and keeps
-the codes near their preset, but its lock flag does not rise within the run (doc/notes/loop-settle-no-lock.md),
-and at ff both loop runs stop at the first REF edge (doc/notes/loop-ff-first-edge.md).
+The closed loop reaches and holds lock at tt: the logic's own flag rose at reference 21 of the settling run
+and held until the run ended itself three references later, and the ten references on transistors counted
+every divider cycle right and corrected a late REF edge with the right sign. At ss the settling run locked at
+reference 25 and the transistor run counted and corrected right as well, though the logic's sticky decode
+flags show one word that could not be placed (by reference 8) and one whose sample was moved (by reference 11)
+during acquisition. At ff both loop runs still stop with 'Timestep too small' just after a REF edge
+(doc/notes/loop-ff-first-edge.md). How the settling run is started, bounded and ended is in doc/loop.md.
 
 The block figures at -40 and 125 C come from `signoff sim signoff/akeclk.toml dco --corner C --at temp=T`
 runs; the model figures from `signoff sim signoff/akeclk.toml model --corner C` runs made for this table;
-the loop figures from one `signoff sim signoff/akeclk.toml loop --corner tt` run with a 22-reference
-settling run (the bench now runs 18 references from the same start; that shorter run has not been made yet). The jitter row has no total yet because the DCO's own noise
-has not been simulated; the relock stretch (200 ns) is missed at ff.
+the loop figures from the loop bench in one .ci/run of this tree, in a fresh clone. The jitter row has no
+total yet because the DCO's own noise has not been simulated; the relock stretch (200 ns) is missed at ff.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed with their
 reasons in signoff/pending, which CI prints.
@@ -80,8 +84,7 @@ signoff/pending.
 
 ## Commands
 
-The typical-corner closed loop, with its figures (about 40 CPU-minutes for the longer of its two parallel
-runs, after about 6 minutes of block fits):
+The typical-corner closed loop, with its figures:
 
     make lock-typical
 
@@ -89,8 +92,12 @@ The tests:
 
     make test
 
-`make signoff` runs the whole sign-off on every configuration in signoff/, and .ci/run does what CI does:
-it installs the Python packages into build/venv, builds the logic, runs the sign-off and then the tests.
+Both set up build/venv from requirements.txt on first use and put it first on PATH, so they work in a fresh
+clone. The loop runs about 8 minutes of block fits and then its two runs in parallel, and prints the CPU
+budget of each before it starts and the CPU it took after (at tt, 59.5 CPU-minutes for the settling run
+and 30.4 for the transistor run). `make signoff` runs the whole
+sign-off on every configuration in signoff/, and .ci/run does what CI does: it builds the environment and
+the logic, runs the sign-off and the tests, and prints its wall time and the CPU time of all its processes.
 
 ## Tools
 

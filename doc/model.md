@@ -185,6 +185,10 @@ checks the function against a proportional loop worked by hand and against akecl
 the behavioural blocks of rtl/tb: the model's theta follows the logic's within 3% at N = 20.625 and 6 to 8% at
 N = 20 (TDC quantization), and one row early or late, or the wrong sign, is 17% or more off.
 
+`model.loop.logic_response(...)` takes the same arguments and returns both rows of the log, `theta` and the
+detector's `locked` flag, so the bench can size its settling run from the reference at which the model declares
+lock (doc/loop.md).
+
 `model.loop.step_response(blocks, settings, word, preset, refs, step, size, step_at)` runs the same loop from a
 `Preset` (coarse code, integral, gains, g_T code, phase at the base word and drift) with the release at
 reference 0, and returns per reference the normalised word, the filter input, the lock error, the fine code,

@@ -20,7 +20,10 @@ The truncation-error control then looks past the charge on the small nets of the
 the sampler, takes steps that are too long for their regeneration at the first REF edge, and cuts the
 step to nothing when Newton fails there. A smaller chgtol tightens the step control on those nets.
 
-Fix: every loop deck sets chgtol=3e-16, the largest value that passed. With the copy of the tt settling
-deck moved to the ff models and supply, the default chgtol stopped at 2.0305 ns again, while chgtol=3e-16
-with trtol at 7 (doc/notes/loop-xspice-trtol.md) ran to the end of its 3.5 ns in 1,384 time points. The
-loop bench runs it at every corner in CI.
+Fix, in part: every loop deck sets chgtol=3e-16, the largest value that passed. With the copy of the tt
+settling deck moved to the ff models and supply, the default chgtol stopped at 2.0305 ns again, while
+chgtol=3e-16 with trtol at 7 (doc/notes/loop-xspice-trtol.md) ran to the end of its 3.5 ns in 1,384 time
+points. The ff decks of a whole .ci/run, made from the ff fits, still stopped with trtol at 7: the
+settling run at 2.0955 ns and the transistor run at 6.30 ns, each just after a REF edge. The earlier copy
+at ff had passed its first edge with chgtol=3e-16 and trtol at 1, which costs about 1.4 times the CPU.
+lock_corners stays pending on this, and the choice of trtol for ff is still open.

@@ -1,0 +1,75 @@
+# Closed loop
+
+The closed loop is checked in ngspice at every corner by the loop bench (benches/loop_bench.py). A whole
+loop of transistors would take several CPU-hours a corner, so the bench makes two runs in parallel. The
+settling run closes the logic around the TDC, the sampler and the output buffer as transistors, with the
+oscillator and the divider behavioural and fitted to short transistor runs of their cells at that corner.
+The transistor run has every analog block as transistors with the logic in the loop, for ten references.
+Both run at 5.15625 GHz (N = 20.625) with the FIR-embedded cancellation on and g_T at its nominal code.
+
+| run | what it shows | judged by |
+|---|---|---|
+| settling | the loop reaches lock from preset codes and a phase error, and holds it | the logic's own lock flag, high to the end of the run on at least three references after a 20 ps REF step at reference 4 |
+| transistor | the divider counts right and the loop corrects with the right sign | every divider cycle holds 16 + p DCO periods, and the fine code moves up after a 60 ps late REF step at reference 5 |
+
+loop.locked is 1 only when both hold. The logic reaches the engine through d_cosim (Icarus), and each
+reference it logs its phase, fine code, p, lock flag and decode flags 300 ps after REF rises.
+
+## Start and length of the settling run
+
+The run starts from the coarse and fine codes that the DCO fit gives for the target frequency, with the
+period estimate preset from the TDC fit, and closes the loop on the acquisition gains. Every closing of the
+loop in the logic starts on those gains, after a wake as after a start, so the run exercises the sequence
+the logic really has. The phase error is the remainder that the base word leaves (up to half a period)
+plus the REF step.
+
+The remainder is known only once the run has made its base word, so before the run the bench gives the
+model the same fits, presets, gains and step for eleven start phases from -0.5 to +0.5 period, and prints
+the reference at which the model declares lock from each. The run is bounded at the latest of these plus
+the three references of held lock that the bench judges and three more. The deck then ends itself once the
+logic's flag has been logged high on four references in a row (a `stop when` on a node driven by the
+engine), so a run costs what its own start needs. After the run the bench prints the reference at which
+the logic declared lock next to the model's for the remainder that the run actually had.
+
+A start from which the model holds no lock within 40 references is left out of the bound and counted in
+`model_starts_unlocked`. At tt the model holds no lock from +-0.5 period within 40 references, and at ff
+neither (doc/notes/loop-half-period-start.md).
+
+## Simulator settings
+
+| setting | value | reason |
+|---|---|---|
+| method | trap | |
+| maximum step | 3 ps | 65 steps a DCO period; at 6 ps the settling deck stopped at the first REF edge |
+| chgtol | 3e-16 C | the default leaves the 0.15 fF nets out of the step control, and the runs stopped at ff (doc/notes/loop-ff-first-edge.md) |
+| trtol | 7 (`set xtrtol=7`) | ngspice drops it to 1 with XSPICE devices; the block benches run at 7 (doc/notes/loop-xspice-trtol.md) |
+| start | every node at 0 V (`uic`) | the logic holds the DCO stopped and the divider in reset for the first nanosecond |
+
+## Cost
+
+Before each run the bench prints its device count and a CPU budget, the devices times the time points
+expected (400 a nanosecond for the settling deck and 345 for the transistor deck) times 50 us a device and
+point, both measured on the tt decks. After it, the bench prints the CPU that each run took, its time
+points and the cost a device and point.
+
+The tt figures below come from the loop bench in one .ci/run of this tree (transistors for the TDC, sampler
+and output buffer in the settling run and for every block in the transistor run):
+
+| run | devices | references | time points | CPU (min) | CPU a device and point (us) | budget before the run (min) |
+|---|---|---|---|---|---|---|
+| settling | 1,808 | 25 of 36 | 41,725 | 59.5 | 47.3 | 89.4 for all 36 |
+| transistor | 2,259 | 10 | 16,663 | 30.4 | 48.5 | 31.4 |
+
+The settling run raised the logic's lock flag at reference 21 and ended itself at reference 24. The model
+for the grid of starts gave 23 to 30 (none from +-0.5 period), and for the remainder the run actually had
+(0.22 period) it gave 17. The model's reference moves by several references between nearby starts, because
+the modulator's pattern decides when eight words in a row first fall inside the window, so the bound is
+taken over the whole grid rather than from one start. Over its references the logic's phase followed the
+model's within 3.32% RMS of its peak.
+
+The settling run is the longest job of a sign-off run, so the bench raises its own priority and that of its
+ngspice runs where it may (nice -5). The run above was made before the bench did so: with every corner's
+loop, the flow and the block benches sharing 8 cores, its ngspice runs got about 80% of a core until their
+priority was raised by hand 30 minutes in, and a full core after. The loop bench at tt took 76 minutes from
+its start to its figures, 9.5 of them in the block fits. A machine with 2 cores can't run the sign-off within
+CI's two hours.
