@@ -93,10 +93,11 @@ First review
      - Settling runs of 110 ns or less with preset integral and acquisition gains, parallel jobs,
        short DCO bench, faults on block rows.
      - one timed CI run on 8 cores
-     - Run once. A whole .ci/run of this tree in a fresh clone on 8 cores took 5,980 s of wall time, with
-       the ss loop bench last to finish (its settling run took 63.3 CPU-minutes). Its CPU figure printed 0 s
-       because `times` ran in a subshell; .ci/run now calls it in its own shell. The settling runs are longer
-       than the 110 ns that this fix planned: 98 ns at tt and 114 ns at ss, with bounds of 146 and 142 ns.
+     - Run once. A whole .ci/run of this tree in a fresh clone on 8 cores took 5,980 s of wall time: 5,383 s
+       for the spec check, whose ss loop bench finished last, and 486 s for the planted fault's reruns after
+       it. Its CPU figure printed 0 s because `times` ran in a subshell; .ci/run now calls it in its own
+       shell. The settling runs are longer than the 110 ns that this fix planned: 98 ns at tt and 114 ns at
+       ss, within bounds of 148 and 144 ns.
    * - R12
      - With tracking gains alone relock takes 244 to 300 ns.
      - costs the relock margin
