@@ -34,12 +34,17 @@ TAPS = 72
 
 # settling run, sized from the model for the same start
 SETTLE_STEP_REF = 4
-SETTLE_STEP_S = 20e-12
+# about ten TDC steps at tt, so the step response stands well above the words' quantization
+SETTLE_STEP_S = 60e-12
 SETTLE_HOLD = 3
 SETTLE_MARGIN = 3
 SETTLE_LIMIT = 40
 # the remainder left at the base word is known only after the run, so the model runs over its whole range
 START_PHASES = np.linspace(-0.5, 0.5, 11)
+# the row of the base word, whose remainder is the model's start phase; the phase step is compared over the
+# lock detector's error (theta less g_T P) on the rows after it
+BASE_ROW = 4
+PHASE_WINDOW = 12
 
 # transistor run
 XTOR_REFS = 10
@@ -390,9 +395,9 @@ REFERENCE_LOG = """
     end
     always @(posedge ref_clk) begin
         #300000;
-        $fdisplay(log_file, "ref %0d %0d %0d %0d %0d %0d %0d rail=%0d no_pair=%0d word_error=%0d slip=%0d miss=%0d lost=%0d",
+        $fdisplay(log_file, "ref %0d %0d %0d %0d %0d %0d %0d rail=%0d no_pair=%0d word_error=%0d slip=%0d miss=%0d lost=%0d error=%0d",
                   ref_count, $time, theta, fine_code, p, locked, loop_closed,
-                  fine_rail, no_pair, word_error, count_slip, count_miss, lock_lost);
+                  fine_rail, no_pair, word_error, count_slip, count_miss, lock_lost, core.error_full);
         $fflush(log_file);
         ref_count = ref_count + 1;
     end
@@ -613,16 +618,20 @@ def model_settle(dco, tdc_step, tdc_offset, settings, start_phase, references=SE
                                SETTLE_STEP_REF, references, start_phase=start_phase)
 
 
-def model_agreement(rows, dco, tdc_step, tdc_offset, settings):
-    """The model's theta for the settling run's REF step against the logic's, as an RMS error in percent.
+def phase_step_error(rows, model_error):
+    """The logic's lock error against the model's for the same start over the window after the base word.
 
-    At N = 20.625 theta carries the modulator's error, so this measures the agreement on that pattern as
-    much as on the step; it is printed for the record and is not the specification's step comparison."""
-    if len(rows) <= SETTLE_STEP_REF + 2:
-        raise LoopError("the settling run is too short to compare with the model")
-    model = model_settle(dco, tdc_step, tdc_offset, settings, rows[4].theta, len(rows))
-    logic = np.array([row.theta for row in rows])
-    return measure.step_response_error_pct(model.theta[:logic.size], logic)
+    The lock error is theta less g_T P, so the modulator's pattern is gone and what is left is the loop's
+    own phase error: the remainder at the base word and the REF step, each decaying. In percent of the
+    model's RMS over the window."""
+    window = range(BASE_ROW + 1, BASE_ROW + 1 + PHASE_WINDOW)
+    if len(rows) < window.stop or len(model_error) < window.stop:
+        raise LoopError(f"the settling run has {len(rows)} references, {window.stop} are compared with the model")
+    try:
+        logic = [rows[k].flags["error"] / 1024 for k in window]
+    except KeyError:
+        raise LoopError("the reference log has no lock error") from None
+    return measure.response_error_pct(logic, np.asarray(model_error)[window.start:window.stop])
 
 
 def main():
@@ -724,13 +733,16 @@ def main():
         print(f"{name} = {value}")
     if settle["settle_locked"]:
         logic_row = held_lock(settle_rows)
-        model_row = held_from(model_settle(dco, tdc_step, tdc_offset, settings, settle_rows[4].theta).locked)
+        model_row = held_from(model_settle(dco, tdc_step, tdc_offset, settings, settle_rows[BASE_ROW].theta).locked)
         print(f"settle_lock_ref = {logic_row}")
         print(f"model_lock_ref_same_start = {model_row}")
     try:
-        print(f"settle_model_theta_error_pct = {model_agreement(settle_rows, dco, tdc_step, tdc_offset, settings):.2f}")
-    except Exception as error:  # the record figure must not hide the lock figures
-        print(f"the settling run was not compared with the model: {error!r}", file=sys.stderr)
+        if len(settle_rows) <= BASE_ROW:
+            raise LoopError(f"the settling run ended at reference {len(settle_rows)}, before its base word")
+        same_start = model_settle(dco, tdc_step, tdc_offset, settings, settle_rows[BASE_ROW].theta, len(settle_rows))
+        print(f"phase_step_error_pct = {phase_step_error(settle_rows, same_start.error):.2f}")
+    except LoopError as error:  # the lock figures are printed whatever the comparison gives
+        print(f"the settling run was not compared with the model: {error}", file=sys.stderr)
     right_count = xtor["xtor_cycles"] >= 6 and xtor["xtor_wrong_counts"] == 0
     right_sign = xtor["xtor_code_move"] > 0
     print(f"locked = {int(bool(settle['settle_locked']) and right_count and right_sign)}")

@@ -1047,10 +1047,11 @@ LOGIC_DITHER_BITS = 14
 
 @dataclass
 class LogicResponse:
-    """The model's reference log: theta (periods) and the lock flag, one row a REF edge."""
+    """The model's reference log, one row a REF edge: theta and the lock detector's error (periods) and the flag."""
 
     theta: np.ndarray
     locked: np.ndarray
+    error: np.ndarray
 
 
 def theta_response(blocks, config, step_s, step_ref, refs, release_ref=1, start_phase=0.0, seed=0,
@@ -1061,7 +1062,7 @@ def theta_response(blocks, config, step_s, step_ref, refs, release_ref=1, start_
 
 def logic_response(blocks, config, step_s, step_ref, refs, release_ref=1, start_phase=0.0, seed=0,
                    settings=None):
-    """The model's theta and lock flag, one row a REF edge, for a REF phase step, as the logic's log reads them.
+    """The model's theta, lock error and lock flag, one row a REF edge, for a REF phase step, as the logic logs them.
 
     blocks: model.blocks.Blocks at the corner (period(coarse, fine), tdc_step,
     tdc_offset); from the DCO fit, Blocks(corner, dco.period, tdc_step, tdc_offset).
@@ -1093,12 +1094,14 @@ def logic_response(blocks, config, step_s, step_ref, refs, release_ref=1, start_
     loop.restart(start_phase)
     loop.close(config.integral, config.gains, acquisition=True)
 
-    words, flags = {}, {}
+    words, flags, errors = {}, {}, {}
     for k in range(release_ref, max(refs - THETA_LAG, release_ref)):
         if k == step_ref:
             loop.shift_reference(step_s)
         words[k] = loop.step()
         flags[k] = loop.detector.locked
+        errors[k] = loop.record.lock_error[-1]
     rows = range(-THETA_LAG, refs - THETA_LAG)
     return LogicResponse(theta=np.array([words.get(k, 0) / PHASE_STEPS for k in rows]),
-                         locked=np.array([flags.get(k, False) for k in rows], dtype=bool))
+                         locked=np.array([flags.get(k, False) for k in rows], dtype=bool),
+                         error=np.array([errors.get(k, 0.0) for k in rows]))

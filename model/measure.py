@@ -134,6 +134,22 @@ def step_response_error_pct(model, reference):
     return 100.0 * math.sqrt(np.mean((model - reference) ** 2)) / peak
 
 
+def response_error_pct(measured, modelled):
+    """RMS difference of a measured response from the model's over the RMS of the model's, in percent.
+
+    Both hold one value a reference over the same window. A response twice
+    the model's reads 100%, half of it 50%, of the wrong sign 200%.
+    """
+    measured = _finite(measured, "measured response")
+    modelled = _finite(modelled, "modelled response")
+    if measured.size != modelled.size or measured.size == 0:
+        raise MeasureError(f"responses differ in length or are empty: {measured.size} against {modelled.size}")
+    scale = math.sqrt(np.mean(modelled ** 2))
+    if scale == 0:
+        raise MeasureError("modelled response is zero over the window")
+    return 100.0 * math.sqrt(np.mean((measured - modelled) ** 2)) / scale
+
+
 # Spectra
 
 def _blackman_harris(n):

@@ -151,3 +151,51 @@ def test_time_points_count_rows_and_a_missing_file_fails(tmp_path):
     assert lb.time_points(data) == 3
     with pytest.raises(lb.LoopError):
         lb.time_points(tmp_path / "none.txt")
+
+
+# Phase-step comparison: the model's own lock error for a tt-like start, and responses made from it
+
+def tt_like_lock_error(refs=24):
+    from model import loop as L
+    from model.blocks import Blocks
+
+    def period(coarse, fine):
+        return 1 / (5.15625e9 - (fine - 32) * 3.7e6)
+
+    ports = {"n_int": "5'd20", "frac": "24'd10485760", "dither": 0, "cancel": 1, "gt_code": "5'd16",
+             "coarse": "7'd64", "integral": f"13'd{32 * 64}", "fine_gain": "12'd541"}
+    for name, gain in (("kp_track", 0.12), ("ki_track", 0.12 / 32), ("kp_acq", 0.234), ("ki_acq", 0.234 / 8)):
+        mantissa, shift = lb.gain_code(gain)
+        ports[f"{name}_m"], ports[f"{name}_s"] = f"3'd{mantissa}", f"4'd{shift}"
+    blocks = Blocks("tt-like", period, 6e-12, 0.0)
+    return L.logic_response(blocks, ports, lb.SETTLE_STEP_S, lb.SETTLE_STEP_REF, refs, start_phase=0.22).error
+
+
+def logged(errors):
+    return [lb.Reference(k, k * 4e-9, 0.0, 32, 4, 0, 1, {"error": int(round(1024 * e))}) for k, e in enumerate(errors)]
+
+
+def test_phase_step_agrees_with_itself():
+    model = tt_like_lock_error()
+    assert np.max(np.abs(model[lb.BASE_ROW + 1:lb.BASE_ROW + 1 + lb.PHASE_WINDOW])) > 0.1
+    assert lb.phase_step_error(logged(model), model) < 1.0
+
+
+@pytest.mark.parametrize("name, change", [
+    ("twice", lambda e: 2 * e),
+    ("half", lambda e: 0.5 * e),
+    ("wrong sign", lambda e: -e),
+    ("a reference late", lambda e: np.concatenate([[0.0], e[:-1]])),
+])
+def test_phase_step_comparison_fails_a_wrong_response(name, change):
+    model = tt_like_lock_error()
+    assert lb.phase_step_error(logged(change(model)), model) > 20.0, name
+
+
+def test_phase_step_comparison_needs_the_whole_window_and_the_error_field():
+    model = tt_like_lock_error()
+    with pytest.raises(lb.LoopError):
+        lb.phase_step_error(logged(model)[:lb.BASE_ROW + lb.PHASE_WINDOW], model)
+    bare = [lb.Reference(k, k * 4e-9, 0.0, 32, 4, 0, 1) for k in range(len(model))]
+    with pytest.raises(lb.LoopError):
+        lb.phase_step_error(bare, model)

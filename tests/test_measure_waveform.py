@@ -264,3 +264,18 @@ def test_check_log_fails_an_abort_even_after_its_own_stop(tmp_path):
     log.write_text("doAnalyses: TRAN:  Timestep too small; time = 2.03e-09\nrun simulation(s) aborted\n" + STOPPED)
     with pytest.raises(MeasureError, match="timestep too small|aborted"):
         measure.check_log(log, interrupted_by="v(done) > 0.35")
+
+
+def test_response_error_reads_known_ratios():
+    from model.measure import response_error_pct
+    model = np.array([0.3, 0.2, 0.1, -0.05, 0.0])
+    assert response_error_pct(model, model) == 0.0
+    assert response_error_pct(2 * model, model) == pytest.approx(100.0)
+    assert response_error_pct(-model, model) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("measured, modelled", [([1.0, 2.0], [1.0]), ([1.0], [0.0]), ([np.nan], [1.0]), ([], [])])
+def test_response_error_refuses_bad_responses(measured, modelled):
+    from model.measure import MeasureError, response_error_pct
+    with pytest.raises(MeasureError):
+        response_error_pct(measured, modelled)
