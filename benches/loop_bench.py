@@ -395,9 +395,10 @@ REFERENCE_LOG = """
     end
     always @(posedge ref_clk) begin
         #300000;
-        $fdisplay(log_file, "ref %0d %0d %0d %0d %0d %0d %0d rail=%0d no_pair=%0d word_error=%0d slip=%0d miss=%0d lost=%0d error=%0d",
+        $fdisplay(log_file, "ref %0d %0d %0d %0d %0d %0d %0d rail=%0d no_pair=%0d word_error=%0d slip=%0d miss=%0d lost=%0d error=%0d word_slip=%0d word_miss=%0d",
                   ref_count, $time, theta, fine_code, p, locked, loop_closed,
-                  fine_rail, no_pair, word_error, count_slip, count_miss, lock_lost, core.error_full);
+                  fine_rail, no_pair, word_error, count_slip, count_miss, lock_lost, core.error_full, core.slip,
+                  core.miss);
         $fflush(log_file);
         ref_count = ref_count + 1;
     end

@@ -199,3 +199,27 @@ def test_phase_step_comparison_needs_the_whole_window_and_the_error_field():
     bare = [lb.Reference(k, k * 4e-9, 0.0, 32, 4, 0, 1) for k in range(len(model))]
     with pytest.raises(lb.LoopError):
         lb.phase_step_error(bare, model)
+
+
+# The engines of both runs compile against rtl/ and log every field that the bench reads
+
+ENGINE_SETTINGS = {
+    "n_int": "5'd20", "frac": "24'd10485760", "dither": 0, "cancel": 1, "gt_code": "5'd16", "coarse": "7'd38",
+    "integral": "13'd2304", "period": "11'd561", "restart_lag": "6'd38", "sample_offset": "6'sd3",
+    "kp_track_m": "3'd4", "kp_track_s": "4'd5", "ki_track_m": "3'd4", "ki_track_s": "4'd10",
+    "kp_acq_m": "3'd7", "kp_acq_s": "4'd5", "ki_acq_m": "3'd7", "ki_acq_s": "4'd8", "fine_gain": "12'd544",
+    "reset_fs": 1_000_000, "start_fs": 4_000_000,
+}
+
+
+@pytest.mark.parametrize("run", ["settle", "xtor"])
+def test_engine_compiles_and_logs_the_read_fields(run, tmp_path):
+    behaviour = [lb.ROOT / "benches" / "behav" / "dco_behav.v", lb.ROOT / "benches" / "behav" / "div_behav.v"]
+    if run == "settle":
+        top = lb.settle_top(ENGINE_SETTINGS, {"T0": 113e-12}, {"R_OUT": 58000})
+        vvp = lb.compile_logic(top, "loop_settle", tmp_path, behaviour)
+    else:
+        vvp = lb.compile_logic(lb.xtor_top(ENGINE_SETTINGS), "loop_xtor", tmp_path)
+    assert vvp.is_file()
+    for field in ("error=%0d", "word_slip=%0d", "word_miss=%0d", "lost=%0d"):
+        assert field in lb.REFERENCE_LOG

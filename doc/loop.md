@@ -9,7 +9,7 @@ Both run at 5.15625 GHz (N = 20.625) with the FIR-embedded cancellation on and g
 
 | run | what it shows | judged by |
 |---|---|---|
-| settling | the loop reaches lock from preset codes and a phase error, and holds it | the logic's own lock flag, high to the end of the run on at least three references after a 20 ps REF step at reference 4 |
+| settling | the loop reaches lock from preset codes and a phase error, and holds it, and its phase step response follows the model's | the logic's own lock flag, high to the end of the run on at least three references after a 60 ps REF step at reference 4; the lock error against the model's (below) |
 | transistor | the divider counts right and the loop corrects with the right sign | every divider cycle holds 16 + p DCO periods, and the fine code moves up after a 60 ps late REF step at reference 5 |
 
 loop.locked is 1 only when both hold. The logic reaches the engine through d_cosim (Icarus), and each
@@ -34,6 +34,26 @@ the logic declared lock next to the model's for the remainder that the run actua
 A start from which the model holds no lock within 40 references is left out of the bound and counted in
 `model_starts_unlocked`. At tt the model holds no lock from +-0.5 period within 40 references, and at ff
 neither (doc/notes/loop-half-period-start.md).
+
+## Phase step against the model
+
+The settling run's phase error after the loop closes is the response to two phase steps: the remainder that
+the base word leaves and the 60 ps REF step at reference 4 (about ten TDC steps at tt, seven at ss). The
+bench compares it with the model started from the same remainder (taken from the logic's own log) with the
+same fits, presets, gains and step. The compared signal is the lock detector's error, theta less g_T P, which
+the logic logs every reference (`error`, in 1/1024 period). The modulator's pattern is gone from it, so what is
+left is the loop's own phase error. The window is the twelve references after the base word, and the figure
+is the RMS difference over the RMS of the model's error there:
+
+    loop.phase_step_error_pct = 100 * rms(e_logic - e_model) / rms(e_model)
+
+A response twice the model's reads 100%, half of it 50%, of the wrong sign 200%, and one reference late about
+36% or more over the eleven starts of the model grid at tt and ss, so each fails the specification's 20%. With
+a 20 ps step the response was too small against the words' quantization: a one-step disagreement in the
+first five references alone read up to 37%. A step of 60 ps keeps such a disagreement under 20% at tt.
+
+The model's lock reference for the bench's start moves from 17 to 24 at tt with the larger step, so the
+settling run gets about three references longer.
 
 ## Simulator settings
 
