@@ -57,11 +57,12 @@ SAMPLER_SKEW_S = 10e-12
 RESTART_LAG_PERIODS = 1.6
 
 REF_EDGE_S = 20e-12
+SAMPLER_LOAD = "1f"
 REF_SOURCE_OHM = 200
 FIRST_REF_S = 2e-9
 MAX_STEP_S = 3e-12
 # ngspice's default chgtol (1e-14 C) is about a hundred times the charge on a 0.15 fF net at 0.7 V, which
-# leaves those nets out of its step control; the runs then stop with 'Timestep too small' at ff
+# leaves those nets out of its step control
 CHGTOL = 3e-16
 # With any XSPICE device in a deck ngspice drops trtol from 7 to 1. The block benches run at 7, and so
 # do these decks, which takes a quarter of their time points away.
@@ -283,6 +284,9 @@ def common_lines(header, netlist, vdd, references, step_ref, step_s):
         "* TDC and sampler, as built",
         f"Xtdc vdd 0 tdc_en dco ref {' '.join(bus('q', TAPS, False))} tdc",
         f"Xsmp vdd 0 ref dco c1 c2 g0 g1 g2 {' '.join(bus('div_r', 5, False))} {' '.join(bus('div_f', 5, False))} sampler",
+        "* the logic's input pins and their wires, as in the div bench. Left bare, these nets switched inside one",
+        "* step at ff and the run stopped at the adc_bridge (doc/notes/loop-ff-first-edge.md).",
+        *[f"Cl{kind}{i} div_{kind}{i} 0 {SAMPLER_LOAD}" for kind in "rf" for i in range(5)],
         *bridge_models(vdd),
     ]
 
