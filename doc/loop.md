@@ -61,7 +61,8 @@ settling run gets about three references longer.
 |---|---|---|
 | method | trap | |
 | maximum step | 3 ps | 65 steps a DCO period; at 6 ps the settling deck stopped at the first REF edge |
-| chgtol | 3e-16 C | the default leaves the 0.15 fF nets out of the step control, and the runs stopped at ff (doc/notes/loop-ff-first-edge.md) |
+| chgtol | 3e-16 C | the default, 1e-14 C, is a hundred times the charge on a 0.15 fF net |
+| sampler output loads | 1 fF each | the logic's input pins and wires, as in the div bench; bare, these nets stopped both ff runs at the adc_bridge (doc/notes/loop-ff-first-edge.md) |
 | trtol | 7 (`set xtrtol=7`) | ngspice drops it to 1 with XSPICE devices; the block benches run at 7 (doc/notes/loop-xspice-trtol.md) |
 | start | every node at 0 V (`uic`) | the logic holds the DCO stopped and the divider in reset for the first nanosecond |
 

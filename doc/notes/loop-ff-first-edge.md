@@ -65,10 +65,10 @@ passes the transistor deck at ff.
 
 ## Fix
 
-Both ff decks need the load on the ten sampler outputs. In the chip these nets drive the logic's input
-flops through a wire, so the wire load is the realistic model, and it is a circuit change (to the sampler
-or to the loop decks' logic-input loads) that is still to be made. The simulator settings stay as they
-are: chgtol=3e-16, trtol 7 and a 3 ps maximum step.
+Both loop decks now load each of the ten sampler outputs with 1 fF, the load that the div bench puts on
+them for the logic's input pins and their wires. With 1 fF in place of the wire load, cut copies of the ff
+decks ran to the end of their cuts (settling deck 5.1 ns, 215 s of analysis; transistor deck 8 ns, 388 s)
+at chgtol=3e-16, trtol 7 and a 3 ps maximum step, which stay as they are.
 
 The load does not open the way to a larger step. With it, the tt settling deck still stopped at 2.0329 ns
 with a 6 ps maximum, just after the first REF edge as it did without the load, and at 37 ps with 10 ps.

@@ -16,8 +16,9 @@ transistor deck went from 696 to 410 CPU-seconds for its first 10 ns. Raising th
 not safe: at 6 ps and at 10 ps the tt settling deck stopped with 'Timestep too small' at 2.03 ns and 37 ps,
 so the maximum stays at 3 ps.
 
-At ff the loop decks of a whole .ci/run stopped with 'Timestep too small' just after a REF edge under
-trtol 7 (doc/notes/loop-ff-first-edge.md), so trtol 7 holds at tt but not yet at ff.
+At ff the loop decks stopped just after a REF edge under trtol 7, but not because of trtol: trtol 3 and 1
+did not take the transistor deck through either. The stops came from the sampler outputs, which had no
+load (doc/notes/loop-ff-first-edge.md).
 
 Measured on copies of the decks of one tt loop bench run, all runs on the same machine, two to four at a
 time. KLU in place of Sparse saved 5% and is not used.
