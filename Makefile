@@ -24,15 +24,15 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # rtl tables are generated from the divider model; the generator is committed beside them
-rtl: build/rtl/akeclk_core.vvp build/rtl/synth.log
+rtl: build/rtl/akeclk_top.vvp build/rtl/synth.log
 
-build/rtl/akeclk_core.vvp: $(RTL)
+build/rtl/akeclk_top.vvp: $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s akeclk_core $(RTL)
+	iverilog -g2012 -o $@ -s akeclk_top $(RTL)
 
 build/rtl/synth.log: $(RTL)
 	mkdir -p build/rtl
-	yosys -q -l $@ -p "read_slang $(RTL) --top akeclk_core; synth -top akeclk_core; stat" > /dev/null
+	yosys -q -l $@ -p "read_slang $(RTL) --top akeclk_top; synth -top akeclk_top; stat" > /dev/null
 
 test: venv
 	python3 -m pytest -q tests

@@ -30,8 +30,6 @@ POWER_LIBS = "TC_NLDM_LIB_FILES"
 # Cell categories of report_cell_usage that carry no logic
 PHYSICAL_ONLY = {"Fill cell", "Tap cell", "Endcap cell"}
 
-FLOW_MINUTES = 90
-STA_MINUTES = 10
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -105,7 +103,7 @@ def sections(text):
             found[name] = []
         elif name is not None:
             found[name].append(line)
-    expected = ["units", "slack", "electrical", "cells", "power", "paths", "end"]
+    expected = ["units", "libraries", "slack", "electrical", "cells", "power", "paths", "end"]
     missing = [key for key in expected if key not in found]
     if missing:
         raise FlowError(f"STA log lacks section(s) {', '.join(missing)}")
@@ -119,6 +117,14 @@ def parse_units(text):
         if units.get(key) != value:
             raise FlowError(f"STA {key} unit is {units.get(key)!r}, expected {value}")
     return units
+
+
+def parse_untimed(text):
+    """Placed logic cells that found no Liberty cell in the session."""
+    match = re.fullmatch(r"\s*untimed_instances (\d+)\s*", text)
+    if not match:
+        raise FlowError("no untimed instance count")
+    return int(match.group(1))
 
 
 def parse_worst_slack(text):
@@ -209,7 +215,7 @@ def parse_die(text):
 
 
 def parse_power(text):
-    """Total power in W from the Total row of report_power."""
+    """Total and leakage power in W from the Total row of report_power."""
     header = re.search(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total\s*$", text, re.M)
     if not header:
         raise FlowError("power report has no header")
@@ -222,7 +228,7 @@ def parse_power(text):
         raise FlowError("power components do not add up to the total")
     if total <= 0:
         raise FlowError("power total is not positive")
-    return total
+    return total, leakage
 
 
 def worst(result):
@@ -248,12 +254,15 @@ def parse_corner_log(text):
         raise FlowError("STA session reported an error")
     parts = sections(text)
     parse_units(parts["units"])
+    untimed = parse_untimed(parts["libraries"])
+    if untimed:
+        raise FlowError(f"{untimed} cells have no Liberty cell at this corner")
     result = parse_worst_slack(parts["slack"])
     result.update(parse_electrical(parts["electrical"]))
     result["cells"], result["cell_area"] = parse_cell_usage(parts["cells"])
     result["design_area"], result["utilization"] = parse_design_area(parts["cells"])
     result["die"] = parse_die(parts["cells"])
-    result["power_w"] = parse_power(parts["power"])
+    result["power_w"], result["leakage_w"] = parse_power(parts["power"])
     return result
 
 
@@ -288,12 +297,9 @@ def run_flow():
     WORK.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, TMPDIR="/tmp")
     start = time.monotonic()
+    # no time-out here: signoff's minutes bound the bench
     with open(WORK / "make.log", "w") as log:
-        try:
-            done = subprocess.run(make_command(), stdout=log, stderr=subprocess.STDOUT, env=env,
-                                  timeout=FLOW_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"flow ran over {FLOW_MINUTES} minutes")
+        done = subprocess.run(make_command(), stdout=log, stderr=subprocess.STDOUT, env=env)
     minutes = (time.monotonic() - start) / 60
     if done.returncode != 0:
         raise FlowError(f"flow failed (exit {done.returncode}), see {WORK / 'make.log'}")
@@ -314,12 +320,8 @@ def run_sta(name, libraries, folder):
     env = dict(os.environ, FLOW_RESULTS=str(RESULTS), STA_LIBS=" ".join(libraries),
                STA_ACTIVITY=str(ACTIVITY))
     log_path = folder / f"sta_{name}.log"
-    try:
-        done = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
-                               STA_SCRIPT], capture_output=True, text=True, env=env,
-                              timeout=STA_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"STA at {name} ran over {STA_MINUTES} minutes")
+    done = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", STA_SCRIPT],
+                          capture_output=True, text=True, env=env)
     log_path.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise FlowError(f"STA at {name} failed (exit {done.returncode}), see {log_path}")
@@ -356,6 +358,7 @@ def main():
     width, height = typical["die"]
     print(f"die_area_um2 = {width * height:.1f}")
     print(f"power_logic_mw = {typical['power_w'] * 1e3:.4f}")
+    print(f"leakage_logic_mw = {typical['leakage_w'] * 1e3:.4f}")
 
 
 if __name__ == "__main__":

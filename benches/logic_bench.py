@@ -1,19 +1,253 @@
-"""Logic bench: the reset test of akeclk_core in Icarus, which fails on any unknown output after reset."""
+"""Logic bench: akeclk_top closed around the model's DCO, TDC and divider in cocotb, and the reset test."""
 
+import concurrent.futures
+import json
+import os
 import sys
 import tempfile
+import time
 from pathlib import Path
 
-from rtl_run import BenchError, failures, figure, run_bench
+from rtl_run import RTL, ROOT, BenchError, failures, figure, run_bench
+
+TOP = "akeclk_top"
+FITS = ROOT / "tests" / "cases" / "logic_fits_tt.toml"
+JOBS = 2
+REF_NS = 4.0
+
+# pass rules
+COLD_LOCK_REFS = 2500           # 10 us
+RELOCK_REFS = 75                # 300 ns
+CLOSE_REFS = 150
+COARSE_TOLERANCE = 1
+# a fine-gain word 10% off moves the bandwidth by about as much, well inside the specification's 25%
+FINE_GAIN_TOLERANCE = 0.10
+GT_TOLERANCE = 3
+PERIOD_TOLERANCE = 0.01
+
+CASES = ("cold_20.625", "cold_18.3", "cold_25.7", "near_integer", "standby_wake", "reset_in_search",
+         "random_phase", "r3_ff_18.3", "out_of_range", "reset_outputs")
+
+
+class CaseFailure(Exception):
+    """A case's figures break its rule; the message is the figure judged."""
+
+
+def need(figures, *names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)} in the case's figures")
+    return [figures[name] for name in names]
+
+
+def check(ok, text):
+    if not ok:
+        raise CaseFailure(text)
+
+
+def judge_cold(figures):
+    lock_refs, cal_failed, lock_lost, refused, coarse, expected = need(
+        figures, "lock_refs", "cal_failed", "lock_lost", "refused", "coarse", "expected_coarse")
+    ending = f" (start-up state {figures['state']}, failure cause {figures['failure_cause']})" if "state" in figures else ""
+    check(lock_refs is not None, f"no lock within {COLD_LOCK_REFS} references{ending}")
+    check(lock_refs <= COLD_LOCK_REFS, f"lock after {lock_refs * REF_NS / 1000:.2f} us")
+    held, = need(figures, "held")
+    check(held is True, f"lock at {lock_refs * REF_NS / 1000:.2f} us not held")
+    check(not cal_failed and not lock_lost and not refused,
+          f"flags cal_failed {cal_failed}, lock_lost {lock_lost}, refused {refused}")
+    check(abs(coarse - expected) <= COARSE_TOLERANCE, f"coarse {coarse} against the model's {expected}")
+    gain, model_gain, gt, model_gt = need(figures, "fine_gain", "model_fine_gain", "gt_code", "model_gt_code")
+    check(abs(gain / model_gain - 1) <= FINE_GAIN_TOLERANCE, f"fine-gain word {gain} against the model's {model_gain}")
+    check(abs(gt - model_gt) <= GT_TOLERANCE, f"g_T code {gt} against the model's {model_gt}")
+    return f"lock {lock_refs * REF_NS / 1000:.2f} us, coarse {coarse}, fine gain {gain}, g_T {gt}"
+
+
+def judge_standby(figures):
+    cold = judge_cold(figures)
+    stopped, codes_held, relock, relock_held = need(figures, "stopped", "codes_held", "relock_refs", "relock_held")
+    check(stopped is True, "standby left the DCO or divider running")
+    check(codes_held is True, "standby moved the codes")
+    check(relock is not None and relock <= RELOCK_REFS,
+          f"relock {'none' if relock is None else f'{relock * REF_NS:.0f} ns'} against {RELOCK_REFS * REF_NS:.0f} ns")
+    check(relock_held is True, f"relock at {relock * REF_NS:.0f} ns not held")
+    return f"relock {relock * REF_NS:.0f} ns after {cold}"
+
+
+def judge_reset(figures):
+    busy, clean = need(figures, "busy_before_reset", "reset_clean")
+    check(busy == 1, "the reset did not land in a running calibration")
+    check(clean is True, f"outputs after reset {figures.get('reset_pins')}")
+    return f"{judge_cold(figures)} after the reset"
+
+
+def judge_phase(figures):
+    first, closes = need(figures, "first_lock_refs", "closes")
+    check(first is not None, "no first cold lock")
+    check(isinstance(closes, list) and len(closes) > 0, "no loop closes")
+    check(all(c is not None for c in closes), f"closes without lock: {closes}")
+    worst = max(closes)
+    check(worst <= CLOSE_REFS, f"worst close locked after {worst} references")
+    return f"worst of {len(closes)} closes locked after {worst} references"
+
+
+def judge_like_pairs(figures):
+    at_16, worst = need(figures, "period_error_at_16", "period_error_worst")
+    check(abs(at_16) <= PERIOD_TOLERANCE, f"period estimate {100 * at_16:+.1f}% off 16 references after loop close")
+    check(worst <= PERIOD_TOLERANCE, f"period estimate up to {100 * worst:.1f}% off")
+    return f"period within {100 * worst:.2f}%, {judge_cold(figures)}"
+
+
+def judge_reset_outputs(figures):
+    unknown, samples = need(figures, "unknown_samples", "samples")
+    check(samples > 0, "no output sampled")
+    check(unknown == 0, f"{unknown} of {samples} samples with an unknown output")
+    return f"no unknown output in {samples} samples"
+
+
+def judge_out_of_range(figures):
+    done, cal_failed, locked, later, dco_en, coarse, best, still = need(
+        figures, "done_refs", "cal_failed", "locked", "locked_later", "dco_en", "coarse", "best_coarse",
+        "codes_still")
+    check(done is not None and done <= COLD_LOCK_REFS, f"calibration still busy after {COLD_LOCK_REFS} references")
+    check(cal_failed == 1, f"calibration ended after {done} references without its flag")
+    check(not locked and not later, "locked flag on a failed calibration")
+    check(dco_en == 1, "DCO stopped")
+    check(coarse == best, f"coarse {coarse}, best code {best}")
+    check(still is True, "codes move after the failure: loop not open")
+    return f"flagged after {done} references at coarse {coarse}"
+
+
+RULES = {
+    "cold_20.625": judge_cold, "cold_18.3": judge_cold, "cold_25.7": judge_cold, "near_integer": judge_cold,
+    "standby_wake": judge_standby, "reset_in_search": judge_reset, "random_phase": judge_phase,
+    "r3_ff_18.3": judge_like_pairs, "out_of_range": judge_out_of_range, "reset_outputs": judge_reset_outputs,
+}
+
+
+def read_result(text, name):
+    """Figures of one case from its result file's text."""
+    try:
+        record = json.loads(text)
+    except (json.JSONDecodeError, TypeError):
+        raise BenchError(f"result of {name} is not JSON") from None
+    if isinstance(record, dict) and record.get("case") == name and "error" in record:
+        raise CaseFailure(f"stopped: {record['error']}")
+    if not isinstance(record, dict) or record.get("case") != name or not isinstance(record.get("figures"), dict):
+        raise BenchError(f"result of {name} does not name the case and its figures")
+    return record["figures"]
+
+
+def judge(name, text):
+    """(passed, figure) of a case from its result file's text, None when it left no result."""
+    if text is None:
+        return False, "no result: the case did not finish"
+    try:
+        figures = read_result(text, name)
+        return True, RULES[name](figures)
+    except CaseFailure as failure:
+        return False, str(failure)
+    except (BenchError, TypeError, ValueError, KeyError) as error:
+        return False, f"unreadable result: {error}"
+
+
+def top_unknown(text):
+    """Samples with an unknown output of akeclk_top in the reset_outputs case, or None if it can't be read."""
+    try:
+        unknown, samples = need(read_result(text, "reset_outputs"), "unknown_samples", "samples")
+    except (BenchError, CaseFailure, TypeError):
+        return None
+    if not isinstance(unknown, int) or not isinstance(samples, int) or samples <= 0:
+        return None
+    return unknown
+
+
+def summary(results):
+    """The bench's printed lines for {case: (passed, figure)}."""
+    lines = [f"{name:<16} {'pass' if passed else 'FAIL'}  {text}" for name, (passed, text) in results.items()]
+    missed = sum(1 for passed, _ in results.values() if not passed)
+    return lines + [f"cases = {len(results)}", f"failures = {missed}"]
+
+
+# running the cases
+
+def build(work, rtl=RTL):
+    """A cocotb runner with akeclk_top compiled in work/build."""
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    sources = sorted(str(path) for path in Path(rtl).glob("*.sv"))
+    log = work / "build.log"
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=work / "build", build_args=["-g2012"],
+                     timescale=("1ps", "1fs"), log_file=log)
+    except Exception as error:
+        tail = log.read_text(errors="replace")[-2000:] if log.exists() else ""
+        raise BenchError(f"{TOP} did not build: {error}\n{tail}") from None
+    return runner
+
+
+def run_case(work, name):
+    """Result file text of one case, or None."""
+    folder = work / name
+    folder.mkdir(exist_ok=True)
+    result = folder / "result.json"
+    result.unlink(missing_ok=True)
+    # a runner keeps its test's folders on itself, so each parallel case builds its own
+    try:
+        runner = build(folder)
+    except BenchError as error:
+        print(f"# {name}: {error}", file=sys.stderr)
+        return None
+    env = {"LOGIC_CASE": name, "LOGIC_RESULT": str(result), "LOGIC_FITS": str(FITS),
+           "PYTHONPATH": os.pathsep.join([str(ROOT / "benches"), str(ROOT)])}
+    if os.environ.get("LOGIC_TRACE"):
+        env["LOGIC_TRACE"] = "1"
+    try:
+        runner.test(test_module="logic_cases", hdl_toplevel=TOP, build_dir=folder / "build", test_dir=folder,
+                    extra_env=env, seed=1, log_file=folder / "sim.log")
+    except Exception as error:
+        print(f"# {name}: {error}", file=sys.stderr)
+    return result.read_text() if result.exists() else None
+
+
+def run_cases(work):
+    try:
+        build(work)
+    except BenchError as error:
+        print(f"# {error}", file=sys.stderr)
+        return {name: (False, f"not run: {TOP} did not build") for name in CASES}, None
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        texts = dict(zip(CASES, pool.map(lambda name: run_case(work, name), CASES)))
+    return {name: judge(name, texts[name]) for name in CASES}, top_unknown(texts["reset_outputs"])
+
+
+def reset_test(work):
+    out = run_bench("tb_core_reset", "all", work)
+    return figure(out, "unknown_outputs"), failures(out)
 
 
 def main():
-    with tempfile.TemporaryDirectory() as work:
-        out = run_bench("tb_core_reset", "all", Path(work))
-    unknown = figure(out, "unknown_outputs")
-    if failures(out):
-        raise BenchError(f"the reset test failed:\n{out[-2000:]}")
-    print(f"unknown_outputs = {unknown}")
+    started = time.time()
+    # LOGIC_KEEP names a folder that keeps every case's log
+    keep = os.environ.get("LOGIC_KEEP")
+    with tempfile.TemporaryDirectory() as folder:
+        work = Path(keep) if keep else Path(folder)
+        work.mkdir(parents=True, exist_ok=True)
+        results, top = run_cases(work)
+        try:
+            core, reset_failures = reset_test(work)
+            results["reset_test"] = (reset_failures == 0,
+                                     f"{reset_failures} failed checks after reset of akeclk_core")
+        except BenchError as error:
+            core = None
+            results["reset_test"] = (False, "not run")
+            print(f"# reset test: {error}", file=sys.stderr)
+    for line in summary(results):
+        print(line)
+    # without both counts the reset row has no figure, so it fails
+    if top is not None and core is not None:
+        print(f"unknown_outputs = {core + top}")
+    print(f"# logic bench ran in {time.time() - started:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -188,12 +188,14 @@ bench's own logs, copies of its decks and the model.
      - At ff both loop runs stop at the first REF edge with 'Timestep too small', and the ten transistor
        references at tt stopped the same way at 42.2 ns in a CI run.
      - blocks the lock rows
-     - chgtol=3e-16 in every loop deck at every corner (doc/notes/loop-ff-first-edge.md), with trtol kept
-       at 7 under XSPICE (doc/notes/loop-xspice-trtol.md).
+     - The stops came from the ten sampler outputs, the only nets in the decks with no load, switching
+       inside one step at the adc_bridge. Both loop decks now load them with the logic's input pins and
+       wires (1 fF, as the div bench does), at every corner. chgtol=3e-16, trtol 7 and the 3 ps step stay.
      - the loop bench at tt, ss and ff
-     - Partly run. In that .ci/run every tt and ss run went to its end; the ten transistor references
-       counted 10 of 10 cycles right and moved the code up 5 LSB at both. At ff both runs still stopped
-       just after a REF edge (2.10 and 6.30 ns) with trtol at 7, so lock_corners stays pending.
+     - Partly run. Cut copies of both ff decks ran past the first REF edge with the load, where no chgtol or
+       trtol setting took both through (doc/notes/loop-ff-first-edge.md). In a loop bench run at ff the
+       settling run then stopped at 6.03 ns, just after the second REF edge, so lock_corners stays
+       pending.
    * - V3
      - The status cells of R10 to R12 repeated R1's and said nothing of jitter.
      - misleads the reader
@@ -214,7 +216,10 @@ bench's own logs, copies of its decks and the model.
      - Register the configuration and pipeline the decode-to-code path, carrying the latency into the
        model and the gains.
      - flow bench slack rows; model bench; the tt lock
-     - Not done. The slack rows stay pending.
+     - In part, with no latency added. akeclk_top holds the configuration in falling-edge flops (register
+       block). With SLVT cells the flow bench, run on akeclk_core in a copy of the tree, met every register
+       path at both corners; only the configuration inputs failed (-1,435 ps slow, -140 ps fast), which the
+       register block removes once the flow times akeclk_top. The model and the gains are unchanged.
    * - V6
      - The settling run costs about 1.8 CPU-minutes a reference, and the longer runs will not fit CI's two
        hours unless each is budgeted; the bench's own 60-minute kill turned a slow run into a failed row.
@@ -225,4 +230,7 @@ bench's own logs, copies of its decks and the model.
      - one timed CI run
      - Partly run. The tt settling run took 59.5 CPU-minutes over 25 references and the transistor run
        30.4 (budgets 89.4 for the whole bound and 31.4), and the whole .ci/run took 5,980 s on 8 cores (R11).
-       The total CPU is still far above what 2 cores could run in two hours.
+       No simulator setting lowers the time points: a 6 or 10 ps maximum step still stops at the first REF
+       edge with the sampler loads, and reltol=2e-3 saves 3%. The total CPU is still far above what 2 cores
+       could run in two hours, and the frequency-step runs wait for a cheaper settling run (a TDC enabled
+       only around the REF edge is the next step).

@@ -18,6 +18,10 @@ export SYNTH_OPERATIONS_ARGS = -booth
 export WORK_HOME        = build/flow
 export TMPDIR           = /tmp
 
+# Super-low-threshold cells throughout. With the kit's RVT cells the loop
+# filter's register path took 6.3 ns of the 4 ns reference at the slow corner.
+export ASAP7_USE_VT     = SLVT
+
 # Synthesis at the slow corner, repair at slow and fast
 export CORNER           = WC
 export CORNERS          = slow fast

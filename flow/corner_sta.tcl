@@ -15,6 +15,23 @@ set_timing_derate -late 1.05
 puts "== units"
 report_units
 
+# Every placed logic cell must have a timing model in the libraries loaded
+# here, or its arcs drop out of the graph and the slack reads optimistic.
+puts "== libraries"
+set untimed 0
+foreach inst [[ord::get_db_block] getInsts] {
+  set master [$inst getMaster]
+  set name [$master getName]
+  if {![info exists timed($name)]} {
+    set physical [expr {[$master getType] in {CORE_SPACER CORE_WELLTAP ENDCAP}}]
+    set timed($name) [expr {$physical || [llength [get_lib_cells -quiet */$name]] > 0}]
+  }
+  if {!$timed($name)} {
+    incr untimed
+  }
+}
+puts "untimed_instances $untimed"
+
 puts "== slack"
 report_worst_slack -max -digits 2
 report_worst_slack -min -digits 2

@@ -190,8 +190,13 @@ def measure_tdc(header, netlist, workdir):
     workdir = Path(workdir)
     raw = "tdc_step.raw"
     run_ngspice(tdc_deck(header, netlist, raw), workdir, "tdc_step")
+    return read_tdc(workdir / raw)
+
+
+def read_tdc(raw):
+    """Step and offset from the raw file of a tdc_deck run."""
     names = ["time", "v(dco)", "v(ref)"] + [f"v(q{i})" for i in range(TDC_TAPS)]
-    vectors = measure.raw_vectors(workdir / raw, names)
+    vectors = measure.raw_vectors(raw, names)
     t = vectors["time"]
     settled = t > TDC_SETTLE / 2
     clock = vectors["v(dco)"][settled]

@@ -84,6 +84,11 @@ class Divider:
             m &= self.b[j]
         return m
 
+    @property
+    def word(self):
+        """Present state in the sampler's bit order, as State.word."""
+        return self.o[0] | self.o[1] << 1 | self.g << 2
+
     def step(self, rst_n, p_in):
         """Apply one DCO rising edge with rst_n and the p input as they stand at it."""
         _check_p(p_in)

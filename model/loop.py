@@ -1041,8 +1041,9 @@ class LogicConfig:
                    period_preset=period)
 
 
-# Shaped dither of the logic's modulator, DITHER_BITS = 14
-LOGIC_DITHER_BITS = 14
+# Shaped dither of the logic's modulator, DITHER_BITS = 20 in akeclk_top, the width the cancellation row is
+# measured with
+LOGIC_DITHER_BITS = 20
 
 
 @dataclass

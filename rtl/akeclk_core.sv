@@ -4,7 +4,8 @@
 // whole reference to the codes, written on the next falling edge: 1.5 references after the REF edge that the
 // word measured. p is written on every REF falling edge, so y[n] first shows in the word read at REF n + 2.
 // Only the sequencer runs on the rising edge, so the divider is released just after a REF edge and its first
-// boundary lands near the next one.
+// boundary lands near the next one. measure and keep_period default to low, and the core then runs exactly
+// as it did before the calibration was added, so benches that leave them open keep their behaviour.
 module akeclk_core #(
     parameter int WAKE_REFS = 1,
     parameter int DITHER_BITS = 14
@@ -17,6 +18,8 @@ module akeclk_core #(
 
     input  logic        start,
     input  logic        standby,
+    input  logic        measure = 1'b0,
+    input  logic        keep_period = 1'b0,
     input  logic [4:0]  n_int,
     input  logic [23:0] frac,
     input  logic        dither_en,
@@ -52,7 +55,12 @@ module akeclk_core #(
     output logic        count_slip,
     output logic        count_miss,
     output logic [6:0]  fine_code,
-    output logic signed [13:0] theta
+    output logic signed [13:0] theta,
+    output logic        word_valid,
+    output logic        word_miss,
+    output logic        word_slip,
+    output logic signed [17:0] error_full,
+    output logic signed [14:0] word_step
 );
 
     // Sampled divider words; the TDC word is captured inside tdc_decode after its edge search
@@ -68,11 +76,11 @@ module akeclk_core #(
     end
 
     // Sequencing
-    logic [1:0] state;
-    logic       load_presets, closed, average, acquire, update;
+    logic [2:0] state;
+    logic       idle, load_presets, closed, average, acquire, update;
     sequencer #(.WAKE_REFS(WAKE_REFS)) control (
-        .ref_clk, .rst_n, .start, .standby, .state, .dco_en, .tdc_en, .div_rst_n,
-        .load_presets, .closed, .average
+        .ref_clk, .rst_n, .start, .standby, .measure, .state, .dco_en, .tdc_en, .div_rst_n,
+        .idle, .load_presets, .closed, .average
     );
     assign loop_closed = closed;
 
@@ -90,7 +98,7 @@ module akeclk_core #(
     logic [10:0] period;
     logic [13:0] recip;
     tdc_decode tdc (
-        .ref_clk, .rst_n, .q(tdc_q), .average, .load_period(load_presets), .period_preset,
+        .ref_clk, .rst_n, .q(tdc_q), .average, .load_period(idle && !keep_period), .period_preset,
         .rise_tap, .fall_tap, .word_ok, .frac64, .period, .recip, .pair_seen(), .no_pair
     );
 
@@ -100,13 +108,13 @@ module akeclk_core #(
     logic [6:0]         theta_frac;
     logic               word_used, slip, miss, bad_word;
     phase_decode decode (
-        .ref_clk, .rst_n, .divider_running(div_rst_n), .frac, .restart_lag, .sample_offset, .word_ok,
+        .ref_clk, .rst_n, .divider_running(div_rst_n), .track_drift(measure), .frac, .restart_lag, .sample_offset, .word_ok,
         .rise_tap, .frac64, .period, .div_r(r_word), .div_f(f_word), .p_before(p_prev2), .p_step,
         .theta_whole, .theta_frac, .word_used, .theta, .slip, .miss, .bad_word
     );
 
     // Cancellation
-    logic signed [17:0] correction, error_full;
+    logic signed [17:0] correction;
     noise_filter cancel (
         .ref_clk, .rst_n, .clear(!div_rst_n), .step(div_rst_n), .y, .frac, .gt_code, .cancel_en, .theta,
         .correction, .error_full, .p_step
@@ -138,13 +146,26 @@ module akeclk_core #(
         .ref_clk, .rst_n, .clear(!closed), .valid(updated), .error_full, .recip, .locked, .lock_lost
     );
 
+    // Word strobe and its step of P for the calibration, on the word registered at the last falling edge
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            word_valid <= 1'b0;
+            word_step  <= '0;
+        end else begin
+            word_valid <= word_used;
+            word_step  <= p_step;
+        end
+    end
+    assign word_miss = miss;
+    assign word_slip = slip;
+
     // Sticky status, cleared while idle
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             word_error <= 1'b0;
             count_slip <= 1'b0;
             count_miss <= 1'b0;
-        end else if (load_presets) begin
+        end else if (idle) begin
             word_error <= 1'b0;
             count_slip <= 1'b0;
             count_miss <= 1'b0;

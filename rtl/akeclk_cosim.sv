@@ -49,7 +49,7 @@ module akeclk_cosim #(
     assign status = {div_rst_n, dco_en, tdc_en, locked, loop_closed, fine_rail, lock_lost, no_pair};
 
     akeclk_core #(.WAKE_REFS(WAKE_REFS), .DITHER_BITS(DITHER_BITS)) core (
-        .ref_clk, .rst_n, .tdc_q, .div_r, .div_f, .start, .standby,
+        .ref_clk, .rst_n, .tdc_q, .div_r, .div_f, .start, .standby, .measure(1'b0), .keep_period(1'b0),
         .n_int(5'(N_INT)), .frac(24'(FRAC)), .dither_en(1'(DITHER_EN)), .coarse_preset(7'(COARSE_PRESET)),
         .integral_preset(13'(INTEGRAL_PRESET)), .period_preset(11'(PERIOD_PRESET)), .restart_lag(6'(RESTART_LAG)),
         .sample_offset(6'(SAMPLE_OFFSET)),
@@ -59,7 +59,8 @@ module akeclk_cosim #(
         .ki_acquire_mantissa(3'(KI_ACQUIRE_MANTISSA)), .ki_acquire_shift(4'(KI_ACQUIRE_SHIFT)),
         .fine_gain(12'(FINE_GAIN)), .gt_code(5'(GT_CODE)), .cancel_en(1'(CANCEL_EN)),
         .coarse, .fine, .p, .div_rst_n, .dco_en, .tdc_en, .locked, .loop_closed, .lock_lost, .fine_rail,
-        .no_pair, .word_error(), .count_slip(), .count_miss(), .fine_code(), .theta()
+        .no_pair, .word_error(), .count_slip(), .count_miss(), .fine_code(), .theta(), .word_valid(),
+        .word_miss(), .word_slip(), .error_full(), .word_step()
     );
 
 endmodule

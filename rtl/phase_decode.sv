@@ -2,8 +2,8 @@
 // We take div_r when the TDC places the DCO's rising edges at least a quarter period from the sampler's
 // decision time (sample_offset taps after the TDC's tap 0), div_f otherwise, and look the sampled
 // (c1, c2, count) up in the divider-model ROM, which lists the offsets from the boundary that show it
-// (2 or 4 edges apart). The offset nearest the prediction (the last phase plus the step of P) is kept, so the
-// count moves by at most one from the prediction. The first word after a divider restart is predicted from
+// (2 or 4 edges apart). The offset nearest the prediction (the last phase plus the step of P and the DCO's
+// own drift over the last reference) is kept, so the count moves by at most one from the prediction. The first word after a divider restart is predicted from
 // the restart lag and sets the whole-period base, so the loop never slews through the periods a restart
 // leaves; that first word is not passed on. The phase goes out as a whole part and the TDC fraction, to be
 // subtracted downstream.
@@ -11,6 +11,7 @@ module phase_decode (
     input  logic               ref_clk,
     input  logic               rst_n,
     input  logic               divider_running,
+    input  logic               track_drift,
     input  logic [23:0]        frac,
     input  logic [5:0]         restart_lag,
     input  logic signed [5:0]  sample_offset,
@@ -127,14 +128,20 @@ module phase_decode (
     logic seen_first, based, decode;
     assign decode = running && (seen_first || cycle_index == 3'd1);
 
-    // Prediction in 1/64 period: the last phase plus the step of P, or the restart estimate. Cycle 0
-    // divides by N_int from about the restart lag after REF, so the first word reads about
+    // Prediction in 1/64 period: the last phase plus the step of P and the drift, or the restart estimate.
+    // The band search and gain readings run the DCO open loop up to half a period a reference off, which
+    // the step of P alone leaves out, so while track_drift is high the drift (the last placed increment
+    // less its step of P) is carried in the anchor, registered with the phase. In closed loop it stays 0.
+    // Cycle 0 divides by N_int from about the restart lag after REF, so the first word reads about
     // 1.5 - alpha + lag periods, to within half a period plus the lag's own error.
-    logic signed [13:0] theta_abs, base;
+    logic signed [13:0] theta_abs, anchor, base;
     logic signed [13:0] predicted, first_guess, step_rounded;
+    logic signed [13:0] increment;
+    logic signed [5:0]  drift, drift_next;
+    logic               placed_before;
     assign step_rounded = 14'((p_step + 15'sd32) >>> 6);
     assign first_guess  = 14'sd96 - 14'(({1'b0, frac} + 25'd131072) >> 18) + 14'(restart_lag);
-    assign predicted    = seen_first ? theta_abs + step_rounded : first_guess;
+    assign predicted    = seen_first ? anchor + step_rounded : first_guess;
 
     // Coarse fraction in eighths of a period, from the sixteenth thresholds
     logic [3:0] eighths;
@@ -194,6 +201,21 @@ module phase_decode (
     assign placed        = decode && word_ok && found;
     assign word_used     = placed && based;
 
+    // Drift from two placed words in a row, held through a word that can't be placed, limited to 3/8 period
+    assign increment = measured - theta_abs - step_rounded;
+    always_comb begin
+        drift_next = drift;
+        if (!track_drift) begin
+            drift_next = '0;
+        end else if (placed && placed_before && seen_first) begin
+            if (increment > 14'sd24)       drift_next = 6'sd24;
+            else if (increment < -14'sd24) drift_next = -6'sd24;
+            else                           drift_next = 6'(increment);
+        end else if (!seen_first) begin
+            drift_next = '0;
+        end
+    end
+
     always_comb begin
         if (!placed) begin
             theta_whole = predicted - base;
@@ -209,6 +231,9 @@ module phase_decode (
             seen_first <= 1'b0;
             based      <= 1'b0;
             theta_abs  <= '0;
+            anchor     <= '0;
+            drift      <= '0;
+            placed_before <= 1'b0;
             base       <= '0;
             theta      <= '0;
             slip       <= 1'b0;
@@ -217,6 +242,8 @@ module phase_decode (
         end else if (!decode) begin
             seen_first <= running && seen_first;
             based      <= running && based;
+            drift      <= '0;
+            placed_before <= 1'b0;
             slip       <= 1'b0;
             miss       <= 1'b0;
             bad_word   <= 1'b0;
@@ -227,6 +254,9 @@ module phase_decode (
             miss       <= !placed;
             bad_word   <= !word_ok;
             theta_abs  <= placed ? measured : predicted;
+            anchor     <= (placed ? measured : predicted) + 14'(drift_next);
+            drift      <= drift_next;
+            placed_before <= placed;
             if (placed && !based) begin
                 based <= 1'b1;
                 base  <= rounded;

@@ -1,6 +1,8 @@
 // Start-up and standby sequencer.
 // After reset the DCO free-runs at the preset codes with the divider held (IDLE). Start closes the loop at
 // once: the divider is released on a REF rising edge and the first word it produces sets the phase base.
+// Measure releases the divider with the loop open and the codes still following the presets, so that the
+// calibration can read the DCO's frequency from the phase words.
 // Standby stops the DCO and TDC and holds the divider, the codes and the integral; wake starts the DCO,
 // releases the divider WAKE_REFS references later on a REF edge and closes the loop on the held integral.
 //
@@ -15,19 +17,22 @@ module sequencer #(
     input  logic       rst_n,
     input  logic       start,
     input  logic       standby,
-    output logic [1:0] state,
+    input  logic       measure,
+    output logic [2:0] state,
     output logic       dco_en,
     output logic       tdc_en,
     output logic       div_rst_n,
+    output logic       idle,
     output logic       load_presets,
     output logic       closed,
     output logic       average
 );
 
-    localparam logic [1:0] IDLE    = 2'd0;
-    localparam logic [1:0] RUN     = 2'd1;
-    localparam logic [1:0] STANDBY = 2'd2;
-    localparam logic [1:0] WAKE    = 2'd3;
+    localparam logic [2:0] IDLE    = 3'd0;
+    localparam logic [2:0] RUN     = 3'd1;
+    localparam logic [2:0] STANDBY = 3'd2;
+    localparam logic [2:0] WAKE    = 3'd3;
+    localparam logic [2:0] MEASURE = 3'd4;
 
     logic [3:0] wait_count;
 
@@ -48,6 +53,13 @@ module sequencer #(
                 IDLE: if (start) begin
                     state     <= RUN;
                     div_rst_n <= 1'b1;
+                end else if (measure) begin
+                    state     <= MEASURE;
+                    div_rst_n <= 1'b1;
+                end
+                MEASURE: if (!measure) begin
+                    state     <= IDLE;
+                    div_rst_n <= 1'b0;
                 end
                 RUN: if (!start) begin
                     state     <= IDLE;
@@ -67,12 +79,17 @@ module sequencer #(
                         wait_count <= wait_count + 4'd1;
                     end
                 end
+                default: begin
+                    state     <= IDLE;
+                    div_rst_n <= 1'b0;
+                end
             endcase
         end
     end
 
-    assign load_presets = (state == IDLE);
+    assign idle         = (state == IDLE);
+    assign load_presets = (state == IDLE) || (state == MEASURE);
     assign closed       = (state == RUN);
-    assign average      = (state == RUN) && div_rst_n;
+    assign average      = ((state == RUN) || (state == MEASURE)) && div_rst_n;
 
 endmodule

@@ -80,7 +80,20 @@ def test_corner_log_known_figures():
     assert result["cell_area"] == pytest.approx(545.26, abs=0.01)
     assert result["utilization"] == pytest.approx(52.0)
     assert result["power_w"] == pytest.approx(3.085e-4)
+    assert result["leakage_w"] == pytest.approx(3.947e-6)
     assert result["die"] == pytest.approx((36.746, 36.746))
+
+
+def test_cells_without_liberty_fail():
+    text = case("flow_sta_slow.log").replace("untimed_instances 0", "untimed_instances 20904")
+    with pytest.raises(FlowError, match="no Liberty cell"):
+        flow_bench.parse_corner_log(text)
+
+
+def test_missing_untimed_count_fails():
+    text = case("flow_sta_slow.log").replace("untimed_instances 0\n", "")
+    with pytest.raises(FlowError, match="untimed"):
+        flow_bench.parse_corner_log(text)
 
 
 def test_worst_picks_the_lower_slack_in_either_order():

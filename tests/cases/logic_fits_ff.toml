@@ -1,0 +1,34 @@
+# Made by benches/freeze_fits.py from the fits of an ff loop bench run (signoff sim signoff/akeclk.toml loop --corner ff) on a copy of the tree at commit bbe29eb.
+corner = "ff"
+vdd = 0.735
+
+[dco]
+t0_s = 8.571913218668826e-11
+tau_s = [1.2386390381781576e-12, 2.475946341745668e-12, 5.046900647701029e-12, 1.0064091046635115e-11, 2.0168802651894168e-11, 4.023647914064057e-11, 7.999231062880766e-11]
+tau_fine_s = 1.3359187390152715e-13
+hidden_s = 1.2298125128286209e-11
+beta_per_s = -201896570.90880248
+worst_fit_error = 0.0029601134530943263
+# measured (coarse, fine, period in s)
+table = [
+    [0, 0, 8.573672574148445e-11],
+    [0, 64, 9.298484465869746e-11],
+    [1, 0, 8.677997182510883e-11],
+    [2, 0, 8.784522154769365e-11],
+    [4, 0, 9.008072320009214e-11],
+    [7, 0, 9.335887049745516e-11],
+    [8, 0, 9.449966309902694e-11],
+    [16, 0, 1.034628230398383e-10],
+    [31, 0, 1.2034252142625224e-10],
+    [32, 0, 1.215689194205658e-10],
+    [63, 64, 1.6547571370098132e-10],
+    [64, 0, 1.582403500738608e-10],
+    [91, 19, 1.918234789192247e-10],
+    [91, 51, 1.9618037360909265e-10],
+    [127, 0, 2.3067735756610296e-10],
+    [127, 64, 2.397569995809145e-10],
+]
+
+[tdc]
+step_s = 4.1870577690156795e-12
+offset_s = 1.8470854276354783e-10

@@ -1,0 +1,153 @@
+"""The logic bench's reading and judging of its cases."""
+
+import json
+
+import pytest
+
+import logic_bench
+from logic_bench import judge, summary
+
+COLD = {"lock_refs": 700, "held": True, "cal_failed": 0, "lock_lost": 0, "refused": 0, "coarse": 38,
+        "expected_coarse": 38, "fine_gain": 537, "model_fine_gain": 537, "gt_code": 16, "model_gt_code": 16}
+
+
+def record(name, figures):
+    return json.dumps({"case": name, "figures": figures})
+
+
+def test_cold_start_known_answer():
+    passed, text = judge("cold_20.625", record("cold_20.625", COLD))
+    assert passed, text
+    assert text == "lock 2.80 us, coarse 38, fine gain 537, g_T 16"
+
+
+@pytest.mark.parametrize("change", [
+    {"lock_refs": None}, {"lock_refs": 2501}, {"held": False}, {"cal_failed": 1}, {"refused": 1},
+    {"coarse": 40}, {"coarse": 36}, {"fine_gain": 480}, {"fine_gain": 600}, {"gt_code": 12}, {"gt_code": 20},
+    {"gt_code": 0},
+])
+def test_cold_start_misses(change):
+    passed, _ = judge("cold_18.3", record("cold_18.3", {**COLD, **change}))
+    assert not passed
+
+
+def test_tolerances_pass_at_their_edges():
+    for change in ({"coarse": 37}, {"coarse": 39}, {"fine_gain": 590}, {"fine_gain": 484}, {"gt_code": 13},
+                   {"gt_code": 19}):
+        assert judge("cold_25.7", record("cold_25.7", {**COLD, **change}))[0], change
+
+
+def test_standby_relock_limit():
+    figures = {**COLD, "stopped": True, "codes_held": True, "relock_refs": 75, "relock_held": True}
+    passed, text = judge("standby_wake", record("standby_wake", figures))
+    assert passed and text.startswith("relock 300 ns")
+    assert not judge("standby_wake", record("standby_wake", {**figures, "relock_refs": 76}))[0]
+    assert not judge("standby_wake", record("standby_wake", {**figures, "codes_held": False}))[0]
+    assert not judge("standby_wake", record("standby_wake", {**figures, "stopped": False}))[0]
+
+
+def test_reset_must_land_in_the_search():
+    figures = {**COLD, "busy_before_reset": 1, "reset_clean": True}
+    assert judge("reset_in_search", record("reset_in_search", figures))[0]
+    assert not judge("reset_in_search", record("reset_in_search", {**figures, "busy_before_reset": 0}))[0]
+    assert not judge("reset_in_search", record("reset_in_search", {**figures, "reset_clean": False}))[0]
+
+
+def test_random_phase_takes_the_worst_close():
+    figures = {"first_lock_refs": 500, "closes": [30, 150, 41]}
+    passed, text = judge("random_phase", record("random_phase", figures))
+    assert passed and "after 150 references" in text
+    assert not judge("random_phase", record("random_phase", {**figures, "closes": [151, 30]}))[0]
+    assert not judge("random_phase", record("random_phase", {**figures, "closes": [30, None]}))[0]
+    assert not judge("random_phase", record("random_phase", {**figures, "closes": []}))[0]
+
+
+OUT = {"done_refs": 180, "cal_failed": 1, "locked": 0, "locked_later": 0, "dco_en": 1, "coarse": 0,
+       "best_coarse": 0, "codes_still": True}
+
+
+def test_out_of_range_must_end_flagged_and_safe():
+    passed, text = judge("out_of_range", record("out_of_range", OUT))
+    assert passed and text == "flagged after 180 references at coarse 0"
+    for change in ({"done_refs": None}, {"cal_failed": 0}, {"locked_later": 1}, {"dco_en": 0}, {"coarse": 1},
+                   {"codes_still": False}):
+        assert not judge("out_of_range", record("out_of_range", {**OUT, **change}))[0], change
+
+
+@pytest.mark.parametrize("text", [
+    None, "", "not json", "[]", json.dumps({"case": "cold_18.3", "figures": COLD}),
+    json.dumps({"case": "cold_20.625"}), record("cold_20.625", {k: v for k, v in COLD.items() if k != "coarse"}),
+    record("cold_20.625", {**COLD, "lock_refs": "seven"}),
+    json.dumps({"case": "cold_20.625", "error": "coarse is x at reference 12"}),
+])
+def test_missing_or_garbled_result_fails(text):
+    passed, _ = judge("cold_20.625", text)
+    assert not passed
+
+
+def test_summary_counts_every_miss():
+    lines = summary({"a": (True, "fine"), "b": (False, "late"), "c": (False, "no result")})
+    assert lines[-2:] == ["cases = 3", "failures = 2"]
+    assert lines[1].split()[:2] == ["b", "FAIL"]
+    assert all(" = " not in line for line in lines[:-2])
+
+
+def test_every_case_has_a_rule():
+    assert set(logic_bench.CASES) == set(logic_bench.RULES)
+    import logic_cases
+    assert set(logic_bench.CASES) == set(logic_cases.CASES)
+
+
+def test_decode_words_match_the_loop_bench_fold():
+    from logic_cases import decode_words
+    # the tt fits' step and offset: the loop bench wrote 528, 38 and 0 for 20.625
+    assert decode_words(20.625, 5.877549757482731e-12, 1.825601313199428e-10) == (528, 38, 0)
+    period, lag, offset = decode_words(18.3, 5.877549757482731e-12, 1.825601313199428e-10)
+    assert period == round(16 * 4e-9 / 18.3 / 5.877549757482731e-12)
+    assert -32 <= offset <= 31
+
+
+def test_a_top_that_does_not_build_fails_every_case(tmp_path, monkeypatch):
+    def broken(work):
+        raise logic_bench.BenchError("iverilog failed")
+    monkeypatch.setattr(logic_bench, "build", broken)
+    results, top = logic_bench.run_cases(tmp_path)
+    assert top is None
+    assert set(results) == set(logic_bench.CASES)
+    assert not any(passed for passed, _ in results.values())
+    assert summary(results)[-1] == f"failures = {len(logic_bench.CASES)}"
+
+
+def test_like_pair_period_within_one_percent():
+    figures = {**COLD, "period_error_at_16": -0.004, "period_error_worst": 0.009}
+    passed, text = judge("r3_ff_18.3", record("r3_ff_18.3", figures))
+    assert passed and text.startswith("period within 0.90%")
+    assert not judge("r3_ff_18.3", record("r3_ff_18.3", {**figures, "period_error_at_16": -0.011}))[0]
+    assert not judge("r3_ff_18.3", record("r3_ff_18.3", {**figures, "period_error_worst": 0.0101}))[0]
+    assert not judge("r3_ff_18.3", record("r3_ff_18.3", {**figures, "lock_refs": None}))[0]
+
+
+def test_frozen_tt_fits_give_the_loop_bench_figures():
+    # the tt loop bench run that the file was made from printed a 5.878 ps step and presets 38 and 36
+    from logic_cases import load_fits
+    model, step, offset, corner = load_fits(logic_bench.FITS)
+    assert corner == "tt"
+    assert step * 1e12 == pytest.approx(5.878, abs=0.001)
+    assert model.codes_for(20.625 * 250e6) == (38, 36)
+    assert 0 < offset < model.period(38, 36)
+
+
+def test_reset_outputs_count():
+    good = record("reset_outputs", {"unknown_samples": 0, "samples": 2008})
+    passed, text = judge("reset_outputs", good)
+    assert passed and text == "no unknown output in 2008 samples"
+    assert logic_bench.top_unknown(good) == 0
+    bad = record("reset_outputs", {"unknown_samples": 3, "samples": 2008})
+    assert not judge("reset_outputs", bad)[0]
+    assert logic_bench.top_unknown(bad) == 3
+    empty = record("reset_outputs", {"unknown_samples": 0, "samples": 0})
+    assert not judge("reset_outputs", empty)[0]
+    assert logic_bench.top_unknown(empty) is None
+    for text in (None, "garbled", record("reset_outputs", {"samples": 10}),
+                 record("reset_outputs", {"unknown_samples": "0", "samples": 10})):
+        assert logic_bench.top_unknown(text) is None

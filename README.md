@@ -54,8 +54,9 @@ corner.
 | closed-loop bandwidth (MHz) | 7.75 | 7.96 | 7.77 | 6 to 10 | model bench, model |
 | jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 1.31 / 0.57 / 1.91 | 1.35 / 0.80 / 2.25 | 1.32 / 0.45 / 1.71 | total at most 5 at ss | model bench, model; no DCO noise term yet |
 | DCO power at 6.25 GHz (mW) | 0.73 | 0.45 | 1.20 | | dco bench, transistors |
-| logic after routing: worst slack slow / fast (ps) | -3493 / -832 | | | at least 0 | flow bench, OpenROAD on the kit's slow and fast Liberty |
-| logic: routing violations, cells, area | 0, 20,904, 2,250 um2 | | | 0 | flow bench |
+| logic after routing: worst slack slow / fast (ps) | -1,435 / -140 | | | at least 0 | flow bench on akeclk_core with SLVT cells, `signoff sim` in a copy of the tree; OpenROAD on the kit's slow and fast Liberty |
+| logic: routing violations, cells, area, power | 0, 20,278, 2,200 um2, 1.99 mW | | | 0 | same flow bench run |
+| logic bench: cases failed of those run | 2 of 11 | | | 0 | logic bench, akeclk_top under cocotb around the model's blocks at the tt fits, run by hand in this tree |
 | logic: unknown outputs after reset | 0 | | | 0 | logic bench, Icarus |
 
 The closed loop reaches and holds lock at tt: the logic's own flag rose at reference 21 of the settling run

@@ -14,9 +14,9 @@ configuration and must not mix two versions.
 ## How the block is built
 
 Yosys reads the SystemVerilog through its built-in slang frontend (`SYNTH_HDL_FRONTEND = slang`) and maps to
-the RVT cells at the slow corner (`CORNER = WC`). We replaced the platform's Kogge-Stone adder map with
-yosys's own adders and Booth multipliers, because ABC did not finish on this design with the former
-(doc/notes/flow-synthesis-abc.md).
+the kit's super-low-threshold (SLVT) cells at the slow corner (`CORNER = WC`). We replaced the platform's
+Kogge-Stone adder map with yosys's own adders and Booth multipliers, because ABC did not finish on this design
+with the former (doc/notes/flow-synthesis-abc.md).
 
 Placement and repair see two corners at once, so setup is fixed at the slow one and hold at the fast one:
 
@@ -42,6 +42,20 @@ straps). flow/pins.tcl puts the pins on the side of the block that they face:
 | top | coarse, fine (to the DCO code drivers) |
 | right | p, div_rst_n (to the divider) |
 | free | configuration, presets, requests, status |
+
+## Cell library
+
+The whole block uses the SLVT cells (`ASAP7_USE_VT = SLVT`), which the platform supports at every step from
+synthesis to fill. With the default RVT cells the loop filter's register-to-register path took 6.3 ns at the
+slow corner against one reference of 4 ns, which the flow's repair could not recover. With SLVT cells, which
+have the same footprints and pins, the same path takes about 3.8 ns, but they leak far more. Leakage is
+included in `power_logic_mw` and printed on its own as `leakage_logic_mw`. It rises about 90 times, to
+0.12 mW of the block's 1.99 mW at typical, which the 3 mW budget of the logic still holds. The specification
+sets no threshold flavour for the logic, so the datasheet gives the logic's power with these cells.
+
+The platform derives every Liberty, LEF, GDS, tie, tap and fill name from `ASAP7_USE_VT`, so the flavour is
+set in one place. The bench asks the flow for its Liberty lists (`make print-SLOW_LIB_FILES` and the like), so
+it always times the routed block with the same cells' libraries.
 
 ## Timing constraints
 
@@ -74,38 +88,52 @@ committed SDC, propagates the clock and applies the 5% derate. It prints:
 | cells, area_um2 | logic cells and their area, without fill and tap cells |
 | die_area_um2, utilization_pct | the floorplan |
 | power_logic_mw | typical Liberty (0.7 V), 250 MHz, 0.2 toggles per REF period on every signal net |
+| leakage_logic_mw | the leakage part of power_logic_mw |
 
 Power uses one global activity because OpenSTA's propagated activity overstates arithmetic logic
 (doc/notes/flow-power-activity.md). It is an estimate of this kind, not a figure from simulation.
+
+Each session first checks that every placed logic cell found its Liberty cell among the files loaded. A
+cell without one drops its arcs out of the timing graph, and the slack then reads optimistic (with the RVT
+layout timed against the SLVT files, all 20,904 cells were missing and both slacks read infinite). Any such
+cell stops the bench.
 
 A missing report, a line it can't read, a failed flow step or a failed timing session stops the bench with
 an error, so it never prints a figure it did not measure.
 
 ## Results
 
-The table gives the flow bench's figures from its first complete run on the loop RTL, through
-`signoff sim signoff/akeclk.toml flow` on four threads while the machine carried other simulations. All
-come from the routed layout of the synthesised logic with RCX parasitics.
+The table gives the flow bench's figures from its run with SLVT cells, through
+`signoff sim signoff/akeclk.toml flow` on four threads while the machine carried other simulations, beside
+those of the first complete run with RVT cells. All come from the routed layout of the synthesised logic with
+RCX parasitics.
 
-| figure | value | limit |
-|---|---|---|
-| slack_slow_ps (setup -3,493, hold +57.9) | -3,493 | at least 0 |
-| slack_fast_ps (setup -832, hold +23.1) | -832 | at least 0 |
-| violations | 0 | 0 |
-| electrical_slow, electrical_fast | 0, 0 | |
-| cells | 20,904 | |
-| area_um2 | 2,250 | |
-| die_area_um2 (71.1 um square), utilization_pct | 5,059, 51 | |
-| power_logic_mw | 1.47 | 3.0 budgeted |
+| figure | SLVT | RVT | limit |
+|---|---|---|---|
+| slack_slow_ps (setup, hold) | -1,435 (-1,435, +37.2) | -3,493 (-3,493, +57.9) | at least 0 |
+| slack_fast_ps (setup, hold) | -140 (-140, +17.8) | -832 (-832, +23.1) | at least 0 |
+| violations | 0 | 0 | 0 |
+| electrical_slow, electrical_fast | 0, 0 | 0, 0 | |
+| cells | 20,278 | 20,904 | |
+| area_um2 | 2,200 | 2,250 | |
+| die_area_um2, utilization_pct | 5,047, 50 | 5,059, 51 | |
+| power_logic_mw | 1.99 | 1.47 | 3.0 budgeted |
+| leakage_logic_mw | 0.119 | 0.0013 | |
 
-Both slack rows miss because of two structures in the RTL, a combinational path from the `frac` input into
-the loop filter's falling-edge registers and a 6.3 ns phase, cancellation and filter chain inside one
-reference. doc/notes/flow-logic-timing.md gives the paths and what would fix them.
+With SLVT cells every register-to-register path meets both corners, the worst by 207 ps at the slow corner.
+Both slack rows still miss, on paths from configuration inputs into the loop filter's falling-edge registers,
+which the SDC gives only 1.6 ns (`frac`, `restart_lag`, `gt_code` and `cancel_en` at the slow corner, `frac`
+and `gt_code` at the fast one). Held in flops
+inside the block on the REF falling edge, the configuration leaves no failing setup path in this layout.
+doc/notes/flow-logic-timing.md gives the paths, the estimate and the cuts that would add margin.
 
-The flow took 54 minutes of wall time. In minutes, synthesis took 1.5, floorplan 1.6, placement 5.5, clock
-tree 3.6, global route with its repair 6.6, detailed route 33, and fill with the final report 1.9. Detailed
-routing is the long step. It spends about 20 CPU minutes on each of its first passes over the whole block,
-so its wall time depends on how many of the four threads the machine can give it
-(doc/notes/flow-route-time.md).
+The SLVT flow took 87 minutes of wall time on a heavily loaded machine. In minutes, synthesis took 3.5,
+floorplan 5.2, placement 8.8, clock tree 5.2, global route with its repair 11.4, detailed route 51, and fill
+with the final report 2.2. Detailed routing is the long step (126 CPU minutes here). Its first passes over the
+whole block cost about 20 CPU minutes each, so its wall time depends on how many of the four threads the
+machine can give it (doc/notes/flow-route-time.md). The first run, with RVT cells, took 54 minutes, 33 of them
+in detailed routing.
+
+The picture below is of the RVT run.
 
 ![Routed akeclk_core: cell outlines and routing on M2 to M6](img/logic_layout.png)

@@ -1,10 +1,23 @@
 # Loop logic
 
-The loop logic (rtl/, top `akeclk_core`) runs on REF. It reads the TDC word and the two sampled divider words,
-turns them into the DCO phase in periods, takes the modulator's accumulated error out of it, and drives the fine
-code through a proportional-integral filter. It also holds the MASH 1-1 that writes the divider's `p`, the lock
-detector and the start-up and standby sequencer. The band search and the g_T estimator are not built yet, so the
-coarse code, the gains, the fine gain and g_T come in as configuration.
+The loop logic (rtl/) runs on REF. Its top, `akeclk_top`, holds the register block, the calibration and
+start-up controller and the loop core. The core (`akeclk_core`) reads the TDC word and the two sampled divider
+words, turns them into the DCO phase in periods, takes the modulator's accumulated error out of it, and drives
+the fine code through a proportional-integral filter. It also holds the MASH 1-1 that writes the divider's `p`,
+the lock detector and the standby sequencer. The closed-loop benches on transistors drive the core directly
+through rtl/akeclk_cosim.sv with the configuration as parameters.
+
+| module | what it does |
+|---|---|
+| config_regs | the register map of doc/registers.md; refuses a write outside a field's range and flags it |
+| calibrator | band search and fine-gain calibration from open-loop readings, as model/loop.py does them |
+| gt_estimator | the g_T estimate by sign-data correlation (M = 31, K = 63) with the lag of R9 |
+| startup | cold start, standby and wake, loss of lock and a calibration that can't succeed |
+| akeclk_core | the loop itself, with an open-loop measuring mode for the calibration |
+
+While the calibration measures, the phase decode adds the DCO's drift over the last reference to its
+prediction, because the open-loop DCO can be half a period a reference off and the step of P alone leaves
+that out. In closed loop the drift term stays zero.
 
 ## Timing
 
@@ -159,6 +172,8 @@ operating point. It must hold `rst_n` low for a few REF periods, then raise `sta
 | rtl/tb/tb_core_reset.sv | no unknown output from reset through run, standby and wake (a planted register without reset fails it) |
 | rtl/tb/tb_core_loop.sv | closed loop around behavioural DCO, TDC, divider and sampler (edge for edge after model/divider.py), with the sampler deciding 50 ps after or 40 ps before the TDC's tap 0, and at the slow and fast corners' TDC steps |
 | benches/logic_cosim.py | the wrapper in ngspice: reset values, presets, p pattern, standby and wake |
+| rtl/tb/tb_config_regs.sv, tb_gt_estimator.sv, tb_startup.sv, tb_top.sv | each refused write, the estimator on known gains and a planted lag, the start-up sequences, cold starts of the top around behavioural blocks |
+| benches/logic_bench.py | akeclk_top under cocotb around the model's blocks at the tt fits (doc/logic_bench.md) |
 
 The closed-loop bench's figures come from behavioural blocks, not transistors. At 5.15625 GHz with dither, a
 6 ps TDC step, a 30 ps sampler skew and a DCO 0.1% off its preset, the loop locks in 27 references; in lock the

@@ -12,3 +12,12 @@
   (segmentation fault) in the behavioural DCO; the function now walks the whole loop and returns once.
 - An async-reset flop does not see a reset that is low from time zero, because no edge occurs. The reset test
   starts with rst_n high and pulls it low at 100 ps, then checks every output from 101 ps on.
+- `$isunknown` of a 115-bit concatenation of the top's outputs returned 1 while every word in it was known.
+  tb_top tests the outputs word by word.
+- A constant compare of a string parameter with a literal of another length aborts iverilog with an assertion
+  in eval_tree.cc. tb_top copies its CASE parameter into a string variable and compares that.
+- A queue of longint filled from a task inside fork ... join_any with disable fork crashed vvp in the estimator
+  bench. Fixed arrays and a loop that stops on `done` run cleanly.
+- Icarus 13 has no `ref` task arguments ("Reference ports not supported yet"), and a `case` on a string
+  argument inside a task fails at run time with an operand width mismatch. tb_startup passes its inputs by
+  number.

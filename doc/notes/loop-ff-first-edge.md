@@ -70,6 +70,14 @@ them for the logic's input pins and their wires. With 1 fF in place of the wire 
 decks ran to the end of their cuts (settling deck 5.1 ns, 215 s of analysis; transistor deck 8 ns, 388 s)
 at chgtol=3e-16, trtol 7 and a 3 ps maximum step, which stay as they are.
 
+In a loop bench run at ff with the load (`signoff sim` in a copy of the tree), the settling run passed the
+first REF edge and then stopped at 6.0298 ns, about 30 ps after the second, with the same message. A cut of
+that deck from 5.85 ns with every saved node written shows the last accepted steps at 1.1 to 1.6 ps, not at
+the maximum, while the tail nodes of many TDC flops (xf19, xf20, xf41, xf42, xf65 among them) fall from 0.60
+to 0.30 V in one 1.5 ps step as REF fires them together. Those nodes carry their wire load, so this stop has
+another cause than the first, and it is still open. The ff transistor deck of the same run went past its old
+stop at 6.30 ns.
+
 The load does not open the way to a larger step. With it, the tt settling deck still stopped at 2.0329 ns
 with a 6 ps maximum, just after the first REF edge as it did without the load, and at 37 ps with 10 ps.
 reltol=2e-3 saved 3% of the time points with the same logged words, too little to be worth a looser
