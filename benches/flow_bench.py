@@ -329,6 +329,12 @@ def run_sta(name, libraries, folder):
 
 
 def main():
+    # The flow is, with the loop benches, one of the long jobs of a sign-off run, so it takes their priority
+    # on a loaded machine. Only root may raise a priority; others run as they are.
+    try:
+        os.nice(-5)
+    except PermissionError:
+        pass
     if "FLOW_HOME" not in os.environ:
         raise FlowError("FLOW_HOME is not set")
     folder = Path(os.environ.get("SIGNOFF_DIR", WORK))
