@@ -194,8 +194,8 @@ bench's own logs, copies of its decks and the model.
      - the loop bench at tt, ss and ff
      - Partly run. Cut copies of both ff decks ran past the first REF edge with the load, where no chgtol or
        trtol setting took both through (doc/notes/loop-ff-first-edge.md). In a loop bench run at ff the
-       settling run then stopped at 6.03 ns, just after the second REF edge, so lock_corners stays
-       pending.
+       settling run then stopped at 6.03 ns, just after the second REF edge, and the transistor run at
+       22.09 ns, so lock_corners stays pending.
    * - V3
      - The status cells of R10 to R12 repeated R1's and said nothing of jitter.
      - misleads the reader

@@ -75,8 +75,8 @@ first REF edge and then stopped at 6.0298 ns, about 30 ps after the second, with
 that deck from 5.85 ns with every saved node written shows the last accepted steps at 1.1 to 1.6 ps, not at
 the maximum, while the tail nodes of many TDC flops (xf19, xf20, xf41, xf42, xf65 among them) fall from 0.60
 to 0.30 V in one 1.5 ps step as REF fires them together. Those nodes carry their wire load, so this stop has
-another cause than the first, and it is still open. The ff transistor deck of the same run went past its old
-stop at 6.30 ns.
+another cause than the first, and it is still open. The ff transistor deck of the same run went past its old stop at 6.30 ns and stopped the same way at
+22.09 ns, just after the sixth REF edge.
 
 The load does not open the way to a larger step. With it, the tt settling deck still stopped at 2.0329 ns
 with a 6 ps maximum, just after the first REF edge as it did without the load, and at 37 ps with 10 ps.
