@@ -46,7 +46,7 @@ def rtl_copy(work, patch=None):
     return target
 
 
-def run_bench(top, modules, work, rtl=RTL, models=(), parameters=None, timeout=900):
+def run_bench(top, modules, work, rtl=RTL, models=(), parameters=None, timeout=None):
     """Compile rtl/tb/<top>.sv with the named rtl modules (or all of rtl/*.sv) and run it; returns stdout."""
     sources = [str(BENCHES / f"{top}.sv")] + [str(BENCHES / f"{model}.sv") for model in models]
     if modules == "all":

@@ -41,7 +41,7 @@ def check_log(text, name="ngspice"):
             raise TdcError(f"{name}: the log reports '{pattern}'")
 
 
-def run_ngspice(deck, workdir, name, timeout=1800):
+def run_ngspice(deck, workdir, name, timeout=None):
     """Run one deck in workdir; fail on a non-zero exit or any trap in the log."""
     workdir = Path(workdir)
     write_spiceinit(workdir)

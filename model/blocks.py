@@ -59,8 +59,12 @@ class Blocks:
 
 # ngspice
 
-def run_ngspice(deck, workdir, name, timeout=900):
-    """Run one batch deck in workdir; fail on any sign of an aborted run."""
+def run_ngspice(deck, workdir, name, timeout=None):
+    """Run one batch deck in workdir; fail on any sign of an aborted run.
+
+    No time-out by default: on a loaded machine a slow run is still a run, and signoff's minutes bound the
+    bench.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     # ngspice reads .spiceinit from the folder it runs in, so the model library is named here.

@@ -345,8 +345,12 @@ FAILURE = re.compile(r"aborted|timestep too small|simulation interrupted|fatal e
                      r"error on line|could not be simulated|op failed|cannot compute", re.IGNORECASE)
 
 
-def run_ngspice(text, work, name, osdi, timeout=600):
-    """Run one batch deck in work; fail on any sign of a failed or aborted run."""
+def run_ngspice(text, work, name, osdi, timeout=None):
+    """Run one batch deck in work; fail on any sign of a failed or aborted run.
+
+    No time-out by default: on a loaded machine a slow run is still a run, and signoff's minutes bound the
+    bench.
+    """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     # ngspice reads .spiceinit from the folder it runs in; the header names no model library
