@@ -230,7 +230,9 @@ bench's own logs, copies of its decks and the model.
      - one timed CI run
      - Partly run. The tt settling run took 59.5 CPU-minutes over 25 references and the transistor run
        30.4 (budgets 89.4 for the whole bound and 31.4), and the whole .ci/run took 5,980 s on 8 cores (R11).
-       No simulator setting lowers the time points: a 6 or 10 ps maximum step still stops at the first REF
+       A .ci/run of commit a902df8 took 5,913 s of wall time and 40,145 CPU-seconds, with the tt and ss
+       settling runs at 67.9 and 63.9 CPU-minutes. The bench helpers no longer kill a run by seconds
+       (doc/notes/model-run-timeouts.md). No simulator setting lowers the time points: a 6 or 10 ps maximum step still stops at the first REF
        edge with the sampler loads, and reltol=2e-3 saves 3%. The total CPU is still far above what 2 cores
        could run in two hours, and the frequency-step runs wait for a cheaper settling run (a TDC enabled
        only around the REF edge is the next step).

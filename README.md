@@ -43,10 +43,10 @@ corner.
 | TDC range (ps), -40 / 125 C | 379 / 455 | 502 / 611 | 295 / 353 | at least 260 | tdc bench, transistors |
 | TDC worst DNL over 16 mismatch seeds (LSB) | 0.231 | 0.249 | 0.215 | at most 0.5 | tdc_mismatch bench, transistors with a sensitivity model of each flop's offset |
 | divider wrong counts, sampler word errors | 0, 0 | 0, 0 | 0, 0 | | div bench, transistors |
-| settling run: lock declared at reference (model for the same start), held to the run's end | 21 (17), held 4 | 25 (29), held 4 | stops at 2.10 ns, 'Timestep too small' | lock | loop bench settling run in .ci/run; TDC, sampler and output buffer transistors, DCO and divider behavioural |
-| settling run: references run of the model's bound, CPU (min) | 25 of 36, 59.5 | 29 of 35, 63.3 | | | loop bench settling run in .ci/run |
-| settling run: logic's phase against the model's for the same start (RMS over peak) | 3.32 % | 13.86 % | | | loop bench settling run against model/loop.py; includes the modulator's pattern, so it is not the specification's step comparison |
-| ten references on transistors: divider cycles counted right | 10 of 10 | 10 of 10 | stops at 6.30 ns, 'Timestep too small' | all | loop bench transistor run in .ci/run |
+| settling run: lock declared at reference (model for the same start), held to the run's end | 25 (24), held 4 | 26 (30), held 4 | stops at 6.03 ns, 'Timestep too small' | lock | loop bench settling run in .ci/run; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4 |
+| settling run: references run of the model's bound, CPU (min) | 29 of 43, 67.9 | 30 of 36, 63.9 | | | loop bench settling run in .ci/run |
+| settling run: lock error against the model's for the same start, twelve references (RMS over the model's RMS) | 23.3 % | 42.4 % | | at most 20 % | loop bench settling run against model/loop.py |
+| ten references on transistors: divider cycles counted right | 10 of 10 | 10 of 10 | stops at 22.09 ns, 'Timestep too small' | all | loop bench transistor run in .ci/run |
 | ten references on transistors: code move after a 60 ps REF step | +5 LSB (right sign) | +5 LSB (right sign) | | positive | loop bench transistor run in .ci/run |
 | relock after standby (ns) | 164 | 140 | 280 | at most 300 | model bench, model |
 | cold lock (us) | 1.10 | 1.10 | 1.10 | at most 10 | model bench, model |
@@ -54,22 +54,26 @@ corner.
 | closed-loop bandwidth (MHz) | 7.75 | 7.96 | 7.77 | 6 to 10 | model bench, model |
 | jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 1.31 / 0.57 / 1.91 | 1.35 / 0.80 / 2.25 | 1.32 / 0.45 / 1.71 | total at most 5 at ss | model bench, model; no DCO noise term yet |
 | DCO power at 6.25 GHz (mW) | 0.73 | 0.45 | 1.20 | | dco bench, transistors |
-| logic after routing: worst slack slow / fast (ps) | -1,435 / -140 | | | at least 0 | flow bench on akeclk_core with SLVT cells, `signoff sim` in a copy of the tree; OpenROAD on the kit's slow and fast Liberty |
-| logic: routing violations, cells, area, power | 0, 20,278, 2,200 um2, 1.99 mW | | | 0 | same flow bench run |
-| logic bench: cases failed of those run | 2 of 11 | | | 0 | logic bench, akeclk_top under cocotb around the model's blocks at the tt fits, run by hand in this tree |
+| logic after routing: worst slack slow / fast (ps) | -1,470 / -165 | | | at least 0 | flow bench in .ci/run (commit a902df8), akeclk_core on SLVT cells; OpenROAD on the kit's slow and fast Liberty |
+| logic: routing violations, cells, area, power | 0, 20,439, 2,218 um2, 2.04 mW | | | 0 | same flow bench run |
+| logic bench: cases failed of those run | 2 of 11 | | | 0 | logic bench in the same .ci/run, akeclk_top under cocotb around the model's blocks at the tt fits |
 | logic: unknown outputs after reset | 0 | | | 0 | logic bench, Icarus |
 
-The closed loop reaches and holds lock at tt: the logic's own flag rose at reference 21 of the settling run
-and held until the run ended itself three references later, and the ten references on transistors counted
-every divider cycle right and corrected a late REF edge with the right sign. At ss the settling run locked at
-reference 25 and the transistor run counted and corrected right as well, though the logic's sticky decode
-flags show one word that could not be placed (by reference 8) and one whose sample was moved (by reference 11)
-during acquisition. At ff both loop runs still stop with 'Timestep too small' just after a REF edge
-(doc/notes/loop-ff-first-edge.md). How the settling run is started, bounded and ended is in doc/loop.md.
+The closed loop reaches and holds lock at tt and ss. At tt the logic's own flag rose at reference 25 of the
+settling run (the model for the same start gave 24) and held until the run ended itself, and the ten
+references on transistors counted every divider cycle right and corrected a late REF edge with the right
+sign. ss locked at reference 26 (model 30) and counted and corrected right as well, but during acquisition the
+decode could not place the words of references 7 to 9 and moved the one of 10 (doc/notes/loop-ss-decode-flags.md),
+which is where its lock error leaves the model's. At tt the lock error stays within one TDC step of the
+model's at every reference, yet over the twelve-reference window that is 23% of the response's RMS. At ff
+the sampler outputs now carry the logic's input load and both runs pass the first REF edge, but the settling
+run stops at the second and the transistor run at the sixth (doc/notes/loop-ff-first-edge.md). How the
+settling run is started, bounded, ended and compared with the model is in doc/loop.md.
 
 The block figures at -40 and 125 C come from `signoff sim signoff/akeclk.toml dco --corner C --at temp=T`
 runs; the model figures from `signoff sim signoff/akeclk.toml model --corner C` runs made for this table;
-the loop figures from the loop bench in one .ci/run of this tree, in a fresh clone. The jitter row has no
+the loop figures from the loop bench in one .ci/run of commit a902df8 in a fresh clone (5,913 s of wall time
+and 40,145 CPU-seconds on 8 cores), whose loop benches are those of this tree. The jitter row has no
 total yet because the DCO's own noise has not been simulated; the relock stretch (200 ns) is missed at ff.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed with their
@@ -95,8 +99,8 @@ The tests:
 
 Both set up build/venv from requirements.txt on first use and put it first on PATH, so they work in a fresh
 clone. The loop runs about 8 minutes of block fits and then its two runs in parallel, and prints the CPU
-budget of each before it starts and the CPU it took after (at tt, 59.5 CPU-minutes for the settling run
-and 30.4 for the transistor run). `make signoff` runs the whole
+budget of each before it starts and the CPU it took after (at tt, 67.9 CPU-minutes for the settling run
+and 30.9 for the transistor run). `make signoff` runs the whole
 sign-off on every configuration in signoff/, and .ci/run does what CI does: it builds the environment and
 the logic, runs the sign-off and the tests, and prints its wall time and the CPU time of all its processes.
 

@@ -73,24 +73,27 @@ expected (400 a nanosecond for the settling deck and 345 for the transistor deck
 point, both measured on the tt decks. After it, the bench prints the CPU that each run took, its time
 points and the cost a device and point.
 
-The tt figures below come from the loop bench in one .ci/run of this tree (transistors for the TDC, sampler
-and output buffer in the settling run and for every block in the transistor run):
+The figures below come from the loop bench in one .ci/run of commit a902df8 in a fresh clone, with the 60 ps
+step and the sampler loads (transistors for the TDC, sampler and output buffer in the settling run and for
+every block in the transistor run):
 
-| run | devices | references | time points | CPU (min) | CPU a device and point (us) | budget before the run (min) |
-|---|---|---|---|---|---|---|
-| settling | 1,808 | 25 of 36 | 41,725 | 59.5 | 47.3 | 89.4 for all 36 |
-| transistor | 2,259 | 10 | 16,663 | 30.4 | 48.5 | 31.4 |
+| run | corner | devices | references | time points | CPU (min) | CPU a device and point (us) | budget before the run (min) |
+|---|---|---|---|---|---|---|---|
+| settling | tt | 1,808 | 29 of 43 | 48,771 | 67.9 | 46.2 | 106.3 for all 43 |
+| settling | ss | 1,808 | 30 of 36 | 49,114 | 63.9 | 43.2 | 89.4 for all 36 |
+| transistor | tt | 2,259 | 10 | 16,662 | 30.9 | 49.3 | 31.4 |
+| transistor | ss | 2,259 | 10 | 16,396 | 29.6 | 48.0 | 31.4 |
 
-The settling run raised the logic's lock flag at reference 21 and ended itself at reference 24. The model
-for the grid of starts gave 23 to 30 (none from +-0.5 period), and for the remainder the run actually had
-(0.22 period) it gave 17. The model's reference moves by several references between nearby starts, because
-the modulator's pattern decides when eight words in a row first fall inside the window, so the bound is
-taken over the whole grid rather than from one start. Over its references the logic's phase followed the
-model's within 3.32% RMS of its peak.
+The tt settling run raised the logic's lock flag at reference 25 (the model for the same start, a remainder
+of 0.22 period, gave 24) and ss at 26 (model 30). The model for the grid of starts gave 13 to 37 at tt, so
+the bound is taken over the whole grid rather than from one start: the model's reference moves by several
+references between nearby starts, because the modulator's pattern decides when eight words in a row first
+fall inside the window. The phase step comparison read 23.3% at tt and 42.4% at ss. At tt every reference of
+the window is within one TDC step (0.03 period) of the model, an RMS of 0.023 period against the response's
+0.099. At ss the decode could not place three words (doc/notes/loop-ss-decode-flags.md). At ff the settling
+run stopped at 6.03 ns and the transistor run at 22.09 ns (doc/notes/loop-ff-first-edge.md).
 
 The settling run is the longest job of a sign-off run, so the bench raises its own priority and that of its
-ngspice runs where it may (nice -5). The run above was made before the bench did so: with every corner's
-loop, the flow and the block benches sharing 8 cores, its ngspice runs got about 80% of a core until their
-priority was raised by hand 30 minutes in, and a full core after. The loop bench at tt took 76 minutes from
-its start to its figures, 9.5 of them in the block fits. A machine with 2 cores can't run the sign-off within
-CI's two hours.
+ngspice runs where it may (nice -5), and so does the flow bench. In the .ci/run above the tt loop bench took
+80 minutes from its start to its figures, the spec check 87 minutes and the fault reruns 10 more, of 98 in all. Its processes used
+40,145 CPU-seconds (11.2 CPU-hours), so a machine with 2 cores can't run the sign-off within CI's two hours.
