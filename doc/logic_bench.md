@@ -81,8 +81,12 @@ Failure cause 2 is a fine bank that does not tune (the STATUS register's failure
 Before the drift term, cold_20.625 and the three cases that start from it missed too: the band search read the
 DCO at coarse 36, 0.53 period a reference fast, as slow and searched the wrong way, because the prediction
 left the open-loop drift out. At N = 25.7 the gain readings at fine 16 and 48 run 0.26 and 0.45 period a
-reference from the target, and the slope of the second reads 0.37. The misses stay in the bench until the
-logic passes them.
+reference from the target, and the slope of the second reads 0.37. A traced run of cold_25.7 shows why.
+The open-loop decode places words only within about six periods of its base. At fine 48 the phase leaves
+that range after about 13 references, and from then on every word is missed and the phase coasts on
+the last drift, which the decode limits to 3/8 period a reference. A copy with the limit raised to 5/8
+coasted at the right slope but still failed the same two cases, so the calibrator itself must take its
+slopes from the words inside that range. The misses stay in the bench until the logic passes them.
 
 ## Planted fault
 
