@@ -54,7 +54,7 @@ def run_bench(top, modules, work, rtl=RTL, models=(), parameters=None, timeout=N
     else:
         sources += [str(rtl / f"{module}.sv") for module in modules]
     binary = work / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary), "-s", top]
+    command = ["iverilog", "-g2012", "-I", str(BENCHES), "-o", str(binary), "-s", top]
     command += [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
     built = subprocess.run(command + sources, capture_output=True, text=True, timeout=300)
     if built.returncode != 0:

@@ -121,7 +121,7 @@ def logic_theta(work, **parameters):
     sources = [CASES / "model_theta_tb.sv", ROOT / "rtl" / "tb" / "model_dco.sv",
                ROOT / "rtl" / "tb" / "model_divider.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
     binary = work / "theta.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary), "-s", "model_theta_tb"]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl" / "tb"), "-o", str(binary), "-s", "model_theta_tb"]
     command += [f"-Pmodel_theta_tb.{name}={value}" for name, value in parameters.items()]
     built = subprocess.run(command + [str(s) for s in sources], capture_output=True, text=True, timeout=300)
     assert built.returncode == 0, built.stderr

@@ -36,7 +36,7 @@ def run_traced(case, work):
     sources += [BENCHES / f"{model}.sv" for model in MODELS] if top == "tb_core_loop" else []
     sources += sorted(RTL.glob("*.sv"))
     binary = Path(work) / f"{case}.vvp"
-    command = ["iverilog", "-g2012", f"-DTRACE_TOP={top}", "-o", str(binary), "-s", top, "-s", "core_trace"]
+    command = ["iverilog", "-g2012", "-I", str(BENCHES), f"-DTRACE_TOP={top}", "-o", str(binary), "-s", top, "-s", "core_trace"]
     command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
     subprocess.run(command + [str(path) for path in sources], check=True, capture_output=True, text=True,
                    timeout=300)

@@ -46,16 +46,7 @@ module tb_top;
 
     always #(REF_HALF_FS) ref_clk = ~ref_clk;
 
-    // TDC as in tb_core_loop
-    always @(posedge ref_clk) begin
-        real t;
-        logic [71:0] word;
-        t = $realtime;
-        #100_000;
-        for (int i = 0; i < 72; i++) word[i] = oscillator.level_at(t - TDC_OFFSET_FS - i * TDC_STEP_FS);
-        #600_000;
-        tdc_q = tdc_en ? word : '0;
-    end
+    `include "model_tdc.svh"
 
     longint refs = 0;
     always @(posedge ref_clk) refs++;

@@ -69,16 +69,7 @@ module model_theta_tb;
         end
     end
 
-    // TDC: q[i] is the DCO level at t_REF - t0 - i tau, valid 0.7 ns after REF
-    always @(posedge ref_clk) begin
-        real t;
-        logic [71:0] word;
-        t = $realtime;
-        #100_000;
-        for (int i = 0; i < 72; i++) word[i] = oscillator.level_at(t - TDC_OFFSET_FS - i * TDC_STEP_FS);
-        #600_000;
-        tdc_q = tdc_en ? word : '0;
-    end
+    `include "model_tdc.svh"
 
     // Reset and start as the loop bench drives them; rst_n is set in here so that the logic sees its edge
     initial begin
