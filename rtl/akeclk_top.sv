@@ -120,12 +120,15 @@ module akeclk_top #(
         end
     end
 
-    // The measuring words are the lock error, which needs P removed whole: g_T is held at 16 meanwhile
+    // The measuring words are the lock error, which needs P removed whole: g_T is held at 16 meanwhile.
+    // On the reference that loads the results the active codes still hold the registers' presets, so the
+    // core takes the results directly. A reference at the presets would put a spacing from another band
+    // into the period estimate that the loop closes on.
     logic [6:0]  core_coarse_preset;
     logic [12:0] core_integral_preset;
     logic [4:0]  core_gt_code;
-    assign core_coarse_preset   = calibrating ? trial_coarse : active_coarse;
-    assign core_integral_preset = calibrating ? {trial_fine, 6'd0} : active_integral;
+    assign core_coarse_preset   = calibrating ? trial_coarse : load_results ? result_coarse : active_coarse;
+    assign core_integral_preset = calibrating ? {trial_fine, 6'd0} : load_results ? result_integral : active_integral;
     assign core_gt_code         = calibrating ? 5'd16 : active_gt_code;
 
     // Divider cycle count from the sampler

@@ -2,9 +2,10 @@
 // Each reading sets the codes with the divider held, releases it with the modulator at the target word, and
 // takes the slope of the fully cancelled phase over SPANS words along with the divider's cycle count over
 // WINDOW_REFS references. The decoder only tracks a phase within about a period of its prediction, so the
-// slope counts only when it is under 0.6 period a reference and the count has not slipped by two, and a
-// slipped count gives the sign alone. The coarse code is searched bit by bit at mid fine, the nearer of the
+// slope counts only when it is under 0.6 period a reference and the count agrees with it, and a count that
+// disagrees gives the sign alone. The coarse code is searched bit by bit at mid fine, the nearer of the
 // last code and the next is kept, and readings at fine 16 and 48 give the fine-gain word round(8 / gain).
+// A last reading at the calibrated codes leaves the period estimate measured there for the loop to close on.
 module calibrator #(
     parameter int HOLD_REFS = 2,
     parameter int GRAY_START = 2,
@@ -13,7 +14,11 @@ module calibrator #(
     parameter int SPANS = 8,
     parameter int TREND_SPANS = 4,
     // 0.6 period a reference over eight words, in 1/1024 period
-    parameter int NEAR_LIMIT = 4915
+    parameter int NEAR_LIMIT = 4915,
+    // Cycles a near slope can move the count over the window, in its own direction: 2.1 at 0.6 period a
+    // reference and N = 18, plus one for where the count starts. A slope aliased by two periods a reference
+    // moves it by at least 3.6 cycles at N = 27, or against the slope's sign.
+    parameter int COUNT_NEAR = 3
 ) (
     input  logic               ref_clk,
     input  logic               rst_n,
@@ -85,9 +90,15 @@ module calibrator #(
     assign slope_trend     = 19'(e_trend) - 19'(e_first);
     assign slope_magnitude = slope_last[18] ? 19'(-slope_last) : 19'(slope_last);
 
-    logic window_end, slipped;
-    assign slipped    = (r_count > 8'(GRAY_START)) && (slip_next >= 8'sd2 || slip_next <= -8'sd2);
-    assign window_end = r_count == 8'(GRAY_START + WINDOW_REFS);
+    // A count two cycles out ends the reading unless it follows a near slope. Until the slope is in, no DCO
+    // under the near limit can slip that far, so the early end of a far reading stays as early as it was.
+    logic window_end, slope_near, count_follows, slipped;
+    assign slope_near    = v_last && slope_magnitude < 19'(NEAR_LIMIT);
+    assign count_follows = slope_near && (slip_next > 0) == (slope_last < 0)
+                           && slip_next <= 8'(COUNT_NEAR) && slip_next >= -8'(COUNT_NEAR);
+    assign slipped       = (r_count > 8'(GRAY_START)) && (slip_next >= 8'sd2 || slip_next <= -8'sd2)
+                           && !count_follows;
+    assign window_end    = r_count == 8'(GRAY_START + WINDOW_REFS);
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -176,7 +187,7 @@ module calibrator #(
                         r_state   <= R_IDLE;
                         read_done <= 1'b1;
                         read_delta <= slope_last;
-                        if (v_last && slope_magnitude < 19'(NEAR_LIMIT)) begin
+                        if (slope_near) begin
                             read_near <= 1'b1;
                             read_fast <= slope_last < 0;
                         end else begin
@@ -203,6 +214,7 @@ module calibrator #(
     localparam logic [3:0] S_DIVIDE    = 4'd6;
     localparam logic [3:0] S_PRESET    = 4'd7;
     localparam logic [3:0] S_LAUNCH    = 4'd8;
+    localparam logic [3:0] S_PERIOD    = 4'd9;
 
     logic [3:0]         s_state, s_next;
     logic [2:0]         bit_index;
@@ -386,9 +398,20 @@ module calibrator #(
                         result_coarse    <= chosen;
                         result_integral  <= 13'(integral_wide);
                         result_fine_gain <= 12'(quotient);
-                        done             <= 1'b1;
-                        s_state          <= S_IDLE;
+                        coarse           <= chosen;
+                        fine             <= 7'((integral_wide + 33'sd32) >>> 6);
+                        read_go          <= 1'b1;
+                        s_state          <= S_LAUNCH;
+                        s_next           <= S_PERIOD;
                     end
+                end
+
+                // The period estimate is a block mean of like pairs, and after the gain readings it holds the
+                // DCO at fine 48, over a percent from the target at ff. This reading refills it at the codes
+                // that the loop closes on. Its verdict is not used.
+                S_PERIOD: if (read_done) begin
+                    done    <= 1'b1;
+                    s_state <= S_IDLE;
                 end
 
                 default: s_state <= S_IDLE;

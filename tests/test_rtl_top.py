@@ -27,11 +27,15 @@ def centre_for(fcw):
 # keep band 41, a fine-gain word of 800 and an integral preset of 36 codes (2304); the two ends of the range
 # do the same at the fast corner's 4 ps TDC step and the slow corner's 11 ps. "outside" asks for 6.5 GHz
 # of a DCO whose top band reaches 6.18 GHz; "notune" has a fine bank that does nothing; "integer" is N = 25,
-# where the estimator sees no modulator activity; "lose" moves the DCO 2% in lock.
+# where the estimator sees no modulator activity; "lose" moves the DCO 2% in lock. "cold_n25.7_fine7" has 7 MHz
+# fine steps, so its gain readings run 0.49 and 0.41 period a reference from the target and the divider's count
+# may slip by two cycles while the slope is still good.
 TOP_CASES = {
     "cold": {},
     "cold_n18.3_ff": {"FCW": 18.3, "CENTRE_HZ": centre_for(18.3), "TDC_STEP_FS": 4000},
     "cold_n25.3_ss": {"FCW": 25.3, "CENTRE_HZ": centre_for(25.3), "TDC_STEP_FS": 11000},
+    "cold_n25.7_fine7": {"FCW": 25.7, "CENTRE_HZ": centre_for(25.7), "FINE_HZ": 7e6, "EXPECT_FINE_GAIN": 286,
+                         "EXPECT_INTEGRAL": 2139},
     "outside": {"FCW": 26.0, "CENTRE_HZ": 4.9e9, "COARSE_HZ": 20e6},
     "notune": {"FINE_HZ": 0.0},
     "integer": {"FCW": 25.0, "CENTRE_HZ": 4.88e9},

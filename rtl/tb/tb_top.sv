@@ -63,6 +63,13 @@ module tb_top;
         end
     end
 
+    // Codes that leave the calibrated ones between the calibration and the loop close
+    localparam logic [3:0] RESTART_STATE = 4'd2;
+    int restart_moves = 0;
+    always @(posedge ref_clk) begin
+        if (dut.state == RESTART_STATE && !cal_failed && coarse != dut.result_coarse) restart_moves++;
+    end
+
     int failures = 0;
     task automatic check(input string name, input logic ok);
         if (!ok) begin
@@ -172,6 +179,7 @@ module tb_top;
                   fine_gain * 100 >= EXPECT_FINE_GAIN * 97 && fine_gain * 100 <= EXPECT_FINE_GAIN * 103);
             check($sformatf("integral preset within one fine code of %0d", EXPECT_INTEGRAL),
                   int'(result2[12:0]) >= EXPECT_INTEGRAL - 64 && int'(result2[12:0]) <= EXPECT_INTEGRAL + 64);
+            check("coarse code held at the result through the restart", restart_moves == 0);
             wait_for("locked", 2500, count);
             read_reg(RESULT, result);
             read_reg(STATUS, status);

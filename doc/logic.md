@@ -19,6 +19,15 @@ While the calibration measures, the phase decode adds the DCO's drift over the l
 prediction, because the open-loop DCO can be half a period a reference off and the step of P alone leaves
 that out. In closed loop the drift term stays zero.
 
+Each calibration reading takes the slope of the lock error over its first eight words and counts the divider's
+cycles against the references for 64 references. The slope is used when it is under 0.6 period a reference and
+the count agrees with it. Agreement means the count has moved at most three cycles, in the slope's direction,
+because a near slope moves it by up to 2.1 cycles and an aliased one by at least 3.6 or the other way. Any
+other count two cycles out ends the reading early and gives its sign, which is how the far readings of the band
+search end. After the two gain readings one more reading runs at the calibrated codes, so that the period
+estimate the loop closes on is measured there and not at fine 48, and on the reference that loads the results
+the top passes them straight to the core.
+
 ## Timing
 
 Everything runs on the REF falling edge except the sequencer, which runs on the rising edge so that the divider

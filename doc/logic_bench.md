@@ -60,39 +60,39 @@ start-up state, the phase and the DCO's frequency word.
 
 ## Results
 
-The bench run by hand in this tree (`python3 benches/logic_bench.py`, after the decode's drift term went in
-for the calibration's readings) took 171 s and printed `failures = 2` of 11 cases and `unknown_outputs = 0`.
-Failure cause 2 is a fine bank that does not tune (the STATUS register's failure cause).
+`signoff sim signoff/akeclk.toml logic`, run in a copy of this tree, took 108 s (3.2 CPU-minutes) and printed
+`failures = 0` of 11 cases and `unknown_outputs = 0`.
 
 | case | result | figure |
 |---|---|---|
-| cold_20.625 | pass | lock 2.77 µs, coarse 38, fine gain 537, g_T 16 |
-| cold_18.3 | pass | lock 2.69 µs, coarse 49, fine gain 669, g_T 16 |
-| cold_25.7 | miss | no lock within 2,500 references, calibration ended in FAILED with cause 2 |
-| near_integer | miss | as cold_25.7 |
-| standby_wake | pass | relock 148 ns after a lock at 2.78 µs |
-| reset_in_search | pass | lock 2.77 µs after the reset, coarse 38 |
+| cold_20.625 | pass | lock 3.12 µs, coarse 38, fine gain 542, g_T 16 |
+| cold_18.3 | pass | lock 3.08 µs, coarse 49, fine gain 690, g_T 16 |
+| cold_25.7 | pass | lock 3.01 µs, coarse 21, fine gain 358, g_T 16 |
+| near_integer | pass | lock 2.99 µs, coarse 23, fine gain 379, g_T 16 |
+| standby_wake | pass | relock 140 ns after a lock at 3.12 µs |
+| reset_in_search | pass | lock 3.12 µs after the reset, coarse 38 |
 | random_phase | pass | worst of six closes locked after 39 references |
-| r3_ff_18.3 | pass | period within 0.60%, lock 2.93 µs, coarse 113 |
+| r3_ff_18.3 | pass | period within 0.48%, lock 3.23 µs, coarse 112 (the model's 113) |
 | out_of_range | pass | flagged after 134 references at coarse 0 |
 | reset_outputs | pass | no unknown output in 2,013 samples |
 | reset_test | pass | no failed check after reset of akeclk_core |
 
-Before the drift term, cold_20.625 and the three cases that start from it missed too: the band search read the
-DCO at coarse 36, 0.53 period a reference fast, as slow and searched the wrong way, because the prediction
-left the open-loop drift out. At N = 25.7 the gain readings at fine 16 and 48 run 0.26 and 0.45 period a
-reference from the target, and the slope of the second reads 0.37. A traced run of cold_25.7 shows why.
-The open-loop decode places words only within about six periods of its base. At fine 48 the phase leaves
-that range after about 13 references, and from then on every word is missed and the phase coasts on
-the last drift, which the decode limits to 3/8 period a reference. A copy with the limit raised to 5/8
-coasted at the right slope but still failed the same two cases, so the calibrator itself must take its
-slopes from the words inside that range. The misses stay in the bench until the logic passes them.
+The model's fine-gain words for the four cold starts are 536, 679, 360 and 375, so the logic's are within 1.6%
+of them. In r3_ff_18.3 the bands 112 and 113 both read 0.048 period a reference from the target, and the
+logic keeps the one that its own readings put nearer.
+
+No case misses. Until the calibration's count rule was changed, cold_25.7 and near_integer ended in FAILED with
+failure cause 2 (a fine bank that does not tune), because their gain readings ran 0.41 to 0.45 period a
+reference from the target and the divider's count slipped by two cycles within the 64-reference window. The
+note "Gain readings judged far by the cycle count" gives the traces and the rule. Mending them moved the band
+chosen in r3_ff_18.3, and its period estimate then missed by a hair, which the note "Period estimate at the loop
+close" explains. The cold starts now take one reading more, about 0.28 µs.
 
 ## Planted fault
 
 The logic's `[[fault]]` (signoff/parts/logic.toml) applies tests/faults/logic_estimator_lag.patch to a copy. It
 makes the g_T estimator correlate the phase step with the modulator output of the word before, the lag slip of
-design review R9. The logic bench must then print a non-zero failure count. On a patched copy the cold start at
-N = 18.3 estimated g_T at code 0 against the model's 16 and did not hold its lock, and the bench printed
-`failures = 8` against 2 without the patch. signoff counts a fault as caught only when it fails a row that
-passes without it, so the fault check can pass only once the logic passes every case.
+design review R9. The logic bench must then print a non-zero failure count. On a patched copy of this tree the
+bench printed `failures = 7` against 0 without the patch. Six cold starts locked and lost the lock again, and
+none of the six closes of random_phase locked. near_integer still passed, because at an integer word the
+estimator sees no modulator activity and keeps g_T at 16.

@@ -107,6 +107,7 @@ A write of CONTROL with start and calibrate set runs the whole start-up. The cou
 | band search | 7 readings | binary search of the coarse code at fine 32, keeping each trial that reads faster than the target |
 | nearest band | 2 readings | the last code and the next one, keeping the one nearer the target |
 | gain | 2 readings and 23 | fine 16 and 48 at the kept band, then fine_gain = round(8 / gain) by a restoring divide |
+| period | 1 reading | at the calibrated codes, so the loop closes on a period estimate measured there |
 | restart | 2 | divider held with the modulator and P cleared while the codes load, then released on a REF edge |
 | acquisition | 36 | loop closed on the acquisition gains, which run for the first 32 words |
 | g_T estimate | 96 words and 5 | mean of y over 64 words, correlation over 32, bit-by-bit resolution |
@@ -115,10 +116,11 @@ A write of CONTROL with start and calibrate set runs the whole start-up. The cou
 A reading holds the divider for two references while the codes settle, releases it with the modulator running
 at the target word, and watches the phase and the divider's cycle count for up to 67 references. A DCO far
 from the target slips the cycle count by two within a few references and ends its reading early. A reading
-near the target takes the slope of the fully cancelled phase over eight words. Each reading lasts at most
-72 references, so the calibration takes at most about 820. On the behavioural testbench (2.5 MHz fine steps, 60 MHz
-coarse steps) the whole cold start, lock included, took 770, 783 and 827 references at 18.3, 20.625 and 25.3
-(3.1 to 3.3 µs).
+near the target takes the slope of the fully cancelled phase over eight words, and its count may then move by
+up to three cycles in the slope's direction without ending it. Each reading lasts at most 72 references, so the
+calibration takes at most about 890. In the logic bench (the model's blocks at the tt fits, `signoff sim` of the
+logic bench after the period reading was added) the whole cold start, lock included, took 3.08, 3.12 and 3.01 µs
+at 18.3, 20.625 and 25.7.
 
 The integral preset for the loop close is 32 fine codes plus the mid-fine reading's distance from the target in
 fine codes. For example, a band 10 MHz fast with 2.5 MHz steps gives 36 codes (2304).
