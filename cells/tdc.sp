@@ -40,11 +40,11 @@ Cw9 q vss {wire_c*cscale}
 
 .subckt tdc vdd vss en dco ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71
 
-* input gate, parks both lines when en is low
+* input gate, parks both lines when run is low
 Nin1 s0 dco s0n vss nmos_slvt l=20n nfin=2
-Nin2 s0n en vss vss nmos_slvt l=20n nfin=2
+Nin2 s0n run vss vss nmos_slvt l=20n nfin=2
 Nin3 s0 dco vdd vdd pmos_slvt l=20n nfin=2
-Nin4 s0 en vdd vdd pmos_slvt l=20n nfin=2
+Nin4 s0 run vdd vdd pmos_slvt l=20n nfin=2
 
 * true and complement line inputs
 * The pass gate stands in for an inverter delay, so the two lines start within about 2 ps.
@@ -370,6 +370,23 @@ Nsp2p ck r2 vdd vdd pmos_slvt l=20n nfin=16
 Nsp3n ck r2 vss vss nmos_slvt l=20n nfin=16
 Nsp3p ck r2 vdd vdd pmos_slvt l=20n nfin=16
 
+* line parking while REF is high
+* Parking with dco high sends one more edge down the lines, so pd is slow on purpose: that edge
+* reaches tap 0 well after the slowest flop has decided. pd hangs on r2 rather than ck so that
+* every parking net but run rests at 0 V, and a uic start has run high within 6 ps.
+* weak inverter (rvt, 40 nm, 1 fin) into 5 fF, run falls 134 ps after REF at tt, 240 ps at ss
+Npdn pd r2 vss vss nmos_rvt l=40n nfin=1
+Npdp pd r2 vdd vdd pmos_rvt l=40n nfin=1
+Cpd pd vss {5f*cscale}
+* en inverter, 1 fin
+Nenn enb en vss vss nmos_slvt l=20n nfin=1
+Nenp enb en vdd vdd pmos_slvt l=20n nfin=1
+* run = NOR(pd, enb), pull-downs 1 fin, series pull-ups 2 fins
+Nrun1 run pd vss vss nmos_slvt l=20n nfin=1
+Nrun2 run enb vss vss nmos_slvt l=20n nfin=1
+Nrun3 run pd runp vdd pmos_slvt l=20n nfin=2
+Nrun4 runp enb vdd vdd pmos_slvt l=20n nfin=2
+
 * Inputs are swapped on even taps, where line a is inverted, so every q reads the DCO level.
 Xf0 vdd vss ck b0 a0 q0 tdc_flop
 Xf1 vdd vss ck a1 b1 q1 tdc_flop
@@ -446,6 +463,10 @@ Xf71 vdd vss ck a71 b71 q71 tdc_flop
 
 * wire load
 Cw_en en vss {wire_c*cscale}
+Cw_enb enb vss {wire_c*cscale}
+Cw_run run vss {wire_c*cscale}
+Cw_runp runp vss {wire_c*cscale}
+Cw_pd pd vss {wire_c*cscale}
 Cw_s0 s0 vss {wire_c*cscale}
 Cw_s0n s0n vss {wire_c*cscale}
 Cw_ain ain vss {wire_c*cscale}

@@ -1,12 +1,12 @@
 # TDC
 
 The TDC times the last DCO edges before each REF rising edge. The `dco` input passes a NAND gate
-(held off when `en` is low) and splits into two complementary lines of slvt inverters, line a
-through an inverter and line b through a pass gate of about the same delay. Every stage of both
-lines is a tap. Flop i compares a[i] with b[i]: the two taps swing in opposite directions at the
-same time, so each flop sees its pair cross at mid swing and every tap looks like every other.
-The flop inputs are swapped on even taps, where line a is inverted, so the word comes out with
-the polarity of the interface:
+(held off while `run` is low, see below) and splits into two complementary lines of slvt
+inverters, line a through an inverter and line b through a pass gate of about the same delay.
+Every stage of both lines is a tap. Flop i compares a[i] with b[i]: the two taps swing in
+opposite directions at the same time, so each flop sees its pair cross at mid swing and every tap
+looks like every other. The flop inputs are swapped on even taps, where line a is inverted, so
+the word comes out with the polarity of the interface:
 
 q[i] = 1 exactly when `dco` was high at t_REF - t0 - i*step.
 
@@ -20,6 +20,14 @@ resets with REF low. REF passes a NAND gate (also held off by `en`), two buffers
 drivers that share one clock net to all 72 flops. With `en` low both lines park and the flops
 stay reset, holding their last word.
 
+The lines also park while REF is high, since the word has been taken by then. The input gate's
+second input is `run`, a NOR of the inverted `en` and a slow node `pd`. A weak rvt inverter on
+the REF tree's second buffer (r2) charges `pd`, which carries 5 fF, so the lines stop about
+134 ps after the REF pin rises (tt, 25 C) and start again about 100 ps after it falls. With REF
+at 250 MHz and half duty this takes the cell from 0.198 to 0.109 mW at tt against a
+5.15625 GHz clock (doc/notes/tdc-line-parking.md). The park delay is set by the flops, as
+described under "Timing for the blocks around it".
+
 We first tried a single line with each flop on a tap and its neighbour, and then a single line
 against a vdd/2 reference. Both gave thresholds in pairs, a DNL near 0.7 LSB before any
 mismatch (doc/notes/tdc-tap-sensing.md), which is why the cell has two lines.
@@ -29,7 +37,7 @@ mismatch (doc/notes/tdc-tap-sensing.md), which is why the cell has two lines.
 | port | dir | notes |
 |---|---|---|
 | vdd, vss | supply | 0.7 V |
-| en | in | high: running; low: lines parked, flops reset, word held |
+| en | in | high: running (lines parked while REF is high); low: lines parked, flops reset, word held |
 | dco | in | from the DCO's output buffer, a NAND2 input of 2 fins |
 | ref | in | from the REF buffer, a NAND2 input of 4 fins |
 | q0 .. q71 | out | NAND2 outputs (1 fin), valid from REF rising + 0.7 ns to the next REF rising edge |
@@ -38,18 +46,20 @@ mismatch (doc/notes/tdc-tap-sensing.md), which is why the cell has two lines.
 
 | part | devices | size |
 |---|---|---|
-| input gate | 4 | NAND2, 2 fins |
+| input gate | 4 | NAND2 of `dco` and `run`, 2 fins |
 | line inputs | 4 | inverter 2 fins (line a), pass gate 1 fin (line b) |
 | lines a and b | 292 | 73 inverters each, slvt, 1 fin, 28 nm channel; the 73rd only loads tap 71 |
 | REF gate and tree | 16 | NAND2 4 fins, buffers 8 and 24 fins, four spine drivers of 16 fins |
+| line parking | 8 | inverter on r2 (rvt, 40 nm, 1 fin) into 5 fF, `en` inverter 1 fin, NOR2 (pull-downs 1 fin, pull-ups 2 fins) |
 | flops | 72 x 19 | tail 4, input pair 3, latch 2 + 2, keepers 1 (rvt, 40 nm), reset 1, SR latch 8 x 1 (lvt) |
-| total | 1684 | 2674 fins; every net carries the wire load |
+| total | 1692 | 2684 fins; every net carries the wire load |
 
 The lines run at 28 nm because the minimum channel gives 3.4 ps at ff and -40 C, a line of
 only 242 ps. The keepers hold the low side of a latch whose tap pair swings right after sampling
-(doc/notes/tdc-flop-hang.md). The cell is over the 1,400-device budget by 284 devices, the cost
-of the second line (146) and the keepers (144). A flop without an SR latch, reset by a short
-pulse after REF instead and read through one inverter, would bring the cell to about 1,280.
+(doc/notes/tdc-flop-hang.md). The cell is over the 1,400-device budget by 292 devices, mostly
+the cost of the second line (146) and the keepers (144). The line parking adds 8. A flop without
+an SR latch, reset by a short pulse after REF instead and read through one inverter, would bring
+the cell to about 1,280.
 
 ## Results
 
@@ -57,13 +67,18 @@ All figures are from transistors (the schematic, cells/tdc.sp). The tdc bench fi
 three REF captures against a 5.15625 GHz clock (1 kohm sources with 15 and 20 ps edges, each q
 loaded by 0.56 fF, the D pin of the kit's DFFHQNx1). The like-pair share is the share of REF
 positions at 4.5 GHz (50 % duty) for which the fitted word shows two like edges (R3). Power is
-the idle line at 5.15625 GHz plus the measured energy of one REF cycle at 250 MHz.
+the bench's idle window at 5.15625 GHz (from 0.1 ns after REF falls) plus the measured energy of
+one REF cycle at 250 MHz.
+
+The tt rows are from the cell with line parking (`signoff sim signoff/akeclk.toml tdc --corner
+tt`, with `--at temp=25` for the 25 C row). The ss and ff rows, and the REF cycle energies quoted
+below, are from the earlier run of the cell without it.
 
 | corner | step (ps) | range (ps) | t0 rising / falling (ps) | like pairs at 4.5 GHz | last q change after REF (ps) | power at 5.15625 GHz (mW) | REF / DCO input (fF) |
 |---|---|---|---|---|---|---|---|
-| tt, -40 C | 5.33 | 379 | -9.5 / -11.0 | 100 % | 52 | 0.19 | 0.49 / 0.25 |
-| tt, 25 C | 5.85 | 415 | -10.5 / -12.4 | 100 % | 55 | 0.20 | 0.50 / 0.25 |
-| tt, 125 C | 6.41 | 455 | -10.7 / -13.0 | 100 % | 71 | 0.22 | 0.50 / 0.25 |
+| tt, -40 C | 5.33 | 379 | -9.5 / -11.0 | 100 % | 52 | 0.14 | 0.49 / 0.25 |
+| tt, 25 C | 5.85 | 415 | -10.5 / -12.4 | 100 % | 55 | 0.14 | 0.50 / 0.25 |
+| tt, 125 C | 6.41 | 455 | -10.7 / -13.0 | 100 % | 69 | 0.16 | 0.50 / 0.25 |
 | ss, -40 C | 7.07 | 502 | -7.5 / -8.7 | 100 % | 80 | 0.17 | 0.43 / 0.21 |
 | ss, 125 C | 8.61 | 611 | -13.1 / -16.1 | 100 % | 81 | 0.19 | 0.44 / 0.22 |
 | ff, -40 C | 4.15 | 295 | -8.5 / -10.3 | 65 % | 43 | 0.22 | 0.59 / 0.29 |
@@ -71,10 +86,17 @@ the idle line at 5.15625 GHz plus the measured energy of one REF cycle at 250 MH
 
 Rows tdc_step (at most 14 ps) and tdc_range (at least 260 ps) hold at every point: the slowest
 step is 8.6 ps (ss, 125 C) and the shortest line 295 ps (ff, -40 C). The six temperature ends
-come from `signoff sim signoff/akeclk.toml tdc --corner tt|ss|ff`, the 25 C row from the same
-script run directly. With only 9 to 21 word boundaries in three captures, the fitted step moves
-by about 1 % and t0 by about 3 ps from one set of REF positions to another. Power is about 90 %
-the idle line; each REF cycle costs 60 to 105 fJ.
+come from `signoff sim signoff/akeclk.toml tdc --corner tt|ss|ff`. The earlier 25 C row came
+from the same script run directly. With only 9 to 21 word boundaries in three captures, the
+fitted step moves by about 1 % and t0 by about 3 ps from one set of REF positions to another.
+In the earlier run power was about 90 % the idle line, and each REF cycle cost 60 to 105 fJ.
+
+With parking, the step, range, t0, like-pair share and input loads at tt match the earlier run to
+the printed digits, and the last q change moved by at most 2 ps. The power column does not. The
+lines restart 100 ps after REF falls in this bench and take a line length to fill, so its idle
+window catches them part parked. The tt power figures are therefore below the idle line and are
+not comparable with the other rows. The cell's power over a whole REF cycle is given at the top
+of this page.
 
 The same bench was run once outside the rows, directly:
 
@@ -98,12 +120,15 @@ the 71 bins, for both kinds of DCO edge, before any trim.
 
 | corner | worst DNL (LSB) | line and clock only | flops only | flop offset (ps rms) | model check (ps) | CPU |
 |---|---|---|---|---|---|---|
-| tt, 25 C | 0.231 | 0.132 | 0.203 | 0.23 | 0.035 | 494 s |
+| tt, 25 C | 0.241 | 0.132 | 0.219 | 0.23 | 0.029 | 419 s |
 | ss, 125 C | 0.249 | 0.178 | 0.210 | 0.34 | 0.031 | 501 s |
 | ff, -40 C | 0.215 | 0.099 | 0.201 | 0.17 | 0.037 | 367 s |
 
 Row tdc_dnl (at most 0.5 LSB) holds at all three corners (`signoff sim signoff/akeclk.toml
-tdc_mismatch --corner tt|ss|ff`, transistors).
+tdc_mismatch --corner tt|ss|ff`, transistors). The tt row is from the cell with line parking and
+the ss and ff rows from the earlier cell. At tt the earlier cell gave 0.231 LSB (flops only
+0.203). The parking devices come before the flops in the netlist, so every flop now draws
+different seeded offsets, and the line and clock share did not move.
 
 The tail device dominates the flops' share: its threshold moves the instant the flop starts to
 sample. The line and clock alone give at most 0.18 LSB.
@@ -116,10 +141,36 @@ within about 85 ps of the REF pin edge at ss. A pair crossing 1 ps from its flop
 resolves in about 50 ps at ss and 125 C, and each halving of that distance adds about 6 ps, so
 0.7 ns is never reached in practice.
 
+The lines park when `run` falls. If `dco` is high at that moment a last falling edge enters both
+lines, and it must reach a flop only after the flop has decided. Tap 0 is the first it reaches,
+and tap i sees it i steps later. The slowest decision is that of a flop whose pair crosses very
+close to its flip point. We measured it on one flop with ideal ramps (20 ps clock, 16 ps pair
+edges), from the clock's mid point until sp and sn are 0.4 vdd apart, and the park edge on the
+whole cell, from the clock net's mid point until tap 0's pair crosses:
+
+| corner | REF pin to `run` low (ps) | park edge at tap 0 after the clock (ps) | decision, pair 1 ps from its flip (ps) | decision, pair 1 fs from its flip (ps) | margin at 1 fs (ps) |
+|---|---|---|---|---|---|
+| tt, 25 C | 134 | 131 | 13 | 43 | 88 |
+| ss, 125 C | 240 | 242 | 20 | 70 | 172 |
+| ff, -40 C | 75 | 70 | 9 | 30 | 40 |
+
+Near the flip point each halving of the distance adds about 3 ps at ff and 6 ps at ss. The margin
+at 1 fs covers some 28 more halvings at ss and 125 C and about ten at ff and -40 C, so the park
+edge meets an undecided flop only when a pair crosses within about 0.001 fs of its flip point.
+The delay spreads more over the corners than the flops do (the 5 fF follows cscale and the rvt
+inverter slows more at ss), so the fast corner has the least margin.
+
+REF must also stay low long enough for the lines to refill. After a full park `run` rises 162 ps
+after the REF pin falls at ss and 125 C (65 ps at ff and -40 C), and the line reaches 598 ps back,
+so REF needs at least 0.76 ns low before its next rising edge. The tdc bench gives it 1.0 ns and
+the loop 2 ns.
+
 The benches start their transients from the cell at rest (uic with .ic on every flop node and
 tap), because the operating point of 72 SR latches and two long lines fails at ss and -40 C
 (doc/notes/tdc-operating-point.md). A deck that includes the cell can use the same start
-(benches/tdc_measure.py, rest_state).
+(benches/tdc_measure.py, rest_state). The parking nets are not in that state and start at 0 V,
+which is their rest level except for `run`. Both of the NOR's inputs rest low, so `run` is high
+within 6 ps of the start at every corner, before the mismatch bench's first DCO edge at 30 ps.
 
 | bench | CPU per point | notes |
 |---|---|---|
