@@ -157,6 +157,31 @@ The plot is the tt run's phase_noise.csv (benches/model_plot.py): each source th
 the loop, at 5.15625 GHz. The residue of 5/8 without dither is four lines at odd multiples of f_ref/16, since
 the eight-tap average removes the even ones. The DCO's own noise is missing from it.
 
+## Planted fault
+
+The fault check plants one circuit slip under the model rows (tests/faults/dco_fine_slvt.patch): the 64 fine
+varactors of the DCO are drawn as slvt instead of rvt. The top of the range does not move and the fine step
+grows by about half at every corner. The gain calibration takes up the larger step, so the bandwidth does not
+move. At ff, though, one fine code now moves the phase by 3.7 ps a reference against a lock window of
++-8.4 ps, and the slowest relock cases pass 300 ns. ff is the only corner that catches it, and there only a
+few of the 1,600 relock cases are that slow, so the catch should be checked again whenever the lock detector,
+the gains or the TDC step change. A smaller fine bank can't be the planted fault because its first effect is
+a relock that never happens at ss, which the bench reports as an error (doc/notes/model-planted-fault.md).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fine_gain_word, clean / fault | 536 / 364 | 461 / 311 | 602 / 421 |
+| bandwidth_mhz, fault, predicted / bench | 7.80 / 7.80 | 7.92 / 7.92 | 7.94 / 7.86 |
+| relock_ns, clean bench | 164 | 140 | 280 |
+| relock_ns, fault, predicted / bench | 244 / 236 | 156 / 156 | 380 / 332 |
+
+The predictions ran the loop model on DCO fits of the patched cell (model/dco_fit.py at each corner) with the
+TDC steps of the clean runs (4.15 ps at ff, from the tdc bench). With the 4.19 ps that the model bench itself
+measures at ff, the model gives 332 ns, as the bench did. The bench columns are `signoff sim signoff/akeclk.toml
+model --corner C` on a patched copy, and the clean ff figures are from the same command on a clean copy. The
+clean tt and ss figures are from the model bench of the .ci/run of commit a902df8, whose tt run is the one in
+the Results table.
+
 ## Theta for the loop bench
 
 The loop bench's settling run logs the logic's `theta` once a reference, and the model gives the same trace

@@ -1,0 +1,24 @@
+# Planted model fault: a fine bank at a third of its fins was not caught
+
+Seen: the first slip planted under the model rows drew every fine varactor of the DCO at 4 fins instead of 12.
+The model bench on a patched copy at tt printed relock_ns = 160 and bandwidth_mhz = 7.78, both inside their
+limits, so the fault would not have been caught. The fine-gain word went from 536 to 1382, so the fine step
+fell to 0.39 of its clean value.
+
+Cause: the gain calibration reads the fine step and scales Kp and Ki through the fine-gain word, so the
+bandwidth holds for any step whose word fits in 12 bits. A smaller fine bank moves relock only once its range
+can no longer carry the 0.2% drift from a neighbour band. That edge comes first at ss, where the fine range
+spans 2.8 coarse steps against 4.1 at tt and 7.2 at ff, and there the bench stops with "no relock" and prints
+no figure, which signoff counts as an error, not a catch. The loop model with the fine step scaled to exactly
+a third put tt at 392 ns, but on transistors the step fell less than that and tt stayed at 160 ns. The model
+on DCO fits of the patched cell gave no relock at ss and 200 ns at ff.
+
+A step too small for the 12-bit word (under about 0.5 MHz) stops the cold lock the same way, so that is no
+catch either.
+
+Fix: the planted slip is now the fine varactors drawn as slvt instead of rvt
+(tests/faults/dco_fine_slvt.patch). The top of the range stays put and the fine step grows by about half,
+which the calibration again absorbs. At ff the larger step against the 4.2 ps TDC step takes the slowest
+relock to 332 ns (280 ns clean), while tt (236 ns) and ss (156 ns) pass and no corner stops early. With the
+bench's ff figures the model has only 3 of its 1,600 relock cases over 300 ns, so a change to the lock
+detector, the gains or the TDC step can lose the catch. Check the fault again after any such change.
