@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stock ORFS flow on akeclk_core, then slack, routing violations, cells and power of the routed logic."""
+"""Stock ORFS flow on akeclk_top, then slack, routing violations, cells and power of the routed logic."""
 
 import hashlib
 import os

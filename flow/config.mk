@@ -1,8 +1,8 @@
-# akeclk_core on asap7, stock ORFS flow
+# akeclk_top on asap7, stock ORFS flow
 # Run from the project root: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk
 
 export PLATFORM         = asap7
-export DESIGN_NAME      = akeclk_core
+export DESIGN_NAME      = akeclk_top
 export DESIGN_NICKNAME  = akeclk
 
 export VERILOG_FILES    = $(sort $(wildcard rtl/*.sv))

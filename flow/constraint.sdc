@@ -1,4 +1,4 @@
-# akeclk_core timing, in ps and fF
+# akeclk_top timing, in ps and fF
 
 set clock_port ref_clk
 set period 4000.0
@@ -29,23 +29,26 @@ set sampled [get_ports {tdc_q[*] div_r[*] div_f[*]}]
 set_input_delay -clock ref -max 700 $sampled
 set_input_delay -clock ref -min 0 $sampled
 
-# Configuration, presets, requests and reset
-# These come from REF-clocked registers beside the block (clock to output and
-# a short route), and rst_n is released on a REF rising edge.
-set control [ports_except [all_inputs -no_clocks] {^(tdc_q|div_r|div_f)\[}]
-set_input_delay -clock ref -max 400 $control
-set_input_delay -clock ref -min 0 $control
+# Register port and reset
+# The SoC drives them from REF rising-edge flops, and rst_n is released on a
+# REF rising edge. The register block takes a write on the falling edge.
+set host_inputs [ports_except [all_inputs -no_clocks] {^(tdc_q|div_r|div_f)\[}]
+set_input_delay -clock ref -max 400 $host_inputs
+set_input_delay -clock ref -min 0 $host_inputs
 
 # Oscillator codes and enables
-# Written on the REF falling edge, they must settle 0.5 ns before the next REF
-# rising edge, so the oscillator and the TDC run the whole reference on them.
+# The codes are written on the REF falling edge and the enables on REF rising.
+# They must settle 0.5 ns before the next REF rising edge, so the oscillator
+# and the TDC run the whole reference on them.
 set codes [get_ports {coarse[*] fine[*] dco_en tdc_en}]
 set_output_delay -clock ref -max 500 $codes
 set_output_delay -clock ref -min 0 $codes
 
-# Divider controls and status
+# Divider controls, read data and status
 # The divider latches p at its cycle end, which may lead REF rising by a few
-# DCO periods, so p and the rest get 1 ns before that edge.
+# DCO periods, so p and the rest get 1 ns before that edge. The SoC takes
+# reg_rdata on REF rising, so a read completes in the reference that carries
+# its address.
 set others [ports_except [all_outputs] {^(coarse\[|fine\[|dco_en$|tdc_en$)}]
 set_output_delay -clock ref -max 1000 $others
 set_output_delay -clock ref -min 0 $others

@@ -1,4 +1,4 @@
-# Routed akeclk_core at one corner, for benches/flow_bench.py (FLOW_RESULTS, STA_LIBS, STA_ACTIVITY)
+# Routed akeclk_top at one corner, for benches/flow_bench.py (FLOW_RESULTS, STA_LIBS, STA_ACTIVITY)
 
 foreach lib $::env(STA_LIBS) {
   read_liberty $lib

@@ -1,7 +1,9 @@
 # Logic layout and timing
 
-The loop logic (akeclk_core and the modules under it in rtl/) goes through the stock OpenROAD-flow-scripts
-flow for ASAP7, unchanged, driven by flow/config.mk. From the project root:
+The logic's top, akeclk_top, goes through the stock OpenROAD-flow-scripts flow for ASAP7, unchanged, driven by
+flow/config.mk. It holds the register block, the start-up sequencer, the calibrator and the g_T estimator
+around the loop core (akeclk_core), and the flow reads every file in rtl/, like the Makefile's `rtl` target.
+From the project root:
 
     make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk
 
@@ -41,7 +43,8 @@ straps). flow/pins.tcl puts the pins on the side of the block that they face:
 | left | ref_clk, tdc_q, div_r, div_f (from the TDC and sampler) |
 | top | coarse, fine (to the DCO code drivers) |
 | right | p, div_rst_n (to the divider) |
-| free | configuration, presets, requests, status |
+| bottom | rst_n, reg_addr, reg_wdata, reg_write, reg_rdata, locked, busy, cal_failed, lock_lost, refused (to the SoC) |
+| free | dco_en, tdc_en |
 
 ## Cell library
 
@@ -50,7 +53,7 @@ synthesis to fill. With the default RVT cells the loop filter's register-to-regi
 slow corner against one reference of 4 ns, which the flow's repair could not recover. With SLVT cells, which
 have the same footprints and pins, the same path takes about 3.8 ns, but they leak far more. Leakage is
 included in `power_logic_mw` and printed on its own as `leakage_logic_mw`. It rises about 90 times, to
-0.12 mW of the block's 1.99 mW at typical, which the 3 mW budget of the logic still holds. The specification
+0.15 mW of the block's 2.90 mW at typical, which the 3 mW budget of the logic still holds. The specification
 sets no threshold flavour for the logic, so the datasheet gives the logic's power with these cells.
 
 The platform derives every Liberty, LEF, GDS, tie, tap and fill name from `ASAP7_USE_VT`, so the flavour is
@@ -60,15 +63,32 @@ it always times the routed block with the same cells' libraries.
 ## Timing constraints
 
 flow/constraint.sdc is in ps and fF, the units of the ASAP7 Liberty. REF is a 4,000 ps clock with its falling
-edge at 2,000 ps, and most of the logic runs on that falling edge. Each port budget counts from the REF edge
-at the block's pin:
+edge at 2,000 ps. The register block, the start-up sequencer, the calibrator, the estimator and the core's
+datapath run on the falling edge, so the configuration reaches the loop from flops a whole reference away.
+Only the core's sequencer, which drives the enables and the divider reset, runs on REF rising.
 
-| ports | budget | reason |
-|---|---|---|
-| tdc_q, div_r, div_f | valid from 700 ps to the next rising edge | the sampled words, captured on the falling edge |
-| configuration, presets, start, standby, rst_n | valid 400 ps after REF rising | REF-clocked registers beside the block |
-| coarse, fine, dco_en, tdc_en | settled 500 ps before the next REF rising edge | the DCO and TDC run a whole reference on them |
-| p, div_rst_n, status outputs | settled 1,000 ps before the next REF rising edge | the divider latches p near REF rising, a few DCO periods early at most |
+Every port delay counts from a REF edge at the block's pin. An input delay gives the latest (max) and
+earliest (min) time after REF rising at which the port changes. An output delay gives how long before the
+next REF rising edge the output must have settled (max) and how long after that edge it must hold (min).
+The SoC side of the register port is taken to run on REF rising, the edge a synchronous bus would use.
+
+| ports | launched | captured | delay max, min (ps) |
+|---|---|---|---|
+| reg_addr, reg_wdata, reg_write | SoC, REF rising | register block, REF falling | input 400, 0 |
+| rst_n | SoC, released on REF rising | asserted at once, released at REF falling (the sequencer at REF rising) | input 400, 0 |
+| reg_rdata | register block, REF falling, and reg_addr through the read multiplexer | SoC, REF rising | output 1,000, 0 |
+| locked, busy, cal_failed, lock_lost, refused | block, REF falling | SoC, REF rising | output 1,000, 0 |
+| tdc_q, div_r, div_f | TDC and sampler, valid 700 ps after REF rising | block, REF falling | input 700, 0 |
+| coarse, fine | block, REF falling | DCO, REF rising | output 500, 0 |
+| dco_en, tdc_en | sequencer, REF rising | DCO and TDC, REF rising | output 500, 0 |
+| p | block, REF falling | divider, near REF rising | output 1,000, 0 |
+| div_rst_n | sequencer, REF rising | divider, near REF rising | output 1,000, 0 |
+
+So a write is presented within 400 ps of a REF rising edge, held until the next one, and taken on the falling
+edge between them. A read completes in the same reference: reg_rdata for the address presented after one REF
+rising edge is valid 1,000 ps before the next. Because the registers change on the falling edge, reg_rdata
+may change after that edge, which a SoC sampling on REF rising never sees. The divider latches p at its cycle
+end, which may lead REF rising by a few DCO periods, hence the 1,000 ps on p.
 
 Inputs see a 30 ps transition and every output drives 4 fF. The clock has 10 ps of setup and 5 ps of hold
 uncertainty. The SDC also carries the 5% derate (`set_timing_derate -early 0.95` and `-late 1.05`), so the
@@ -103,37 +123,36 @@ an error, so it never prints a figure it did not measure.
 
 ## Results
 
-The table gives the flow bench's figures from its run with SLVT cells, through
-`signoff sim signoff/akeclk.toml flow` on four threads while the machine carried other simulations, beside
-those of the first complete run with RVT cells. All come from the routed layout of the synthesised logic with
-RCX parasitics.
+The table gives the flow bench's figures for akeclk_top at the RTL of commit 14ff930, through
+`signoff sim signoff/akeclk.toml flow` on four threads while the machine carried other simulations, beside those of akeclk_core alone from the
+.ci/run of commit a902df8. Both use SLVT cells and come from the routed layout with RCX parasitics.
 
-| figure | SLVT | RVT | limit |
+| figure | akeclk_top | akeclk_core | limit |
 |---|---|---|---|
-| slack_slow_ps (setup, hold) | -1,435 (-1,435, +37.2) | -3,493 (-3,493, +57.9) | at least 0 |
-| slack_fast_ps (setup, hold) | -140 (-140, +17.8) | -832 (-832, +23.1) | at least 0 |
+| slack_slow_ps (setup, hold) | +33.5 (+219.2, +33.5) | -1,469.8 | at least 0 |
+| slack_fast_ps (setup, hold) | +16.7 (+703.2, +16.7) | -165.4 | at least 0 |
 | violations | 0 | 0 | 0 |
-| electrical_slow, electrical_fast | 0, 0 | 0, 0 | |
-| cells | 20,278 | 20,904 | |
-| area_um2 | 2,200 | 2,250 | |
-| die_area_um2, utilization_pct | 5,047, 50 | 5,059, 51 | |
-| power_logic_mw | 1.99 | 1.47 | 3.0 budgeted |
-| leakage_logic_mw | 0.119 | 0.0013 | |
+| electrical_slow, electrical_fast | 0, 0 | | |
+| cells | 25,636 | 20,439 | |
+| area_um2 | 2,886 | 2,218 | |
+| die_area_um2, utilization_pct | 6,701, 48 | | |
+| power_logic_mw | 2.90 | 2.04 | 3.0 budgeted |
+| leakage_logic_mw | 0.152 | 0.12 | |
 
-With SLVT cells every register-to-register path meets both corners, the worst by 207 ps at the slow corner.
-Both slack rows still miss, on paths from configuration inputs into the loop filter's falling-edge registers,
-which the SDC gives only 1.6 ns (`frac`, `restart_lag`, `gt_code` and `cancel_en` at the slow corner, `frac`
-and `gt_code` at the fast one). Held in flops
-inside the block on the REF falling edge, the configuration leaves no failing setup path in this layout.
-doc/notes/flow-logic-timing.md gives the paths, the estimate and the cuts that would add margin.
+Both corners now close. The slack rows are set by hold, on the cancellation history's shift register
+(`cancel.history[95]` to `cancel.history[80]`). The worst setup path at the slow corner is the cancellation
+chain, from `cancel.history[120]` to `filter.fine[5]`, with 219 ps. At the fast corner it is the read
+multiplexer, from `registers.kp_acquire_shift[1]` to `reg_rdata[5]`, with 703 ps, and the worst
+register-to-register path there has 1,668 ps. The register port has plenty of room: its inputs reach the
+register block's flops with 1,028 ps to spare at the slow corner, and reg_rdata settles 509 ps early.
 
-The SLVT flow took 87 minutes of wall time on a heavily loaded machine. In minutes, synthesis took 3.5,
-floorplan 5.2, placement 8.8, clock tree 5.2, global route with its repair 11.4, detailed route 51, and fill
-with the final report 2.2. Detailed routing is the long step (126 CPU minutes here). Its first passes over the
-whole block cost about 20 CPU minutes each, so its wall time depends on how many of the four threads the
-machine can give it (doc/notes/flow-route-time.md). The first run, with RVT cells, took 54 minutes, 33 of them
-in detailed routing.
+The power is 0.1 mW inside the logic's budget. The register block, calibrator and estimator add about 5,200
+cells, and every signal net is charged the same 0.2 toggles per reference, so the estimate grows with the
+cell count even though the calibrator and estimator idle once the loop has locked.
 
-The picture below is of the RVT run.
+The flow took 82 minutes of wall time and 156 CPU minutes. Detailed routing took 54 of those minutes
+(117 CPU minutes), global route with its repair 9.6 and placement 7.9.
+
+The picture below is of the first RVT run on akeclk_core.
 
 ![Routed akeclk_core: cell outlines and routing on M2 to M6](img/logic_layout.png)

@@ -114,3 +114,25 @@ register path has 207 ps, about 5% of the reference), these keep the latency at 
 3. Thermometer after the code register. The same start reaches `filter.fine_code` only 28 ps before
    `filter.fine` (31 ps with RVT), so this buys little. The fine outputs would then come through gates and
    could glitch into the DCO's fine bank after each falling edge, so we would not do it.
+
+## akeclk_top
+
+The flow now routes akeclk_top, so the configuration reaches the core from the register block's falling-edge
+flops and the register port and status outputs are the block's own ports. The SDC gives reg_addr, reg_wdata,
+reg_write and rst_n the 400 ps after REF rising that the configuration inputs had, and reg_rdata and the status
+outputs the 1,000 ps before REF rising of the divider controls. The period, the derate and the repair settings
+are the same. One run through `signoff sim signoff/akeclk.toml flow` in a copy of the tree at commit 14ff930,
+four threads:
+
+| corner | worst setup | worst hold | worst removal (rst_n) |
+|---|---|---|---|
+| slow | +219.2 ps, cancel.history[120] to filter.fine[5] | +33.5 ps, cancel.history[95] to cancel.history[80] | +83.3 ps, to control.wait_count[0] |
+| fast | +703.2 ps, registers.kp_acquire_shift[1] to reg_rdata[5] | +16.7 ps, the same shift register | +37.8 ps, the same flop |
+
+The earlier estimate (+207 ps at the slow corner, +823 ps at the fast one) held up. The slow corner's worst
+path is still the cancellation chain, 12 ps better than estimated in a larger die. At the fast corner the worst
+setup path is now the read multiplexer to reg_rdata, and the worst register-to-register path has 1,668 ps.
+No path from the register port comes close: the write reaches its flops with 1,028 ps to spare at the slow
+corner, and a read from reg_addr to reg_rdata takes 829 ps of its 2,590 ps.
+
+The cuts above would still add margin to the slow corner if the calibrator or estimator grows.
