@@ -51,12 +51,17 @@ XTOR_REFS = 10
 XTOR_STEP_REF = 5
 XTOR_STEP_S = 60e-12
 
-# the sampler's first flops decide about this long after REF reaches the TDC's flops (sampler input buffers)
-SAMPLER_SKEW_S = 10e-12
+# Where the sampler's CKR_r flop decides: REF may come this long after a DCO rising edge at the pins and still
+# be taken on it. Typed in from the div bench's ckr_r_lead_ps in the .ci/run of commit a902df8 (transistors).
+SAMPLER_SKEW_S = {"tt": -4.1e-12, "ss": -5.5e-12, "ff": -4.2e-12}
 # from the REF edge that releases the divider to the start of its cycle 0, in DCO periods
 RESTART_LAG_PERIODS = 1.6
 
 REF_EDGE_S = 20e-12
+# time points every picosecond while the TDC's flops decide after each REF rising edge
+PACE_FROM_S = 15e-12
+PACE_TO_S = 50e-12
+PACE_STEP_S = 1e-12
 SAMPLER_LOAD = "1f"
 REF_SOURCE_OHM = 200
 FIRST_REF_S = 2e-9
@@ -98,6 +103,13 @@ def ref_source(name, node, vdd, references, step_ref, step_s):
         points += [(rise, 0.0), (rise + REF_EDGE_S, None), (fall, None), (fall + REF_EDGE_S, 0.0)]
     text = " ".join(f"{t:.6e} {vdd if v is None else 0:.4f}" for t, v in points)
     return f"V{name} {name}_src 0 pwl({text})\nR{name} {name}_src {node} {REF_SOURCE_OHM}"
+
+
+def pace_source(references, step_ref, step_s):
+    """A 0 V PWL whose corners set ngspice breakpoints through the TDC's decision after each REF rise."""
+    offsets = np.arange(PACE_FROM_S, PACE_TO_S + PACE_STEP_S / 2, PACE_STEP_S)
+    times = [rise + offset for rise in ref_edge_times(references, step_ref, step_s) for offset in offsets]
+    return "Vpace pace 0 pwl(0 0 " + " ".join(f"{t:.6e} 0" for t in times) + ")"
 
 
 def bus(prefix, width, msb_first=True):
@@ -272,6 +284,15 @@ def logic_inputs():
     return ["ref", *bus("q", TAPS), *bus("div_r", 5), *bus("div_f", 5)]
 
 
+# the settling run's engine outputs that it reads back, in the order of its pins input
+WATCHED = ["dco", "c1", "c2", "g2", "g1", "g0"]
+
+
+def settle_inputs():
+    """The settling engine's analog inputs: the logic's, then its own DCO and divider outputs read back."""
+    return logic_inputs() + WATCHED
+
+
 def common_lines(header, netlist, vdd, references, step_ref, step_s):
     return [
         f".include {header}",
@@ -281,11 +302,15 @@ def common_lines(header, netlist, vdd, references, step_ref, step_s):
         "Vdd vdd 0 {vdd}",
         "* REF from a 200 ohm source with 20 ps edges",
         ref_source("ref", "ref", vdd, references, step_ref, step_s),
+        "* When a step fails to converge while a dac_bridge output is ramping, ngspice cuts the step to nothing",
+        "* instead of recovering, and the flops' decision after REF is where steps fail. Breakpoints there keep",
+        "* the steps short enough to converge.",
+        pace_source(references, step_ref, step_s),
         "* TDC and sampler, as built",
         f"Xtdc vdd 0 tdc_en dco ref {' '.join(bus('q', TAPS, False))} tdc",
         f"Xsmp vdd 0 ref dco c1 c2 g0 g1 g2 {' '.join(bus('div_r', 5, False))} {' '.join(bus('div_f', 5, False))} sampler",
         "* the logic's input pins and their wires, as in the div bench. Left bare, these nets switched inside one",
-        "* step at ff and the run stopped at the adc_bridge (doc/notes/loop-ff-first-edge.md).",
+        "* step at ff and the run stopped at the adc_bridge (note: Loop runs stop where a sampler output crosses the logic's threshold).",
         *[f"Cl{kind}{i} div_{kind}{i} 0 {SAMPLER_LOAD}" for kind in "rf" for i in range(5)],
         *bridge_models(vdd),
     ]
@@ -331,8 +356,8 @@ def settle_deck(header, netlist, vdd, vvp, dco_edge_s, references):
         *common_lines(header, netlist, vdd, references, SETTLE_STEP_REF, SETTLE_STEP_S),
         f".model dco_edge dac_bridge out_low=0 out_high={vdd:.4f} out_undef=0 t_rise={dco_edge_s:.3e} t_fall={dco_edge_s:.3e}",
         f".model loop_engine d_cosim simulation=\"ivlng\" sim_args=[\"./{vvp.name}\"] delay=1e-12",
-        f"ain [{' '.join(logic_inputs())}] [{' '.join('d_' + n for n in logic_inputs())}] to_logic",
-        f"aengine [{' '.join('d_' + n for n in logic_inputs())}] [{' '.join('d_' + n for n in outputs)}] loop_engine",
+        f"ain [{' '.join(settle_inputs())}] [{' '.join('d_in_' + n for n in settle_inputs())}] to_logic",
+        f"aengine [{' '.join('d_in_' + n for n in settle_inputs())}] [{' '.join('d_' + n for n in outputs)}] loop_engine",
         "adco [d_dco] [dco] dco_edge",
         f"aout [{' '.join('d_' + n for n in outputs[1:])}] [{' '.join(outputs[1:])}] from_logic",
         "* the divider's first cell and the output buffer load the DCO node as in the transistor loop",
@@ -368,6 +393,37 @@ INPUT_PORTS = """
     input  wire [4:0]  div_r,
     input  wire [4:0]  div_f,"""
 
+# the settling engine reads back its DCO and divider outputs at their nodes
+WATCH_PORT = """
+    input  wire [5:0]  pins,"""
+
+# ngspice's d_cosim can drop an output change when two output bits change within one of its calls, and the
+# engine never sends that level again (note "The decode missed and moved words during acquisition at ss")
+OUTPUT_WATCH = """
+    // a DCO or divider output whose node did not follow {watch_fs} fs after the change is sent again
+    wire [5:0] sent = {{dco, c1, c2, g}};
+    reg  [5:0] resend;
+    integer    dropped;
+    initial begin
+        resend = 6'b0;
+        dropped = 0;
+    end
+    genvar bit_index;
+    for (bit_index = 0; bit_index < 6; bit_index = bit_index + 1) begin : g_watch
+        always @(sent[bit_index]) begin : check
+            reg level;
+            level = sent[bit_index];
+            #{watch_fs};
+            // an unknown level leaves the bridge low and is no drop, nor is a level already changed again
+            if ((level === 1'b0 || level === 1'b1) && sent[bit_index] === level && pins[bit_index] !== level) begin
+                dropped = dropped + 1;
+                resend[bit_index] = 1'b1;
+                #1000 resend[bit_index] = 1'b0;
+            end
+        end
+    end
+"""
+
 CORE_WIRES = """
     wire [71:0] tdc_q = {{q_high, q_middle, q_low}};
 
@@ -399,22 +455,22 @@ REFERENCE_LOG = """
     end
     always @(posedge ref_clk) begin
         #300000;
-        $fdisplay(log_file, "ref %0d %0d %0d %0d %0d %0d %0d rail=%0d no_pair=%0d word_error=%0d slip=%0d miss=%0d lost=%0d error=%0d word_slip=%0d word_miss=%0d",
+        $fdisplay(log_file, "ref %0d %0d %0d %0d %0d %0d %0d rail=%0d no_pair=%0d word_error=%0d slip=%0d miss=%0d lost=%0d error=%0d word_slip=%0d word_miss=%0d{extra_format}",
                   ref_count, $time, theta, fine_code, p, locked, loop_closed,
                   fine_rail, no_pair, word_error, count_slip, count_miss, lock_lost, core.error_full, core.slip,
-                  core.miss);
+                  core.miss{extra_values});
         $fflush(log_file);
         ref_count = ref_count + 1;
     end
 """
 
 
-def settle_top(settings, dco_parameters, div_delays_fs, hold=SETTLE_HOLD):
+def settle_top(settings, dco_parameters, div_delays_fs, hold=SETTLE_HOLD, watch_fs=35000):
     """The settling run's engine: logic, behavioural oscillator and behavioural divider."""
     dco_params = ", ".join(f".{name}({float(value):.9e})" for name, value in dco_parameters.items())
     div_params = ", ".join(f".{name}({int(round(value))})" for name, value in div_delays_fs.items())
     return f"""`timescale 1fs/1fs
-module loop_settle ({INPUT_PORTS}
+module loop_settle ({INPUT_PORTS}{WATCH_PORT}
     output wire [8:0]  out_bus
 );
 {CORE_WIRES.format(**settings)}
@@ -441,8 +497,9 @@ module loop_settle ({INPUT_PORTS}
         if (held > {hold}) done = 1'b1;
     end
 
-    assign out_bus = {{dco, c1, c2, g, tdc_en, div_out, done}};
-{REFERENCE_LOG}
+{OUTPUT_WATCH.format(watch_fs=watch_fs)}
+    assign out_bus = {{sent ^ resend, tdc_en, div_out, done}};
+{REFERENCE_LOG.format(extra_format=" dropped=%0d", extra_values=", dropped")}
 endmodule
 """
 
@@ -466,7 +523,7 @@ module loop_xtor ({INPUT_PORTS}
     assign fine_high   = fine[63:32];
     assign fine_low    = fine[31:0];
     assign control_out = {{p, div_rst_n, tdc_en}};
-{REFERENCE_LOG}
+{REFERENCE_LOG.format(extra_format="", extra_values="")}
 endmodule
 """
 
@@ -508,7 +565,7 @@ def loop_settings(dco, tdc_step, tdc_offset, sampler_skew, restart_lag_periods):
     if not 1 <= fine_gain < 4096:
         raise LoopError(f"fine gain {kdco / 1e6:.3f} MHz/LSB is outside the logic's fine_gain range")
     # 8 MHz at the logic's 1.5 references of code latency; the acquisition pair is the one the model's
-    # relock figure uses (doc/notes/model-latency-reconciled.md)
+    # relock figure uses (note "Model brought to the logic's timing")
     kp_track = gain_code(0.12)
     ki_track = gain_code(0.12 / 32)
     kp_acq = gain_code(0.234)
@@ -555,6 +612,9 @@ def settle_figures(rows, tdc_step, period):
     if figures["settle_locked"]:
         figures["settle_lock_ns"] = (rows[lock_from].time_s - step_row.time_s) * 1e9
     figures["settle_refs"] = len(rows)
+    if "dropped" not in rows[-1].flags:
+        raise LoopError("the settling run's log has no count of resent outputs")
+    figures["settle_dropped_outputs"] = rows[-1].flags["dropped"]
     figures["settle_flags"] = sum(row.flags.get(name, 0) for row in rows[-8:] for name in ("word_error", "slip", "miss", "rail"))
     return figures
 
@@ -660,7 +720,7 @@ def main():
     print(f"fit_dco_fit_error_pct = {100 * max(abs(e) for e in dco.errors.values()):.3f}")
     print(f"fit_tdc_step_ps = {tdc_step * 1e12:.3f}")
 
-    settings = loop_settings(dco, tdc_step, tdc_offset, SAMPLER_SKEW_S, RESTART_LAG_PERIODS)
+    settings = loop_settings(dco, tdc_step, tdc_offset, SAMPLER_SKEW_S[corner], RESTART_LAG_PERIODS)
     print(f"preset_coarse = {settings['codes'][0]}")
     print(f"preset_fine = {settings['codes'][1]}")
     print(f"fit_kdco_mhz_per_lsb = {settings['kdco'] / 1e6:.4f}")
@@ -694,7 +754,10 @@ def main():
 
     behaviour = [ROOT / "benches" / "behav" / "dco_behav.v", ROOT / "benches" / "behav" / "div_behav.v"]
     runs = {}
-    for name, top, deck in (("settle", settle_top(settings, dco_behav_parameters(dco), div_internal_delays(delays_fs, dco)), settle_deck),
+    # the read-back waits for the DCO node to cross vdd/2 (half its ramp) with 20 ps to spare
+    watch_fs = int(round(1e15 * (dco_ramp(dco) / 2 + 20e-12)))
+    for name, top, deck in (("settle", settle_top(settings, dco_behav_parameters(dco), div_internal_delays(delays_fs, dco),
+                                                  watch_fs=watch_fs), settle_deck),
                             ("xtor", xtor_top(settings), xtor_deck)):
         if name not in spans:
             continue

@@ -145,6 +145,27 @@ def test_devices_are_counted_through_every_level(tmp_path):
         lb.device_count(netlist, "nocell")
 
 
+def pace_times(line):
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    assert not any(values[1::2])
+    return np.array(values[2::2])
+
+
+def test_pace_corners_cover_the_tdc_decision_after_every_rising_ref_edge():
+    rises = lb.ref_edge_times(6, 3, 60e-12)
+    times = pace_times(lb.pace_source(6, 3, 60e-12))
+    assert np.all(np.diff(times) > 0)
+    offsets = times.reshape(len(rises), -1) - rises[:, None]
+    assert offsets[:, 0] == pytest.approx(lb.PACE_FROM_S)
+    assert offsets[:, -1] == pytest.approx(lb.PACE_TO_S)
+    assert np.diff(offsets, axis=1) == pytest.approx(lb.PACE_STEP_S)
+
+
+def test_both_decks_carry_the_pace_source():
+    lines = lb.common_lines("header.spice", "cells.spice", 0.7, 4, 2, 60e-12)
+    assert sum(line.startswith("Vpace pace 0 pwl(") for line in lines) == 1
+
+
 def test_time_points_count_rows_and_a_missing_file_fails(tmp_path):
     data = tmp_path / "run.txt"
     data.write_text("time v(a)\n0 0\n1e-12 0.1\n2e-12 0.2\n")
@@ -210,6 +231,14 @@ ENGINE_SETTINGS = {
     "kp_acq_m": "3'd7", "kp_acq_s": "4'd5", "ki_acq_m": "3'd7", "ki_acq_s": "4'd8", "fine_gain": "12'd544",
     "reset_fs": 1_000_000, "start_fs": 4_000_000,
 }
+
+
+def test_settle_figures_print_the_resent_outputs_and_fail_without_their_count():
+    settled = rows([0] * 8 + [1] * 12)
+    settled[-1].flags["dropped"] = 3
+    assert lb.settle_figures(settled, 6e-12, 190e-12)["settle_dropped_outputs"] == 3
+    with pytest.raises(lb.LoopError):
+        lb.settle_figures(rows([0] * 8 + [1] * 12), 6e-12, 190e-12)
 
 
 @pytest.mark.parametrize("run", ["settle", "xtor"])

@@ -1,0 +1,123 @@
+// Phase decode on the words of an ss settling run (TDC and sampler as transistors, 5.15625 GHz, 8.64 ps step).
+`timescale 1ps/1ps
+module tb_phase_decode;
+
+    logic               ref_clk = 1'b1;
+    logic               rst_n = 1'b0;
+    logic               divider_running = 1'b0;
+    logic               track_drift = 1'b0;
+    logic [23:0]        frac = 24'd10485760;
+    logic [5:0]         restart_lag = 6'd38;
+    logic signed [5:0]  sample_offset = 6'sd22;
+    logic               word_ok = 1'b0;
+    logic [6:0]         rise_tap = '0;
+    logic [6:0]         frac64 = '0;
+    logic [10:0]        period = 11'd512;
+    logic [4:0]         div_r = '0;
+    logic [4:0]         div_f = '0;
+    logic [3:0]         p_before = '0;
+    logic signed [14:0] p_step = '0;
+    logic signed [13:0] theta_whole, theta;
+    logic [6:0]         theta_frac;
+    logic               word_used, slip, miss, bad_word;
+
+    phase_decode dut (.*);
+
+    int failures = 0;
+    task automatic check(input string name, input logic ok);
+        if (!ok) begin
+            failures++;
+            $display("FAIL %s", name);
+        end else begin
+            $display("ok   %s", name);
+        end
+    endtask
+
+    // One row a REF falling edge: running, word_ok, rise_tap, frac64, period, div_r, div_f, p_before, p_step.
+    // Row k decodes the words of REF k - 1.
+    localparam int ROWS = 13;
+    localparam int FIELDS = 9;
+    int rows [ROWS * FIELDS] = '{
+        0, 0,  0,  0, 512,  0,  0, 0,     0,
+        1, 1, 45, 90, 359, 16, 16, 4,     0,
+        1, 1, 19, 54, 359,  0,  0, 4,     0,
+        1, 1, 10, 29, 359,  7,  4, 4,     0,
+        1, 1,  2,  6, 359, 15, 15, 4, -2560,
+        1, 1, 22, 63, 359, 31, 31, 5,  1536,
+        1, 1, 12, 34, 359, 27, 24, 5,  1536,
+        1, 1, 22, 63, 359, 16, 16, 5,  1536,
+        1, 1,  8, 23, 359,  3,  0, 4, -2560,
+        1, 1, 17, 49, 359,  4,  4, 5,  1536,
+        1, 1,  2,  6, 359, 15, 12, 4, -2560,
+        1, 1, 13, 37, 359, 28, 28, 5,  1536,
+        1, 1,  4, 11, 359, 24, 28, 5,  1536
+    };
+
+    // In the run itself the sampler's g0 input stayed high from the boundary before REF 5 to the one before
+    // REF 8, because the co-simulation dropped the engine's g0 fall; these are the words it held then
+    localparam int STUCK_FIRST = 6;
+    int stuck [6] = '{31, 28, 20, 20, 7, 4};
+
+    // Phase word after rows 3 to 12: as the run logged it, and from the true words
+    int run_theta [10] = '{-29, -70, -63, -39, -15, -55, 15, -6, 27, 53};
+    int true_theta [10] = '{-29, -70, -63, -34, 1, -23, 15, -6, 27, 53};
+    // div_f wherever a rising edge falls within a quarter period of the sampler (R1)
+    logic fall_expected [10] = '{0, 1, 1, 0, 1, 0, 1, 1, 0, 1};
+
+    int          misses, slips, theta_wrong, choice_wrong, miss_rows, slip_rows;
+    logic        used_fall [ROWS];
+
+    task automatic replay(input logic with_stuck_bit);
+        rst_n = 1'b0;
+        #10 rst_n = 1'b1;
+        misses = 0;
+        slips = 0;
+        theta_wrong = 0;
+        choice_wrong = 0;
+        miss_rows = 0;
+        slip_rows = 0;
+        for (int k = 0; k < ROWS; k++) begin
+            divider_running = rows[k * FIELDS + 0] != 0;
+            word_ok = rows[k * FIELDS + 1] != 0;
+            rise_tap = 7'(rows[k * FIELDS + 2]);
+            frac64 = 7'(rows[k * FIELDS + 3]);
+            period = 11'(rows[k * FIELDS + 4]);
+            div_r = 5'(rows[k * FIELDS + 5]);
+            div_f = 5'(rows[k * FIELDS + 6]);
+            if (with_stuck_bit && k >= STUCK_FIRST && k < STUCK_FIRST + 3) begin
+                div_r = 5'(stuck[2 * (k - STUCK_FIRST)]);
+                div_f = 5'(stuck[2 * (k - STUCK_FIRST) + 1]);
+            end
+            p_before = 4'(rows[k * FIELDS + 7]);
+            p_step = 15'(rows[k * FIELDS + 8]);
+            #10 used_fall[k] = dut.used_fall;
+            ref_clk = 1'b0;
+            #10 ref_clk = 1'b1;
+            if (k >= 3) begin
+                misses += miss;
+                slips += slip;
+                if (miss) miss_rows |= 1 << k;
+                if (slip) slip_rows |= 1 << k;
+                if (theta != 14'(with_stuck_bit ? run_theta[k - 3] : true_theta[k - 3])) theta_wrong++;
+                if (used_fall[k] != fall_expected[k - 3]) choice_wrong++;
+            end
+        end
+    endtask
+
+    initial begin
+        replay(1'b0);
+        check("true words: every word placed", misses == 0);
+        check("true words: no count moved from the prediction", slips == 0);
+        check("true words: phase words as before", theta_wrong == 0);
+        check("div_r or div_f by the rising edge's quarter", choice_wrong == 0);
+
+        replay(1'b1);
+        check("stuck g0: the three words with the stuck bit are refused", miss_rows == 'b111 << STUCK_FIRST);
+        check("stuck g0: the next word is placed one edge from the coasted prediction", slip_rows == 1 << 9);
+        check("stuck g0: the phase the ss run logged", theta_wrong == 0);
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -61,6 +61,9 @@ that show the sampled (c1, c2) with the new or the old count; they lie 2 or 4 ed
 offset nearest its prediction, which is the last phase plus the step of P, so the count moves by at most one
 from what was predicted, and flags `count_slip` when it moves. A word that can't be placed is flagged
 (`count_miss`, and `word_error` when the TDC word itself is damaged) and the loop holds for that reference.
+A word can't be placed when its count is neither this cycle's nor the last one's, or when its (c1, c2) fits
+no offset within one edge of the prediction. The prediction then coasts on the step of P alone, so after a
+few missed words in acquisition the next word can land one edge off it and raise `count_slip`.
 
 The first word after a divider restart has no history. It is predicted from the restart: cycle 0 divides by
 N_int from about `restart_lag` after REF, so the first word reads 1.5 - alpha + restart_lag periods, and the

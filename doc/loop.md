@@ -64,7 +64,19 @@ settling run gets about three references longer.
 | chgtol | 3e-16 C | the default, 1e-14 C, is a hundred times the charge on a 0.15 fF net |
 | sampler output loads | 1 fF each | the logic's input pins and wires, as in the div bench; bare, these nets stopped both ff runs at the adc_bridge (doc/notes/loop-ff-first-edge.md) |
 | trtol | 7 (`set xtrtol=7`) | ngspice drops it to 1 with XSPICE devices; the block benches run at 7 (doc/notes/loop-xspice-trtol.md) |
+| breakpoints | every 1 ps from 15 to 50 ps after each REF rising edge (a 0 V PWL source, Vpace) | a step that fails to converge while a dac_bridge output ramps is cut to nothing, and the flops' decision is where steps fail; both ff runs stopped there (Loop runs stop where a sampler output crosses the logic's threshold, The second stop) |
 | start | every node at 0 V (`uic`) | the logic holds the DCO stopped and the divider in reset for the first nanosecond |
+
+Two settings of the settling run's engine come from measurements rather than from ngspice. The sample offset
+that the logic takes the sampler's decision at is the TDC's t0 plus where the sampler's CKR_r flop decides,
+typed in from the div bench's `ckr_r_lead_ps` at each corner (tt -4.1, ss -5.5, ff -4.2 ps) in place of a
+fixed 10 ps. And the engine reads its own DCO and divider outputs back through adc_bridges: ngspice's d_cosim
+can drop an output change when two output bits change within one of its calls, and it never sends that level
+again. 35 ps after each change (half the DCO's ramp and 20 ps at ss) the engine compares each node with what it
+sent, sends a level that did not arrive once more, and counts it in the reference log's `dropped`, which the
+bench prints as `settle_dropped_outputs`. In the ss settling run behind the 42.4% below, a dropped fall of the
+divider's g0 held it high for three cycles, and the decode rightly refused those words (note: The decode missed
+and moved words during acquisition at ss).
 
 ## Cost
 
@@ -90,8 +102,10 @@ the bound is taken over the whole grid rather than from one start: the model's r
 references between nearby starts, because the modulator's pattern decides when eight words in a row first
 fall inside the window. The phase step comparison read 23.3% at tt and 42.4% at ss. At tt every reference of
 the window is within one TDC step (0.03 period) of the model, an RMS of 0.023 period against the response's
-0.099. At ss the decode could not place three words (doc/notes/loop-ss-decode-flags.md). At ff the settling
-run stopped at 6.03 ns and the transistor run at 22.09 ns (doc/notes/loop-ff-first-edge.md).
+0.099. At ss the decode could not place three words (doc/notes/loop-ss-decode-flags.md). At ff, with the
+breakpoints after each REF edge, the settling run raised the lock flag at reference 17 (model 15) and ended
+itself at reference 20 after 38,974 time points and 58.6 CPU-minutes, with a phase step comparison of 17.0%.
+The ff transistor run counted right and moved the code up by 8, in 19,276 time points and 34.3 CPU-minutes.
 
 The settling run is the longest job of a sign-off run, so the bench raises its own priority and that of its
 ngspice runs where it may (nice -5), and so does the flow bench. In the .ci/run above the tt loop bench took

@@ -75,8 +75,8 @@ first REF edge and then stopped at 6.0298 ns, about 30 ps after the second, with
 that deck from 5.85 ns with every saved node written shows the last accepted steps at 1.1 to 1.6 ps, not at
 the maximum, while the tail nodes of many TDC flops (xf19, xf20, xf41, xf42, xf65 among them) fall from 0.60
 to 0.30 V in one 1.5 ps step as REF fires them together. Those nodes carry their wire load, so this stop has
-another cause than the first, and it is still open. The ff transistor deck of the same run went past its old stop at 6.30 ns and stopped the same way at
-22.09 ns, just after the sixth REF edge.
+another cause than the first (next section). The ff transistor deck of the same run went past its old stop at
+6.30 ns and stopped the same way at 22.09 ns, just after the sixth REF edge.
 
 The load does not open the way to a larger step. With it, the tt settling deck still stopped at 2.0329 ns
 with a 6 ps maximum, just after the first REF edge as it did without the load, and at 37 ps with 10 ps.
@@ -87,3 +87,75 @@ All runs are cut copies of the decks of one loop bench run at ff and one at tt, 
 made on a machine shared with other jobs (load 6 to 12 on 8 cores), so the CPU times compare with each
 other rather than with an idle machine. The tt settling deck took 381 CPU-seconds here for the same 3,996
 points that took 363 s earlier.
+
+## The second stop: a failed step while a bridge output ramps
+
+Seen: with the sampler loads in place, the ff settling deck stopped at 6.0298 ns, 30 ps after the second REF
+edge began, and the transistor deck at 22.0907 ns, 31 ps after the sixth began, both with "Timestep too small
+... timestep = 3.75e-24: cause unrecorded". At that moment the TDC's clock (ck) is rising through mid-rail
+and the 72 flops start to decide. In the settling deck ck was at 0.43 V at the last accepted point, the flops'
+sp and sn were still within 30 mV of vdd, every q and every sampler output sat at a rail, and ref had been
+high for 20 ps. No bridge input crossed its threshold in the last steps, and none could in the failed one.
+
+A load on the TDC outputs is not the answer. With 0.56 fF on each q (the D pin of the capture flop, as in the
+tdc bench) the settling deck took the same steps and stopped at the same 6.0298 ns.
+
+Cause: the last cut is the eighth of ngspice's smallest step, so the step failed to converge rather than
+failing its truncation test, and it failed at every length down to nothing. More Newton iterations
+(`itl4=40`) changed nothing. Two replays of the settling deck from 0 to 6.3 ns show where it comes from.
+
+| settling deck at ff | steps up to 6.0298 ns | next step | after it |
+|---|---|---|---|
+| as run (dac_bridge on the DCO node, engine, every bridge) | as in the stop | fails | cut to nothing |
+| logic outputs replayed as PWL sources, no XSPICE device | the same, to the last digit | fails | recovers at 0.15 ps |
+| only the DCO node replayed as PWL, engine and other bridges kept | the same, to the last digit | fails | recovers at 0.15 ps |
+
+The failed step itself is ordinary. Every version of the deck fails the 1.2 ps step through the flops'
+decision and is cut by eight. What differs is the recovery. At 6.0298 ns the engine's DCO edge was ramping
+through its dac_bridge (from 6.0248 ns to 6.0386 ns, the fitted 13.9 ps), and with that ramp coming from a
+dac_bridge instead of a PWL source, ngspice cannot converge at any shorter step either. We did not find which
+part of the bridge's state goes wrong after the rejected step. The transistor deck has no bridge on its DCO,
+but the logic's code outputs leave through dac_bridges with 20 ps edges just after each REF edge, so a
+ramp is under way near its stop as well. We did not check that deck's bridges at the stop.
+
+Fix: keep the steps short enough that they do not fail where the flops decide. Both decks now carry a 0 V
+PWL source (Vpace) with a corner every picosecond from 15 to 50 ps after each REF rising edge. ngspice puts a
+breakpoint at each corner and starts the step after a breakpoint at a tenth of the gap, so the decision is
+crossed in steps of 0.02 to 0.5 ps, about 165 time points an edge where there were 15. The source drives nothing, and the options stay as they were, the same at
+every corner.
+
+Tighter options were tried first. trtol 3 took the settling deck past the second edge and then stopped it at
+the third (10.0292 ns) in the same way. trtol 1 took it to 10.3 ns, but with 1.7 times the time points of
+today's options up to the stop, which would bring the tt settling run close to the loop bench's 105 minutes.
+
+| deck, corner, cut | options and circuit | result | time points | CPU (s) |
+|---|---|---|---|---|
+| settling, ff, 6.1 ns | today | stop 6.0298 ns | 2,506 | 254 |
+| settling, ff, 10.3 ns | today, 0.56 fF on q0 to q71 | stop 6.0298 ns | 2,506 | 254 |
+| settling, ff, 10.3 ns | today, itl4=40 | stop 6.0298 ns | 2,506 | 218 |
+| settling, ff, 10.3 ns | trtol 3 | stop 10.0292 ns | 4,956 | 413 |
+| settling, ff, 10.3 ns | trtol 1 | end | 7,176 | 597 |
+| settling, ff, 6.3 ns | today, logic outputs replayed as PWL, no XSPICE device | end | 3,025 | 251 |
+| settling, ff, 6.3 ns | today, DCO node replayed as PWL | end | 3,098 | 214 |
+| settling, ff, 10.3 ns | today, Vpace | end | 4,818 | 356 |
+| settling, tt, 10 ns | today | end | 3,996 | 269 |
+| settling, tt, 10 ns | trtol 3 | end | 4,305 | 299 |
+| settling, tt, 10 ns | today, Vpace | end | 4,289 | 274 |
+
+At tt the paced deck logged the same words as today's, and its DCO edges, which carry every code the logic
+set, fell at the same times to within 1e-4 fs. It took 7% more time points (4,289 against 3,996), where the
+sampler load had added none. Those points are the cost of the fix, about 7% of a settling run's CPU.
+
+These runs are cut copies of the ff and tt decks of one .ci/run, on a machine shared with other jobs (load 8
+to 15 on 8 cores), so their CPU times compare with each other and not with the table above.
+
+A loop bench run at ff with Vpace (`signoff sim` in a copy of the tree) went through both decks. The model
+gave lock at references 15 to 30 over its starts, with five starts unlocked, and sized the settling run at 36
+references. The logic raised its lock flag at reference 17 (the model for the same start gave 15) and held it
+to the run's own end at reference 20, and the phase step comparison read 17.0%. The transistor run counted
+all ten divider cycles right and moved the fine code up by 8 after the REF step.
+
+| run | time points | CPU (min) | CPU a device and point (us) | engine reversals (largest) |
+|---|---|---|---|---|
+| settling, ff, 21 references | 38,974 | 58.6 | 49.9 | 236 (1.46 ps) |
+| transistor, ff, 10 references | 19,276 | 34.3 | 47.3 | 15 (0.75 ps) |
