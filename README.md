@@ -54,9 +54,9 @@ corner.
 | closed-loop bandwidth (MHz) | 7.75 | 7.96 | 7.77 | 6 to 10 | model bench, model |
 | jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 1.31 / 0.57 / 1.91 | 1.35 / 0.80 / 2.25 | 1.32 / 0.45 / 1.71 | total at most 5 at ss | model bench, model; no DCO noise term yet |
 | DCO power at 6.25 GHz (mW) | 0.73 | 0.45 | 1.20 | | dco bench, transistors |
-| logic after routing: worst slack slow / fast (ps) | -1,470 / -165 | | | at least 0 | flow bench in .ci/run (commit a902df8), akeclk_core on SLVT cells; OpenROAD on the kit's slow and fast Liberty |
-| logic: routing violations, cells, area, power | 0, 20,439, 2,218 um2, 2.04 mW | | | 0 | same flow bench run |
-| logic bench: cases failed of those run | 2 of 11 | | | 0 | logic bench in the same .ci/run, akeclk_top under cocotb around the model's blocks at the tt fits |
+| logic after routing: worst slack slow / fast (ps) | 33.5 / 16.7 (hold; setup 219 / 703) | | | at least 0 | flow bench, `signoff sim` of commit 14ff930's RTL with the flow of 3e3b5c9: akeclk_top on SLVT cells; OpenROAD on the kit's slow and fast Liberty |
+| logic: routing violations, cells, area, power | 0, 25,636, 2,886 um2, 2.90 mW | | | 0 | same flow bench run |
+| logic bench: cases failed of those run | 0 of 11 | | | 0 | logic bench, `signoff sim` of commit 27087f4, akeclk_top under cocotb around the model's blocks at the tt fits |
 | logic: unknown outputs after reset | 0 | | | 0 | logic bench, Icarus |
 
 The closed loop reaches and holds lock at tt and ss. At tt the logic's own flag rose at reference 25 of the
