@@ -70,7 +70,7 @@ First review
      - blocks tdc_step or tdc_range
      - Tap every inverter of an slvt buffer line, 72 taps.
      - tdc bench at six points; a ten-stage slice at the extremes first
-     - Run: the tdc bench at six points; see doc/tdc.md for its figures (transistors).
+     - Run: the tdc bench at six points; see the TDC document for its figures (transistors).
    * - R9
      - The cancellation lag was unstated, and a two-reference slip passes the f_ref/2 row while the
        jitter is 17 ps.
@@ -192,10 +192,15 @@ bench's own logs, copies of its decks and the model.
        inside one step at the adc_bridge. Both loop decks now load them with the logic's input pins and
        wires (1 fF, as the div bench does), at every corner. chgtol=3e-16, trtol 7 and the 3 ps step stay.
      - the loop bench at tt, ss and ff
-     - Partly run. Cut copies of both ff decks ran past the first REF edge with the load, where no chgtol or
-       trtol setting took both through (doc/notes/loop-ff-first-edge.md). In a loop bench run at ff the
-       settling run then stopped at 6.03 ns, just after the second REF edge, and the transistor run at
-       22.09 ns, so lock_corners stays pending.
+     - Run at ff. Cut copies of both ff decks ran past the first REF edge with the load, where no chgtol or
+       trtol setting took both through. The settling run then stopped at 6.03 ns, just after the second REF
+       edge, and the transistor run at 22.09 ns. That stop is ngspice failing to recover from a rejected
+       step while a dac_bridge output ramps, at the flops' decision after REF, and a PWL source with a
+       corner every picosecond from 15 to 50 ps after each REF rising edge now keeps the steps short there
+       (about 7% more time points, the same words at tt). In a `signoff sim` of the loop bench at ff with
+       it, the logic raised its lock flag at reference 17 (model 15) and held it to the run's end, and the
+       ten transistor references counted every cycle right and moved the code up by 8 after the REF step
+       (note: Loop runs stop where a sampler output crosses the logic's threshold).
    * - V3
      - The status cells of R10 to R12 repeated R1's and said nothing of jitter.
      - misleads the reader
@@ -216,10 +221,11 @@ bench's own logs, copies of its decks and the model.
      - Register the configuration and pipeline the decode-to-code path, carrying the latency into the
        model and the gains.
      - flow bench slack rows; model bench; the tt lock
-     - In part, with no latency added. akeclk_top holds the configuration in falling-edge flops (register
-       block). With SLVT cells the flow bench, run on akeclk_core in a copy of the tree, met every register
-       path at both corners; only the configuration inputs failed (-1,435 ps slow, -140 ps fast), which the
-       register block removes once the flow times akeclk_top. The model and the gains are unchanged.
+     - Run, with no latency added. akeclk_top holds the configuration in falling-edge flops (register
+       block), and the flow now routes akeclk_top on SLVT cells with the register port constrained as the
+       datasheet will state it. In a `signoff sim` of the flow bench (the RTL of commit 14ff930) the worst
+       slack was +33.5 ps at the slow corner and +16.7 ps at the fast one, both hold paths (setup +219 and
+       +703 ps), with no routing violation. The model and the gains are unchanged.
    * - V6
      - The settling run costs about 1.8 CPU-minutes a reference, and the longer runs will not fit CI's two
        hours unless each is budgeted; the bench's own 60-minute kill turned a slow run into a failed row.
@@ -232,7 +238,12 @@ bench's own logs, copies of its decks and the model.
        30.4 (budgets 89.4 for the whole bound and 31.4), and the whole .ci/run took 5,980 s on 8 cores (R11).
        A .ci/run of commit a902df8 took 5,913 s of wall time and 40,145 CPU-seconds, with the tt and ss
        settling runs at 67.9 and 63.9 CPU-minutes. The bench helpers no longer kill a run by seconds
-       (doc/notes/model-run-timeouts.md). No simulator setting lowers the time points: a 6 or 10 ps maximum step still stops at the first REF
-       edge with the sampler loads, and reltol=2e-3 saves 3%. The total CPU is still far above what 2 cores
-       could run in two hours, and the frequency-step runs wait for a cheaper settling run (a TDC enabled
-       only around the REF edge is the next step).
+       (note: The model bench at ff was killed by its own time-out). No simulator setting lowers the time points: a 6 or 10 ps maximum step still stops at the first REF
+       edge with the sampler loads, and reltol=2e-3 saves 3%. The TDC's lines now park from shortly after
+       REF rises until it falls, which saves 45% of its power but only 8% of the settling run's CPU,
+       because the 3 ps maximum step, not the lines' edges, sets the time points. A 20 ns cut of the tt
+       settling deck with the parked lines and the breakpoints stopped with 'Timestep too small' 108 ps
+       after the first REF edge at a 6 ps maximum step and at 37 ps at 10 ps, with the engine reporting
+       time reversals each time, since d_cosim can't take back a rejected step (note: TDC lines parked
+       while REF is high). The total CPU is still far above what 2 cores could run in two
+       hours, and the frequency-step runs wait for a cheaper settling run.

@@ -63,12 +63,12 @@ The closed loop reaches and holds lock at tt and ss. At tt the logic's own flag 
 settling run (the model for the same start gave 24) and held until the run ended itself, and the ten
 references on transistors counted every divider cycle right and corrected a late REF edge with the right
 sign. ss locked at reference 26 (model 30) and counted and corrected right as well, but during acquisition the
-decode could not place the words of references 7 to 9 and moved the one of 10 (doc/notes/loop-ss-decode-flags.md),
+decode could not place the words of references 7 to 9 and moved the one of 10 (note: The decode missed and moved words during acquisition at ss),
 which is where its lock error leaves the model's. At tt the lock error stays within one TDC step of the
 model's at every reference, yet over the twelve-reference window that is 23% of the response's RMS. At ff
 the sampler outputs now carry the logic's input load and both runs pass the first REF edge, but the settling
-run stops at the second and the transistor run at the sixth (doc/notes/loop-ff-first-edge.md). How the
-settling run is started, bounded, ended and compared with the model is in doc/loop.md.
+run stops at the second and the transistor run at the sixth (note: Loop runs stop where a sampler output crosses the logic's threshold). How the
+settling run is started, bounded, ended and compared with the model is in the Closed loop document.
 
 The block figures at -40 and 125 C come from `signoff sim signoff/akeclk.toml dco --corner C --at temp=T`
 runs; the model figures from `signoff sim signoff/akeclk.toml model --corner C` runs made for this table;

@@ -22,7 +22,7 @@ stages (TDC, divider, sampler, serializer buffer).
 The cell holds 269 transistors. Each C_k is sized so that C_k^2 / (C_k + Cp) is 2^k times 1.063 fF, where
 Cp is its own switch net (0.15 fF of wire and the switch's drain), so the effective weights stay binary
 (R6). The keeper holds an open switch net at the mean of its ring node. Without it the net pumps itself up
-over many cycles and the frequency creeps (doc/notes/dco-switch-net-creep.md).
+over many cycles and the frequency creeps (note: DCO: open coarse switch nets pumped themselves up).
 
 With en low, stage 1 acts as a NAND: its footer is off and a pmos holds r1 high, so the ring rests at
 r1 = 1, r2 = 0, r3 = 1 with no current and `out` low. When en rises the ring starts at once, and `out`
@@ -70,7 +70,7 @@ of the band the search picks, (span - step) / 2.
 The fine code needs the first-order delta-sigma dither of R10. Its mean step at 5.15625 GHz is 4.4 MHz on
 ss/125 C, above 2.5 MHz. A step that small would span only 1.7 coarse steps there, short of the two steps
 that R7 needs. The span is 7.2 steps at ff/-40 C, above the preferred 4.5, because the varactors follow the
-devices while the coarse capacitors follow cscale (doc/notes/dco-fine-span.md).
+devices while the coarse capacitors follow cscale (note: DCO: fine span and fine step cannot all be met by the cell).
 
 ![DCO tuning](img/dco_tuning.png)
 
@@ -108,5 +108,5 @@ edges. At tt the behavioural oscillator matches the transistors within 0.08 % at
 
 Any deck with the transistor DCO needs `.option rshunt=1e12` and the stop-state guess from
 `dco_fit.nodesets(instance, coarse, fine, vdd)`. Without them the operating point fails at some codes
-(doc/notes/dco-operating-point.md). The ngspice log then carries no "singular matrix" warning. The bench
+(note: DCO: operating point needs a guess and a shunt). The ngspice log then carries no "singular matrix" warning. The bench
 loads `out` with four 8-fin input inverters and 2 fF of route; a heavier load slows its edges.

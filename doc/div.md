@@ -123,7 +123,7 @@ interface asks for take 51. The sampler has 114 devices (budget 120).
 
 Every deck that holds the divider needs `.option rshunt=1e10 chgtol=1e-17`. TSPC nodes float at DC, so there
 is no operating point without the shunt (70 pA, far below the leakage), and with the default charge tolerance
-the first DCO edge can abort the run (doc/notes/div-operating-point.md, doc/notes/div-time-step.md).
+the first DCO edge can abort the run (notes: Divider: no operating point without a shunt; Div bench: "Timestep too small" on the first DCO edge).
 
 benches/behav/div_behav.v follows model/divider.py edge for edge in Icarus, with rise and fall delays from the
 DCO edge to each output as parameters (R_C1, F_C1, ... in fs). model/div_fit.py fits them at the run's

@@ -18,7 +18,7 @@ configuration and must not mix two versions.
 Yosys reads the SystemVerilog through its built-in slang frontend (`SYNTH_HDL_FRONTEND = slang`) and maps to
 the kit's super-low-threshold (SLVT) cells at the slow corner (`CORNER = WC`). We replaced the platform's
 Kogge-Stone adder map with yosys's own adders and Booth multipliers, because ABC did not finish on this design
-with the former (doc/notes/flow-synthesis-abc.md).
+with the former (note: Synthesis stuck in ABC).
 
 Placement and repair see two corners at once, so setup is fixed at the slow one and hold at the fast one:
 
@@ -111,7 +111,7 @@ committed SDC, propagates the clock and applies the 5% derate. It prints:
 | leakage_logic_mw | the leakage part of power_logic_mw |
 
 Power uses one global activity because OpenSTA's propagated activity overstates arithmetic logic
-(doc/notes/flow-power-activity.md). It is an estimate of this kind, not a figure from simulation.
+(note: Logic power with propagated activity). It is an estimate of this kind, not a figure from simulation.
 
 Each session first checks that every placed logic cell found its Liberty cell among the files loaded. A
 cell without one drops its arcs out of the timing graph, and the slack then reads optimistic (with the RVT

@@ -9,7 +9,7 @@ through rtl/akeclk_cosim.sv with the configuration as parameters.
 
 | module | what it does |
 |---|---|
-| config_regs | the register map of doc/registers.md; refuses a write outside a field's range and flags it |
+| config_regs | the register map of the Registers and sequences document; refuses a write outside a field's range and flags it |
 | calibrator | band search and fine-gain calibration from open-loop readings, as model/loop.py does them |
 | gt_estimator | the g_T estimate by sign-data correlation (M = 31, K = 63) with the lag of R9 |
 | startup | cold start, standby and wake, loss of lock and a calibration that can't succeed |
@@ -158,7 +158,7 @@ list. Inside, no port is wider than 32 bits, because the ivlng shim holds each p
 | inputs (86) | ref rst_n start standby q71 .. q0 div_r4 .. div_r0 div_f4 .. div_f0 |
 | outputs (83) | coarse6 .. coarse0 fine63 .. fine0 p3 .. p0 div_rst_n dco_en tdc_en locked loop_closed fine_rail lock_lost no_pair |
 
-The d_cosim model needs `delay` set (it defaults to 1 ns, see doc/notes/logic-cosim-bridges.md), and the
+The d_cosim model needs `delay` set (it defaults to 1 ns, see the note "d_cosim with Icarus: output delay, clock x band and 32-bit ports"), and the
 adc_bridge feeding REF needs `in_low = in_high` so that the clock never passes through x.
 benches/logic_cosim.sp is the smoke deck.
 
@@ -181,11 +181,12 @@ operating point. It must hold `rst_n` low for a few REF periods, then raise `sta
 | rtl/tb/tb_loop_filter.sv | a known error step in both signs, the 32 acquisition updates, clamps, rails and presets |
 | rtl/tb/tb_tdc_decode.sv | edge taps in both polarities, period average, normalisation, bubbles, damaged words, the no-pair flag |
 | rtl/tb/tb_lock_detect.sv | the eight-reference rule at the window edges, hysteresis, window scaling |
+| rtl/tb/tb_phase_decode.sv | the words of an ss settling run: every word placed with the true divider words, and the three refusals and one slip that a dropped g0 gave (always using div_r fails it) |
 | rtl/tb/tb_core_reset.sv | no unknown output from reset through run, standby and wake (a planted register without reset fails it) |
 | rtl/tb/tb_core_loop.sv | closed loop around behavioural DCO, TDC, divider and sampler (edge for edge after model/divider.py), with the sampler deciding 50 ps after or 40 ps before the TDC's tap 0, and at the slow and fast corners' TDC steps |
 | benches/logic_cosim.py | the wrapper in ngspice: reset values, presets, p pattern, standby and wake |
 | rtl/tb/tb_config_regs.sv, tb_gt_estimator.sv, tb_startup.sv, tb_top.sv | each refused write, the estimator on known gains and a planted lag, the start-up sequences, cold starts of the top around behavioural blocks |
-| benches/logic_bench.py | akeclk_top under cocotb around the model's blocks at the tt fits (doc/logic_bench.md) |
+| benches/logic_bench.py | akeclk_top under cocotb around the model's blocks at the tt fits (the Logic bench document) |
 
 The closed-loop bench's figures come from behavioural blocks, not transistors. At 5.15625 GHz with dither, a
 6 ps TDC step, a 30 ps sampler skew and a DCO 0.1% off its preset, the loop locks in 27 references; in lock the
@@ -197,6 +198,6 @@ same wake takes 75 references (300 ns), because the +-2 step window is then +-8 
 
 Synthesised with yosys (Booth multipliers, Han-Carlson adders) onto the ASAP7 RVT slow-corner library with
 no placement, the logic is about 1,970 um2, 15% of it flops. The path from the captured taps to the fine code
-is the critical one: 4.79 ns against 3.94 ns before buffering and sizing, and doc/notes/logic-timing-path.md
+is the critical one: 4.79 ns against 3.94 ns before buffering and sizing, and the note "Decode-to-code path at the slow corner"
 gives its state. The TDC word's edge search must fit between REF + 0.7 ns and the falling edge, and meets it
 by 48 ps in the same synthesis. The routed figures come from the flow bench.

@@ -33,7 +33,7 @@ the logic declared lock next to the model's for the remainder that the run actua
 
 A start from which the model holds no lock within 40 references is left out of the bound and counted in
 `model_starts_unlocked`. At tt the model holds no lock from +-0.5 period within 40 references, and at ff
-neither (doc/notes/loop-half-period-start.md).
+neither (note: The model does not lock from a half-period start at tt and ff).
 
 ## Phase step against the model
 
@@ -62,8 +62,8 @@ settling run gets about three references longer.
 | method | trap | |
 | maximum step | 3 ps | 65 steps a DCO period; at 6 ps the settling deck stopped at the first REF edge |
 | chgtol | 3e-16 C | the default, 1e-14 C, is a hundred times the charge on a 0.15 fF net |
-| sampler output loads | 1 fF each | the logic's input pins and wires, as in the div bench; bare, these nets stopped both ff runs at the adc_bridge (doc/notes/loop-ff-first-edge.md) |
-| trtol | 7 (`set xtrtol=7`) | ngspice drops it to 1 with XSPICE devices; the block benches run at 7 (doc/notes/loop-xspice-trtol.md) |
+| sampler output loads | 1 fF each | the logic's input pins and wires, as in the div bench; bare, these nets stopped both ff runs at the adc_bridge (note: Loop runs stop where a sampler output crosses the logic's threshold) |
+| trtol | 7 (`set xtrtol=7`) | ngspice drops it to 1 with XSPICE devices; the block benches run at 7 (note: XSPICE devices tighten the loop decks' step control) |
 | breakpoints | every 1 ps from 15 to 50 ps after each REF rising edge (a 0 V PWL source, Vpace) | a step that fails to converge while a dac_bridge output ramps is cut to nothing, and the flops' decision is where steps fail; both ff runs stopped there (Loop runs stop where a sampler output crosses the logic's threshold, The second stop) |
 | start | every node at 0 V (`uic`) | the logic holds the DCO stopped and the divider in reset for the first nanosecond |
 
@@ -102,7 +102,7 @@ the bound is taken over the whole grid rather than from one start: the model's r
 references between nearby starts, because the modulator's pattern decides when eight words in a row first
 fall inside the window. The phase step comparison read 23.3% at tt and 42.4% at ss. At tt every reference of
 the window is within one TDC step (0.03 period) of the model, an RMS of 0.023 period against the response's
-0.099. At ss the decode could not place three words (doc/notes/loop-ss-decode-flags.md). At ff, with the
+0.099. At ss the decode could not place three words (note: The decode missed and moved words during acquisition at ss). At ff, with the
 breakpoints after each REF edge, the settling run raised the lock flag at reference 17 (model 15) and ended
 itself at reference 20 after 38,974 time points and 58.6 CPU-minutes, with a phase step comparison of 17.0%.
 The ff transistor run counted right and moved the code up by 8, in 19,276 time points and 34.3 CPU-minutes.

@@ -44,7 +44,7 @@ on `x` itself: the two clamps bound the response. The fine code has 65 states, 0
 
 The new fine code reaches the DCO `code_latency` = 1.5 references after the REF edge of its word: the word is
 captured on the falling edge after that edge, and the decode, cancellation and filter take one whole reference
-to the next falling edge, where the codes are written (doc/logic.md, Timing). doc/notes/model-latency-reconciled.md
+to the next falling edge, where the codes are written (the Loop logic document, section Timing). the note "Model brought to the logic's timing"
 gives what moved when the model left its earlier 0.5.
 
 Lock is declared after eight words in a row within +-2 TDC steps of the lock error (the window is
@@ -94,7 +94,7 @@ The tracking pair gives 7.9 MHz, 1.6 dB of peaking and 62 degrees of phase margi
 acquisition pair has 36 degrees and 4.5 dB, which is acceptable for 32 updates. The planned pair of 1.5 times
 the tracking Kp with Ki at a sixteenth of it (mantissa/shift 4/3 and 4/7 in the loop bench) relocks too slowly
 at N = 26, where the drift of 0.2% must be taken up by the integral through a 5.7 MHz fine step: 344 ns at tt
-against 164 ns (doc/notes/model-acquisition-gains.md, doc/notes/model-latency-reconciled.md).
+against 164 ns (notes: Acquisition gains too weak for relock; Model brought to the logic's timing).
 
 ## Figures of the bench
 
@@ -166,7 +166,7 @@ move. At ff, though, one fine code now moves the phase by 3.7 ps a reference aga
 +-8.4 ps, and the slowest relock cases pass 300 ns. ff is the only corner that catches it, and there only a
 few of the 1,600 relock cases are that slow, so the catch should be checked again whenever the lock detector,
 the gains or the TDC step change. A smaller fine bank can't be the planted fault because its first effect is
-a relock that never happens at ss, which the bench reports as an error (doc/notes/model-planted-fault.md).
+a relock that never happens at ss, which the bench reports as an error (note: Planted model fault: a fine bank at a third of its fins was not caught).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -212,7 +212,7 @@ N = 20 (TDC quantization), and one row early or late, or the wrong sign, is 17% 
 
 `model.loop.logic_response(...)` takes the same arguments and returns both rows of the log, `theta` and the
 detector's `locked` flag, so the bench can size its settling run from the reference at which the model declares
-lock (doc/loop.md).
+lock (the Closed loop document).
 
 `model.loop.step_response(blocks, settings, word, preset, refs, step, size, step_at)` runs the same loop from a
 `Preset` (coarse code, integral, gains, g_T code, phase at the base word and drift) with the release at

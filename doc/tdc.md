@@ -25,12 +25,12 @@ second input is `run`, a NOR of the inverted `en` and a slow node `pd`. A weak r
 the REF tree's second buffer (r2) charges `pd`, which carries 5 fF, so the lines stop about
 134 ps after the REF pin rises (tt, 25 C) and start again about 100 ps after it falls. With REF
 at 250 MHz and half duty this takes the cell from 0.198 to 0.109 mW at tt against a
-5.15625 GHz clock (doc/notes/tdc-line-parking.md). The park delay is set by the flops, as
+5.15625 GHz clock (note: TDC lines parked while REF is high). The park delay is set by the flops, as
 described under "Timing for the blocks around it".
 
 We first tried a single line with each flop on a tap and its neighbour, and then a single line
 against a vdd/2 reference. Both gave thresholds in pairs, a DNL near 0.7 LSB before any
-mismatch (doc/notes/tdc-tap-sensing.md), which is why the cell has two lines.
+mismatch (note: Tap sensing: neighbour pairs and a single-ended reference both failed), which is why the cell has two lines.
 
 ## Ports
 
@@ -56,7 +56,7 @@ mismatch (doc/notes/tdc-tap-sensing.md), which is why the cell has two lines.
 
 The lines run at 28 nm because the minimum channel gives 3.4 ps at ff and -40 C, a line of
 only 242 ps. The keepers hold the low side of a latch whose tap pair swings right after sampling
-(doc/notes/tdc-flop-hang.md). The cell is over the 1,400-device budget by 292 devices, mostly
+(note: Flop hangs when its tap pair swings just after sampling). The cell is over the 1,400-device budget by 292 devices, mostly
 the cost of the second line (146) and the keepers (144). The line parking adds 8. A flop without
 an SR latch, reset by a short pulse after REF instead and read through one inverter, would bring
 the cell to about 1,280.
@@ -167,7 +167,7 @@ the loop 2 ns.
 
 The benches start their transients from the cell at rest (uic with .ic on every flop node and
 tap), because the operating point of 72 SR latches and two long lines fails at ss and -40 C
-(doc/notes/tdc-operating-point.md). A deck that includes the cell can use the same start
+(note: The TDC's operating point fails at ss and -40 C). A deck that includes the cell can use the same start
 (benches/tdc_measure.py, rest_state). The parking nets are not in that state and start at 0 V,
 which is their rest level except for `run`. Both of the NOR's inputs rest low, so `run` is high
 within 6 ps of the start at every corner, before the mismatch bench's first DCO edge at 30 ps.

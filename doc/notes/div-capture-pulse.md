@@ -14,4 +14,4 @@ Fix: each window now opens on the first CKR flop, a full period before it closes
 through two inverters. Long channels on the div_r pair put the close 111 ps after the edge at tt (window
 87 to 144 ps at 9.5 GHz), 77 ps at ff (58 to 111 ps at 12 GHz) and 168 ps at ss (124 to 198 ps at 7 GHz).
 The div_f pair needs less because its falling edge is half a period later already. The lengths (135 nm and
-40 nm) were set last, after the faster clock of doc/notes/div-ckr-aperture.md.
+40 nm) were set last, after the faster clock of the note "Sampler: the first CKR flops decided late at ss".

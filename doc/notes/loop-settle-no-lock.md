@@ -9,7 +9,7 @@ rose.
 Cause: the run was too short. The model, given the same fits, presets, gains and step, first declares lock
 at reference 20 to 21 from the start that run had. Over the remainders that the base word can leave, the
 loop bench's model run at tt gives 23 to 30 from start phases of -0.4 to +0.4 period and no lock within 40
-references from -0.5 or +0.5 (doc/notes/loop-half-period-start.md). The detector asks for eight words in a row
+references from -0.5 or +0.5 (note: The model does not lock from a half-period start at tt and ff). The detector asks for eight words in a row
 within +-2 TDC steps (+-0.06 period at tt), and under the acquisition gains the error still wanders by about
 0.05 period while the fine code moves by 2 to 3 LSB a reference. A copy of the tt run lengthened to 30
 references, with nothing else changed, raised the logic's flag at reference 21, as the model predicted.

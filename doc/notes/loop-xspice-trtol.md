@@ -18,7 +18,7 @@ so the maximum stays at 3 ps.
 
 At ff the loop decks stopped just after a REF edge under trtol 7, but not because of trtol: trtol 3 and 1
 did not take the transistor deck through either. The stops came from the sampler outputs, which had no
-load (doc/notes/loop-ff-first-edge.md).
+load (note: Loop runs stop where a sampler output crosses the logic's threshold).
 
 Measured on copies of the decks of one tt loop bench run, all runs on the same machine, two to four at a
 time. KLU in place of Sparse saved 5% and is not used.

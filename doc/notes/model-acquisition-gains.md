@@ -16,4 +16,4 @@ and 100 ns (11 ps). The gains are register values, so the logic needs no change 
 
 The same choice holds at the logic's 1.5 references of latency, with relock counted to the declared lock: twice
 the tracking Kp with Ki at an eighth of it relocks in 164 ns at tt, the planned pair in 344 ns
-(doc/notes/model-latency-reconciled.md).
+(note: Model brought to the logic's timing).

@@ -14,4 +14,4 @@ as mantissa 1, shift 3). If the logic registers the code one edge later, `code_l
 bandwidth lands near 8.9 MHz and the step responses stop matching the transistors.
 
 Superseded: the logic writes the codes one reference later than assumed here, and the model now uses 1.5
-(doc/notes/model-latency-reconciled.md).
+(note: Model brought to the logic's timing).

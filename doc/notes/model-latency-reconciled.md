@@ -11,8 +11,8 @@ relock or a step response:
 | error limit | +-8 periods ahead of the filter | none; only the integral and code clamps |
 | period estimate | moving mean of 16 spacings | block mean of 16 samples in 1/16 tap, interpolated reciprocal |
 
-Cause: doc/notes/model-code-latency.md took the code register to be clocked on the capturing edge. The logic
-moved to one path of a whole reference (doc/notes/logic-timing-path.md), and the base word and lock hysteresis
+Cause: the note "Which latency the planned gains assume" took the code register to be clocked on the capturing edge. The logic
+moved to one path of a whole reference (note: Decode-to-code path at the slow corner), and the base word and lock hysteresis
 came with the finished decode and detector.
 
 Fix: the model follows the logic in all five. The tracking Kp for 8 MHz at 1.5 references is 0.1186 (7/4, 0.1172),
@@ -44,4 +44,4 @@ cells/tdc.sp, before and after the change, same blocks: 5.88 ps step, fine-gain 
 | jitter_residue_ps | 1.52 | 1.31 |
 
 The relock figure now counts to the declaring word, seven references later than before; the same runs counted
-to the first word of the eight give 28 ns less. The ss and ff columns of doc/model.md are waiting for a rerun.
+to the first word of the eight give 28 ns less. The ss and ff columns of the Loop model document are waiting for a rerun.

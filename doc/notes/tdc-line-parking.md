@@ -77,3 +77,9 @@ the same step, range, t0, like-pair share and input loads as before, and a last 
 a worst DNL of 0.241 LSB against 0.231 before. The line and clock share is unchanged (0.132), and
 the flops' share moved from 0.203 to 0.219 only because the 8 new devices come before the flops
 in the netlist, so every flop draws different seeded offsets.
+
+The time points are set by the 3 ps maximum step, not by the lines. A larger step does not run: the same 20 ns
+tt cut with the parked lines and the breakpoints after each REF edge stopped with 'Timestep too small' at
+2.1085 ns (108 ps after the first REF edge) with a 6 ps maximum step, and at 37 ps with 10 ps. Before each
+stop the Icarus shim printed time reversals, where ngspice rejected a step that the engine had already run,
+which d_cosim can't take back.
