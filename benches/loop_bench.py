@@ -51,9 +51,8 @@ XTOR_REFS = 10
 XTOR_STEP_REF = 5
 XTOR_STEP_S = 60e-12
 
-# Where the sampler's CKR_r flop decides: REF may come this long after a DCO rising edge at the pins and still
-# be taken on it. Typed in from the div bench's ckr_r_lead_ps in the .ci/run of commit a902df8 (transistors).
-SAMPLER_SKEW_S = {"tt": -4.1e-12, "ss": -5.5e-12, "ff": -4.2e-12}
+# the sampler's first flops decide about this long after REF reaches the TDC's flops (sampler input buffers)
+SAMPLER_SKEW_S = 10e-12
 # from the REF edge that releases the divider to the start of its cycle 0, in DCO periods
 RESTART_LAG_PERIODS = 1.6
 
@@ -720,7 +719,7 @@ def main():
     print(f"fit_dco_fit_error_pct = {100 * max(abs(e) for e in dco.errors.values()):.3f}")
     print(f"fit_tdc_step_ps = {tdc_step * 1e12:.3f}")
 
-    settings = loop_settings(dco, tdc_step, tdc_offset, SAMPLER_SKEW_S[corner], RESTART_LAG_PERIODS)
+    settings = loop_settings(dco, tdc_step, tdc_offset, SAMPLER_SKEW_S, RESTART_LAG_PERIODS)
     print(f"preset_coarse = {settings['codes'][0]}")
     print(f"preset_fine = {settings['codes'][1]}")
     print(f"fit_kdco_mhz_per_lsb = {settings['kdco'] / 1e6:.4f}")

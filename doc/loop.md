@@ -67,10 +67,7 @@ settling run gets about three references longer.
 | breakpoints | every 1 ps from 15 to 50 ps after each REF rising edge (a 0 V PWL source, Vpace) | a step that fails to converge while a dac_bridge output ramps is cut to nothing, and the flops' decision is where steps fail; both ff runs stopped there (Loop runs stop where a sampler output crosses the logic's threshold, The second stop) |
 | start | every node at 0 V (`uic`) | the logic holds the DCO stopped and the divider in reset for the first nanosecond |
 
-Two settings of the settling run's engine come from measurements rather than from ngspice. The sample offset
-that the logic takes the sampler's decision at is the TDC's t0 plus where the sampler's CKR_r flop decides,
-typed in from the div bench's `ckr_r_lead_ps` at each corner (tt -4.1, ss -5.5, ff -4.2 ps) in place of a
-fixed 10 ps. And the engine reads its own DCO and divider outputs back through adc_bridges: ngspice's d_cosim
+The settling run's engine reads its own DCO and divider outputs back through adc_bridges: ngspice's d_cosim
 can drop an output change when two output bits change within one of its calls, and it never sends that level
 again. 35 ps after each change (half the DCO's ramp and 20 ps at ss) the engine compares each node with what it
 sent, sends a level that did not arrive once more, and counts it in the reference log's `dropped`, which the
