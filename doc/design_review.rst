@@ -246,4 +246,7 @@ bench's own logs, copies of its decks and the model.
        after the first REF edge at a 6 ps maximum step and at 37 ps at 10 ps, with the engine reporting
        time reversals each time, since d_cosim can't take back a rejected step (note: TDC lines parked
        while REF is high). The total CPU is still far above what 2 cores could run in two
-       hours, and the frequency-step runs wait for a cheaper settling run.
+       hours, and the frequency-step runs wait for a cheaper settling run. The .ci/run of commit 5cc04cd, the
+       first with the whole ff loop, the routed akeclk_top and the model fault's reruns, took 8,688 s of wall
+       time and 56,568 CPU-seconds on 8 cores, over CI's two hours, and the div bench at tt was starved past
+       its 75 minutes beside the loop and flow benches' raised priority.

@@ -72,8 +72,8 @@ ended and compared with the model is in the Closed loop document.
 
 The block figures at -40 and 125 C come from `signoff sim signoff/akeclk.toml dco --corner C --at temp=T`
 runs;
-the loop, flow and logic figures from the .ci/run of commit 5cc04cd in a fresh clone, whose loop bench differs
-from this tree's only in the sampler's decision time. The jitter row has no
+the loop, flow and logic figures from the .ci/run of commit 5cc04cd in a fresh clone (8,688 s of wall time and
+56,568 CPU-seconds on 8 cores), whose loop bench differs from this tree's only in the sampler's decision time. The jitter row has no
 total yet because the DCO's own noise has not been simulated; the relock stretch (200 ns) is missed at ff.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed with their
