@@ -42,15 +42,7 @@ module tb_config_regs;
 
     always #2000 ref_clk = ~ref_clk;
 
-    int failures = 0;
-    task automatic check(input string name, input logic ok);
-        if (!ok) begin
-            failures++;
-            $display("FAIL %s", name);
-        end else begin
-            $display("ok   %s", name);
-        end
-    endtask
+    `include "tb_check.svh"
 
     localparam logic [3:0] CONTROL = 4'd0, FREQUENCY = 4'd1, CODES = 4'd2, DECODE = 4'd3;
     localparam logic [3:0] GAINS_TRACK = 4'd4, GAINS_ACQUIRE = 4'd5, CANCEL = 4'd6, STATUS = 4'd8;

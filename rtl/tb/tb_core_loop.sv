@@ -86,15 +86,7 @@ module tb_core_loop;
     always @(posedge count_slip) $display("     count slipped at reference %0d", refs);
     always @(posedge count_miss) $display("     count unplaced at reference %0d", refs);
 
-    int failures = 0;
-    task automatic check(input string name, input logic ok);
-        if (!ok) begin
-            failures++;
-            $display("FAIL %s", name);
-        end else begin
-            $display("ok   %s", name);
-        end
-    endtask
+    `include "tb_check.svh"
 
     // Waits up to limit references for lock and returns the count, or -1
     task automatic wait_lock(input int limit, output int count);

@@ -21,15 +21,7 @@ module tb_gt_estimator;
 
     always #2000 ref_clk = ~ref_clk;
 
-    int failures = 0;
-    task automatic check(input string name, input logic ok);
-        if (!ok) begin
-            failures++;
-            $display("FAIL %s", name);
-        end else begin
-            $display("ok   %s", name);
-        end
-    endtask
+    `include "tb_check.svh"
 
     // MASH 1-1 of the fraction, as the logic's modulator without dither
     longint acc1, acc2;

@@ -27,15 +27,7 @@ module tb_noise_filter;
 
     always #2000 ref_clk = ~ref_clk;
 
-    int failures = 0;
-    task automatic check(input string name, input logic ok);
-        if (!ok) begin
-            failures++;
-            $display("FAIL %s", name);
-        end else begin
-            $display("ok   %s", name);
-        end
-    endtask
+    `include "tb_check.svh"
 
     // P in 1/16 period, P[n] = sum over k <= n of (y[k] - alpha), counted from the modulator's first word
     localparam int COUNT = 600;

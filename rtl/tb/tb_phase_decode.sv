@@ -23,15 +23,7 @@ module tb_phase_decode;
 
     phase_decode dut (.*);
 
-    int failures = 0;
-    task automatic check(input string name, input logic ok);
-        if (!ok) begin
-            failures++;
-            $display("FAIL %s", name);
-        end else begin
-            $display("ok   %s", name);
-        end
-    endtask
+    `include "tb_check.svh"
 
     // One row a REF falling edge: running, word_ok, rise_tap, frac64, period, div_r, div_f, p_before, p_step.
     // Row k decodes the words of REF k - 1.

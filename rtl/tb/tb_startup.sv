@@ -23,15 +23,7 @@ module tb_startup;
     localparam logic [3:0] LOCKING = 4'd5, LOCKED = 4'd6, RELOCK = 4'd7, STANDBY = 4'd8, WAKING = 4'd9;
     localparam logic [3:0] FAILED = 4'd10;
 
-    int failures = 0;
-    task automatic check(input string name, input logic ok);
-        if (!ok) begin
-            failures++;
-            $display("FAIL %s", name);
-        end else begin
-            $display("ok   %s", name);
-        end
-    endtask
+    `include "tb_check.svh"
 
     // Pulses, and a record of the ones the controller gave
     int cal_starts = 0, est_starts = 0, lock_losses = 0, failures_flagged = 0, gt_applied = 0, inactive_flags = 0;

@@ -70,15 +70,7 @@ module tb_top;
         if (dut.state == RESTART_STATE && !cal_failed && coarse != dut.result_coarse) restart_moves++;
     end
 
-    int failures = 0;
-    task automatic check(input string name, input logic ok);
-        if (!ok) begin
-            failures++;
-            $display("FAIL %s", name);
-        end else begin
-            $display("ok   %s", name);
-        end
-    endtask
+    `include "tb_check.svh"
 
     // Register port: driven after a rising edge, taken on the falling edge
     task automatic write_reg(input logic [3:0] addr, input logic [31:0] data);
