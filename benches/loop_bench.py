@@ -399,7 +399,8 @@ WATCH_PORT = """
 # ngspice's d_cosim can drop an output change when two output bits change within one of its calls, and the
 # engine never sends that level again (note "The decode missed and moved words during acquisition at ss")
 OUTPUT_WATCH = """
-    // a DCO or divider output whose node did not follow {watch_fs} fs after the change is sent again
+    // A DCO or divider output whose node did not follow {watch_fs} fs after the change is flipped for 1 ps
+    // and back, so d_cosim sees two changes and sends the level again.
     wire [5:0] sent = {{dco, c1, c2, g}};
     reg  [5:0] resend;
     integer    dropped;

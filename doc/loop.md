@@ -70,7 +70,7 @@ settling run gets about three references longer.
 The settling run's engine reads its own DCO and divider outputs back through adc_bridges: ngspice's d_cosim
 can drop an output change when two output bits change within one of its calls, and it never sends that level
 again. 35 ps after each change (half the DCO's ramp and 20 ps at ss) the engine compares each node with what it
-sent, sends a level that did not arrive once more, and counts it in the reference log's `dropped`, which the
+sent, flips a level that did not arrive for 1 ps and back so that d_cosim sends it again, and counts it in the reference log's `dropped`, which the
 bench prints as `settle_dropped_outputs`. In the ss settling run behind the 42.4% below, a dropped fall of the
 divider's g0 held it high for three cycles, and the decode rightly refused those words (note: The decode missed
 and moved words during acquisition at ss).
