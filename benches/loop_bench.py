@@ -339,7 +339,7 @@ def settle_stop(references):
 
 
 def xtor_stop():
-    return FIRST_REF_S + (XTOR_REFS + 1.6) * REF_PERIOD
+    return FIRST_REF_S + (XTOR_REFS + 0.6) * REF_PERIOD
 
 
 def settle_stop_when(vdd):

@@ -155,7 +155,9 @@ def main():
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--max-step", type=float, default=1e-12)
+    # 2 ps reads step and range within 2% of 1 ps at every corner and temperature, in half the CPU
+    # (note "TDC bench time step")
+    parser.add_argument("--max-step", type=float, default=2e-12)
     args = parser.parse_args()
     for key in ("vdd", "header", "netlist"):
         if getattr(args, key) is None:

@@ -1,5 +1,6 @@
 """Block parameters of the loop model, measured at the corner from transistor runs."""
 
+import concurrent.futures
 import importlib
 import math
 import os
@@ -260,7 +261,10 @@ def measure_corner(header=None, netlist=None, workdir=None, corner=None):
     for cell in ("dco", "tdc"):
         if f".subckt {cell} " not in text.lower():
             raise BlocksError(f"netlist holds no {cell} cell")
-    dco = measure_dco(header, netlist, workdir / "dco")
-    step, offset = measure_tdc(header, netlist, workdir / "tdc")
+    # the two blocks' runs are independent, and the TDC's is the longer
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        dco_job = pool.submit(measure_dco, header, netlist, workdir / "dco")
+        tdc_job = pool.submit(measure_tdc, header, netlist, workdir / "tdc")
+        dco, (step, offset) = dco_job.result(), tdc_job.result()
     noise = getattr(dco, "noise", None)
     return Blocks(corner=corner, period=dco.period, tdc_step=step, tdc_offset=offset, dco_noise=noise)

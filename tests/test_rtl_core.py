@@ -1,15 +1,11 @@
-"""akeclk_core under Icarus: the reset test, closed loops around behavioural blocks, the divider ROM."""
+"""akeclk_core under Icarus: the reset test and the divider ROM (the closed loops are in test_rtl_core_unchanged.py)."""
 
 import sys
-
-import pytest
 
 from rtl_run import ROOT, failures, figure, rtl_copy, run_bench
 
 sys.path.insert(0, str(ROOT))
 from model import divider  # noqa: E402
-
-LOOP_MODELS = ("model_dco", "model_divider")
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
@@ -22,23 +18,6 @@ def test_reset_test_sees_a_register_without_reset(tmp_path):
     rtl = rtl_copy(tmp_path, "rtl_coarse_no_reset.patch")
     out = run_bench("tb_core_reset", "all", tmp_path, rtl=rtl)
     assert figure(out, "unknown_outputs") > 0, out
-
-
-# 5.15625 GHz with dither and a 6 ps TDC step checks lock, cancellation near f_ref/2, standby and wake, with
-# the sampler deciding 50 ps after the TDC's tap 0 or 40 ps before it; 18.3 at the fast corner's 4 ps step
-# has few like pairs in the line; 26 at the slow corner's 11 ps step has a 14-tap period.
-LOOPS = {
-    "n20.625_tt": {},
-    "n20.625_sampler_early": {"TDC_OFFSET_FS": -40000, "SKEW_FS": 0},
-    "n18.3_ff": {"FCW": 18.3, "TDC_STEP_FS": 4000, "START_ERROR": -0.002, "CHECK_CANCEL": 0},
-    "n26_ss": {"FCW": 26.0, "TDC_STEP_FS": 11000, "DITHER": 0, "CHECK_CANCEL": 0},
-}
-
-
-@pytest.mark.parametrize("case", sorted(LOOPS))
-def test_closed_loop_around_behavioural_blocks(case, tmp_path):
-    out = run_bench("tb_core_loop", "all", tmp_path, models=LOOP_MODELS, parameters=LOOPS[case])
-    assert failures(out) == 0, out
 
 
 def test_divider_rom_is_generated_from_the_model(tmp_path):

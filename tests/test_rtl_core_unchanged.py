@@ -1,4 +1,4 @@
-"""akeclk_core's closed-loop and reset benches print the same per-reference traces as the committed ones.
+"""akeclk_core's closed-loop and reset benches pass their own checks and print the committed per-reference traces.
 
 Run as a script with --write to make the traces again from the present rtl/.
 """
@@ -13,7 +13,10 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from rtl_run import BENCHES, CASES, RTL, failures  # noqa: E402
 
-# The configurations of tests/test_rtl_core.py
+# Closed loops around behavioural blocks. 5.15625 GHz with dither and a 6 ps TDC step checks lock,
+# cancellation near f_ref/2, standby and wake, with the sampler deciding 50 ps after the TDC's tap 0 or 40 ps
+# before it; 18.3 at the fast corner's 4 ps step has few like pairs in the line; 26 at the slow corner's
+# 11 ps step has a 14-tap period. Each run must pass its own checks and print the committed trace.
 LOOPS = {
     "n20.625_tt": {},
     "n20.625_sampler_early": {"TDC_OFFSET_FS": -40000, "SKEW_FS": 0},
