@@ -183,7 +183,10 @@ bench's own logs, copies of its decks and the model.
      - Run. The unit tests pass. In a .ci/run of this tree the tt settling run was bounded at 36 references
        (the model's latest of 23 to 30 over the starts, none from +-0.5 period), raised the logic's flag
        at reference 21 (model for the same start 17) and ended itself at 24; ss raised it at 25 (model 29)
-       in a bound of 35. lock_typical is met.
+       in a bound of 35. lock_typical was met there, and in the .ci/run of commit a902df8 (tt at 25). It
+       fails again in the .ci/runs of commits 5cc04cd and fbcdcb7, where the tt run places a word one
+       period off at reference 21 and ends unlocked at its bound (note: A word one edge off at tt at
+       reference 21).
    * - V2
      - At ff both loop runs stop at the first REF edge with 'Timestep too small', and the ten transistor
        references at tt stopped the same way at 42.2 ns in a CI run.
@@ -249,4 +252,15 @@ bench's own logs, copies of its decks and the model.
        hours, and the frequency-step runs wait for a cheaper settling run. The .ci/run of commit 5cc04cd, the
        first with the whole ff loop, the routed akeclk_top and the model fault's reruns, took 8,688 s of wall
        time and 56,568 CPU-seconds on 8 cores, over CI's two hours, and the div bench at tt was starved past
-       its 75 minutes beside the loop and flow benches' raised priority.
+       its 75 minutes beside the loop and flow benches' raised priority. For the .ci/run of commit fbcdcb7
+       the TDC bench runs at a 2 ps step (note: TDC bench time step), the model bench measures the DCO and
+       the TDC side by side, the closed loops around behavioural blocks run once in the tests instead of
+       twice, and the tests run at low priority. The loop benches started 6 to 8 minutes into the sign-off
+       instead of 11 to 19, the spec check took 6,477 s and the fault reruns 762 s, and the whole run took
+       7,327 s of wall time and 50,452 CPU-seconds on 8 cores, still over two hours. The ss settling run
+       (80.9 CPU-minutes over 35 references) and the flow (job 23 of 26 in signoff's order, mostly detailed
+       routing) now end together and set the wall time. Neither a larger time step, a behavioural DCO
+       outside the co-simulation, KLU nor a looser reltol lowers the settling run's cost, and no acquisition
+       gain shortens its lock at all three corners (note: The settling run's cost is set by its devices and
+       the 3 ps step). What is left is the flow's size (the loop filter's six wide products) and a
+       better-damped acquisition response.

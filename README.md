@@ -39,41 +39,41 @@ corner.
 | DCO highest frequency (GHz), -40 / 125 C | 10.33 / 8.28 | 8.74 / 7.03 | 11.66 / 9.37 | at least 6.5 | dco bench, transistors |
 | worst coarse-band overlap (steps), -40 / 125 C | 2.64 / 2.71 | 1.35 / 1.45 | 5.07 / 5.00 | at least 0.333 | dco bench, transistors |
 | DCO fine gain at 5.15625 GHz (MHz/LSB), 25 / 125 / -40 C | 3.88 | 4.36 | 3.63 | | dco bench, transistors |
-| TDC step (ps), -40 / 125 C | 5.33 / 6.41 | 7.07 / 8.61 | 4.15 / 4.97 | at most 14 | tdc bench, transistors |
-| TDC range (ps), -40 / 125 C | 379 / 455 | 502 / 611 | 295 / 353 | at least 260 | tdc bench, transistors |
-| TDC worst DNL over 16 mismatch seeds (LSB) | 0.241 | 0.283 | 0.222 | at most 0.5 | tdc_mismatch bench in the .ci/run of commit 5cc04cd (lines parked while REF is high), transistors with a sensitivity model of each flop's offset |
+| TDC step (ps), -40 / 125 C | 5.43 / 6.47 | 7.18 / 8.61 | 4.18 / 4.97 | at most 14 | tdc bench at a 2 ps step in the .ci/run of commit fbcdcb7, transistors |
+| TDC range (ps), -40 / 125 C | 385 / 459 | 510 / 612 | 297 / 353 | at least 260 | same tdc bench runs |
+| TDC worst DNL over 16 mismatch seeds (LSB) | 0.241 | 0.283 | 0.222 | at most 0.5 | tdc_mismatch bench in the .ci/run of commit fbcdcb7 (lines parked while REF is high), transistors with a sensitivity model of each flop's offset |
 | divider wrong counts, sampler word errors | 0, 0 | 0, 0 | 0, 0 | | div bench, transistors |
-| settling run: lock declared at reference (model for the same start), held to the run's end | not declared in 36 (30); a word one edge off at reference 21 | 31 (30), held 4 | 17 (15), held 4 | lock | loop bench settling run in the .ci/run of commit 5cc04cd; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4 |
-| settling run: references run of the model's bound, CPU (min) | 37 of 36, 92.9 | 35 of 36, 88.1 | 21 of 39 | | same .ci/run |
+| settling run: lock declared at reference (model for the same start), held to the run's end | not declared in 36 (30); a word one edge off at reference 21 | 31 (30), held 4 | 17 (15), held 4 | lock | loop bench settling run in the .ci/run of commit fbcdcb7; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4 |
+| settling run: references run of the model's bound, CPU (min) | 37 of 36, 90.6 | 35 of 36, 80.9 | 21 of 39, 52.2 | | same .ci/run |
 | settling run: lock error against the model's for the same start, twelve references (RMS over the model's RMS) | 23.7 % | 10.0 % | 17.0 % | at most 20 % | same runs against model/loop.py |
-| ten references on transistors: divider cycles counted right | 10 of 10 | 10 of 10 | 10 of 10 | all | loop bench transistor run in the same .ci/run |
+| ten references on transistors: divider cycles counted right | 9 of 9 | 9 of 9 | 9 of 9 | all | loop bench transistor run in the same .ci/run (the cycle the release starts is not counted) |
 | ten references on transistors: code move after a 60 ps REF step | +5 LSB (right sign) | +5 LSB (right sign) | +8 LSB (right sign) | positive | same |
-| relock after standby (ns) | 160 | 168 | 276 | at most 300 | model bench in the .ci/run of commit 5cc04cd, model |
+| relock after standby (ns) | 160 | 168 | 276 | at most 300 | model bench in the .ci/run of commit fbcdcb7, model |
 | cold lock (us) | 1.10 | 1.10 | 1.10 | at most 10 | same model bench run |
 | modulator noise at f_ref/2, cancellation on against off (dB) | 18.8 | 18.3 | 18.7 | at least 12 | same model bench run |
 | closed-loop bandwidth (MHz) | 7.75 | 7.96 | 7.74 | 6 to 10 | same model bench run |
 | jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 1.31 / 0.57 / 1.91 | 1.35 / 0.80 / 2.25 | 1.32 / 0.45 / 1.71 | total at most 5 at ss | model bench, model; no DCO noise term yet |
 | DCO power at 6.25 GHz (mW) | 0.73 | 0.45 | 1.20 | | dco bench, transistors |
-| logic after routing: worst slack slow / fast (ps) | 35.4 / 17.3 (hold; setup 205 / 684) | | | at least 0 | flow bench in the .ci/run of commit 5cc04cd: akeclk_top on SLVT cells; OpenROAD on the kit's slow and fast Liberty |
+| logic after routing: worst slack slow / fast (ps) | 35.4 / 17.3 (hold; setup 205 / 684) | | | at least 0 | flow bench in the .ci/run of commit fbcdcb7: akeclk_top on SLVT cells; OpenROAD on the kit's slow and fast Liberty |
 | logic: routing violations, cells, area, power | 0, 25,974, 2,923 um2, 2.95 mW | | | 0 | same flow bench run |
 | logic bench: cases failed of those run | 0 of 11 | | | 0 | logic bench in the same .ci/run, akeclk_top under cocotb around the model's blocks at the tt fits |
 | logic: unknown outputs after reset | 0 | | | 0 | logic bench, Icarus |
 
-In the .ci/run of commit 5cc04cd the closed loop reached and held lock at ss and ff, and on transistors every
+In the .ci/run of commit fbcdcb7 the closed loop reached and held lock at ss and ff, and on transistors every
 corner counted each divider cycle right and corrected a late REF edge with the right sign. ss locked at
 reference 31 (model 30) and ff at 17 (model 15). The ff runs pass the TDC's decision after each REF edge now that
 the decks place breakpoints there, and the ss decode no longer misses words now that the settling engine resends
-the outputs that the co-simulation dropped. At tt a word one edge off at reference 21 threw the fine code, and
-the run reached its bound without the lock flag. That run took the sampler's decision time from the div bench,
-which put tt's sample offset one tap from the edge of the logic's range. The bench is back on the offsets of
-every earlier run, under which tt locked at reference 25 in the .ci/run of commit a902df8, and that has not been
-rerun (note: A word one edge off at tt after the sample offset moved). How the settling run is started, bounded,
+the outputs that the co-simulation dropped (ten at ss). At tt a word one edge off at reference 21 threw the fine
+code, and the run reached its bound without the lock flag, word for word as in the .ci/run of commit 5cc04cd
+although the two runs had different sample offsets, so the offset is not the cause. tt locked at reference 25
+in the .ci/run of commit a902df8, before the TDC's lines parked and the decks took their breakpoints (note: A
+word one edge off at tt at reference 21). How the settling run is started, bounded,
 ended and compared with the model is in the Closed loop document.
 
 The block figures at -40 and 125 C come from `signoff sim signoff/akeclk.toml dco --corner C --at temp=T`
 runs;
-the loop, flow and logic figures from the .ci/run of commit 5cc04cd in a fresh clone (8,688 s of wall time and
-56,568 CPU-seconds on 8 cores), whose loop bench differs from this tree's only in the sampler's decision time. The jitter row has no
+the loop, flow and logic figures from the .ci/run of commit fbcdcb7 in a fresh clone (7,327 s of wall time and
+50,452 CPU-seconds on 8 cores). The jitter row has no
 total yet because the DCO's own noise has not been simulated; the relock stretch (200 ns) is missed at ff.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed with their
@@ -99,8 +99,8 @@ The tests:
 
 Both set up build/venv from requirements.txt on first use and put it first on PATH, so they work in a fresh
 clone. The loop runs about 8 minutes of block fits and then its two runs in parallel, and prints the CPU
-budget of each before it starts and the CPU it took after (at tt, 67.9 CPU-minutes for the settling run
-and 30.9 for the transistor run). `make signoff` runs the whole
+budget of each before it starts and the CPU it took after (at ss in the .ci/run of commit fbcdcb7, 80.9
+CPU-minutes for the settling run over 35 references and 27.2 for the transistor run). `make signoff` runs the whole
 sign-off on every configuration in signoff/, and .ci/run does what CI does: it builds the environment and
 the logic, runs the sign-off and the tests, and prints its wall time and the CPU time of all its processes.
 
