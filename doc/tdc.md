@@ -174,5 +174,5 @@ within 6 ps of the start at every corner, before the mismatch bench's first DCO 
 
 | bench | CPU per point | notes |
 |---|---|---|
-| tdc | 240 to 260 s at each of six corner-temperature points | 5399 time points (1 ps largest step, 5.2 ns) |
-| tdc_mismatch | 370 to 500 s a corner | 16 seeds, 27 transistor runs |
+| tdc | 210 to 250 s at each of six corner-temperature points in the .ci/run of commit fbcdcb7 | 2861 time points (2 ps largest step, 5.2 ns; note: TDC bench time step) |
+| tdc_mismatch | 520 to 610 s a corner in the same run | 16 seeds, 27 transistor runs |
