@@ -3,9 +3,10 @@
 // decision time (sample_offset taps after the TDC's tap 0), div_f otherwise, and look the sampled
 // (c1, c2, count) up in the divider-model ROM, which lists the offsets from the boundary that show it
 // (2 or 4 edges apart). The offset nearest the prediction (the last phase plus the step of P and the DCO's
-// own drift over the last reference) is kept, so the count moves by at most one from the prediction. The first word after a divider restart is predicted from
-// the restart lag and sets the whole-period base, so the loop never slews through the periods a restart
-// leaves; that first word is not passed on. The phase goes out as a whole part and the TDC fraction, to be
+// own drift over the last reference) is kept, so the count moves by at most one from the prediction; in
+// closed loop a move right after a placed word is doubted and coasts. The first word after a divider
+// restart is predicted from the restart lag and sets the whole-period base, so the loop never slews through
+// the periods a restart leaves; that first word is not passed on. The phase goes out as a whole part and the TDC fraction, to be
 // subtracted downstream.
 module phase_decode (
     input  logic               ref_clk,
@@ -193,12 +194,17 @@ module phase_decode (
     // Phase = whole - frac: the whole periods from the last rising edge to the boundary, less the base.
     // It coasts on the prediction when the word can't be placed.
     // The word that sets the base is not passed on, which keeps the rounding off the path to the codes.
+    // In closed loop a placed word predicts the next to a small part of a period, so a word that needs a
+    // move right after a placed one is doubted: it coasts like a word that can't be placed, and the next
+    // word, predicted from the coasted phase, may move. A real jump of more than half a period costs one
+    // reference; a sampled word one edge stale (seen once at tt in the settling run) costs nothing.
     logic signed [13:0] whole_periods, measured, rounded;
-    logic               placed;
+    logic               placed, doubted;
     assign whole_periods = (14'(lag) - 14'(chosen)) * 14'sd64;
     assign measured      = whole_periods - 14'(frac64);
     assign rounded       = (measured + 14'sd32) & ~14'sd63;
-    assign placed        = decode && word_ok && found;
+    assign doubted       = moved && placed_before && !track_drift;
+    assign placed        = decode && word_ok && found && !doubted;
     assign word_used     = placed && based;
 
     // Drift from two placed words in a row, held through a word that can't be placed, limited to 3/8 period

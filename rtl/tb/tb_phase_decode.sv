@@ -1,4 +1,5 @@
-// Phase decode on the words of an ss settling run (TDC and sampler as transistors, 5.15625 GHz, 8.64 ps step).
+// Phase decode on the words of an ss settling run (TDC and sampler as transistors, 5.15625 GHz, 8.64 ps step),
+// and of a tt settling run (5.88 ps step) in which one sampled word was one edge stale.
 `timescale 1ps/1ps
 module tb_phase_decode;
 
@@ -57,6 +58,68 @@ module tb_phase_decode;
     logic fall_expected [10] = '{0, 1, 1, 0, 1, 0, 1, 1, 0, 1};
 
     int          misses, slips, theta_wrong, choice_wrong, miss_rows, slip_rows;
+
+    // The tt settling run of commit fbcdcb7 (sample offset 0 taps), saved from its engine with the decode's
+    // inputs: row 20's div_r shows c1 as before the DCO edge that the TDC places 0.58 period before REF, one
+    // edge stale. Row 21 carries on the phase of rows 17 to 19, so row 20 alone is off by a period.
+    localparam int TT_ROWS = 23;
+    int tt [TT_ROWS * FIELDS] = '{
+        0, 0,  0,  0, 512,  0,  0, 0,     0,
+        1, 1, 39, 78, 528, 16, 16, 4,     0,
+        1, 1,  6, 12, 528,  3,  0, 4,     0,
+        1, 1, 26, 50, 528,  7,  7, 4,     0,
+        1, 1, 14, 27, 528, 14, 15, 4, -2560,
+        1, 1, 12, 23, 528, 30, 31, 5,  1536,
+        1, 1, 32, 62, 528, 27, 27, 5,  1536,
+        1, 1, 20, 39, 528, 19, 19, 5,  1536,
+        1, 1,  5, 10, 528,  2,  3, 4, -2560,
+        1, 1, 24, 47, 528,  7,  7, 5,  1536,
+        1, 1, 11, 21, 528, 14, 15, 4, -2560,
+        1, 1, 30, 58, 528, 31, 31, 5,  1536,
+        1, 1, 17, 33, 528, 27, 24, 5,  1536,
+        1, 1,  5, 10, 528, 18, 19, 4, -2560,
+        1, 1, 25, 48, 528,  3,  3, 5,  1536,
+        1, 1, 14, 27, 528,  6,  7, 4, -2560,
+        1, 1,  3,  6, 528, 14, 15, 5,  1536,
+        1, 1, 24, 47, 533, 31, 31, 5,  1536,
+        1, 1, 12, 23, 533, 27, 24, 5,  1536,
+        1, 1, 32, 62, 533, 19, 19, 4, -2560,
+        1, 1, 19, 37, 533,  3,  3, 4, -2560,
+        1, 1,  8, 15, 533,  6,  7, 5,  1536,
+        1, 1, 32, 62, 533, 15, 15, 5,  1536
+    };
+    // Phase word after rows 3 to 19, as the run logged it
+    int tt_logged [17] = '{14, -27, -23, 2, 25, -10, 17, -21, 6, 31, -10, 16, -27, -6, 17, 41, 2};
+    int tt_theta [TT_ROWS];
+    logic tt_miss [TT_ROWS], tt_slip [TT_ROWS];
+
+    // jump = 1: row 21's words also one edge stale, as if the phase had moved by a period and stayed there
+    task automatic replay_tt(input logic jump);
+        sample_offset = 6'sd0;
+        rst_n = 1'b0;
+        #10 rst_n = 1'b1;
+        for (int k = 0; k < TT_ROWS; k++) begin
+            divider_running = tt[k * FIELDS + 0] != 0;
+            word_ok = tt[k * FIELDS + 1] != 0;
+            rise_tap = 7'(tt[k * FIELDS + 2]);
+            frac64 = 7'(tt[k * FIELDS + 3]);
+            period = 11'(tt[k * FIELDS + 4]);
+            div_r = 5'(tt[k * FIELDS + 5]);
+            div_f = 5'(tt[k * FIELDS + 6]);
+            p_before = 4'(tt[k * FIELDS + 7]);
+            p_step = 15'(tt[k * FIELDS + 8]);
+            if (jump && k == 21) begin
+                div_r = 5'd7;
+                div_f = 5'd7;
+            end
+            #10 ref_clk = 1'b0;
+            #10 ref_clk = 1'b1;
+            tt_theta[k] = int'(theta);
+            tt_miss[k] = miss;
+            tt_slip[k] = slip;
+        end
+        sample_offset = 6'sd22;
+    endtask
     logic        used_fall [ROWS];
 
     task automatic replay(input logic with_stuck_bit);
@@ -107,6 +170,18 @@ module tb_phase_decode;
         check("stuck g0: the three words with the stuck bit are refused", miss_rows == 'b111 << STUCK_FIRST);
         check("stuck g0: the next word is placed one edge from the coasted prediction", slip_rows == 1 << 9);
         check("stuck g0: the phase the ss run logged", theta_wrong == 0);
+
+        replay_tt(1'b0);
+        theta_wrong = 0;
+        for (int k = 3; k < 20; k++) theta_wrong += int'(tt_theta[k] != tt_logged[k - 3] || tt_miss[k] || tt_slip[k]);
+        check("tt: rows 3 to 19 placed as the run logged them", theta_wrong == 0);
+        check("tt: the stale word after a placed one is refused and coasts", tt_miss[20] && tt_theta[20] == -38);
+        check("tt: the next word is placed on the phase of rows 17 to 19 with no move",
+              !tt_miss[21] && !tt_slip[21] && tt_theta[21] == -15);
+
+        replay_tt(1'b1);
+        check("tt: a move seen on two words in a row is taken on the second",
+              tt_miss[20] && !tt_miss[21] && tt_slip[21] && tt_theta[21] == 49);
 
         $display("failures = %0d", failures);
         $finish;

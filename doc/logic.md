@@ -65,6 +65,13 @@ A word can't be placed when its count is neither this cycle's nor the last one's
 no offset within one edge of the prediction. The prediction then coasts on the step of P alone, so after a
 few missed words in acquisition the next word can land one edge off it and raise `count_slip`.
 
+In closed loop a placed word predicts the next one to a small part of a period, so a word that needs a move
+right after a placed word is doubted: it is counted as a miss and coasts, and the next word, predicted from
+the coasted phase, is allowed to move. A real jump of more than half a period costs one reference; a sampled
+word one edge stale, as the tt settling run showed once (note: A word one edge off at tt at reference 21),
+costs nothing. While the band search and gain readings run the DCO open loop (`track_drift`), moves are taken
+at once, as before.
+
 The first word after a divider restart has no history. It is predicted from the restart: cycle 0 divides by
 N_int from about `restart_lag` after REF, so the first word reads 1.5 - alpha + restart_lag periods, and the
 prediction must be right to half a period. That word sets the whole-period base and is not passed to the
@@ -181,7 +188,7 @@ operating point. It must hold `rst_n` low for a few REF periods, then raise `sta
 | rtl/tb/tb_loop_filter.sv | a known error step in both signs, the 32 acquisition updates, clamps, rails and presets |
 | rtl/tb/tb_tdc_decode.sv | edge taps in both polarities, period average, normalisation, bubbles, damaged words, the no-pair flag |
 | rtl/tb/tb_lock_detect.sv | the eight-reference rule at the window edges, hysteresis, window scaling |
-| rtl/tb/tb_phase_decode.sv | the words of an ss settling run: every word placed with the true divider words, and the three refusals and one slip that a dropped g0 gave (always using div_r fails it) |
+| rtl/tb/tb_phase_decode.sv | the words of an ss settling run: every word placed with the true divider words, and the three refusals and one slip that a dropped g0 gave (always using div_r fails it); the words of a tt settling run: the one stale word refused and the next placed with no move, and a move seen on two words in a row taken on the second (the decode before the doubt fails the three) |
 | rtl/tb/tb_core_reset.sv | no unknown output from reset through run, standby and wake (a planted register without reset fails it) |
 | rtl/tb/tb_core_loop.sv | closed loop around behavioural DCO, TDC, divider and sampler (edge for edge after model/divider.py), with the sampler deciding 50 ps after or 40 ps before the TDC's tap 0, and at the slow and fast corners' TDC steps |
 | benches/logic_cosim.py | the wrapper in ngspice: reset values, presets, p pattern, standby and wake |
