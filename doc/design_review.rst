@@ -184,9 +184,13 @@ bench's own logs, copies of its decks and the model.
        (the model's latest of 23 to 30 over the starts, none from +-0.5 period), raised the logic's flag
        at reference 21 (model for the same start 17) and ended itself at 24; ss raised it at 25 (model 29)
        in a bound of 35. lock_typical was met there, and in the .ci/run of commit a902df8 (tt at 25). It
-       fails again in the .ci/runs of commits 5cc04cd and fbcdcb7, where the tt run places a word one
-       period off at reference 21 and ends unlocked at its bound (note: A word one edge off at tt at
-       reference 21).
+       failed in the .ci/runs of commits 5cc04cd and fbcdcb7, where the tt run placed a word one period
+       off at reference 21 and ended unlocked at its bound: the co-simulation had lost one change of a
+       divider word that the sampler latched right, and the decode moved the stale word. In closed loop
+       the decode now doubts a move right after a placed word (note: A word one edge off at tt at
+       reference 21). In the .ci/run of commit c2a91f3 the tt run refused that word, locked at reference
+       26 (model for the same start 24) and ended itself at 30 of its bound of 36; ss locked at 31 (30)
+       and ff at 17 (15), and lock_typical and lock_corners were met.
    * - V2
      - At ff both loop runs stop at the first REF edge with 'Timestep too small', and the ten transistor
        references at tt stopped the same way at 42.2 ns in a CI run.
@@ -263,4 +267,7 @@ bench's own logs, copies of its decks and the model.
        outside the co-simulation, KLU nor a looser reltol lowers the settling run's cost, and no acquisition
        gain shortens its lock at all three corners (note: The settling run's cost is set by its devices and
        the 3 ps step). What is left is the flow's size (the loop filter's six wide products) and a
-       better-damped acquisition response.
+       better-damped acquisition response. The .ci/run of commit c2a91f3, on another machine, took 3,271 s
+       of wall time and 19,776 CPU-seconds on 8 cores; its settling runs took 16 to 18 CPU-microseconds a
+       device and time point against about 44 in the run of commit fbcdcb7 (tt 27.9 CPU-minutes over 30
+       references, ss 30.6 over 35, ff 21.1 over 21), so the saving is the machine's, not the design's.

@@ -75,6 +75,11 @@ bench prints as `settle_dropped_outputs`. In the ss settling run behind the 42.4
 divider's g0 held it high for three cycles, and the decode rightly refused those words (note: The decode missed
 and moved words during acquisition at ss).
 
+The engine has no such view of its inputs. In the tt settling runs of the .ci/runs of commits 5cc04cd and
+fbcdcb7 the sampler latched c1 right (its div_r0 node fell at 78.440 ns and stayed low), 2 ps before the
+engine's next DCO output, and the logic read the old level for that reference. The decode's doubt of a move
+right after a placed word covers such a word (note: A word one edge off at tt at reference 21).
+
 ## Cost
 
 Before each run the bench prints its device count and a CPU budget, the devices times the time points
@@ -92,6 +97,10 @@ every block in the transistor run):
 | settling | ss | 1,808 | 30 of 36 | 49,114 | 63.9 | 43.2 | 89.4 for all 36 |
 | transistor | tt | 2,259 | 10 | 16,662 | 30.9 | 49.3 | 31.4 |
 | transistor | ss | 2,259 | 10 | 16,396 | 29.6 | 48.0 | 31.4 |
+
+In the .ci/run of commit c2a91f3, on a faster machine, the settling runs took 16.1 to 17.9 us a device and
+point (tt 27.9 CPU-minutes over 30 references, ss 30.6 over 35, ff 21.1 over 21) and the transistor runs 18.0
+to 21.5 (11.3 to 14.3 minutes), about a third of the budgets, which still use 50 us.
 
 The tt settling run raised the logic's lock flag at reference 25 (the model for the same start, a remainder
 of 0.22 period, gave 24) and ss at 26 (model 30). The model for the grid of starts gave 13 to 37 at tt, so

@@ -22,3 +22,9 @@ which the calibration again absorbs. At ff the larger step against the 4.2 ps TD
 relock to 332 ns (280 ns clean), while tt (236 ns) and ss (156 ns) pass and no corner stops early. With the
 bench's ff figures the model has only 3 of its 1,600 relock cases over 300 ns, so a change to the lock
 detector, the gains or the TDC step can lose the catch. Check the fault again after any such change.
+
+Later attempt, not adopted: every fine varactor drawn at 36 fins instead of 12 (signoff sim runs of the model
+bench at each corner on a patched copy of commit c2a91f3). The fine-gain word fell from 536 to 271 at tt, so
+the step about doubled. tt relocked in 280 ns and passed; ff took 344 ns and was caught; at ss the heavier
+bank pulled the range down so far that the cold lock failed at N = 25.3 and 26.0, and the bench stopped with
+an error and no figure. That slip is caught at one corner only, like the slvt one, so the slvt patch stays.
