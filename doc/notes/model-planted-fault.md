@@ -28,3 +28,12 @@ bench at each corner on a patched copy of commit c2a91f3). The fine-gain word fe
 the step about doubled. tt relocked in 280 ns and passed; ff took 344 ns and was caught; at ss the heavier
 bank pulled the range down so far that the cold lock failed at N = 25.3 and 26.0, and the bench stopped with
 an error and no figure. That slip is caught at one corner only, like the slvt one, so the slvt patch stays.
+
+A third attempt, not adopted: every fine varactor's source and drain tied to its code line instead of the
+inverted code (signoff sim runs of the model bench at each corner on a patched copy of commit c2a91f3). The
+gain calibration read the fine step as 1.4e-4 (tt), -7.0e-5 (ss) and 3.5e-5 (ff) of the period a code, about
+a fortieth of the clean step or the wrong sign, and model/loop.py stopped with CalibrationError at every
+corner, so the bench printed no figure. signoff counts a crash as no catch. The slip fails at every corner,
+but the bench reports a calibration that can't succeed as an error, where the logic ends it in a flagged
+state. Printing that state as a figure of a model row (for example a cold lock that never comes) is the open
+step; no such change was made here.
