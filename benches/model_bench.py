@@ -38,9 +38,17 @@ def model_figures(parameters, settings=None):
 
     # cold lock: band search, gain calibration, g_T estimate, lock
     colds = figures.cold_locks(parameters, settings, seeds=COLD_SEEDS)
-    unlocked = [(word, seed) for word, seed, c in colds if not c.locked]
+    unlocked = [(word, seed, c) for word, seed, c in colds if not c.locked]
     if unlocked:
-        raise figures.FigureError(f"no cold lock at N, seed = {unlocked}")
+        # No lock came within the start's length (a flagged calibration never locks), so that length is a lower
+        # bound of the cold lock, and it lies past the limit. The other rows need a locked loop and are left
+        # unprinted, which fails them.
+        for word, seed, c in unlocked:
+            print(f"# no cold lock at N = {word}, seed {seed}: {c.flag or 'no lock declared'}", file=sys.stderr)
+        print(f"# cold_lock_us is the length of the start without lock, a lower bound; the rows after it are "
+              f"not measured", file=sys.stderr)
+        report("cold_lock_us", 1e6 * loop.COLD_LIMIT_REFS / fr)
+        return 0
     report("cold_lock_us", 1e6 * max(c.lock_time(fr) for _, _, c in colds))
     report("search_max_ghz", figures.search_max_hz(colds) / 1e9)
 

@@ -845,6 +845,8 @@ class ColdLock:
     gt_inactive: int
     lock_reference: object
     loop: Loop
+    # why the start ended without closing the loop, empty when it closed
+    flag: str = ""
 
     @property
     def locked(self):
@@ -856,11 +858,17 @@ class ColdLock:
         return self.lock_reference / reference_hz
 
 
-def cold_lock(blocks, settings, word, seed=0, limit_refs=2500, coarse=None, initial_phase=None):
+# 12 us, past the specification's 10 us, so that a start that never locks is bounded by a figure that fails
+COLD_LIMIT_REFS = 3000
+
+
+def cold_lock(blocks, settings, word, seed=0, limit_refs=COLD_LIMIT_REFS, coarse=None, initial_phase=None):
     """Start-up from DCO enable to lock: band search, gain calibration, loop close, g_T estimate.
 
     Cold lock is the later of the g_T estimate and the declaration of the
-    lock that the detector then holds.
+    lock that the detector then holds. A gain calibration that can't succeed
+    ends as the logic ends it: flagged (flag holds the reason), the DCO left
+    at the searched band and mid fine code, and the loop open, so no lock.
     """
     loop = Loop(blocks, settings, word, seed)
     loop.visited = []
@@ -869,8 +877,13 @@ def cold_lock(blocks, settings, word, seed=0, limit_refs=2500, coarse=None, init
         coarse, readings = band_search(loop)
     else:
         readings = {coarse: read_frequency(loop, coarse, FINE_MAX // 2)}
-    fine_gain = calibrate_gain(loop, coarse)
-    gains = settings.gains_for(fine_gain)
+    try:
+        fine_gain = calibrate_gain(loop, coarse)
+        gains = settings.gains_for(fine_gain)
+    except CalibrationError as error:
+        loop.set_codes(coarse, FINE_MAX // 2)
+        return ColdLock(coarse, readings, None, None, None, None, loop.gt_code, None, 0, None, loop,
+                        flag=f"gain calibration failed: {error}")
     integral = min(max(FINE_MAX / 2 + (readings[coarse] - loop.word.value) / fine_gain, 0.0), float(FINE_MAX))
     loop.set_codes(coarse, math.floor(integral + 0.5))
 

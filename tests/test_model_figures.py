@@ -170,6 +170,20 @@ def test_bench_figures_from_typed_blocks(blocks, capsys):
     assert 6 < float(printed["bandwidth_mhz"]) < 10
 
 
+def test_bench_bounds_a_cold_lock_that_never_comes(settings, capsys):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model_bench
+    flat = typed.TypedBlocks(fine_span_steps=0.0)
+    assert model_bench.model_figures(flat) == 0
+    out = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in out.out.splitlines())
+    # the start's whole length, past the 10 us limit, and no row that needs a locked loop
+    assert float(printed["cold_lock_us"]) == pytest.approx(1e6 * L.COLD_LIMIT_REFS / FR)
+    assert float(printed["cold_lock_us"]) > 10
+    assert set(printed) == {"tdc_step_ps", "cold_lock_us"}
+    assert "gain calibration failed" in out.err
+
+
 def test_phase_noise_csv_in_dbc(tmp_path):
     f = np.array([1e5, 1e6])
     psd = np.array([2e-12, 2e-14]) / (2 * math.pi) ** 2

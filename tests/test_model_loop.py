@@ -203,8 +203,16 @@ def test_gain_calibration_reads_the_fine_gain(blocks, settings):
 
 def test_flat_fine_bank_fails_calibration(settings):
     flat = typed.TypedBlocks(fine_span_steps=0.0)
-    with pytest.raises(L.CalibrationError):
-        L.cold_lock(flat, settings, 20.625, seed=0)
+    cold = L.cold_lock(flat, settings, 20.625, seed=0)
+    assert not cold.locked
+    assert cold.flag.startswith("gain calibration failed")
+    assert not cold.loop.closed
+    # left at the searched band and mid fine code
+    assert cold.loop.pending[-1][1:] == (cold.coarse, L.FINE_MAX // 2)
+
+
+def test_calibration_that_succeeds_leaves_no_flag(blocks, settings):
+    assert L.cold_lock(blocks, settings, 20.625, seed=0).flag == ""
 
 
 def test_cold_lock_is_quick(blocks, settings):

@@ -159,28 +159,25 @@ the eight-tap average removes the even ones. The DCO's own noise is missing from
 
 ## Planted fault
 
-The fault check plants one circuit slip under the model rows (tests/faults/dco_fine_slvt.patch): the 64 fine
-varactors of the DCO are drawn as slvt instead of rvt. The top of the range does not move and the fine step
-grows by about half at every corner. The gain calibration takes up the larger step, so the bandwidth does not
-move. At ff, though, one fine code now moves the phase by 3.7 ps a reference against a lock window of
-+-8.4 ps, and the slowest relock cases pass 300 ns. ff is the only corner that catches it, and there only a
-few of the 1,600 relock cases are that slow, so the catch should be checked again whenever the lock detector,
-the gains or the TDC step change. A smaller fine bank can't be the planted fault because its first effect is
-a relock that never happens at ss, which the bench reports as an error (note: Planted model fault: a fine bank at a third of its fins was not caught).
+The fault check plants one circuit slip under the model rows (tests/faults/dco_fine_polarity.patch): the
+source and drain of each of the 64 fine varactors of the DCO are tied to the fine code line instead of its
+inverted copy, so a set bit no longer forms the channel and the fine bank barely tunes. The gain calibration
+reads a fine step far too small or of the wrong sign, and the start ends as the logic ends a calibration that
+can't succeed: flagged, the DCO at the searched band and mid fine code, the loop open. No lock comes, so the
+bench prints the start's length, 3,000 references (12 us), as the cold lock, a lower bound past the 10 us
+limit, and leaves the rows that need a locked loop unprinted. In `signoff sim signoff/akeclk.toml model
+--corner C` runs on patched copies of the tree, every one of the 15 starts (three words, five seeds) ended
+flagged at each corner:
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| fine_gain_word, clean / fault | 536 / 364 | 461 / 311 | 602 / 421 |
-| bandwidth_mhz, fault, predicted / bench | 7.80 / 7.80 | 7.92 / 7.92 | 7.94 / 7.86 |
-| relock_ns, clean bench | 164 | 140 | 280 |
-| relock_ns, fault, predicted / bench | 244 / 236 | 156 / 156 | 380 / 332 |
+| corner | cold_lock_us, clean / fault | the calibration's reading of the fine step on the first start |
+|---|---|---|
+| tt | 1.096 / 12 (lower bound) | 1.4e-4 of the period a code, a fine-gain word of 57,344 |
+| ss | 1.096 / 12 (lower bound) | -7.0e-5, "the fine bank does not tune" |
+| ff | 1.096 / 12 (lower bound) | 3.5e-5, a fine-gain word of 229,376 |
 
-The predictions ran the loop model on DCO fits of the patched cell (model/dco_fit.py at each corner) with the
-TDC steps of the clean runs (4.15 ps at ff, from the tdc bench). With the 4.19 ps that the model bench itself
-measures at ff, the model gives 332 ns, as the bench did. The bench columns are `signoff sim signoff/akeclk.toml
-model --corner C` on a patched copy, and the clean ff figures are from the same command on a clean copy. The
-clean tt and ss figures are from the model bench of the .ci/run of commit a902df8, whose tt run is the one in
-the Results table.
+The clean figures are from the model bench of the .ci/run of commit c2a91f3. Before this slip the planted
+fault drew the fine varactors as slvt; the calibration took up the larger step at tt and ss, and only ff's
+relock (332 ns) caught it (note: Planted model fault: a fine bank at a third of its fins was not caught).
 
 ## Theta for the loop bench
 

@@ -37,3 +37,11 @@ corner, so the bench printed no figure. signoff counts a crash as no catch. The 
 but the bench reports a calibration that can't succeed as an error, where the logic ends it in a flagged
 state. Printing that state as a figure of a model row (for example a cold lock that never comes) is the open
 step; no such change was made here.
+
+Fix, after the three attempts: model/loop.py now ends a start whose gain calibration can't succeed as the
+logic does, flagged with the loop open and the DCO at the searched band and mid fine code, and the model
+bench prints a start that never locks as a cold lock of the start's whole length, 3,000 references (12 us),
+a lower bound past the 10 us limit, with the rows that need a locked loop left unprinted. The slip of the
+third attempt is the planted fault (tests/faults/dco_fine_polarity.patch, row cold_lock): in signoff sim runs
+of the model bench on patched copies, all 15 starts ended flagged and cold_lock read 12 us at tt, ss and ff.
+It replaces the slvt patch, which only ff caught.
