@@ -153,8 +153,10 @@ at the time.
        the floor.
      - model bench
      - Fixed in the model bench, which dithers and fails below 15 dB of headroom (25.9 dB at tt, model).
-       The logic's 14-bit dither gives only 9.2 dB, so the row is measured with the model's 20-bit
-       dither, and the logic's dither width is still open.
+       A 14-bit dither gave only 9.2 dB, so akeclk_top's dither is 20 bits. The model's modulator now
+       replays the logic's LFSR, and a test checks its outputs against rtl/mash.sv word for word over
+       600 references, so the row is measured on the logic's own modulator; the model on the tt fits
+       of the .ci/run of commit c2a91f3 gave 18.4 dB with it (18.8 dB with the earlier random dither).
 
 Review of the first loop
 ------------------------

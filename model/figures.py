@@ -227,7 +227,7 @@ def phase_noise_terms(blocks, settings, cold, dco_noise=None, dithered=False, po
     # modulator residue after cancellation, from the modulator's own sequence
     word = L.Word.of(cold.loop.word.value)
     bits = CANCELLATION_DITHER_BITS if dithered else 0
-    _, p = L.mash_sequence(word.fraction, 16384, bits, seed=1)
+    _, p = L.mash_sequence(word.fraction, 16384, bits)
     g = cold.gt_code / 16
     moving = np.convolve(p, np.ones(L.MA_TAPS) / L.MA_TAPS)[:p.size]
     residue = (p - g * (p - moving))[64:]

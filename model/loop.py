@@ -256,23 +256,41 @@ class Word:
 
 # MASH 1-1
 
+class Lfsr:
+    """The logic's dither source (rtl/mash.sv): x^23 + x^18 + 1 from a fixed seed, shifted bits times a reference."""
+
+    SEED = 0x2A5C3E
+    MASK = (1 << 23) - 1
+
+    def __init__(self):
+        self.state = self.SEED
+
+    def word(self, bits):
+        """Advance bits steps and return the low bits of the new state, as lfsr_next[bits-1:0]."""
+        state = self.state
+        for _ in range(bits):
+            state = ((state << 1) & self.MASK) | (((state >> 22) ^ (state >> 17)) & 1)
+        self.state = state
+        return state & ((1 << bits) - 1)
+
+
 class Modulator:
     """24-bit MASH 1-1 with optional first-order shaped dither into the first stage.
 
+    The dither d[n] - d[n-1] comes from the logic's own LFSR, reseeded at each
+    restart as the logic's is, so the outputs equal rtl/mash.sv's word for word.
     P, the accumulated error sum(y - alpha), is read from the state as
     c2 - e1 + d, so it is bounded and has no offset from where it started.
     """
 
-    def __init__(self, fraction, dither_bits=0, rng=None):
+    def __init__(self, fraction, dither_bits=0):
         self.fraction = fraction
         self.dither_bits = dither_bits
         if dither_bits:
             span = 1 << dither_bits
             if not span <= fraction <= ONE - span:
                 raise LoopError("dither would carry the first stage outside 0..1; use a smaller dither")
-            if rng is None:
-                raise LoopError("a dithered modulator needs a random generator")
-        self.rng = rng
+        self.lfsr = Lfsr()
         self.e1 = 0
         self.e2 = 0
         self.c2 = 0
@@ -281,7 +299,7 @@ class Modulator:
     def step(self):
         step_in = self.fraction
         if self.dither_bits:
-            dither = int(self.rng.integers(0, 1 << self.dither_bits))
+            dither = self.lfsr.word(self.dither_bits)
             step_in += dither - self.dither
             self.dither = dither
         acc1 = self.e1 + step_in
@@ -302,9 +320,9 @@ class Modulator:
         return self.error_units / ONE
 
 
-def mash_sequence(fraction, count, dither_bits=0, seed=0):
+def mash_sequence(fraction, count, dither_bits=0):
     """Outputs y and accumulated errors P of a MASH 1-1 from reset."""
-    modulator = Modulator(fraction, dither_bits, np.random.default_rng(seed))
+    modulator = Modulator(fraction, dither_bits)
     y = np.empty(count, dtype=int)
     p = np.empty(count)
     for n in range(count):
@@ -441,7 +459,7 @@ class Loop:
         self.y_history = deque([0, 0, 0, 0], maxlen=4)
         self.modulating = False
         dither = settings.modulator_dither_bits
-        self.modulator = Modulator(self.word.fraction, dither, np.random.default_rng(seed + 7919))
+        self.modulator = Modulator(self.word.fraction, dither)
         self.p_history = deque([0] * 16, maxlen=16)
         self.ys = []
         self.pending_phase = None
@@ -727,7 +745,7 @@ class Loop:
         part within half a period of a whole period is left to the loop.
         """
         s = self.settings
-        self.modulator = Modulator(self.word.fraction, s.modulator_dither_bits, self.modulator.rng)
+        self.modulator = Modulator(self.word.fraction, s.modulator_dither_bits)
         self.y_history.extend([0] * self.y_history.maxlen)
         self.p_history.extend([0] * self.p_history.maxlen)
         self.modulating = True
@@ -1088,8 +1106,8 @@ def logic_response(blocks, config, step_s, step_ref, refs, release_ref=1, start_
     divider is released on edge release_ref, so the word
     of edge release_ref + 1 sets the base and row release_ref + 3 holds its
     remainder; start_phase (periods) is that remainder, best taken from the
-    logic's own log. With dither on, the model's shaped dither stands in for
-    the logic's LFSR, so the words match in their statistics only.
+    logic's own log. With dither on, the model's modulator is the logic's,
+    LFSR and all, from the restart on.
     """
     if not isinstance(config, LogicConfig):
         config = LogicConfig.from_ports(config)

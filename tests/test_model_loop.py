@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -124,16 +125,56 @@ def test_mash_mean_range_and_error_sum():
 def test_mash_dither_keeps_the_mean_and_breaks_the_pattern():
     fraction = L.Word.of(20.625).fraction
     plain, _ = L.mash_sequence(fraction, 4096)
-    dithered, p = L.mash_sequence(fraction, 4096, dither_bits=20, seed=3)
+    dithered, p = L.mash_sequence(fraction, 4096, dither_bits=20)
     assert np.array_equal(plain[16:32], plain[32:48])
     assert not np.array_equal(dithered[2016:2032], dithered[2032:2048])
     assert np.sum(dithered) == pytest.approx(0.625 * 4096, abs=2)
     assert np.max(np.abs(p)) < 2
 
 
+MASH_BENCH = """
+`timescale 1ps/1ps
+module tb_mash_words;
+    logic ref_clk = 1'b1, rst_n = 1'b1;
+    logic signed [2:0] y;
+    logic [3:0] p, p_prev, p_prev2;
+    mash #(.DITHER_BITS(@BITS@)) dut (.ref_clk, .rst_n, .clear(1'b0), .run(1'b1), .n_int(5'd20), .frac(@FRAC@),
+                                    .dither_en(@DITHER@), .y, .p, .p_prev, .p_prev2);
+    initial begin
+        #1 rst_n = 1'b0;
+        #4 rst_n = 1'b1;
+        repeat (@COUNT@) begin
+            #10 ref_clk = 1'b0;
+            #10 ref_clk = 1'b1;
+            $display("y %0d", y);
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("dither_bits", [0, 20])
+def test_mash_words_equal_the_logic(tmp_path, dither_bits):
+    fraction = L.Word.of(20.625).fraction
+    count = 600
+    bench = MASH_BENCH.replace("@BITS@", str(max(dither_bits, 1))).replace("@FRAC@", f"24'd{fraction}")
+    bench = bench.replace("@DITHER@", "1'b1" if dither_bits else "1'b0").replace("@COUNT@", str(count))
+    (tmp_path / "tb.sv").write_text(bench)
+    rtl = Path(__file__).resolve().parent.parent / "rtl" / "mash.sv"
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp"), "-s", "tb_mash_words", str(tmp_path / "tb.sv"),
+                    str(rtl)], check=True, capture_output=True, timeout=120)
+    ran = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], check=True, capture_output=True, text=True,
+                         timeout=120)
+    logic = [int(line.split()[1]) for line in ran.stdout.splitlines() if line.startswith("y ")]
+    model, _ = L.mash_sequence(fraction, count, dither_bits)
+    assert len(logic) == count
+    assert logic == list(model)
+
+
 def test_mash_dither_outside_its_range_fails():
     with pytest.raises(L.LoopError):
-        L.Modulator(L.Word.of(25 + 2 ** -20).fraction, dither_bits=20, rng=np.random.default_rng(0))
+        L.Modulator(L.Word.of(25 + 2 ** -20).fraction, dither_bits=20)
 
 
 def test_word_limits():

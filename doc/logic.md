@@ -127,7 +127,7 @@ phase holds from the first cycle.
 |---|---|---|---|
 | n_int | 5 | integer | integer part of the frequency word, 18 to 26 |
 | frac | 24 | 2^-24 | fraction of the frequency word |
-| dither_en | 1 | | shaped LSB dither of the modulator (LFSR x^23 + x^18 + 1, fixed seed 0x2A5C3E, DITHER_BITS = 14 bits a reference); active only for 2^14 <= frac <= 2^24 - 2^14 |
+| dither_en | 1 | | shaped LSB dither of the modulator (LFSR x^23 + x^18 + 1, fixed seed 0x2A5C3E, DITHER_BITS bits a reference: 20 in akeclk_top, 14 by akeclk_core's default); active only for 2^DITHER_BITS <= frac <= 2^24 - 2^DITHER_BITS |
 | coarse_preset | 7 | binary | coarse code, loaded while idle and held in run and standby |
 | integral_preset | 13 | UQ7.6 fine LSBs | integral (and fine code) loaded while idle |
 | period_preset | 11 | UQ7.4 taps | DCO period in TDC taps loaded while idle |

@@ -55,6 +55,16 @@ first five references alone read up to 37%. A step of 60 ps keeps such a disagre
 The model's lock reference for the bench's start moves from 17 to 24 at tt with the larger step, so the
 settling run gets about three references longer.
 
+At tt the figure stays near 23.7% (the .ci/runs of commits 5cc04cd, fbcdcb7 and c2a91f3). In the run of
+commit c2a91f3, with the model rerun on the same tt fits (TDC step 0.0303 period) from the logged start of
++0.219 period, the difference on each of the twelve references was 0, 1/64 or 2/64 period, at most 1.03 TDC
+steps: the error words are in 1/64 period, and the model's TDC and the transistor TDC place a word a step
+apart now and then. The model's error has an RMS of 0.099 period over the window, so a floor of about 0.7
+TDC step of RMS difference reads about 21%. A larger REF step would lift the response over that floor, but
+in the model on the same fits it makes the lock later: over the eleven starts, 60 ps locks at references 15
+to 30 with one start unlocked, 70 ps at 13 to 31 with three unlocked, and 80 ps at 13 to 37 with two
+unlocked, and the settling run's bound and CPU grow with the latest.
+
 ## Simulator settings
 
 | setting | value | reason |

@@ -111,12 +111,15 @@ against 164 ns (notes: Acquisition gains too weak for relock; Model brought to t
 The lock flag itself rises 2.5 references after the word that declares it (the detector works on the phase
 registered one falling edge after the word's capture), so the flag of a 164 ns relock comes at 174 ns.
 
-The modulator is dithered for the cancellation figure (a first-order shaped word of 20 bits, 1/16 period)
-because 5/8 from reset repeats every 16 references and puts nothing at f_ref/2. The band stops short of
-7 f_ref/16, where that pattern has a tone. The logic's own dither is 14 bits, and with it the modulator's noise
-near f_ref/2 stands only 9 dB above the floor at tt, too little for the row to be read; the 20-bit dither is a
-stimulus of the measurement, not the product's setting. With the cancellation lag wrong by one or two references
-the figure falls below 12 dB (tests/test_model_figures.py).
+The modulator is dithered for the cancellation figure because 5/8 from reset repeats every 16 references and
+puts nothing at f_ref/2. The band stops short of 7 f_ref/16, where that pattern has a tone. The dither is the
+logic's own: a first-order shaped word of 20 bits (DITHER_BITS of akeclk_top, 1/16 period) from its LFSR
+(x^23 + x^18 + 1, seed 0x2A5C3E, reseeded at each divider restart). model/loop.py's Modulator replays that
+LFSR, and tests/test_model_loop.py runs rtl/mash.sv in Icarus and checks its outputs against the model's word
+for word over 600 references, with dither and without, so the cancellation row is measured on the logic's own
+modulator. With a 14-bit dither the modulator's noise near f_ref/2 stood only 9 dB above the floor at tt, too
+little for the row to be read, which is why the logic's dither is 20 bits. With the cancellation lag wrong by
+one or two references the figure falls below 12 dB (tests/test_model_figures.py).
 
 Jitter terms are computed from the linear loop: each source's spectrum is taken through the reference or error
 transfer and the DCO's continuous phase is the straight line between reference samples (a factor `sinc^4`).
@@ -175,7 +178,8 @@ flagged at each corner:
 | ss | 1.096 / 12 (lower bound) | -7.0e-5, "the fine bank does not tune" |
 | ff | 1.096 / 12 (lower bound) | 3.5e-5, a fine-gain word of 229,376 |
 
-The clean figures are from the model bench of the .ci/run of commit c2a91f3. Before this slip the planted
+The clean figures are from the model bench of the .ci/run of commit c2a91f3. The fault check of the .ci/run
+of commit 446fde9 caught the slip by cold_lock at all three corners (12 us each). Before this slip the planted
 fault drew the fine varactors as slvt; the calibration took up the larger step at tt and ss, and only ff's
 relock (332 ns) caught it (note: Planted model fault: a fine bank at a third of its fins was not caught).
 

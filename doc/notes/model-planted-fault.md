@@ -44,4 +44,5 @@ bench prints a start that never locks as a cold lock of the start's whole length
 a lower bound past the 10 us limit, with the rows that need a locked loop left unprinted. The slip of the
 third attempt is the planted fault (tests/faults/dco_fine_polarity.patch, row cold_lock): in signoff sim runs
 of the model bench on patched copies, all 15 starts ended flagged and cold_lock read 12 us at tt, ss and ff.
-It replaces the slvt patch, which only ff caught.
+It replaces the slvt patch, which only ff caught. The fault check of the .ci/run of commit 446fde9 caught it
+by cold_lock at tt, ss and ff (12 us each).
