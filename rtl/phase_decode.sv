@@ -6,8 +6,8 @@
 // own drift over the last reference) is kept, so the count moves by at most one from the prediction; in
 // closed loop a move right after a placed word is doubted and coasts. The first word after a divider
 // restart is predicted from the restart lag and sets the whole-period base, so the loop never slews through
-// the periods a restart leaves; that first word is not passed on. The phase goes out as a whole part and the TDC fraction, to be
-// subtracted downstream.
+// the periods a restart leaves; that first word is not passed on. The phase goes out as a whole part and the
+// TDC fraction, to be subtracted downstream.
 module phase_decode (
     input  logic               ref_clk,
     input  logic               rst_n,

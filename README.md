@@ -48,9 +48,9 @@ corner.
 | settling run: lock error against the model's for the same start, twelve references (RMS over the model's RMS) | 23.7 % | 10.0 % | 17.0 % | at most 20 % | same runs against model/loop.py |
 | ten references on transistors: divider cycles counted right | 9 of 9 | 9 of 9 | 9 of 9 | all | loop bench transistor run in the same .ci/run (the cycle the release starts is not counted) |
 | ten references on transistors: code move after a 60 ps REF step | +5 LSB (right sign) | +5 LSB (right sign) | +8 LSB (right sign) | positive | same |
-| relock after standby (ns) | 160 | 168 | 276 | at most 300 | model bench in the .ci/run of commit c2a91f3, model |
+| relock after standby (ns) | 160 | 168 | 276 | at most 300 | model bench in the .ci/run of commit 34d50b3, model |
 | cold lock (us) | 1.10 | 1.10 | 1.10 | at most 10 | same model bench run |
-| modulator noise at f_ref/2, cancellation on against off (dB) | 18.8 | 18.3 | 18.7 | at least 12 | same model bench run |
+| modulator noise at f_ref/2, cancellation on against off (dB) | 18.4 | 18.2 | 18.6 | at least 12 | same model bench run, on the logic's own modulator (the model replays its LFSR) |
 | closed-loop bandwidth (MHz) | 7.75 | 7.96 | 7.74 | 6 to 10 | same model bench run |
 | jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 1.31 / 0.57 / 1.91 | 1.35 / 0.80 / 2.25 | 1.32 / 0.45 / 1.71 | total at most 5 at ss | model bench, model; no DCO noise term yet |
 | DCO power at 6.25 GHz (mW) | 0.73 | 0.45 | 1.20 | | dco bench, transistors |
@@ -75,7 +75,9 @@ The block figures at -40 and 125 C come from `signoff sim signoff/akeclk.toml dc
 runs;
 the loop, flow and logic figures from the .ci/run of commit c2a91f3 in a fresh clone (3,271 s of wall time and
 19,776 CPU-seconds on 8 cores; the same settling runs took about a third of the CPU per device and time point
-that they took in the .ci/run of commit fbcdcb7, 7,327 s and 50,452 CPU-seconds, so the two machines differ). The jitter row has no
+that they took in the .ci/run of commit fbcdcb7, 7,327 s and 50,452 CPU-seconds, so the two machines differ).
+The model rows are from the .ci/run of commit 34d50b3 on the faster machine (2,847 s of wall time and 18,936
+CPU-seconds on 8 cores), whose loop and flow figures equal those of commit c2a91f3. The jitter row has no
 total yet because the DCO's own noise has not been simulated; the relock stretch (200 ns) is missed at ff.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed with their
