@@ -30,7 +30,10 @@ module tb_phase_decode;
     // Row k decodes the words of REF k - 1.
     localparam int ROWS = 13;
     localparam int FIELDS = 9;
-    int rows [ROWS * FIELDS] = '{
+    // ss rows 0 to 12, then the tt rows from TT_FIRST
+    localparam int TT_ROWS = 23;
+    localparam int TT_FIRST = ROWS;
+    int rows [(ROWS + TT_ROWS) * FIELDS] = '{
         0, 0,  0,  0, 512,  0,  0, 0,     0,
         1, 1, 45, 90, 359, 16, 16, 4,     0,
         1, 1, 19, 54, 359,  0,  0, 4,     0,
@@ -43,27 +46,10 @@ module tb_phase_decode;
         1, 1, 17, 49, 359,  4,  4, 5,  1536,
         1, 1,  2,  6, 359, 15, 12, 4, -2560,
         1, 1, 13, 37, 359, 28, 28, 5,  1536,
-        1, 1,  4, 11, 359, 24, 28, 5,  1536
-    };
-
-    // In the run itself the sampler's g0 input stayed high from the boundary before REF 5 to the one before
-    // REF 8, because the co-simulation dropped the engine's g0 fall; these are the words it held then
-    localparam int STUCK_FIRST = 6;
-    int stuck [6] = '{31, 28, 20, 20, 7, 4};
-
-    // Phase word after rows 3 to 12: as the run logged it, and from the true words
-    int run_theta [10] = '{-29, -70, -63, -39, -15, -55, 15, -6, 27, 53};
-    int true_theta [10] = '{-29, -70, -63, -34, 1, -23, 15, -6, 27, 53};
-    // div_f wherever a rising edge falls within a quarter period of the sampler (R1)
-    logic fall_expected [10] = '{0, 1, 1, 0, 1, 0, 1, 1, 0, 1};
-
-    int          misses, slips, theta_wrong, choice_wrong, miss_rows, slip_rows;
-
-    // The tt settling run of commit fbcdcb7 (sample offset 0 taps), saved from its engine with the decode's
-    // inputs: row 20's div_r shows c1 as before the DCO edge that the TDC places 0.58 period before REF, one
-    // edge stale. Row 21 carries on the phase of rows 17 to 19, so row 20 alone is off by a period.
-    localparam int TT_ROWS = 23;
-    int tt [TT_ROWS * FIELDS] = '{
+        1, 1,  4, 11, 359, 24, 28, 5,  1536,
+        // The tt settling run of commit fbcdcb7 (sample offset 0 taps), saved from its engine with the decode's
+        // inputs: row 20's div_r shows c1 as before the DCO edge that the TDC places 0.58 period before REF, one
+        // edge stale. Row 21 carries on the phase of rows 17 to 19, so row 20 alone is off by a period.
         0, 0,  0,  0, 512,  0,  0, 0,     0,
         1, 1, 39, 78, 528, 16, 16, 4,     0,
         1, 1,  6, 12, 528,  3,  0, 4,     0,
@@ -88,6 +74,33 @@ module tb_phase_decode;
         1, 1,  8, 15, 533,  6,  7, 5,  1536,
         1, 1, 32, 62, 533, 15, 15, 5,  1536
     };
+
+    // In the run itself the sampler's g0 input stayed high from the boundary before REF 5 to the one before
+    // REF 8, because the co-simulation dropped the engine's g0 fall; these are the words it held then
+    localparam int STUCK_FIRST = 6;
+    int stuck [6] = '{31, 28, 20, 20, 7, 4};
+
+    // Phase word after rows 3 to 12: as the run logged it, and from the true words
+    int run_theta [10] = '{-29, -70, -63, -39, -15, -55, 15, -6, 27, 53};
+    int true_theta [10] = '{-29, -70, -63, -34, 1, -23, 15, -6, 27, 53};
+    // div_f wherever a rising edge falls within a quarter period of the sampler (R1)
+    logic fall_expected [10] = '{0, 1, 1, 0, 1, 0, 1, 1, 0, 1};
+
+    int          misses, slips, theta_wrong, choice_wrong, miss_rows, slip_rows;
+
+    // Inputs of table row i (ss rows from 0, tt rows from TT_FIRST)
+    task automatic apply(input int i);
+        divider_running = rows[i * FIELDS + 0] != 0;
+        word_ok = rows[i * FIELDS + 1] != 0;
+        rise_tap = 7'(rows[i * FIELDS + 2]);
+        frac64 = 7'(rows[i * FIELDS + 3]);
+        period = 11'(rows[i * FIELDS + 4]);
+        div_r = 5'(rows[i * FIELDS + 5]);
+        div_f = 5'(rows[i * FIELDS + 6]);
+        p_before = 4'(rows[i * FIELDS + 7]);
+        p_step = 15'(rows[i * FIELDS + 8]);
+    endtask
+
     // Phase word after rows 3 to 19, as the run logged it
     int tt_logged [17] = '{14, -27, -23, 2, 25, -10, 17, -21, 6, 31, -10, 16, -27, -6, 17, 41, 2};
     int tt_theta [TT_ROWS];
@@ -99,15 +112,7 @@ module tb_phase_decode;
         rst_n = 1'b0;
         #10 rst_n = 1'b1;
         for (int k = 0; k < TT_ROWS; k++) begin
-            divider_running = tt[k * FIELDS + 0] != 0;
-            word_ok = tt[k * FIELDS + 1] != 0;
-            rise_tap = 7'(tt[k * FIELDS + 2]);
-            frac64 = 7'(tt[k * FIELDS + 3]);
-            period = 11'(tt[k * FIELDS + 4]);
-            div_r = 5'(tt[k * FIELDS + 5]);
-            div_f = 5'(tt[k * FIELDS + 6]);
-            p_before = 4'(tt[k * FIELDS + 7]);
-            p_step = 15'(tt[k * FIELDS + 8]);
+            apply(TT_FIRST + k);
             if (jump && k == 21) begin
                 div_r = 5'd7;
                 div_f = 5'd7;
@@ -132,19 +137,11 @@ module tb_phase_decode;
         miss_rows = 0;
         slip_rows = 0;
         for (int k = 0; k < ROWS; k++) begin
-            divider_running = rows[k * FIELDS + 0] != 0;
-            word_ok = rows[k * FIELDS + 1] != 0;
-            rise_tap = 7'(rows[k * FIELDS + 2]);
-            frac64 = 7'(rows[k * FIELDS + 3]);
-            period = 11'(rows[k * FIELDS + 4]);
-            div_r = 5'(rows[k * FIELDS + 5]);
-            div_f = 5'(rows[k * FIELDS + 6]);
+            apply(k);
             if (with_stuck_bit && k >= STUCK_FIRST && k < STUCK_FIRST + 3) begin
                 div_r = 5'(stuck[2 * (k - STUCK_FIRST)]);
                 div_f = 5'(stuck[2 * (k - STUCK_FIRST) + 1]);
             end
-            p_before = 4'(rows[k * FIELDS + 7]);
-            p_step = 15'(rows[k * FIELDS + 8]);
             #10 used_fall[k] = dut.used_fall;
             ref_clk = 1'b0;
             #10 ref_clk = 1'b1;
