@@ -16,6 +16,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -45,6 +46,20 @@ START_PHASES = np.linspace(-0.5, 0.5, 11)
 # lock detector's error (theta less g_T P) on the rows after it
 BASE_ROW = 4
 PHASE_WINDOW = 12
+
+# step runs: twins of the settling run started in lock from its own start, one with a REF phase step and
+# one with a REF frequency step
+STEP_KINDS = ("phase", "frequency")
+STEP_CANCEL_REF = BASE_ROW - 1
+STEP_REF = 5
+# about 0.39 period at 5.15625 GHz, as large as the decode takes without doubt, so the response stands
+# well above the words' one-step quantization
+STEP_PHASE_S = 75e-12
+# REF 0.5% slower, about seven fine codes: the response peaks near eight TDC steps at tt, where the relock
+# row's 0.2% would leave three
+STEP_FREQUENCY = 5e-3
+STEP_WINDOW = 12
+STEP_REFS = STEP_REF + 1 + STEP_WINDOW
 
 # transistor run
 XTOR_REFS = 10
@@ -92,22 +107,20 @@ def env(name):
 
 # stimulus
 
-def ref_source(name, node, vdd, references, step_ref, step_s):
-    """REF as a PWL with real edges; every edge from step_ref on is late by step_s."""
+def ref_source(name, node, vdd, references, shifts):
+    """REF as a PWL with real edges; shifts ({edge: seconds}) delays every edge from its key on."""
     points = [(0.0, 0.0)]
-    for k in range(references + 2):
-        shift = step_s if k >= step_ref else 0.0
-        rise = FIRST_REF_S + k * REF_PERIOD + shift
+    for rise in ref_edge_times(references, shifts):
         fall = rise + REF_PERIOD / 2
         points += [(rise, 0.0), (rise + REF_EDGE_S, None), (fall, None), (fall + REF_EDGE_S, 0.0)]
     text = " ".join(f"{t:.6e} {vdd if v is None else 0:.4f}" for t, v in points)
     return f"V{name} {name}_src 0 pwl({text})\nR{name} {name}_src {node} {REF_SOURCE_OHM}"
 
 
-def pace_source(references, step_ref, step_s):
+def pace_source(references, shifts):
     """A 0 V PWL whose corners set ngspice breakpoints through the TDC's decision after each REF rise."""
     offsets = np.arange(PACE_FROM_S, PACE_TO_S + PACE_STEP_S / 2, PACE_STEP_S)
-    times = [rise + offset for rise in ref_edge_times(references, step_ref, step_s) for offset in offsets]
+    times = [rise + offset for rise in ref_edge_times(references, shifts) for offset in offsets]
     return "Vpace pace 0 pwl(0 0 " + " ".join(f"{t:.6e} 0" for t in times) + ")"
 
 
@@ -116,8 +129,27 @@ def bus(prefix, width, msb_first=True):
     return list(reversed(names)) if msb_first else names
 
 
-def ref_edge_times(references, step_ref, step_s):
-    return np.array([FIRST_REF_S + k * REF_PERIOD + (step_s if k >= step_ref else 0.0) for k in range(references + 2)])
+def ref_edge_times(references, shifts):
+    edges = np.arange(references + 2)
+    late = np.zeros(edges.size)
+    for edge, seconds in shifts.items():
+        late[edges >= edge] += seconds
+    return FIRST_REF_S + edges * REF_PERIOD + late
+
+
+def step_shifts(kind, remainder, period, references=STEP_REFS):
+    """A step run's REF: the settling run's remainder taken out after the base word, then the step.
+
+    A remainder (periods, positive when the DCO lags) is taken out by REF that much later."""
+    shifts = {STEP_CANCEL_REF: remainder * period}
+    if kind == "phase":
+        shifts[STEP_REF] = STEP_PHASE_S
+    elif kind == "frequency":
+        for edge in range(STEP_REF, references + 2):
+            shifts[edge] = STEP_FREQUENCY * REF_PERIOD
+    else:
+        raise LoopError(f"no step run of kind {kind!r}")
+    return shifts
 
 
 # runs
@@ -214,13 +246,21 @@ class Reference:
     flags: dict = field(default_factory=dict)
 
 
-def read_reference_log(path):
-    """The logic's per-reference log: one line a REF falling edge, 'ref K t_fs theta fine p locked closed flags'."""
+def read_reference_log(path, first=None):
+    """The logic's per-reference log: one line a REF falling edge, 'ref K t_fs theta fine p locked closed flags'.
+
+    With first, only that many lines are read, and only once the logic has written them whole."""
     path = Path(path)
     if not path.is_file():
         raise LoopError(f"the logic wrote no reference log at {path}")
+    text = path.read_text()
+    lines = text.splitlines()
+    if first is not None:
+        if text.count("\n") < first:
+            raise LoopError(f"{path} holds fewer than {first} whole lines")
+        lines = lines[:first]
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(lines, 1):
         words = line.split()
         if not words or words[0] != "ref":
             raise LoopError(f"{path}:{number}: unreadable line {line!r}")
@@ -292,7 +332,7 @@ def settle_inputs():
     return logic_inputs() + WATCHED
 
 
-def common_lines(header, netlist, vdd, references, step_ref, step_s):
+def common_lines(header, netlist, vdd, references, shifts):
     return [
         f".include {header}",
         f".include {netlist}",
@@ -300,11 +340,11 @@ def common_lines(header, netlist, vdd, references, step_ref, step_s):
         ".option rshunt=1e10",
         "Vdd vdd 0 {vdd}",
         "* REF from a 200 ohm source with 20 ps edges",
-        ref_source("ref", "ref", vdd, references, step_ref, step_s),
+        ref_source("ref", "ref", vdd, references, shifts),
         "* When a step fails to converge while a dac_bridge output is ramping, ngspice cuts the step to nothing",
         "* instead of recovering, and the flops' decision after REF is where steps fail. Breakpoints there keep",
         "* the steps short enough to converge.",
-        pace_source(references, step_ref, step_s),
+        pace_source(references, shifts),
         "* TDC and sampler, as built",
         f"Xtdc vdd 0 tdc_en dco ref {' '.join(bus('q', TAPS, False))} tdc",
         f"Xsmp vdd 0 ref dco c1 c2 g0 g1 g2 {' '.join(bus('div_r', 5, False))} {' '.join(bus('div_f', 5, False))} sampler",
@@ -346,13 +386,16 @@ def settle_stop_when(vdd):
     return f"v(done) > {vdd / 2:g}"
 
 
-def settle_deck(header, netlist, vdd, vvp, dco_edge_s, references):
-    """Behavioural oscillator and divider in the logic's engine; TDC and sampler as transistors."""
+def settle_deck(header, netlist, vdd, vvp, dco_edge_s, references, shifts=None, name="settle"):
+    """Behavioural oscillator and divider in the logic's engine; TDC and sampler as transistors.
+
+    The settling run ends itself on held lock; the step run (other shifts) runs its whole length."""
     outputs = ["dco", "c1", "c2", "g2", "g1", "g0", "tdc_en", "div_out", "done"]
     stop = settle_stop(references)
+    title = {"settle": "settling run", "phase_step": "phase step run", "frequency_step": "frequency step run"}[name]
     lines = [
-        "akeclk closed-loop settling run: behavioural oscillator and divider, TDC and sampler as transistors",
-        *common_lines(header, netlist, vdd, references, SETTLE_STEP_REF, SETTLE_STEP_S),
+        f"akeclk closed-loop {title}: behavioural oscillator and divider, TDC and sampler as transistors",
+        *common_lines(header, netlist, vdd, references, shifts or {SETTLE_STEP_REF: SETTLE_STEP_S}),
         f".model dco_edge dac_bridge out_low=0 out_high={vdd:.4f} out_undef=0 t_rise={dco_edge_s:.3e} t_fall={dco_edge_s:.3e}",
         f".model loop_engine d_cosim simulation=\"ivlng\" sim_args=[\"./{vvp.name}\"] delay=1e-12",
         f"ain [{' '.join(settle_inputs())}] [{' '.join('d_in_' + n for n in settle_inputs())}] to_logic",
@@ -364,7 +407,8 @@ def settle_deck(header, netlist, vdd, vvp, dco_edge_s, references):
         "Cload clk_out 0 {20f*cscale}",
         "Cdiv dco 0 {0.5f*cscale}",
     ]
-    lines += control_lines(stop, "settle.txt", ["ref", "dco", "div_out"], settle_stop_when(vdd))
+    lines += control_lines(stop, f"{name}.txt", ["ref", "dco", "div_out"],
+                           settle_stop_when(vdd) if name == "settle" else None)
     return "\n".join(lines) + "\n"
 
 
@@ -534,7 +578,7 @@ def xtor_deck(header, netlist, vdd, vvp):
     stop = xtor_stop()
     lines = [
         "akeclk ten references on transistors: DCO, divider, TDC, sampler and output buffer, logic in the loop",
-        *common_lines(header, netlist, vdd, XTOR_REFS + 1, XTOR_STEP_REF, XTOR_STEP_S),
+        *common_lines(header, netlist, vdd, XTOR_REFS + 1, {XTOR_STEP_REF: XTOR_STEP_S}),
         f".model loop_engine d_cosim simulation=\"ivlng\" sim_args=[\"./{vvp.name}\"] delay=1e-12",
         f"ain [{' '.join(logic_inputs())}] [{' '.join('d_' + n for n in logic_inputs())}] to_logic",
         f"aengine [{' '.join('d_' + n for n in logic_inputs())}] [{' '.join('d_' + n for n in outputs)}] loop_engine",
@@ -601,6 +645,12 @@ def loop_settings(dco, tdc_step, tdc_offset, sampler_skew, restart_lag_periods):
 
 # judging the runs
 
+def dropped_outputs(rows, run):
+    if "dropped" not in rows[-1].flags:
+        raise LoopError(f"the {run}'s log has no count of resent outputs")
+    return rows[-1].flags["dropped"]
+
+
 def settle_figures(rows, tdc_step, period):
     """Lock reached after the step and held to the end, with the time it took."""
     figures = {}
@@ -612,9 +662,7 @@ def settle_figures(rows, tdc_step, period):
     if figures["settle_locked"]:
         figures["settle_lock_ns"] = (rows[lock_from].time_s - step_row.time_s) * 1e9
     figures["settle_refs"] = len(rows)
-    if "dropped" not in rows[-1].flags:
-        raise LoopError("the settling run's log has no count of resent outputs")
-    figures["settle_dropped_outputs"] = rows[-1].flags["dropped"]
+    figures["settle_dropped_outputs"] = dropped_outputs(rows, "settling run")
     figures["settle_flags"] = sum(row.flags.get(name, 0) for row in rows[-8:] for name in ("word_error", "slip", "miss", "rail"))
     return figures
 
@@ -674,29 +722,123 @@ def dco_ramp(dco):
     return dco.rise / 0.8
 
 
-def model_settle(dco, tdc_step, tdc_offset, settings, start_phase, references=SETTLE_LIMIT):
-    """The model's reference log for the settling run's start and REF step."""
+def model_settle(dco, tdc_step, tdc_offset, settings, start_phase, references=SETTLE_LIMIT, shifts=None):
+    """The model's reference log for the settling run's start and REF step, or for other REF shifts."""
     from model import blocks, loop
 
     ports = {key: value for key, value in settings.items() if key not in ("codes", "kdco")}
-    return loop.logic_response(blocks.Blocks.from_fit(dco, tdc_step, tdc_offset), ports, SETTLE_STEP_S,
-                               SETTLE_STEP_REF, references, start_phase=start_phase)
+    if shifts is None:
+        shifts = {SETTLE_STEP_REF: SETTLE_STEP_S}
+    return loop.logic_response(blocks.Blocks.from_fit(dco, tdc_step, tdc_offset), ports, 0.0, SETTLE_STEP_REF,
+                               references, start_phase=start_phase, shifts=shifts)
 
 
-def phase_step_error(rows, model_error):
-    """The logic's lock error against the model's for the same start over the window after the base word.
+# starts searched around a logged remainder: two words either side, a sixteenth of a word apart
+START_SEARCH = np.arange(-32, 33) / 1024
+
+
+def same_start(dco, tdc_step, tdc_offset, settings, logged):
+    """The start from which the model logs the base word's remainder as the logic logged it.
+
+    The logged remainder is the start read through a TDC, so it can be a word or more off the start, and
+    the model started at the logged value reads itself about a word higher. We take the middle of the starts
+    within two words of the logged remainder that the model reads back as the same word, or the logged
+    remainder if none does."""
+    matching = []
+    for offset in START_SEARCH:
+        start = logged + offset
+        if abs(start) <= 0.5:
+            theta = model_settle(dco, tdc_step, tdc_offset, settings, start, BASE_ROW + 1).theta[BASE_ROW]
+            if round(64 * theta) == round(64 * logged):
+                matching.append(start)
+    return (min(matching) + max(matching)) / 2 if matching else logged
+
+
+def response_error(rows, model_error, first, length, run="settling run"):
+    """The logic's lock error against the model's for the same start over rows first to first + length - 1.
 
     The lock error is theta less g_T P, so the modulator's pattern is gone and what is left is the loop's
-    own phase error: the remainder at the base word and the REF step, each decaying. In percent of the
-    model's RMS over the window."""
-    window = range(BASE_ROW + 1, BASE_ROW + 1 + PHASE_WINDOW)
+    own phase error. In percent of the model's RMS over the window."""
+    window = range(first, first + length)
     if len(rows) < window.stop or len(model_error) < window.stop:
-        raise LoopError(f"the settling run has {len(rows)} references, {window.stop} are compared with the model")
+        raise LoopError(f"the {run} has {len(rows)} references, {window.stop} are compared with the model")
     try:
         logic = [rows[k].flags["error"] / 1024 for k in window]
     except KeyError:
         raise LoopError("the reference log has no lock error") from None
     return measure.response_error_pct(logic, np.asarray(model_error)[window.start:window.stop])
+
+
+def phase_step_error(rows, model_error):
+    """The settling run against the model over the twelve references after the base word: the remainder
+    at the base word and the REF step, each decaying."""
+    return response_error(rows, model_error, BASE_ROW + 1, PHASE_WINDOW)
+
+
+def step_error(rows, model_error, kind):
+    """A step run against the model over the window from the first word that sees the step."""
+    return response_error(rows, model_error, STEP_REF + 1, STEP_WINDOW, f"{kind} step run")
+
+
+POLL_S = 5
+
+
+def prepare_step_runs(folder, header, netlist, vdd, dco, tdc_step, tdc_offset, settings, behaviour, watch_fs,
+                      delays_fs, settle_run):
+    """The step runs' decks, once the settling run has logged its base word; none if it never does.
+
+    The model for the same start is run first, and its responses in TDC steps are printed beside the runs'
+    planned length."""
+    log = folder / "settle" / "reference.log"
+    while True:
+        ended = settle_run.done()
+        try:
+            remainder = read_reference_log(log, BASE_ROW + 1)[BASE_ROW].theta
+            break
+        except LoopError:
+            if ended:
+                print("the step runs are not made: the settling run ended before its base word", file=sys.stderr)
+                return {}
+        time.sleep(POLL_S)
+    period = 1 / (TARGET_N * REF_HZ)
+    print(f"step_remainder_taken_out = {remainder:.4f}")
+    top = settle_top(settings, dco_behav_parameters(dco), div_internal_delays(delays_fs, dco), watch_fs=watch_fs)
+    steps = {}
+    for kind in STEP_KINDS:
+        shifts = step_shifts(kind, remainder, period)
+        model = model_settle(dco, tdc_step, tdc_offset, settings, remainder, STEP_REFS, shifts).error
+        peak = np.max(np.abs(model[STEP_REF + 1:STEP_REF + 1 + STEP_WINDOW]))
+        print(f"model_{kind}_step_peak_steps = {peak * period / tdc_step:.1f}")
+        name = f"{kind}_step"
+        work = folder / name
+        work.mkdir(parents=True, exist_ok=True)
+        shutil.copy(Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit", work / ".spiceinit")
+        vvp = compile_logic(top, "loop_settle", work, behaviour)
+        deck = work / f"{name}.sp"
+        deck.write_text(settle_deck(header, netlist, vdd, vvp, dco_ramp(dco), STEP_REFS, shifts, name=name))
+        steps[kind] = {"deck": deck, "shifts": shifts}
+    return steps
+
+
+def step_figures(kind, log, dco, tdc_step, tdc_offset, settings, shifts, period):
+    """A step run against the model for its own start: the error left at the start, and the step's."""
+    rows = read_reference_log(log)
+    if len(rows) <= BASE_ROW:
+        raise LoopError(f"the {kind} step run ended at reference {len(rows)}, before its base word")
+    start = same_start(dco, tdc_step, tdc_offset, settings, rows[BASE_ROW].theta)
+    model = model_settle(dco, tdc_step, tdc_offset, settings, start, len(rows), shifts).error
+    figures = {f"{kind}_step_refs": len(rows), f"{kind}_step_model_start": round(start, 4),
+               f"{kind}_step_error_pct": round(step_error(rows, model, kind), 2),
+               f"{kind}_step_dropped_outputs": dropped_outputs(rows, f"{kind} step run")}
+    try:
+        # the lock error of the last word before the step, and the words that coasted
+        before = rows[STEP_REF + 1].flags["error"] / 1024
+        coasted = sum(row.flags["word_miss"] for row in rows[BASE_ROW + 1:])
+    except KeyError:
+        raise LoopError(f"the {kind} step run's log has no lock error or coast flag") from None
+    figures[f"{kind}_step_start_error_steps"] = round(before * period / tdc_step, 2)
+    figures[f"{kind}_step_words_coasted"] = coasted
+    return figures
 
 
 def main():
@@ -747,9 +889,13 @@ def main():
     spans = {"xtor": xtor_stop()}
     if settle_refs is not None:
         spans["settle"] = settle_stop(settle_refs)
+        for kind in STEP_KINDS:
+            devices[f"{kind}_step"] = devices["settle"]
+            spans[f"{kind}_step"] = settle_stop(STEP_REFS)
+        print(f"step_refs_planned = {STEP_REFS}")
     for name in spans:
         print(f"{name}_devices = {devices[name]}")
-        points = POINTS_PER_NS[name] * spans[name] * 1e9
+        points = POINTS_PER_NS["xtor" if name == "xtor" else "settle"] * spans[name] * 1e9
         print(f"{name}_budget_cpu_min = {budget_cpu_min(devices[name], points):.1f}")
 
     behaviour = [ROOT / "benches" / "behav" / "dco_behav.v", ROOT / "benches" / "behav" / "div_behav.v"]
@@ -773,9 +919,30 @@ def main():
         runs[name] = work / f"{name}.sp"
 
     stops = {"settle": settle_stop_when(vdd)}
-    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+    steps = {}
+    with concurrent.futures.ThreadPoolExecutor(len(runs) + len(STEP_KINDS)) as pool:
         futures = {name: pool.submit(run_ngspice, path, stops.get(name)) for name, path in runs.items()}
-        cpu = {name: future.result() for name, future in futures.items()}
+        if "settle" in futures:
+            # the step runs are the settling run's twins up to its base word, so they wait for its remainder
+            try:
+                steps = prepare_step_runs(folder, header, netlist, vdd, dco, tdc_step, tdc_offset, settings,
+                                          behaviour, watch_fs, delays_fs, futures["settle"])
+            except LoopError as error:
+                print(f"the step runs are not made: {error}", file=sys.stderr)
+            for kind, step in steps.items():
+                runs[f"{kind}_step"] = step["deck"]
+                futures[f"{kind}_step"] = pool.submit(run_ngspice, step["deck"])
+        cpu = {}
+        for name, future in futures.items():
+            try:
+                cpu[name] = future.result()
+            except (LoopError, measure.MeasureError) as error:
+                if not name.endswith("_step"):
+                    raise
+                # the lock figures stand without the comparison
+                print(f"the {name.replace('_', ' ')} run failed: {error}", file=sys.stderr)
+                del runs[name]
+                del steps[name[:-len("_step")]]
 
     for name in runs:
         points = time_points(folder / name / f"{name}.txt")
@@ -799,18 +966,29 @@ def main():
     settle = settle_figures(settle_rows, tdc_step, period)
     for name, value in settle.items():
         print(f"{name} = {value}")
+    # the model for the same start: the remainder of the run's own base word, as the model's TDC reads it
+    start = None
+    if len(settle_rows) > BASE_ROW:
+        start = same_start(dco, tdc_step, tdc_offset, settings, settle_rows[BASE_ROW].theta)
+        print(f"settle_model_start = {start:.4f}")
     if settle["settle_locked"]:
-        logic_row = held_lock(settle_rows)
-        model_row = held_from(model_settle(dco, tdc_step, tdc_offset, settings, settle_rows[BASE_ROW].theta).locked)
-        print(f"settle_lock_ref = {logic_row}")
+        model_row = held_from(model_settle(dco, tdc_step, tdc_offset, settings, start).locked)
+        print(f"settle_lock_ref = {held_lock(settle_rows)}")
         print(f"model_lock_ref_same_start = {model_row}")
     try:
-        if len(settle_rows) <= BASE_ROW:
+        if start is None:
             raise LoopError(f"the settling run ended at reference {len(settle_rows)}, before its base word")
-        same_start = model_settle(dco, tdc_step, tdc_offset, settings, settle_rows[BASE_ROW].theta, len(settle_rows))
-        print(f"phase_step_error_pct = {phase_step_error(settle_rows, same_start.error):.2f}")
+        model = model_settle(dco, tdc_step, tdc_offset, settings, start, len(settle_rows))
+        print(f"settle_phase_step_error_pct = {phase_step_error(settle_rows, model.error):.2f}")
     except LoopError as error:  # the lock figures are printed whatever the comparison gives
         print(f"the settling run was not compared with the model: {error}", file=sys.stderr)
+    for kind, step in steps.items():
+        try:
+            for name, value in step_figures(kind, folder / f"{kind}_step" / "reference.log", dco, tdc_step,
+                                            tdc_offset, settings, step["shifts"], period).items():
+                print(f"{name} = {value}")
+        except (LoopError, measure.MeasureError) as error:
+            print(f"the {kind} step run was not compared with the model: {error}", file=sys.stderr)
     right_count = xtor["xtor_cycles"] >= 6 and xtor["xtor_wrong_counts"] == 0
     right_sign = xtor["xtor_code_move"] > 0
     print(f"locked = {int(bool(settle['settle_locked']) and right_count and right_sign)}")

@@ -1087,13 +1087,14 @@ class LogicResponse:
 
 
 def theta_response(blocks, config, step_s, step_ref, refs, release_ref=1, start_phase=0.0, seed=0,
-                   settings=None):
+                   settings=None, shifts=None):
     """The model's theta, one value a REF edge; see logic_response."""
-    return logic_response(blocks, config, step_s, step_ref, refs, release_ref, start_phase, seed, settings).theta
+    return logic_response(blocks, config, step_s, step_ref, refs, release_ref, start_phase, seed, settings,
+                          shifts).theta
 
 
 def logic_response(blocks, config, step_s, step_ref, refs, release_ref=1, start_phase=0.0, seed=0,
-                   settings=None):
+                   settings=None, shifts=None):
     """The model's theta, lock error and lock flag, one row a REF edge, for a REF phase step, as the logic logs them.
 
     blocks: model.blocks.Blocks at the corner (period(coarse, fine), tdc_step,
@@ -1107,15 +1108,21 @@ def logic_response(blocks, config, step_s, step_ref, refs, release_ref=1, start_
     of edge release_ref + 1 sets the base and row release_ref + 3 holds its
     remainder; start_phase (periods) is that remainder, best taken from the
     logic's own log. With dither on, the model's modulator is the logic's,
-    LFSR and all, from the restart on.
+    LFSR and all, from the restart on. shifts ({edge: seconds}) moves REF
+    further, each edge from its key on, as a ramp of them makes a REF
+    frequency step.
     """
     if not isinstance(config, LogicConfig):
         config = LogicConfig.from_ports(config)
     base_ref = release_ref + 1
     if release_ref < 0 or refs < 1:
         raise LoopError("release_ref must not be negative and refs must be positive")
-    if step_ref <= base_ref:
-        raise LoopError(f"a step at edge {step_ref} lands in the base word at {base_ref}; use start_phase")
+    shifts = dict(shifts or {})
+    if step_s:
+        shifts[step_ref] = shifts.get(step_ref, 0.0) + step_s
+    early = sorted(edge for edge in shifts if edge <= base_ref)
+    if early:
+        raise LoopError(f"a step at edge {early[0]} lands in the base word at {base_ref}; use start_phase")
     if not -0.5 <= start_phase <= 0.5:
         raise LoopError(f"start_phase {start_phase} is more than half a period from the base")
     settings = replace(settings or Settings(), cancel="fir" if config.cancel else "off",
@@ -1128,8 +1135,8 @@ def logic_response(blocks, config, step_s, step_ref, refs, release_ref=1, start_
 
     words, flags, errors = {}, {}, {}
     for k in range(release_ref, max(refs - THETA_LAG, release_ref)):
-        if k == step_ref:
-            loop.shift_reference(step_s)
+        if k in shifts:
+            loop.shift_reference(shifts[k])
         words[k] = loop.step()
         flags[k] = loop.detector.locked
         errors[k] = loop.record.lock_error[-1]

@@ -152,8 +152,8 @@ def pace_times(line):
 
 
 def test_pace_corners_cover_the_tdc_decision_after_every_rising_ref_edge():
-    rises = lb.ref_edge_times(6, 3, 60e-12)
-    times = pace_times(lb.pace_source(6, 3, 60e-12))
+    rises = lb.ref_edge_times(6, {3: 60e-12})
+    times = pace_times(lb.pace_source(6, {3: 60e-12}))
     assert np.all(np.diff(times) > 0)
     offsets = times.reshape(len(rises), -1) - rises[:, None]
     assert offsets[:, 0] == pytest.approx(lb.PACE_FROM_S)
@@ -162,7 +162,7 @@ def test_pace_corners_cover_the_tdc_decision_after_every_rising_ref_edge():
 
 
 def test_both_decks_carry_the_pace_source():
-    lines = lb.common_lines("header.spice", "cells.spice", 0.7, 4, 2, 60e-12)
+    lines = lb.common_lines("header.spice", "cells.spice", 0.7, 4, {2: 60e-12})
     assert sum(line.startswith("Vpace pace 0 pwl(") for line in lines) == 1
 
 
@@ -213,6 +213,121 @@ def test_phase_step_comparison_fails_a_wrong_response(name, change):
     assert lb.phase_step_error(logged(change(model)), model) > 20.0, name
 
 
+# Step runs: the settling run's remainder taken out after the base word, then a phase or a frequency step
+
+PERIOD = 1 / 5.15625e9
+TT_STEP = 6e-12
+
+
+def tt_like_ports():
+    ports = {"n_int": "5'd20", "frac": "24'd10485760", "dither": 0, "cancel": 1, "gt_code": "5'd16",
+             "coarse": "7'd64", "integral": f"13'd{32 * 64}", "fine_gain": "12'd541"}
+    for name, gain in (("kp_track", 0.12), ("ki_track", 0.12 / 32), ("kp_acq", 0.234), ("ki_acq", 0.234 / 8)):
+        mantissa, shift = lb.gain_code(gain)
+        ports[f"{name}_m"], ports[f"{name}_s"] = f"3'd{mantissa}", f"4'd{shift}"
+    return ports
+
+
+def tt_like_step_error(kind, remainder=0.22):
+    return tt_like_step_response(kind, remainder).error
+
+
+def tt_like_step_response(kind, remainder=0.22):
+    from model import loop as L
+    from model.blocks import Blocks
+
+    def period(coarse, fine):
+        return 1 / (5.15625e9 - (fine - 32) * 3.7e6)
+
+    blocks = Blocks("tt-like", period, TT_STEP, 0.0)
+    shifts = lb.step_shifts(kind, remainder, PERIOD)
+    return L.logic_response(blocks, tt_like_ports(), 0.0, lb.SETTLE_STEP_REF, lb.STEP_REFS, start_phase=remainder,
+                            shifts=shifts)
+
+
+def test_step_runs_take_out_the_remainder_then_step_phase_or_frequency():
+    plain = lb.ref_edge_times(lb.STEP_REFS, {})
+    for kind in lb.STEP_KINDS:
+        edges = lb.ref_edge_times(lb.STEP_REFS, lb.step_shifts(kind, 0.25, PERIOD))
+        late = edges - plain
+        assert late[:lb.STEP_CANCEL_REF] == pytest.approx(0.0)
+        assert late[lb.STEP_CANCEL_REF:lb.STEP_REF] == pytest.approx(0.25 * PERIOD)
+    phase = lb.ref_edge_times(lb.STEP_REFS, lb.step_shifts("phase", 0.25, PERIOD))
+    assert phase[lb.STEP_REF:] - plain[lb.STEP_REF:] == pytest.approx(0.25 * PERIOD + lb.STEP_PHASE_S)
+    frequency = lb.ref_edge_times(lb.STEP_REFS, lb.step_shifts("frequency", 0.25, PERIOD))
+    assert np.diff(frequency[lb.STEP_REF - 1:]) == pytest.approx(lb.REF_PERIOD * (1 + lb.STEP_FREQUENCY))
+    with pytest.raises(lb.LoopError):
+        lb.step_shifts("ramp", 0.25, PERIOD)
+
+
+def test_step_runs_are_the_settling_runs_twins_up_to_its_base_word():
+    settle = lb.ref_edge_times(lb.STEP_REFS, {lb.SETTLE_STEP_REF: lb.SETTLE_STEP_S})
+    for kind in lb.STEP_KINDS:
+        step = lb.ref_edge_times(lb.STEP_REFS, lb.step_shifts(kind, -0.4, PERIOD))
+        assert np.array_equal(settle[:lb.STEP_CANCEL_REF], step[:lb.STEP_CANCEL_REF])
+    assert lb.STEP_CANCEL_REF == lb.BASE_ROW - 1 < lb.SETTLE_STEP_REF
+
+
+@pytest.mark.parametrize("kind", lb.STEP_KINDS)
+@pytest.mark.parametrize("remainder", [-0.45, 0.0, 0.22, 0.45])
+def test_step_runs_start_in_lock_in_the_model(kind, remainder):
+    error = tt_like_step_error(kind, remainder)
+    assert error[lb.BASE_ROW] == pytest.approx(remainder, abs=TT_STEP / PERIOD)
+    assert np.max(np.abs(error[lb.BASE_ROW + 1:lb.STEP_REF + 2])) <= TT_STEP / PERIOD
+
+
+@pytest.mark.parametrize("kind, least_steps", [("phase", 10), ("frequency", 5)])
+def test_step_responses_stand_well_above_a_tdc_step(kind, least_steps):
+    error = tt_like_step_error(kind)
+    assert np.max(np.abs(error[lb.STEP_REF + 1:lb.STEP_REF + 1 + lb.STEP_WINDOW])) > least_steps * TT_STEP / PERIOD
+
+
+@pytest.mark.parametrize("kind", lb.STEP_KINDS)
+def test_step_run_agrees_with_itself(kind):
+    model = tt_like_step_error(kind)
+    assert lb.step_error(logged(model), model, kind) < 1.0
+
+
+@pytest.mark.parametrize("kind", lb.STEP_KINDS)
+@pytest.mark.parametrize("name, change", [
+    ("twice", lambda e: 2 * e),
+    ("half", lambda e: 0.5 * e),
+    ("wrong sign", lambda e: -e),
+    ("a reference late", lambda e: np.concatenate([[0.0], e[:-1]])),
+])
+def test_step_comparison_fails_a_wrong_response(kind, name, change):
+    model = tt_like_step_error(kind)
+    assert lb.step_error(logged(change(model)), model, kind) > 20.0, name
+
+
+@pytest.mark.parametrize("kind", lb.STEP_KINDS)
+def test_step_comparison_needs_the_whole_window(kind):
+    model = tt_like_step_error(kind)
+    with pytest.raises(lb.LoopError):
+        lb.step_error(logged(model)[:lb.STEP_REFS - 1], model, kind)
+
+
+def test_reference_log_read_in_part_waits_for_whole_lines(tmp_path):
+    path = tmp_path / "reference.log"
+    text = reference_lines([32, 33, 34])
+    path.write_text(text[:-5])
+    with pytest.raises(lb.LoopError):
+        lb.read_reference_log(path, 3)
+    assert [row.fine_code for row in lb.read_reference_log(path, 2)] == [32, 33]
+    path.write_text(text)
+    assert len(lb.read_reference_log(path, 3)) == 3
+
+
+def test_step_decks_run_their_whole_length_and_the_settling_deck_ends_on_lock():
+    settle = lb.settle_deck("h.spice", "n.spice", 0.7, lb.Path("loop_settle.vvp"), 20e-12, 30)
+    assert "stop when" in settle
+    for kind in lb.STEP_KINDS:
+        step = lb.settle_deck("h.spice", "n.spice", 0.7, lb.Path("loop_settle.vvp"), 20e-12, lb.STEP_REFS,
+                              lb.step_shifts(kind, 0.1, PERIOD), name=f"{kind}_step")
+        assert "stop when" not in step
+        assert f"wrdata {kind}_step.txt" in step
+
+
 def test_phase_step_comparison_needs_the_whole_window_and_the_error_field():
     model = tt_like_lock_error()
     with pytest.raises(lb.LoopError):
@@ -252,3 +367,49 @@ def test_engine_compiles_and_logs_the_read_fields(run, tmp_path):
     assert vvp.is_file()
     for field in ("error=%0d", "word_slip=%0d", "word_miss=%0d", "lost=%0d"):
         assert field in lb.REFERENCE_LOG
+
+
+def step_log(path, response, sign=1, coasted_rows=(), with_coast=True):
+    lines = []
+    for k, (theta, error) in enumerate(zip(response.theta, sign * response.error)):
+        coast = f" word_miss={int(k in coasted_rows)}" if with_coast else ""
+        lines.append(f"ref {k} {2_300_000 + 4_000_000 * k} {int(round(64 * theta))} 32 4 0 1 rail=0 no_pair=0 "
+                     f"word_error=0 slip=0 miss=0 lost=0 error={int(round(1024 * error))}{coast} dropped=0")
+    path.write_text("\n".join(lines) + "\n")
+
+
+class TtLikeFit:
+    @staticmethod
+    def period(coarse, fine):
+        return 1 / (5.15625e9 - (fine - 32) * 3.7e6)
+
+
+@pytest.mark.parametrize("kind", lb.STEP_KINDS)
+def test_step_figures_read_the_run_against_the_model_and_count_coasted_words(kind, tmp_path):
+    logged = 15 / 64
+    remainder = lb.same_start(TtLikeFit, TT_STEP, 0.0, tt_like_ports(), logged)
+    shifts = lb.step_shifts(kind, remainder, PERIOD)
+    model = tt_like_step_response(kind, remainder)
+    assert model.theta[lb.BASE_ROW] == logged
+    log = tmp_path / "reference.log"
+    step_log(log, model, coasted_rows=(5,))
+    figures = lb.step_figures(kind, log, TtLikeFit, TT_STEP, 0.0, tt_like_ports(), shifts, PERIOD)
+    assert figures[f"{kind}_step_error_pct"] < 1.0
+    assert figures[f"{kind}_step_words_coasted"] == 1
+    assert abs(figures[f"{kind}_step_start_error_steps"]) <= 1.0
+    step_log(log, model, sign=-1)
+    assert lb.step_figures(kind, log, TtLikeFit, TT_STEP, 0.0, tt_like_ports(), shifts, PERIOD)[
+        f"{kind}_step_error_pct"] > 20.0
+    step_log(log, model, with_coast=False)
+    with pytest.raises(lb.LoopError):
+        lb.step_figures(kind, log, TtLikeFit, TT_STEP, 0.0, tt_like_ports(), shifts, PERIOD)
+
+
+@pytest.mark.parametrize("start", [-0.45, -0.2, 0.0, 0.13, 0.219, 0.4])
+def test_same_start_is_one_the_model_reads_back_as_the_logged_word(start):
+    logged = tt_like_step_response("phase", start).theta[lb.BASE_ROW]
+    found = lb.same_start(TtLikeFit, TT_STEP, 0.0, tt_like_ports(), logged)
+    assert found == pytest.approx(start, abs=1 / 64)
+    assert tt_like_step_response("phase", found).theta[lb.BASE_ROW] == logged
+    # the logged word itself is read back a word higher, which the search takes out
+    assert tt_like_step_response("phase", logged).theta[lb.BASE_ROW] != logged

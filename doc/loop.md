@@ -1,18 +1,21 @@
 # Closed loop
 
 The closed loop is checked in ngspice at every corner by the loop bench (benches/loop_bench.py). A whole
-loop of transistors would take several CPU-hours a corner, so the bench makes two runs in parallel. The
+loop of transistors would take several CPU-hours a corner, so the bench makes four runs in parallel. The
 settling run closes the logic around the TDC, the sampler and the output buffer as transistors, with the
 oscillator and the divider behavioural and fitted to short transistor runs of their cells at that corner.
-The transistor run has every analog block as transistors with the logic in the loop, for ten references.
-Both run at 5.15625 GHz (N = 20.625) with the FIR-embedded cancellation on and g_T at its nominal code.
+The two step runs are its twins, started in lock, and the transistor run has every analog block as
+transistors with the logic in the loop, for ten references. All run at 5.15625 GHz (N = 20.625) with the
+FIR-embedded cancellation on and g_T at its nominal code.
 
 | run | what it shows | judged by |
 |---|---|---|
-| settling | the loop reaches lock from preset codes and a phase error, and holds it, and its phase step response follows the model's | the logic's own lock flag, high to the end of the run on at least three references after a 60 ps REF step at reference 4; the lock error against the model's (below) |
+| settling | the loop reaches lock from preset codes and a phase error, and holds it | the logic's own lock flag, high to the end of the run on at least three references after a 60 ps REF step at reference 4 |
+| phase step | the response to a REF phase step follows the model's | the lock error against the model's for the same start, 75 ps step (below) |
+| frequency step | the response to a REF frequency step follows the model's | the same, REF 0.5% slower (below) |
 | transistor | the divider counts right and the loop corrects with the right sign | every divider cycle holds 16 + p DCO periods, and the fine code moves up after a 60 ps late REF step at reference 5 |
 
-loop.locked is 1 only when both hold. The logic reaches the engine through d_cosim (Icarus), and each
+loop.locked is 1 only when the settling and transistor runs both hold. The logic reaches the engine through d_cosim (Icarus), and each
 reference it logs its phase, fine code, p, lock flag and decode flags 300 ps after REF rises.
 
 ## Start and length of the settling run
@@ -35,35 +38,62 @@ A start from which the model holds no lock within 40 references is left out of t
 `model_starts_unlocked`. At tt the model holds no lock from +-0.5 period within 40 references, and at ff
 neither (note: The model does not lock from a half-period start at tt and ff).
 
-## Phase step against the model
+## Step runs against the model
 
-The settling run's phase error after the loop closes is the response to two phase steps: the remainder that
-the base word leaves and the 60 ps REF step at reference 4 (about ten TDC steps at tt, seven at ss). The
-bench compares it with the model started from the same remainder (taken from the logic's own log) with the
-same fits, presets, gains and step. The compared signal is the lock detector's error, theta less g_T P, which
-the logic logs every reference (`error`, in 1/1024 period). The modulator's pattern is gone from it, so what is
-left is the loop's own phase error. The window is the twelve references after the base word, and the figure
-is the RMS difference over the RMS of the model's error there:
+The model is compared with the transistors on two runs that start in lock, so that each response is the
+loop's answer to one step and nothing else. A step run is the settling run's deck with other REF edges, so
+up to its base word it is the same run and leaves the same remainder. The bench waits for the settling run
+to log that remainder (row 4 of its reference log), then starts both step runs with every REF edge from
+reference 3 on delayed by the remainder, which takes it out before the loop sees its first word. The loop
+then sits within one TDC step of its lock point (0.52 step at tt), and at reference 5 the step arrives:
+
+| run | step at reference 5 | size at 5.15625 GHz | model's peak response at tt |
+|---|---|---|---|
+| phase step | every REF edge 75 ps later | 0.39 period | 11.9 TDC steps |
+| frequency step | REF 0.5% slower, each edge 20 ps later than the last | 0.10 period a reference | 9.3 TDC steps |
+
+75 ps is about as large as a phase step can be before the decode doubts the word that shows it. The
+frequency step moves the fine code by about seven codes at tt; the relock row's 0.2% drift gives a peak of
+only three TDC steps, too close to the words' one-step quantization. Both runs keep the acquisition gains of
+the settling run, which the logic runs for 32 references after every closing of the loop. Their response
+rings, so a late or slowed response shows plainly in the comparison; the tracking loop's frequency-step
+response is a slow rise, against which a response one reference late read only 17.5% over the same window.
+
+Before starting them the bench runs the model for the same start and prints its peak response in TDC steps
+beside the runs' length (18 references). After the runs it compares the lock detector's error, theta less
+g_T P, which the logic logs every reference (`error`, in 1/1024 period), with the model's from the step
+run's own logged remainder. The modulator's pattern is gone from this error, so what is left is the loop's
+own phase error. The window is the twelve references from the first word that sees the step (rows 6 to 17),
+and the figure is the RMS difference over the RMS of the model's error there:
 
     loop.phase_step_error_pct = 100 * rms(e_logic - e_model) / rms(e_model)
 
-A response twice the model's reads 100%, half of it 50%, of the wrong sign 200%, and one reference late about
-36% or more over the eleven starts of the model grid at tt and ss, so each fails the specification's 20%. With
-a 20 ps step the response was too small against the words' quantization: a one-step disagreement in the
-first five references alone read up to 37%. A step of 60 ps keeps such a disagreement under 20% at tt.
+and likewise loop.frequency_step_error_pct. A response twice the model's reads 100%, half of it 50% and of
+the wrong sign 200%, and one reference late reads over 20% for both steps (tests/test_loop_bench.py, on the
+model's own responses with tt-like fits), so each fails the specification's 20%.
 
-The model's lock reference for the bench's start moves from 17 to 24 at tt with the larger step, so the
-settling run gets about three references longer.
+In `signoff sim signoff/akeclk.toml loop --corner tt` of this tree, the phase step read 9.12% and the
+frequency step 10.55%. The logged error of the phase step run was -400, -352, -272, -128, -16 and +96 (1/1024
+period) on rows 7 to 12, where the model for tt-like fits gives -384, -352, -272, -160, -16 and +96.
 
-At tt the figure stays near 23.7% (the .ci/runs of commits 5cc04cd, fbcdcb7 and c2a91f3). In the run of
-commit c2a91f3, with the model rerun on the same tt fits (TDC step 0.0303 period) from the logged start of
-+0.219 period, the difference on each of the twelve references was 0, 1/64 or 2/64 period, at most 1.03 TDC
-steps: the error words are in 1/64 period, and the model's TDC and the transistor TDC place a word a step
-apart now and then. The model's error has an RMS of 0.099 period over the window, so a floor of about 0.7
-TDC step of RMS difference reads about 21%. A larger REF step would lift the response over that floor, but
-in the model on the same fits it makes the lock later: over the eleven starts, 60 ps locks at references 15
-to 30 with one start unlocked, 70 ps at 13 to 31 with three unlocked, and 80 ps at 13 to 37 with two
-unlocked, and the settling run's bound and CPU grow with the latest.
+### The settling run against the model
+
+The settling run's phase error after the loop closes is the response to two phase steps: the remainder that
+the base word leaves and the 60 ps REF step at reference 4. The bench still compares it with the model
+started from the same remainder over the twelve references after the base word, and prints the figure as
+`settle_phase_step_error_pct`. It was the agreement figure until the step runs were built, and at tt it stays
+near 23.7% (the .ci/runs of commits 5cc04cd, fbcdcb7 and c2a91f3, and 23.72% in the `signoff sim` above), so
+it is listed in signoff/pending as a miss.
+
+In the run of commit c2a91f3, with the model rerun on the same tt fits (TDC step 0.0303 period) from the
+logged start of +0.219 period, the difference on each of the twelve references was 0, 1/64 or 2/64 period,
+at most 1.03 TDC steps: the error words are in 1/64 period, and the model's TDC and the transistor TDC place
+a word a step apart now and then. The model's error has an RMS of 0.099 period over the window, so a floor of
+about 0.7 TDC step of RMS difference reads about 21%. A larger REF step in the settling run would lift the
+response over that floor, but in the model on the same fits it makes the lock later (60 ps locks at
+references 15 to 30 over the eleven starts with one start unlocked, 80 ps at 13 to 37 with two unlocked),
+and the settling run's bound and CPU grow with the latest. The step runs lift the response instead, with a
+step run from lock whose RMS over the window is about twice the settling run's.
 
 ## Simulator settings
 

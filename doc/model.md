@@ -211,9 +211,11 @@ checks the function against a proportional loop worked by hand and against akecl
 the behavioural blocks of rtl/tb: the model's theta follows the logic's within 3% at N = 20.625 and 6 to 8% at
 N = 20 (TDC quantization), and one row early or late, or the wrong sign, is 17% or more off.
 
-`model.loop.logic_response(...)` takes the same arguments and returns both rows of the log, `theta` and the
-detector's `locked` flag, so the bench can size its settling run from the reference at which the model declares
-lock (the Closed loop document).
+`model.loop.logic_response(...)` takes the same arguments and returns the rows of the log, `theta`, the lock
+detector's `error` and its `locked` flag, so the bench can size its settling run from the reference at which the
+model declares lock (the Closed loop document). Its `shifts` argument ({edge: seconds}) delays every REF edge from
+each key on, on top of the step. The step runs use it to take out the settling run's remainder at reference 3 and
+to step REF's frequency, as one shift of 0.5% of a reference period at every edge from reference 5.
 
 `model.loop.step_response(blocks, settings, word, preset, refs, step, size, step_at)` runs the same loop from a
 `Preset` (coarse code, integral, gains, g_T code, phase at the base word and drift) with the release at
