@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all build venv rtl test test-slow signoff lock-typical lock pending clean
+.PHONY: all build venv rtl test test-slow signoff lock-typical lock pending phase-sweep clean
 
 all: build
 
@@ -52,6 +52,15 @@ lock-typical: venv
 
 pending:
 	@cat signoff/pending
+
+# R1's sweep of REF over two DCO periods, nominal and with one mismatch seed, at each corner in turn. It takes
+# about an hour of CPU a run, so it is kept out of CI; each run's figures and verdict are in its --out folder.
+PHASE_SWEEP_CORNERS ?= tt ss ff
+PHASE_SWEEP_BENCHES ?= phase_sweep phase_sweep_mismatch
+phase-sweep: venv
+	@status=0; for corner in $(PHASE_SWEEP_CORNERS); do for bench in $(PHASE_SWEEP_BENCHES); do \
+	  signoff sim sweeps/phase_sweep.toml $$bench --corner $$corner -j 1 --out build/phase_sweep/$$bench-$$corner \
+	  || status=1; done; done; exit $$status
 
 clean:
 	rm -rf build

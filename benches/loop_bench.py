@@ -88,6 +88,9 @@ CHGTOL = 3e-16
 XTRTOL = 7
 
 PRIORITY = -5
+# The step runs are shorter than the settling run, so they take what CPU the settling and transistor runs
+# leave on a loaded machine.
+STEP_LOWER = 5
 
 # budget: CPU of one device at one time point, and time points a nanosecond, measured on the tt decks
 DEVICE_POINT_S = 50e-6
@@ -154,12 +157,12 @@ def step_shifts(kind, remainder, period, references=STEP_REFS):
 
 # runs
 
-def run_ngspice(deck_path, planned_stop=None):
-    """Run a deck to its end or to its planned stop; the CPU seconds that it took."""
+def run_ngspice(deck_path, planned_stop=None, lower=0):
+    """Run a deck to its end or to its planned stop, lower steps below the bench's priority; its CPU seconds."""
     log = deck_path.with_suffix(".log")
     with open(log, "w") as out:
         run = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=out,
-                               stderr=subprocess.STDOUT)
+                               stderr=subprocess.STDOUT, preexec_fn=(lambda: os.nice(lower)) if lower else None)
         _, status, usage = os.wait4(run.pid, 0)
     measure.check_log(log, interrupted_by=planned_stop)
     code = os.waitstatus_to_exitcode(status)
@@ -931,7 +934,7 @@ def main():
                 print(f"the step runs are not made: {error}", file=sys.stderr)
             for kind, step in steps.items():
                 runs[f"{kind}_step"] = step["deck"]
-                futures[f"{kind}_step"] = pool.submit(run_ngspice, step["deck"])
+                futures[f"{kind}_step"] = pool.submit(run_ngspice, step["deck"], None, STEP_LOWER)
         cpu = {}
         for name, future in futures.items():
             try:

@@ -26,7 +26,15 @@ First review
      - Retime REF on both DCO edges; per reference take the word whose edge the TDC places a quarter
        period or more from REF, then keep count or count +-1 nearest the predicted phase.
      - phase_sweep bench; the ten-reference transistor run at 5.15625 GHz
-     - Partly run. The div bench (transistors, tt, ss, ff) judged 65 to 74 sampled words with REF a quarter period or more from the launching edges and found none wrong. The ten-reference transistor run is in the loop bench. The phase_sweep bench is not built and is listed as pending.
+     - Partly met. The div bench (transistors, tt, ss, ff) judged 65 to 74 sampled words with REF a
+       quarter period or more from the launching edges and found none wrong, and the ten-reference
+       transistor run counts every cycle right at every corner (loop bench). The phase_sweep bench (`make
+       phase-sweep`, 6.5 GHz, transistors, outside CI for its 47 to 63 CPU-minutes a run) read a largest
+       jump of 0.893 TDC steps at tt, 0.884 at ss and 0.886 at ss with mismatch seed 1, with no miss or
+       slip. At ff it fails: no word was placed (35.1 steps), because the first word's prediction from the
+       loop bench's restart lag misses once the sample offset is folded, and the decode never retries its
+       base; the same words with a restart lag of 0 to 32/64 are all placed (0.67 steps). Mismatch at tt
+       and ff is not run. Listed in signoff/pending (note: Phase sweep: no word placed at ff, 6.5 GHz).
    * - R2
      - A lock window of +-2 counts of the 1/64-period word is +-6 ps, below one TDC step, so most wakes
        never hold it for eight references.
