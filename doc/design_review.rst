@@ -281,3 +281,8 @@ bench's own logs, copies of its decks and the model.
        of wall time and 19,776 CPU-seconds on 8 cores; its settling runs took 16 to 18 CPU-microseconds a
        device and time point against about 44 in the run of commit fbcdcb7 (tt 27.9 CPU-minutes over 30
        references, ss 30.6 over 35, ff 21.1 over 21), so the saving is the machine's, not the design's.
+       The frequency-step comparison now runs in two step runs a corner of 18 references each, started in
+       lock from the settling run's own start (the Closed loop document, Step runs against the model). In
+       the .ci/run of commit 47a148f they took 23.6 to 27.2 CPU-minutes each, and the whole run took 4,880 s
+       of wall time and 34,327 CPU-seconds on 8 cores, inside two hours on this machine but about 4.8 hours
+       of CPU for a machine with 2 cores. The CPU total stays listed (ci-time).

@@ -45,7 +45,8 @@ loop's answer to one step and nothing else. A step run is the settling run's dec
 up to its base word it is the same run and leaves the same remainder. The bench waits for the settling run
 to log that remainder (row 4 of its reference log), then starts both step runs with every REF edge from
 reference 3 on delayed by the remainder, which takes it out before the loop sees its first word. The loop
-then sits within one TDC step of its lock point (0.52 step at tt), and at reference 5 the step arrives:
+then sits within one TDC step of its lock point (0.52 step at tt, 0.70 at ss, 0.72 at ff in the .ci/run of
+commit 47a148f), and at reference 5 the step arrives:
 
 | run | step at reference 5 | size at 5.15625 GHz | model's peak response at tt |
 |---|---|---|---|
@@ -61,8 +62,11 @@ response is a slow rise, against which a response one reference late read only 1
 
 Before starting them the bench runs the model for the same start and prints its peak response in TDC steps
 beside the runs' length (18 references). After the runs it compares the lock detector's error, theta less
-g_T P, which the logic logs every reference (`error`, in 1/1024 period), with the model's from the step
-run's own logged remainder. The modulator's pattern is gone from this error, so what is left is the loop's
+g_T P, which the logic logs every reference (`error`, in 1/1024 period), with the model's for the step run's
+own start. That start is the logged remainder read back through the model's TDC: the bench searches the
+starts within two words of it and takes the middle of those that the model logs as the same word, since the
+logged word is the start seen through a TDC and can sit a word off it (note: Step runs: gains, step size and
+the model's start). The modulator's pattern is gone from this error, so what is left is the loop's
 own phase error. The window is the twelve references from the first word that sees the step (rows 6 to 17),
 and the figure is the RMS difference over the RMS of the model's error there:
 
@@ -72,18 +76,30 @@ and likewise loop.frequency_step_error_pct. A response twice the model's reads 1
 the wrong sign 200%, and one reference late reads over 20% for both steps (tests/test_loop_bench.py, on the
 model's own responses with tt-like fits), so each fails the specification's 20%.
 
-In `signoff sim signoff/akeclk.toml loop --corner tt` of this tree, the phase step read 9.12% and the
-frequency step 10.55%. The logged error of the phase step run was -400, -352, -272, -128, -16 and +96 (1/1024
-period) on rows 7 to 12, where the model for tt-like fits gives -384, -352, -272, -160, -16 and +96.
+| corner | remainder taken out (period) | model's start (period) | phase step | frequency step | words coasted (phase, frequency) |
+|---|---|---|---|---|---|
+| tt | +0.219 | +0.215 | 12.1 % | 10.7 % | 0, 1 |
+| ss | -0.453 | -0.477 | 13.8 % | 15.7 % | 1, 1 |
+| ff | +0.438 | +0.418 | 11.6 % | 8.1 % | 0, 0 |
+
+These come from the loop bench in the .ci/run of commit 47a148f. At tt the phase step run logged -400, -352,
+-272, -128, -16 and +96 (1/1024 period) on rows 7 to 12, where the model for tt-like fits gives -384, -352,
+-272, -160, -16 and +96. At ss the remainder is near half a period, so the first word after it is taken out
+needs its count moved, and the decode doubts it and coasts (the loop makes no update on it); the next word
+is placed before the step arrives. Started half a TDC step apart, two runs of the model itself differ by 7
+to 12% over the window, which is the floor that the words' quantization sets here. With the model started at
+the logged remainder instead (`signoff sim` runs of the loop bench at each corner, the tree before the
+search), the figures were 9.1 and 10.6% at tt, 10.5 and 17.4% at ss and 7.8 and 5.2% at ff.
 
 ### The settling run against the model
 
 The settling run's phase error after the loop closes is the response to two phase steps: the remainder that
 the base word leaves and the 60 ps REF step at reference 4. The bench still compares it with the model
 started from the same remainder over the twelve references after the base word, and prints the figure as
-`settle_phase_step_error_pct`. It was the agreement figure until the step runs were built, and at tt it stays
-near 23.7% (the .ci/runs of commits 5cc04cd, fbcdcb7 and c2a91f3, and 23.72% in the `signoff sim` above), so
-it is listed in signoff/pending as a miss.
+`settle_phase_step_error_pct`. It was the agreement figure until the step runs were built. At tt it read
+23.7% in the .ci/runs of commits 5cc04cd, fbcdcb7 and c2a91f3 and 22.3% in that of commit 47a148f, whose
+model starts where its TDC reads the logged remainder back (11.4% at ss and at ff), so it is listed in
+signoff/pending as a miss.
 
 In the run of commit c2a91f3, with the model rerun on the same tt fits (TDC step 0.0303 period) from the
 logged start of +0.219 period, the difference on each of the twelve references was 0, 1/64 or 2/64 period,
@@ -92,8 +108,9 @@ a word a step apart now and then. The model's error has an RMS of 0.099 period o
 about 0.7 TDC step of RMS difference reads about 21%. A larger REF step in the settling run would lift the
 response over that floor, but in the model on the same fits it makes the lock later (60 ps locks at
 references 15 to 30 over the eleven starts with one start unlocked, 80 ps at 13 to 37 with two unlocked),
-and the settling run's bound and CPU grow with the latest. The step runs lift the response instead, with a
-step run from lock whose RMS over the window is about twice the settling run's.
+and the settling run's bound and CPU grow with the latest. The step runs lift the response instead: started
+in lock, the 75 ps step alone has an RMS of about 0.21 period over its window in the model with tt-like fits,
+about twice the settling run's.
 
 ## Simulator settings
 
@@ -141,6 +158,21 @@ every block in the transistor run):
 In the .ci/run of commit c2a91f3, on a faster machine, the settling runs took 16.1 to 17.9 us a device and
 point (tt 27.9 CPU-minutes over 30 references, ss 30.6 over 35, ff 21.1 over 21) and the transistor runs 18.0
 to 21.5 (11.3 to 14.3 minutes), about a third of the budgets, which still use 50 us.
+
+The step runs came with commit b756db1. In the .ci/run of commit 47a148f, on the same machine as that of
+commit c2a91f3 but with twelve loop runs sharing its 8 cores with the flow, the div bench and the tests:
+
+| run | corner | devices | references | time points | CPU (min) | CPU a device and point (us) | budget before the run (min) |
+|---|---|---|---|---|---|---|---|
+| settling | tt | 1,816 | 30 of 36 | 56,558 | 40.2 | 23.5 | 89.8 for all 36 |
+| settling | ss | 1,816 | 35 of 36 | 62,749 | 42.6 | 22.4 | 89.8 for all 36 |
+| settling | ff | 1,816 | 21 of 39 | 38,995 | 31.1 | 26.3 | 97.1 for all 39 |
+| phase step | tt, ss, ff | 1,816 | 18 | 34,512 to 36,247 | 24.6, 23.6, 27.1 | 22.6 to 24.7 | 46.2 |
+| frequency step | tt, ss, ff | 1,816 | 18 | 34,561 to 36,292 | 24.4, 23.7, 27.2 | 22.7 to 24.8 | 46.2 |
+| transistor | tt, ss, ff | 2,267 | 10 | 16,633 to 17,678 | 17.0, 16.3, 20.2 | 25.9 to 30.2 | 28.9 |
+
+The six step runs add about 150 CPU-minutes to a sign-off. They run below the settling runs' priority, so on
+a loaded machine they finish after them, and the loop benches' wall time is then set by the step runs.
 
 The tt settling run raised the logic's lock flag at reference 25 (the model for the same start, a remainder
 of 0.22 period, gave 24) and ss at 26 (model 30). The model for the grid of starts gave 13 to 37 at tt, so
