@@ -603,21 +603,6 @@ def gain_code(value):
     return best
 
 
-def fold_offset(offset, period_taps, restart_lag_periods):
-    """The sampler's decision time in taps folded into the logic's -32 to 31, and the restart lag's fraction.
-
-    One whole period more or less moves every decoded phase by one period, which the first word's base takes
-    up, so the offset is folded into range and the first-word prediction (periods) moves with it. The logic
-    holds the lag as a fraction of a period, a whole period more being taken up by the base too."""
-    while offset > 31:
-        offset -= period_taps
-        restart_lag_periods -= 1
-    while offset < -32:
-        offset += period_taps
-        restart_lag_periods += 1
-    return offset, restart_lag_periods % 1
-
-
 def loop_settings(dco, tdc_step, tdc_offset, sampler_skew, restart_lag_periods):
     """Configuration of the logic for a run at 5.15625 GHz from the fits at this corner."""
     period = 1 / (TARGET_N * REF_HZ)
@@ -633,8 +618,19 @@ def loop_settings(dco, tdc_step, tdc_offset, sampler_skew, restart_lag_periods):
     kp_acq = gain_code(0.234)
     ki_acq = gain_code(0.234 / 8)
     frac = int(round((TARGET_N - int(TARGET_N)) * (1 << FRAC_BITS)))
-    offset, restart_lag_periods = fold_offset((tdc_offset + sampler_skew) / tdc_step, period / tdc_step,
-                                              restart_lag_periods)
+    # The logic takes the sampler's decision time within +-32 taps of tap 0. One whole period more or less
+    # moves every decoded phase by one period, which the first word's base takes up, so fold it into range
+    # and move the first-word prediction with it.
+    period_taps = period / tdc_step
+    offset = (tdc_offset + sampler_skew) / tdc_step
+    while offset > 31:
+        offset -= period_taps
+        restart_lag_periods -= 1
+    while offset < -32:
+        offset += period_taps
+        restart_lag_periods += 1
+    # the logic holds the lag as a fraction of a period; a whole period more is taken up by the base too
+    restart_lag_periods %= 1
     return {
         "n_int": f"5'd{int(TARGET_N)}", "frac": f"24'd{frac}", "dither": 0, "cancel": 1, "gt_code": "5'd16",
         "coarse": f"7'd{coarse}", "integral": f"13'd{fine * 64}",

@@ -367,9 +367,16 @@ endmodule
 def decode_settings(period, step, t0):
     """Period preset, sample offset and restart lag by the loop bench's rule for the same TDC and sampler."""
     period_taps = period / step
-    offset, lag = lb.fold_offset((t0 + lb.SAMPLER_SKEW_S) / step, period_taps, lb.RESTART_LAG_PERIODS)
+    offset = (t0 + lb.SAMPLER_SKEW_S) / step
+    lag = lb.RESTART_LAG_PERIODS
+    while offset > 31:
+        offset -= period_taps
+        lag -= 1
+    while offset < -32:
+        offset += period_taps
+        lag += 1
     offset = int(round(offset))
-    return {"period": int(round(16 * period_taps)), "restart_lag": int(round(64 * lag)) % 64,
+    return {"period": int(round(16 * period_taps)), "restart_lag": int(round(64 * (lag % 1))) % 64,
             "sample_offset": f"-6'sd{-offset}" if offset < 0 else f"6'sd{offset}", "offset_taps": offset}
 
 

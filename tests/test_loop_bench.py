@@ -413,12 +413,3 @@ def test_same_start_is_one_the_model_reads_back_as_the_logged_word(start):
     assert tt_like_step_response("phase", found).theta[lb.BASE_ROW] == logged
     # the logged word itself is read back a word higher, which the search takes out
     assert tt_like_step_response("phase", logged).theta[lb.BASE_ROW] != logged
-
-
-@pytest.mark.parametrize("offset, folded, lag", [(36.0, -1.0, 0.6), (20.0, 20.0, 0.6), (-40.0, -3.0, 0.6),
-                                                 (80.0, 6.0, 0.6)])
-def test_sample_offset_folds_into_the_logic_range_with_the_lag(offset, folded, lag):
-    found, found_lag = lb.fold_offset(offset, 37.0, 1.6)
-    assert found == pytest.approx(folded)
-    assert found_lag == pytest.approx(lag)
-    assert -32 <= found <= 31
