@@ -110,8 +110,13 @@ The tests:
 
 Both set up build/venv from requirements.txt on first use and put it first on PATH, so they work in a fresh
 clone. The loop runs about 8 minutes of block fits and then its four runs in parallel (the settling run, the
-two step runs once the settling run has logged its base word, and the transistor run), and prints the CPU
-budget of each before it starts and the CPU it took after. `make signoff` runs the whole sign-off on every
+two step runs once the settling run has logged its base word, and the transistor run). signoff sim prints
+nothing while the bench runs (about 50 minutes after the fits on 8 cores) and then the loop's rows, each with
+whether it was met. The bench's own output, with each run's CPU budget and the CPU it took, is in
+build/signoff/akeclk.sim.loop/spec/loop/tt/command.log. The exit status is signoff's own: it is non-zero while any row that the bench runs
+is unmet, including rows listed in signoff/pending, so a failed status does not by itself mean that the loop
+did not lock. Read lock_typical and the settle_locked figure for the lock. In a fresh clone of commit 47a148f
+all four of the loop's rows were met at tt and the command exited 0. `make signoff` runs the whole sign-off on every
 configuration in signoff/, and .ci/run does what CI does: it builds the environment and the logic, runs the
 sign-off and the tests, and prints its wall time and the CPU time of all its processes.
 
