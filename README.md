@@ -111,14 +111,17 @@ The tests:
 Both set up build/venv from requirements.txt on first use and put it first on PATH, so they work in a fresh
 clone. The loop runs about 8 minutes of block fits and then its four runs in parallel (the settling run, the
 two step runs once the settling run has logged its base word, and the transistor run). signoff sim prints
-nothing while the bench runs (about 50 minutes after the fits on 8 cores) and then the loop's rows, each with
-whether it was met. The bench's own output, with each run's CPU budget and the CPU it took, is in
-build/signoff/akeclk.sim.loop/spec/loop/tt/command.log. The exit status is signoff's own: it is non-zero while any row that the bench runs
-is unmet, including rows listed in signoff/pending, so a failed status does not by itself mean that the loop
-did not lock. Read lock_typical and the settle_locked figure for the lock. In a fresh clone of commit 47a148f
-all four of the loop's rows were met at tt and the command exited 0. `make signoff` runs the whole sign-off on every
-configuration in signoff/, and .ci/run does what CI does: it builds the environment and the logic, runs the
-sign-off and the tests, and prints its wall time and the CPU time of all its processes.
+nothing while the bench runs, and then the loop's rows, each with whether it was met. The bench's own output,
+with each run's CPU budget and the CPU it took, is in build/signoff/akeclk.sim.loop/spec/loop/tt/command.log.
+
+The exit status is signoff's own. It is non-zero while any row that the bench runs is unmet, including rows
+listed in signoff/pending, so a failed status does not by itself mean that the loop did not lock: the lock is
+the lock_typical row and the settle_locked figure. In a fresh clone of commit 47a148f all four of the loop's
+rows were met at tt and the command exited 0.
+
+`make signoff` runs the whole sign-off on every configuration in signoff/, and .ci/run does what CI does: it
+builds the environment and the logic, runs the sign-off and the tests, and prints its wall time and the CPU
+time of all its processes.
 
 `make phase-sweep` runs the phase sweep of the Phase sweep document at tt, ss and ff, nominal and with one
 mismatch seed (PHASE_SWEEP_CORNERS and PHASE_SWEEP_BENCHES narrow it). It takes 47 to 63 CPU-minutes a run,
