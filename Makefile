@@ -46,9 +46,9 @@ signoff: build
 lock:
 	signoff lock
 
-# the typical-corner closed loop, with its figures
+# the typical-corner closed loop, with its progress and figures; the exit status is signoff sim's
 lock-typical: venv
-	signoff sim signoff/akeclk.toml loop --corner tt
+	python3 benches/follow_loop.py --corner tt
 
 pending:
 	@cat signoff/pending

@@ -856,6 +856,7 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     from model import blocks, dco_fit, div_fit
 
+    print(f"fitting the DCO, divider and TDC at {corner}", file=sys.stderr, flush=True)
     fits = folder / "fits"
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
         dco_job = pool.submit(dco_fit.fit_corner, header, netlist, fits / "dco", TARGET_N * REF_HZ, vdd)
@@ -994,7 +995,19 @@ def main():
             print(f"the {kind} step run was not compared with the model: {error}", file=sys.stderr)
     right_count = xtor["xtor_cycles"] >= 6 and xtor["xtor_wrong_counts"] == 0
     right_sign = xtor["xtor_code_move"] > 0
-    print(f"locked = {int(bool(settle['settle_locked']) and right_count and right_sign)}")
+    locked = bool(settle["settle_locked"]) and right_count and right_sign
+    print(f"locked = {int(locked)}")
+
+    # the plain verdict, last, for make lock-typical
+    where = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    if locked:
+        verdict = (f"the loop locked at {corner}: the logic's lock held from reference {held_lock(settle_rows)}, "
+                   f"{settle['settle_lock_ns']:.0f} ns after the REF step, and the transistor run counted "
+                   f"{xtor['xtor_cycles']} divider cycles right with the code moving the right way")
+    else:
+        verdict = (f"the loop did not lock at {corner} (settling run locked {settle['settle_locked']}, transistor "
+                   f"run wrong counts {xtor['xtor_wrong_counts']}, code move {xtor['xtor_code_move']})")
+    print(f"loop bench: {verdict}; its figures are in {where}/command.log", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -109,15 +109,17 @@ The tests:
     make test
 
 Both set up build/venv from requirements.txt on first use and put it first on PATH, so they work in a fresh
-clone. The loop runs about 8 minutes of block fits and then its four runs in parallel (the settling run, the
-two step runs once the settling run has logged its base word, and the transistor run). signoff sim prints
-nothing while the bench runs, and then the loop's rows, each with whether it was met. The bench's own output,
-with each run's CPU budget and the CPU it took, is in build/signoff/akeclk.sim.loop/spec/loop/tt/command.log.
+clone. `make lock-typical` runs the loop bench under `signoff sim` at tt and shows its progress as it goes:
+the bench's own lines (the block fits, the model's lock for the same start, each run's CPU budget), a line
+when each run starts, and one line a reference of the settling run with its phase error in DCO periods and
+its lock state. The fits take about 8 minutes, and then the settling run, the two step runs and the
+transistor run go in parallel. It ends with signoff's rows, each with whether it was met, and last the
+bench's plain verdict: whether the loop locked, and where its figures are
+(build/signoff/akeclk.sim.loop/spec/loop/tt/command.log).
 
 The exit status is signoff's own. It is non-zero while any row that the bench runs is unmet, including rows
-listed in signoff/pending, so a failed status does not by itself mean that the loop did not lock: the lock is
-the lock_typical row and the settle_locked figure. In a fresh clone of commit 47a148f all four of the loop's
-rows were met at tt and the command exited 0.
+listed in signoff/pending, so make may end with an error although the loop locked. Read the lock from the
+verdict line and the lock_typical row, and the open rows from signoff/pending.
 
 `make signoff` runs the whole sign-off on every configuration in signoff/, and .ci/run does what CI does: it
 builds the environment and the logic, runs the sign-off and the tests, and prints its wall time and the CPU
