@@ -1,6 +1,8 @@
+import json
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -116,20 +118,69 @@ def cosim_period(folder, vvp, fit, coarse, fine):
     return period
 
 
+# The transistor side of the comparison is the tt fit that the dco and loop benches make themselves. It is
+# recorded here, and one fresh transistor run at the slow end checks that the record still matches the cell.
+RECORD = ROOT / "tests" / "cases" / "dco_behav_tt.json"
+CHECK_CODE = (100, 50)
+
+
+def record_codes(fit):
+    return [tuple(fit.target_codes), fit.model.codes_for(6.25e9), CHECK_CODE]
+
+
+def check_period(fit, header, netlist, folder):
+    """Transistor period at CHECK_CODE, its run sized from the fitted model so that the deck is repeatable."""
+    runner = d.Runner(header, netlist, folder)
+    return d.measure_code(runner.header, runner.netlist, runner.work, runner.osdi, *CHECK_CODE, runner.vdd,
+                          fit.model.period(*CHECK_CODE)).period
+
+
+def write_record(folder):
+    header, netlist = typical_header(folder)
+    fit = d.fit_corner(header, netlist, folder / "fit")
+    runner = d.Runner(header, netlist, folder / "fit")
+    runner.runs = dict(fit.runs)
+    periods = [[*code, runner.measure(*code).period] for code in record_codes(fit)[:-1]]
+    periods.append([*CHECK_CODE, check_period(fit, header, netlist, folder / "check")])
+    model = fit.model
+    values = {
+        "generator": "python3 tests/test_dco_behav.py --write (model/dco_fit.py at tt on cells/dco.sp, transistors)",
+        "model": {"t0": model.t0, "tau": list(model.tau), "tau_fine": model.tau_fine, "hidden": model.hidden,
+                  "beta": model.beta},
+        "vdd": fit.vdd, "rise": fit.rise, "fall": fit.fall, "start": fit.start, "target_hz": fit.target_hz,
+        "target_codes": list(fit.target_codes), "kdco": fit.kdco,
+        "transistor_periods": periods,
+    }
+    RECORD.write_text(json.dumps(values, indent=1) + "\n")
+
+
+def recorded_fit():
+    values = json.loads(RECORD.read_text())
+    model = d.PeriodModel(**{**values["model"], "tau": tuple(values["model"]["tau"])})
+    fit = d.DcoFit(model=model, vdd=values["vdd"], rise=values["rise"], fall=values["fall"], start=values["start"],
+                   target_hz=values["target_hz"], target_codes=tuple(values["target_codes"]), kdco=values["kdco"])
+    periods = {(coarse, fine): period for coarse, fine, period in values["transistor_periods"]}
+    return fit, periods
+
+
 @pytest.mark.slow
 def test_behavioural_dco_matches_the_transistors_at_tt(tmp_path):
+    fit, periods = recorded_fit()
+    assert list(periods) == record_codes(fit)
+
     header, netlist = typical_header(tmp_path)
-    fit = d.fit_corner(header, netlist, tmp_path / "fit")
+    fresh = check_period(fit, header, netlist, tmp_path / "check")
+    assert fresh == pytest.approx(periods[CHECK_CODE], rel=1e-6), "cells/dco.sp moved: rerun with --write"
+
     vvp = d.compile_behaviour(fit, tmp_path)
-    runner = d.Runner(header, netlist, tmp_path / "fit")
-    runner.runs = dict(fit.runs)
-    target = fit.target_codes
-    codes = [target, fit.model.codes_for(6.25e9), (100, 50)]
-    for coarse, fine in codes:
-        transistor = runner.measure(coarse, fine).period
+    for (coarse, fine), transistor in periods.items():
         behavioural = cosim_period(tmp_path, vvp, fit, coarse, fine)
         assert behavioural == pytest.approx(transistor, rel=5e-3), (coarse, fine)
 
 
 if __name__ == "__main__":
-    pytest.main([__file__])
+    if sys.argv[1:] == ["--write"]:
+        with tempfile.TemporaryDirectory() as folder:
+            write_record(Path(folder))
+    else:
+        pytest.main([__file__])

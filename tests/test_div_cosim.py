@@ -1,6 +1,8 @@
+import json
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +16,7 @@ from model import div_fit, measure  # noqa: E402
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 VDD = 0.7
 NETS = ("c1", "c2", "g0", "g1", "g2", "out")
+FIT_DRIFT_FS = 1000
 
 
 def typical_header(folder):
@@ -32,17 +35,34 @@ def typical_header(folder):
     return header, netlist
 
 
+# The delay fit is the loop bench's own transistor run. Its delays are recorded here, and the delays fitted
+# to the transistor side of this test's deck must still match them.
+RECORD = ROOT / "tests" / "cases" / "div_fit_tt.json"
+
+
+def write_record(folder):
+    header, netlist = typical_header(folder)
+    delays, _ = div_fit.fit(header, netlist, folder, VDD)
+    values = {"generator": "python3 tests/test_div_cosim.py --write (model/div_fit.py at tt on cells/div.sp"
+                           " and cells/sampler.sp, transistors)",
+              "delays_fs": delays}
+    RECORD.write_text(json.dumps(values, indent=1) + "\n")
+
+
 @pytest.mark.slow
 def test_behavioural_divider_runs_beside_the_transistors_at_tt(tmp_path):
     header, netlist = typical_header(tmp_path)
-    delays, vvp = div_fit.fit(header, netlist, tmp_path, VDD)
-    assert 20e3 < delays["R_C1"] < delays["R_C2"] < 120e3
+    recorded = json.loads(RECORD.read_text())["delays_fs"]
+    vvp = div_fit.compile_behaviour(recorded, tmp_path)
 
     nodes = {n: n for n in ("in", "rst_n", "p0", "p1", "p2", "p3")}
     nodes.update({n: f"b_{n}" for n in NETS})
     extra = div_fit.cosim_lines(vvp, VDD, nodes)
     text, release = div_fit.fit_deck(header, netlist, VDD, "cosim.txt", extra=extra,
                                      also_save=[f"b_{n}" for n in NETS])
+    # The bridges would drop trtol to 1 for the whole deck; at 7, as in the loop decks, the transistors are
+    # integrated as in the fit's own run.
+    text = text.replace("set num_threads=1\n", "set num_threads=1\nset xtrtol=7\n", 1)
     (tmp_path / "cosim.sp").write_text(text)
     with open(tmp_path / "cosim.log", "w") as log:
         subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=tmp_path, stdout=log,
@@ -54,6 +74,16 @@ def test_behavioural_divider_runs_beside_the_transistors_at_tt(tmp_path):
     keep = np.append(np.diff(t) > 0, True)
     t = t[keep]
     level = VDD / 2
+
+    # the transistor half of the deck is the fit's own run, so its delays must be the recorded ones
+    waves = {"in": data["v(in)"][keep]}
+    waves.update({n: data[f"v({n})"][keep] for n in NETS})
+    delays = div_fit.parameters(div_fit.output_delays(t, waves, level, release))
+    assert 20e3 < delays["R_C1"] < delays["R_C2"] < 120e3
+    assert delays.keys() == recorded.keys()
+    for name, value in delays.items():
+        assert value == pytest.approx(recorded[name], abs=FIT_DRIFT_FS), f"{name}: rerun with --write"
+
     edges = measure.crossings(t, data["v(in)"][keep], level, "rising")
     later = edges[edges > release + 100e-12]
     assert later.size > 60
@@ -71,3 +101,11 @@ def test_behavioural_divider_runs_beside_the_transistors_at_tt(tmp_path):
         worst = max(worst, float(np.abs(moves[0] - moves[1]).max()))
     # a fixed delay a sense leaves the state-dependent load, about 6 ps at most
     assert worst < 8e-12
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] == ["--write"]:
+        with tempfile.TemporaryDirectory() as folder:
+            write_record(Path(folder))
+    else:
+        pytest.main([__file__])
