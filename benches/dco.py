@@ -10,6 +10,7 @@ for path in (ROOT, ROOT / "benches"):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
+import cpu_budget  # noqa: E402
 import dco_figures as fig  # noqa: E402
 from model import dco_fit  # noqa: E402
 from model.dco_fit import DcoFitError  # noqa: E402
@@ -121,6 +122,7 @@ def main():
     print(f"duty_pct = {100 * power_run.duty:.2f}")
     print(f"model_overlap_steps = {model_worst:.3f}")
     print(f"model_error_pct = {100 * max(abs(e) for e in errors.values()):.4f}")
+    cpu_budget.report("dco")
 
 
 if __name__ == "__main__":

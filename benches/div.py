@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from model import divider, measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
+import cpu_budget  # noqa: E402
 import div_measure as dm  # noqa: E402
 
 # Highest frequency the band search can visit at each corner (DCO with every code at 0).
@@ -271,15 +272,20 @@ def main():
         print(f"sample_checks = {totals[3]}")
 
     if args.only in (None, "speed"):
+        # The first step is the row's own. The others go down from the top, so a corner that counts right at
+        # the highest step runs two steps, not four.
         best = 0.0
-        for factor in SPEED_STEPS:
+        for factor in SPEED_STEPS[:1] + SPEED_STEPS[:0:-1]:
             stim = Stimulus(top * factor, speed_words(), REF_PERIOD)
             t, waves = simulate(stim, f"speed_{factor:.2f}", args)
             wrong, mismatches, _, _ = check_run(stim, t, waves, args.vdd)
             print(f"# {top * factor / 1e9:.2f} GHz: wrong {wrong}, mismatches {mismatches}")
-            if wrong or mismatches:
+            if factor == SPEED_STEPS[0] and (wrong or mismatches):
                 break
-            best = factor
+            if not (wrong or mismatches):
+                best = factor
+                if factor > SPEED_STEPS[0]:
+                    break
         print(f"speed_margin = {best:.2f}")
 
     if args.only in (None, "power"):
@@ -305,6 +311,8 @@ def main():
             farad = dm.input_capacitance(t[keep], waves[net][keep], waves[current][keep],
                                          level, args.vdd, window)
             print(f"{figure} = {farad * 1e15:.3f}")
+
+    cpu_budget.report("div")
 
 
 if __name__ == "__main__":

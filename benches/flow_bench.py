@@ -10,6 +10,8 @@ import sys
 import time
 from pathlib import Path
 
+import cpu_budget
+
 CONFIG = "flow/config.mk"
 WORK = Path("build/flow")
 STAGE = Path("asap7/akeclk/base")
@@ -365,6 +367,7 @@ def main():
     print(f"die_area_um2 = {width * height:.1f}")
     print(f"power_logic_mw = {typical['power_w'] * 1e3:.4f}")
     print(f"leakage_logic_mw = {typical['leakage_w'] * 1e3:.4f}")
+    cpu_budget.report("flow")
 
 
 if __name__ == "__main__":

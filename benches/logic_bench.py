@@ -8,6 +8,7 @@ import tempfile
 import time
 from pathlib import Path
 
+import cpu_budget
 from rtl_run import RTL, ROOT, BenchError, failures, figure, run_bench
 
 TOP = "akeclk_top"
@@ -248,6 +249,7 @@ def main():
     if top is not None and core is not None:
         print(f"unknown_outputs = {core + top}")
     print(f"# logic bench ran in {time.time() - started:.0f} s", file=sys.stderr)
+    cpu_budget.report("logic")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import blocks, figures, loop  # noqa: E402
+import cpu_budget  # noqa: E402
 
 RELOCK_SEEDS = range(50)
 COLD_SEEDS = range(5)
@@ -28,7 +29,9 @@ def main():
     print(f"# {parameters.corner}: TDC step {parameters.tdc_step * 1e12:.2f} ps, "
           f"offset {parameters.tdc_offset * 1e12:.1f} ps, blocks measured in {time.time() - started:.0f} s",
           file=sys.stderr)
-    return model_figures(parameters)
+    status = model_figures(parameters)
+    cpu_budget.report("model")
+    return status
 
 
 def model_figures(parameters, settings=None):

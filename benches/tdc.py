@@ -4,12 +4,12 @@
 import argparse
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cpu_budget  # noqa: E402
 import tdc_measure as tm  # noqa: E402
 
 DCO_HZ = 5.15625e9
@@ -164,25 +164,18 @@ def main():
             parser.error(f"--{key} (or its SIGNOFF_ variable) is required")
 
     work = Path(args.dir)
-    start = time.process_time()
     cells = tm.parse_subckts(Path(args.netlist).read_text())
     flops = tm.flop_instances(cells)
     rows = tm.run_ngspice(deck(args.header, args.netlist, args.vdd, "tdc.dat", args.max_step, flops,
                                cells["tdc"][1]), work, "tdc")
     t, waves = tm.read_wrdata(work / "tdc.dat", 5 + tm.TAPS)
     figures = measure(t, waves, args.vdd)
-    cpu = time.process_time() - start + _child_cpu()
     print(f"method: REF at {CAPTURES} positions against a 5.15625 GHz clock, each word fitted as q[i] "
           f"reading the DCO level at t_REF - t0 - i*step")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"time_points = {rows}")
-    print(f"cpu_s = {cpu:.1f}")
-
-
-def _child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
+    cpu_budget.report("tdc")
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cpu_budget  # noqa: E402
 import tdc_measure as tm  # noqa: E402
 
 SEEDS = range(1, 17)
@@ -341,5 +342,4 @@ if __name__ == "__main__":
     except (tm.TdcError, OSError, KeyError, IndexError) as error:
         print(f"tdc_mismatch bench failed: {error}", file=sys.stderr)
         sys.exit(1)
-    usage = os.times()
-    print(f"cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.1f}")
+    cpu_budget.report("tdc_mismatch")

@@ -15,6 +15,8 @@ module tb_top;
     parameter int  EXPECT_COARSE = 41;
     parameter int  EXPECT_FINE_GAIN = 800;
     parameter int  EXPECT_INTEGRAL = 2304;
+    // a planted fault needs one failed check, so its runs may end there
+    parameter bit  END_AT_FAILURE = 1'b0;
 
     localparam real REF_HALF_FS = 2_000_000;
 
@@ -71,6 +73,12 @@ module tb_top;
     end
 
     `include "tb_check.svh"
+
+    always @(failures)
+        if (END_AT_FAILURE && failures > 0) begin
+            $display("failures = %0d", failures);
+            $finish;
+        end
 
     // Register port: driven after a rising edge, taken on the falling edge
     task automatic write_reg(input logic [3:0] addr, input logic [31:0] data);
