@@ -6,13 +6,13 @@ import os
 # Continuous integration document, CI budget; keep the two the same. The loop bench prints its own
 # runs' budgets, sized from their devices and time points.
 BUDGET_CPU_MIN = {
-    "dco": 1.5,
-    "div": 8.0,
-    "tdc": 2.0,
-    "tdc_mismatch": 5.0,
-    "model": 3.0,
-    "logic": 4.0,
-    "flow": 35.0,
+    "dco": 2.0,
+    "div": 7.0,
+    "tdc": 1.5,
+    "tdc_mismatch": 4.0,
+    "model": 2.5,
+    "logic": 3.0,
+    "flow": 25.0,
 }
 
 

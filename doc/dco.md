@@ -102,7 +102,10 @@ list is {en, coarse[6:0], fine[63:0]}, taken as three ports of 8, 32 and 32 bits
 holds each port in one 32-bit word. The one output is {out}. `dco_fit.compile_behaviour` writes the fitted
 parameters into it, and `dco_fit.cosim_lines` instances it with a dac_bridge whose ramps give the fitted
 edges. At tt the behavioural oscillator matches the transistors within 0.08 % at (38, 37), (23, 28) and
-(100, 50) (tests/test_dco_behav.py, marked slow, about 80 s).
+(100, 50) (tests/test_dco_behav.py, marked slow). The test reads the tt fit and the three transistor periods
+from tests/cases/dco_behav_tt.json, which `python3 tests/test_dco_behav.py --write` makes again, and runs one
+fresh transistor transient at (100, 50) that must give the recorded period. If cells/dco.sp changes, that
+check fails until the record is written again. The test took 5 s where refitting took 56 s.
 
 ## Using the cell in a deck
 

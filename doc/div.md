@@ -98,7 +98,10 @@ MASH 1-1 at N = 20.625 and the ratios 16, 17, 28 and 31. REF walks through the D
 of a period, and only words whose edge is a quarter period or more from REF are judged. Two more runs at
 6.25 GHz step REF by 1.5 ps across a rising and a falling edge to find where the CKR flops decide; their
 words are judged too. The bench took 21 to 28 CPU-minutes a corner on a loaded machine (ff is the
-longest). The figures below come from those runs of benches/div.py on this netlist; the sweep has since lost
+longest). In `signoff sim signoff/akeclk.toml div --corner tt` of this tree it took 12.9 CPU-minutes with
+the speed steps in rising order and 11.9 with the present order, over 131,504 and 122,741 time points, with
+every figure the same (sample_checks 127). Its budget is 7 CPU-minutes a corner (Continuous integration, CI
+budget). The figures below come from those runs of benches/div.py on this netlist; the sweep has since lost
 four references (an ss rerun gives the same decision points over 58 words).
 
 | figure | tt | ss | ff |
@@ -114,7 +117,10 @@ four references (an ss rerun gives the same decision points over 58 words).
 | switched input capacitance, sampler ref (fF) | 0.11 | 0.10 | 0.13 |
 
 speed_margin is the highest frequency at which every state still settles within one period, over the
-highest search frequency, in steps of 0.15. At ss the divider first shows a late count bit at 9.1 GHz and
+highest search frequency, in steps of 0.15. The bench runs step 1.0 first, since it decides the row, and then
+goes down from 1.5 and stops at the first step that counts right. This takes it as given that a divider
+which counts right at one frequency also does at every lower one, and saves one run at tt and two at ff
+(one more at ss). At ss the divider first shows a late count bit at 9.1 GHz and
 still counts right there. The divider has 182 devices, 32 over its first-cut budget of 150: the four cells,
 the mod chain and the input buffer take 131, and the reset synchroniser, the p latch and the count that the
 interface asks for take 51. The sampler has 114 devices (budget 120).
@@ -129,4 +135,9 @@ benches/behav/div_behav.v follows model/divider.py edge for edge in Icarus, with
 DCO edge to each output as parameters (R_C1, F_C1, ... in fs). model/div_fit.py fits them at the run's
 corner from a 21 ns transistor run of six cycles (84 s at tt), in which every output rises and falls, and
 compiles the module for d_cosim; `cosim_lines` writes the bridges. At tt the behavioural edges land within 8 ps of the transistor divider's on every output
-(tests/test_div_cosim.py).
+(tests/test_div_cosim.py, 3.4 ps in its last run). The test takes the fitted delays from tests/cases/div_fit_tt.json
+(`python3 tests/test_div_cosim.py --write` makes it again) and runs the fit's deck once with the behavioural
+divider beside the transistors. The delays fitted to the transistor half of that run must match the record
+within 1 ps (they moved 0.12 ps), so a change to the cells fails the test until the record is written again.
+The deck sets `xtrtol=7`, because the bridges would otherwise drop trtol to 1 for the transistors as well.
+The test now takes 65 s against 184 s when it fitted the delays itself at trtol 1.

@@ -1,0 +1,59 @@
+# Continuous integration
+
+.ci/run builds the environment and the logic, runs `signoff run` on every configuration and runs the tests
+beside it at low priority. At the end it prints its wall time and the CPU of every process it waited for.
+CI must finish within 120 minutes on a machine with 2 cores, so the whole run has 240 CPU-minutes.
+
+## CI budget
+
+Every bench prints `cpu_min` (the CPU of the bench and every process it waited for) beside `budget_cpu_min`,
+its budget for one run at one corner, from benches/cpu_budget.py. The loop bench prints a budget and the CPU
+for each of its runs instead. signoff runs the dco and tdc benches at -40 and 125 C at every corner, and
+reruns a bench at every corner for each of its planted faults, so the runs column counts those too.
+
+| item | runs in CI | budget a run (CPU-min) | budget in CI (CPU-min) | measured a run (CPU-min) | measured in CI (CPU-min) |
+|---|---|---|---|---|---|
+| build (venv, RTL, synthesis) | 1 | 2 | 2 | 0.5 | 0.5 |
+| tests | 1 | 8 | 8 | 7.6 | 7.6 |
+| flow | 1 | 25 | 25 | 156 | 156 |
+| logic, and its fault | 2 | 3 | 6 | 1.6 | 3.2 |
+| loop | 3 | 25 | 75 | 106 | 318 |
+| div | 3 | 7 | 21 | 11.9 | 36 |
+| dco | 6 | 2 | 12 | 2.1 to 2.2 | 13 |
+| tdc, and its fault | 12 | 1.5 | 18 | 1.4 to 1.5 | 17 |
+| tdc_mismatch | 3 | 4 | 12 | 3.9 | 12 |
+| model, and its fault | 6 | 2.5 | 15 | 4.4 | 26 |
+| outbuf | 3 | 0.2 | 0.6 | | |
+| spur (not built) | | | 15 | | |
+| frequency step (not built) | | | 10 | | |
+| phase sweep (out of CI) | | | 10 | 47 to 63 | |
+| jitter (not built) | | | 10 | | |
+| total | | | 240 | | about 590 |
+
+The measured column is from `signoff sim signoff/akeclk.toml BENCH --corner tt` of this tree on the
+schematic, one bench or two at a time on a shared 8-core machine, for dco, div, tdc, tdc_mismatch, model and
+logic, multiplied by the runs in CI. The loop's figure is a corner's settling, two step and transistor runs
+in the .ci/run of commit 47a148f (the Closed loop document, Cost), and the flow's is from the Logic flow
+document. The phase sweep's is one run of `make phase-sweep` (the Phase sweep document, CPU). The tests'
+figure is `python3 -m pytest -q tests` alone on an idle machine. outbuf was not timed.
+
+The budget is missed by the loop and the flow, which between them take 474 of about 590 CPU-minutes, and by
+the div, dco and model benches. The open row ci-time in signoff/pending says so.
+
+## Tests
+
+Every test still runs in CI, and no test repeats a bench's simulation. Where a test compares a behavioural
+block with its transistors, the transistor side is a recorded fit in tests/cases, made by the test file
+itself with `--write`, and one fresh transistor run checks that the record still fits the cell. Changing a
+cell then fails the test until its record is written again.
+
+| test | before (s) | after (s) | change |
+|---|---|---|---|
+| test_div_cosim.py | 184 | 65 | recorded delay fit, one run of the fit's deck with `xtrtol=7` |
+| test_dco_behav.py, the transistor comparison | 56 | 5.1 | recorded tt fit, one transient at (100, 50) |
+| test_rtl_top.py, band search sign swapped | 38.7 | 1.8 | tb_top ends at the first failed check (END_AT_FAILURE) |
+| whole suite | 660 | AFTER | |
+
+The four traced loops of test_rtl_core_unchanged.py (45 to 55 s each) and the cold starts of test_rtl_top.py
+(7 to 38 s each) are now the slowest. They are RTL runs that no bench makes, and each compares every
+reference, so they were left as they are.
