@@ -121,7 +121,8 @@ rows were met at tt and the command exited 0.
 
 `make signoff` runs the whole sign-off on every configuration in signoff/, and .ci/run does what CI does: it
 builds the environment and the logic, runs the sign-off and the tests, and prints its wall time and the CPU
-time of all its processes.
+time of all its processes. Each bench prints its own CPU beside its share of CI's 240 CPU-minutes (the
+Continuous integration document, CI budget).
 
 `make phase-sweep` runs the phase sweep of the Phase sweep document at tt, ss and ff, nominal and with one
 mismatch seed (PHASE_SWEEP_CORNERS and PHASE_SWEEP_BENCHES narrow it). It takes 47 to 63 CPU-minutes a run,
