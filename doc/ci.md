@@ -14,7 +14,7 @@ reruns a bench at every corner for each of its planted faults, so the runs colum
 | item | runs in CI | budget a run (CPU-min) | budget in CI (CPU-min) | measured a run (CPU-min) | measured in CI (CPU-min) |
 |---|---|---|---|---|---|
 | build (venv, RTL, synthesis) | 1 | 2 | 2 | 0.5 | 0.5 |
-| tests | 1 | 8 | 8 | 7.6 | 7.6 |
+| tests | 1 | 8 | 8 | 7.4 | 7.4 |
 | flow | 1 | 25 | 25 | 156 | 156 |
 | logic, and its fault | 2 | 3 | 6 | 1.6 | 3.2 |
 | loop | 3 | 25 | 75 | 106 | 318 |
@@ -35,7 +35,8 @@ schematic, one bench or two at a time on a shared 8-core machine, for dco, div, 
 logic, multiplied by the runs in CI. The loop's figure is a corner's settling, two step and transistor runs
 in the .ci/run of commit 47a148f (the Closed loop document, Cost), and the flow's is from the Logic flow
 document. The phase sweep's is one run of `make phase-sweep` (the Phase sweep document, CPU). The tests'
-figure is `python3 -m pytest -q tests` alone on an idle machine. outbuf was not timed.
+figures are `python3 -m pytest -q --durations=25 tests`, before on an idle machine and after beside
+two benches. outbuf was not timed.
 
 The budget is missed by the loop and the flow, which between them take 474 of about 590 CPU-minutes, and by
 the div, dco and model benches. The open row ci-time in signoff/pending says so.
@@ -49,11 +50,11 @@ cell then fails the test until its record is written again.
 
 | test | before (s) | after (s) | change |
 |---|---|---|---|
-| test_div_cosim.py | 184 | 65 | recorded delay fit, one run of the fit's deck with `xtrtol=7` |
-| test_dco_behav.py, the transistor comparison | 56 | 5.1 | recorded tt fit, one transient at (100, 50) |
-| test_rtl_top.py, band search sign swapped | 38.7 | 1.8 | tb_top ends at the first failed check (END_AT_FAILURE) |
-| whole suite | 660 | AFTER | |
+| test_div_cosim.py | 184 | 63 | recorded delay fit, one run of the fit's deck with `xtrtol=7` |
+| test_dco_behav.py, the transistor comparison | 56 | 3.7 | recorded tt fit, one transient at (100, 50) |
+| test_rtl_top.py, band search sign swapped | 38.7 | 1.9 | tb_top ends at the first failed check (END_AT_FAILURE) |
+| whole suite | 660 | 446 | |
 
-The four traced loops of test_rtl_core_unchanged.py (45 to 55 s each) and the cold starts of test_rtl_top.py
-(7 to 38 s each) are now the slowest. They are RTL runs that no bench makes, and each compares every
+The four traced loops of test_rtl_core_unchanged.py (29 to 51 s each) and the cold starts of test_rtl_top.py
+(6 to 44 s each) are now the slowest. They are RTL runs that no bench makes, and each compares every
 reference, so they were left as they are.

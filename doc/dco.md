@@ -105,7 +105,7 @@ edges. At tt the behavioural oscillator matches the transistors within 0.08 % at
 (100, 50) (tests/test_dco_behav.py, marked slow). The test reads the tt fit and the three transistor periods
 from tests/cases/dco_behav_tt.json, which `python3 tests/test_dco_behav.py --write` makes again, and runs one
 fresh transistor transient at (100, 50) that must give the recorded period. If cells/dco.sp changes, that
-check fails until the record is written again. The test took 5 s where refitting took 56 s.
+check fails until the record is written again. The test took 3.7 s where refitting took 56 s.
 
 ## Using the cell in a deck
 

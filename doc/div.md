@@ -140,4 +140,4 @@ compiles the module for d_cosim; `cosim_lines` writes the bridges. At tt the beh
 divider beside the transistors. The delays fitted to the transistor half of that run must match the record
 within 1 ps (they moved 0.12 ps), so a change to the cells fails the test until the record is written again.
 The deck sets `xtrtol=7`, because the bridges would otherwise drop trtol to 1 for the transistors as well.
-The test now takes 65 s against 184 s when it fitted the delays itself at trtol 1.
+The test now takes 63 s against 184 s when it fitted the delays itself at trtol 1.
