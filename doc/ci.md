@@ -13,7 +13,7 @@ reruns a bench at every corner for each of its planted faults, so the runs colum
 
 | item | runs in CI | budget a run (CPU-min) | budget in CI (CPU-min) | measured a run (CPU-min) | measured in CI (CPU-min) |
 |---|---|---|---|---|---|
-| build (venv, RTL, synthesis) | 1 | 2 | 2 | 0.5 | 0.5 |
+| build (venv, RTL, synthesis) | 1 | 2 | 2 | 0.5 without the venv | 0.5 |
 | tests | 1 | 8 | 8 | 7.4 | 7.4 |
 | flow | 1 | 25 | 25 | 156 | 156 |
 | logic, and its fault | 2 | 3 | 6 | 1.6 | 3.2 |
@@ -43,10 +43,10 @@ the div, dco and model benches. The open row ci-time in signoff/pending says so.
 
 ## Tests
 
-Every test still runs in CI, and no test repeats a bench's simulation. Where a test compares a behavioural
-block with its transistors, the transistor side is a recorded fit in tests/cases, made by the test file
-itself with `--write`, and one fresh transistor run checks that the record still fits the cell. Changing a
-cell then fails the test until its record is written again.
+Every test still runs in CI. The two tests that compare a behavioural block with its transistors used to
+refit the block at tt, as the dco and loop benches do. They now read a recorded fit from tests/cases, which
+the test file itself writes with `--write`, and one fresh transistor run checks that the record still fits
+the cell. Changing a cell then fails the test until its record is written again.
 
 | test | before (s) | after (s) | change |
 |---|---|---|---|
@@ -57,4 +57,5 @@ cell then fails the test until its record is written again.
 
 The four traced loops of test_rtl_core_unchanged.py (29 to 51 s each) and the cold starts of test_rtl_top.py
 (6 to 44 s each) are now the slowest. They are RTL runs that no bench makes, and each compares every
-reference, so they were left as they are.
+reference, so they were left as they are. test_rtl_core.py still runs tb_core_reset as the logic bench
+does (3.4 s).
