@@ -49,6 +49,10 @@ def model_figures(parameters, settings=None):
               f"not measured", file=sys.stderr)
         report("cold_lock_us", 1e6 * loop.COLD_LIMIT_REFS / fr)
         return 0
+    slowest_word, slowest_seed, slowest = max(colds, key=lambda item: item[2].lock_reference)
+    print(f"# slowest cold start: N = {slowest_word}, seed {slowest_seed}, locked pin at reference "
+          f"{slowest.pin_reference}, g_T estimate at {slowest.gt_reference}, from the START write",
+          file=sys.stderr)
     report("cold_lock_us", 1e6 * max(c.lock_time(fr) for _, _, c in colds))
     report("search_max_ghz", figures.search_max_hz(colds) / 1e9)
 
@@ -68,7 +72,11 @@ def model_figures(parameters, settings=None):
         raise figures.FigureError(f"no relock at N = {worst.word}, coarse {worst.coarse}, "
                                   f"{worst.phase_error_s * 1e12:+.0f} ps, drift {worst.drift:+.3%}, seed {worst.seed}")
     print(f"# worst relock: N = {worst.word}, coarse {worst.coarse}, {worst.phase_error_s * 1e12:+.0f} ps, "
-          f"drift {worst.drift:+.3%}, seed {worst.seed}", file=sys.stderr)
+          f"drift {worst.drift:+.3%}, seed {worst.seed}; locked pin at {worst.nanoseconds(fr):.0f} ns, "
+          f"deciding word at {1e9 * worst.decided / fr:.0f} ns", file=sys.stderr)
+    for word in figures.RELOCK_WORDS:
+        at_word = figures.worst_relock([c for c in cases if c.word == word])
+        print(f"# worst relock at N = {word}: {at_word.nanoseconds(fr):.0f} ns to the locked pin", file=sys.stderr)
     at_200 = figures.worst_relock([c for c in cases if abs(c.phase_error_s) == figures.PHASE_ERROR_S])
     print(f"# worst relock at +-200 ps alone: {at_200.nanoseconds(fr):.0f} ns", file=sys.stderr)
     report("relock_ns", worst.nanoseconds(fr))

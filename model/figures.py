@@ -10,7 +10,8 @@ from scipy.signal import welch
 from model import loop as L
 from model.measure import band_power
 
-RELOCK_WORDS = (20.625, 25.3, 26.0)
+# both ends of the range and the middle
+RELOCK_WORDS = (18 + 2 ** -10, 20.625, 25.3, 25.9, 26.0)
 CANCELLATION_WORD = 20.625
 PHASE_ERROR_S = 200e-12
 # The base word takes whole periods out of a wake error, so an error within +-200 ps leaves the loop at most
@@ -43,7 +44,9 @@ class RelockCase:
     phase_error_s: float
     drift: float
     seed: int
+    # to the locked pin, and to the word that decides the lock
     references: object
+    decided: object = None
 
     def nanoseconds(self, reference_hz):
         return None if self.references is None else 1e9 * self.references / reference_hz
@@ -92,7 +95,7 @@ def relock_cases(blocks, settings, words=RELOCK_WORDS, seeds=range(20)):
                     for seed in seeds:
                         result = L.relock(held, phase_error, drift, seed)
                         cases.append(RelockCase(word, held.coarse, phase_error, drift, seed,
-                                                result.lock_reference))
+                                                result.lock_reference, result.decided))
     return cases
 
 

@@ -27,6 +27,57 @@ MIN_SPACING = 8
 # the logic's theta at REF edge k holds the word read at edge k - 2 (registered one falling edge after capture)
 THETA_LAG = 2
 
+# Counts of the logic's start-up, keyed by module and parameter as rtl/ names them. The start and wake
+# sequences below take every count from here, and tests/test_model_loop.py fails when rtl/ differs.
+LOGIC_COUNTS = {
+    ("calibrator", "HOLD_REFS"): 2,
+    ("calibrator", "GRAY_START"): 2,
+    ("calibrator", "WINDOW_REFS"): 64,
+    ("calibrator", "SPANS"): 8,
+    ("calibrator", "NEAR_LIMIT"): 4915,
+    ("calibrator", "COUNT_NEAR"): 3,
+    # the restoring division's quotient bits, one a reference, and the fine codes of the gain readings
+    ("calibrator", "DIVIDE_STEPS"): 23,
+    ("calibrator", "GAIN_FINE_FAST"): 16,
+    ("calibrator", "GAIN_FINE_SLOW"): 48,
+    ("startup", "RESTART_REFS"): 2,
+    ("startup", "ACQUIRE_REFS"): 36,
+    ("startup", "LOCK_REFS"): 512,
+    ("startup", "RELOCK_REFS"): 256,
+    ("loop_filter", "ACQUIRE_REFS"): 32,
+    ("gt_estimator", "AVERAGE_WORDS"): 64,
+    ("gt_estimator", "CORRELATE_WORDS"): 32,
+    ("lock_detect", "LOCK_COUNT"): 8,
+    ("lock_detect", "UNLOCK_COUNT"): 4,
+    ("sequencer", "WAKE_REFS"): 1,
+}
+
+
+def logic_count(module, name):
+    return LOGIC_COUNTS[(module, name)]
+
+
+# References with the divider held before a reading: the calibrator's launch, the reading leaving idle and
+# the hold. A whole reading then runs GRAY_START + WINDOW_REFS + 1 references with the divider counting.
+READING_SETUP_REFS = 2 + logic_count("calibrator", "HOLD_REFS")
+READING_FULL_REFS = logic_count("calibrator", "GRAY_START") + logic_count("calibrator", "WINDOW_REFS") + 1
+# the division and the integral preset between the gain readings and the last reading
+DIVIDE_REFS = logic_count("calibrator", "DIVIDE_STEPS") + 1
+# from the last reading's last reference to the divider's release that closes the loop
+CLOSE_REFS = 2 + logic_count("startup", "RESTART_REFS")
+# from the START write to the first reading's launch
+START_REFS = 1
+# g_T is resolved a bit a reference
+RESOLVE_REFS = 5
+# The locked pin is seen on the falling edge three references after the REF edge of the word that decides
+# the lock, because the detector works on the phase registered one falling edge after the word's capture.
+PIN_LAG_REFS = 3
+# a reading's slope starts after the release word and the base word
+FIRST_WORD = 2
+# A far reading ends two references after its count has run two cycles out, because the divider's count is
+# sampled on the next REF edge and registered a falling edge later (the logic bench's tt readings end so).
+GRAY_LAG_REFS = 2
+
 
 class LoopError(RuntimeError):
     """The model was asked for something the loop can't do."""
@@ -177,29 +228,26 @@ class Settings:
     integral_shift: int = 5
     acquisition_factor: float = 2.0
     acquisition_integral_shift: int = 3
-    acquisition_refs: int = 32
+    acquisition_refs: int = logic_count("loop_filter", "ACQUIRE_REFS")
     # codes written on the REF falling edge one reference after the word's capture
     code_latency: float = 1.5
     cancel: str = "fir"
     cancel_lag: int = 2
     estimator_lag: int = 2
     gt_default: int = 16
-    estimator_refs: int = 32
-    average_refs: int = 64
+    estimator_refs: int = logic_count("gt_estimator", "CORRELATE_WORDS")
+    average_refs: int = logic_count("gt_estimator", "AVERAGE_WORDS")
     estimator_min_activity: float = 8.0
     modulator_dither_bits: int = 0
     fine_dither: bool = False
     lock_window_steps: int = 2
-    lock_hold: int = 8
+    lock_hold: int = logic_count("lock_detect", "LOCK_COUNT")
     unlock_window_steps: int = 8
-    unlock_hold: int = 4
+    unlock_hold: int = logic_count("lock_detect", "UNLOCK_COUNT")
     # a lock counts once the detector has held it this many references more
     lock_confirm_refs: int = 32
-    search_refs: int = 16
-    search_skip: int = 2
-    gain_offset: int = 16
     # from the REF edge that ends standby to the edge that releases the divider
-    wake_refs: int = 1
+    wake_refs: int = logic_count("sequencer", "WAKE_REFS")
 
     @property
     def reference_period(self):
@@ -552,6 +600,7 @@ class Loop:
         s = self.settings
         self.reference += 1
         advance = self.advance()
+        self.last_advance = advance
         self.error += self.word.integer + self.y_history[-DIVIDER_LAG] - advance
         self.frac = (self.frac + advance) % 1.0
 
@@ -783,42 +832,72 @@ def resolve_gt(sum_c, sum_q):
 # Sequences
 
 def read_frequency(loop, coarse, fine):
-    """Frequency word of the open loop at the given codes, read from the phase words."""
-    s = loop.settings
+    """Frequency word of the open loop at the given codes, read as the calibrator reads it.
+
+    The divider is held for the setup references and then counts for a whole window, unless its cycle count
+    runs two cycles from the reference count first and does not follow a near slope. Such a far reading
+    ends there, and its word comes from the words it has.
+    """
     loop.set_codes(coarse, fine)
-    words = [loop.step() for _ in range(s.search_refs)]
-    spans = s.search_refs - s.search_skip
-    reading = loop.word.integer - (words[-1] - words[s.search_skip - 1]) / (PHASE_STEPS * spans)
+    loop.run_for(READING_SETUP_REFS)
+    target = loop.word.value
+    gray_start = logic_count("calibrator", "GRAY_START")
+    spans = logic_count("calibrator", "SPANS")
+    near_limit = logic_count("calibrator", "NEAR_LIMIT") * PHASE_STEPS / ERROR_STEPS
+    count_near = logic_count("calibrator", "COUNT_NEAR")
+    words = []
+    periods = 0.0
+    first_cycles = 0
+    slope = None
+    end = READING_FULL_REFS
+    for k in range(READING_FULL_REFS):
+        if k == end:
+            break
+        words.append(loop.step())
+        periods += loop.last_advance
+        cycles = math.floor(periods / target)
+        if len(words) == FIRST_WORD + spans + 1:
+            slope = words[-1] - words[FIRST_WORD]
+        if k == gray_start:
+            first_cycles = cycles
+        elif k > gray_start:
+            slip = cycles - first_cycles - (k - gray_start)
+            near = slope is not None and abs(slope) < near_limit
+            follows = near and (slip > 0) == (slope < 0) and abs(slip) <= count_near
+            if abs(slip) >= 2 and not follows and end == READING_FULL_REFS:
+                end = min(k + 1 + GRAY_LAG_REFS, READING_FULL_REFS)
+    last = min(len(words) - 1, FIRST_WORD + spans)
+    reading = loop.word.integer - (words[last] - words[FIRST_WORD]) / (PHASE_STEPS * (last - FIRST_WORD))
     if not 0 < reading < 8 * loop.word.integer:
         raise CalibrationError(f"frequency word {reading:.2f} can't be told from the divider's Gray count")
-    loop.visited.append(reading * s.reference_hz)
+    loop.visited.append(reading * loop.settings.reference_hz)
+    loop.reading_refs.append(len(words))
     return reading
 
 
 def band_search(loop):
-    """Binary search of the coarse code at mid fine, then the band whose centre is nearest."""
+    """Binary search of the coarse code at mid fine, then the last code and the next read again, the nearer kept."""
     target = loop.word.value
     readings = {}
     code = 0
     for bit in (64, 32, 16, 8, 4, 2, 1):
         trial = code | bit
-        readings[trial] = read_frequency(loop, trial, FINE_MAX // 2)
-        if readings[trial] > target:
+        if read_frequency(loop, trial, FINE_MAX // 2) > target:
             code = trial
-    candidates = [c for c in (code, code + 1) if c <= COARSE_MAX]
-    for c in candidates:
-        if c not in readings:
+    for c in (code, code + 1):
+        if c <= COARSE_MAX:
             readings[c] = read_frequency(loop, c, FINE_MAX // 2)
-    chosen = min(candidates, key=lambda c: abs(readings[c] - target))
+    chosen = min(readings, key=lambda c: abs(readings[c] - target))
     return chosen, readings
 
 
 def calibrate_gain(loop, coarse):
     """Fine-code gain (periods a reference per code) from two readings about mid fine."""
-    offset = loop.settings.gain_offset
-    fast = read_frequency(loop, coarse, FINE_MAX // 2 - offset)
-    slow = read_frequency(loop, coarse, FINE_MAX // 2 + offset)
-    gain = (fast - slow) / (2 * offset)
+    fast_fine = logic_count("calibrator", "GAIN_FINE_FAST")
+    slow_fine = logic_count("calibrator", "GAIN_FINE_SLOW")
+    fast = read_frequency(loop, coarse, fast_fine)
+    slow = read_frequency(loop, coarse, slow_fine)
+    gain = (fast - slow) / (slow_fine - fast_fine)
     if not gain > 0:
         raise CalibrationError(f"fine-code gain reads {gain:.3g}: the fine bank does not tune")
     return gain
@@ -865,6 +944,8 @@ class ColdLock:
     loop: Loop
     # why the start ended without closing the loop, empty when it closed
     flag: str = ""
+    # the reference on which the locked pin is seen, counted from the START write like lock_reference
+    pin_reference: object = None
 
     @property
     def locked(self):
@@ -881,16 +962,20 @@ COLD_LIMIT_REFS = 3000
 
 
 def cold_lock(blocks, settings, word, seed=0, limit_refs=COLD_LIMIT_REFS, coarse=None, initial_phase=None):
-    """Start-up from DCO enable to lock: band search, gain calibration, loop close, g_T estimate.
+    """Start-up from the START write to lock, reference for reference as the logic runs it.
 
-    Cold lock is the later of the g_T estimate and the declaration of the
-    lock that the detector then holds. A gain calibration that can't succeed
-    ends as the logic ends it: flagged (flag holds the reason), the DCO left
-    at the searched band and mid fine code, and the loop open, so no lock.
+    Band search, gain readings, division, the last reading at the closing codes, restart, acquisition and
+    the g_T estimate take the logic's counts (LOGIC_COUNTS). References count from the START write, so
+    pin_reference is the logic bench's lock reference for the same word and blocks. Cold lock is the later
+    of the pin and the g_T estimate. A gain calibration that can't succeed ends as the logic ends it:
+    flagged (flag holds the reason), the DCO left at the searched band and mid fine code, and the loop open,
+    so no lock.
     """
     loop = Loop(blocks, settings, word, seed)
     loop.visited = []
+    loop.reading_refs = []
     rng = np.random.default_rng(seed + 104729)
+    loop.run_for(START_REFS)
     if coarse is None:
         coarse, readings = band_search(loop)
     else:
@@ -903,27 +988,32 @@ def cold_lock(blocks, settings, word, seed=0, limit_refs=COLD_LIMIT_REFS, coarse
         return ColdLock(coarse, readings, None, None, None, None, loop.gt_code, None, 0, None, loop,
                         flag=f"gain calibration failed: {error}")
     integral = min(max(FINE_MAX / 2 + (readings[coarse] - loop.word.value) / fine_gain, 0.0), float(FINE_MAX))
-    loop.set_codes(coarse, math.floor(integral + 0.5))
+    loop.run_for(DIVIDE_REFS)
+    read_frequency(loop, coarse, math.floor(integral + 0.5))
+    loop.run_for(CLOSE_REFS)
 
     # Close through a synchronous divider restart, as at wake.
     start = len(loop.record.word)
     loop.restart(rng.uniform(-0.5, 0.5) if initial_phase is None else initial_phase)
     loop.close(integral, gains, acquisition=True)
     close_reference = loop.reference + 1
-    loop.run_for(settings.acquisition_refs + 2)
+    loop.run_for(logic_count("startup", "ACQUIRE_REFS") + 1)
     loop.start_estimator()
     while loop.estimate["attempts"] == 0 and loop.reference < limit_refs:
         loop.step()
-    gt_reference = loop.reference
+    gt_reference = loop.reference + RESOLVE_REFS
     found = run_to_lock(loop, start, limit_refs, settings.lock_confirm_refs)
-    lock_at = None if found is None else max(loop.record.reference[found], gt_reference)
+    pin = None if found is None else loop.record.reference[found] + PIN_LAG_REFS
+    lock_at = None if pin is None else max(pin, gt_reference)
     est = loop.estimate
     return ColdLock(coarse, readings, fine_gain, gains, integral, close_reference, loop.gt_code, gt_reference,
-                    est["inactive"], lock_at, loop)
+                    est["inactive"], lock_at, loop, pin_reference=pin)
 
 
 @dataclass
 class Relock:
+    # references from the edge that ends standby to the word that decides the lock, and to the locked pin
+    decided: object
     lock_reference: object
     record: Record
 
@@ -934,8 +1024,8 @@ class Relock:
 def relock(held, phase_error_s, drift, seed, limit_refs=250):
     """Standby from a locked loop, then wake with a phase error (s) and a relative drift.
 
-    Relock counts from the REF edge that ends standby to the edge of the
-    word on which the detector declares the lock it then holds.
+    Relock counts from the REF edge that ends standby to the falling edge on which the locked pin is seen
+    high, for the lock the detector then holds.
     """
     loop = copy.deepcopy(held)
     s = loop.settings
@@ -949,8 +1039,8 @@ def relock(held, phase_error_s, drift, seed, limit_refs=250):
     loop.wake(phase_error_s / period, drift)
     loop.close(loop.integral, loop.gains, acquisition=True)
     found = run_to_lock(loop, 0, wake_reference + limit_refs, s.lock_confirm_refs)
-    at = None if found is None else loop.record.reference[found] - wake_reference
-    return Relock(at, loop.record)
+    decided = None if found is None else loop.record.reference[found] - wake_reference
+    return Relock(decided, None if decided is None else decided + PIN_LAG_REFS, loop.record)
 
 
 @dataclass(frozen=True)
