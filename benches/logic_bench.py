@@ -24,6 +24,8 @@ COARSE_TOLERANCE = 1
 FINE_GAIN_TOLERANCE = 0.10
 GT_TOLERANCE = 3
 PERIOD_TOLERANCE = 0.01
+# the model replays the logic's start from the same counts, so its lock reference must agree this closely
+MODEL_LOCK_TOLERANCE = 0.05
 
 CASES = ("cold_20.625", "cold_18.3", "cold_25.7", "near_integer", "standby_wake", "reset_in_search",
          "random_phase", "r3_ff_18.3", "out_of_range", "reset_outputs")
@@ -59,7 +61,12 @@ def judge_cold(figures):
     gain, model_gain, gt, model_gt = need(figures, "fine_gain", "model_fine_gain", "gt_code", "model_gt_code")
     check(abs(gain / model_gain - 1) <= FINE_GAIN_TOLERANCE, f"fine-gain word {gain} against the model's {model_gain}")
     check(abs(gt - model_gt) <= GT_TOLERANCE, f"g_T code {gt} against the model's {model_gt}")
-    return f"lock {lock_refs * REF_NS / 1000:.2f} us, coarse {coarse}, fine gain {gain}, g_T {gt}"
+    model_lock, = need(figures, "model_lock_refs")
+    against = f"lock at reference {lock_refs} against the model's {model_lock}"
+    check(model_lock is not None, f"{against}: the model does not lock")
+    check(abs(lock_refs / model_lock - 1) <= MODEL_LOCK_TOLERANCE, f"{against} ({lock_refs / model_lock - 1:+.1%})")
+    return (f"lock {lock_refs * REF_NS / 1000:.2f} us (reference {lock_refs}, model {model_lock}, "
+            f"{lock_refs / model_lock - 1:+.1%}), coarse {coarse}, fine gain {gain}, g_T {gt}")
 
 
 def judge_standby(figures):
@@ -70,7 +77,10 @@ def judge_standby(figures):
     check(relock is not None and relock <= RELOCK_REFS,
           f"relock {'none' if relock is None else f'{relock * REF_NS:.0f} ns'} against {RELOCK_REFS * REF_NS:.0f} ns")
     check(relock_held is True, f"relock at {relock * REF_NS:.0f} ns not held")
-    return f"relock {relock * REF_NS:.0f} ns after {cold}"
+    model = figures.get("model_relock_refs")
+    beside = (f" (model {model[0] * REF_NS:.0f} to {model[1] * REF_NS:.0f} ns over its wake errors and seeds)"
+              if isinstance(model, list) and len(model) == 2 else " (no model relock)")
+    return f"relock {relock * REF_NS:.0f} ns{beside} after {cold}"
 
 
 def judge_reset(figures):
@@ -87,7 +97,12 @@ def judge_phase(figures):
     check(all(c is not None for c in closes), f"closes without lock: {closes}")
     worst = max(closes)
     check(worst <= CLOSE_REFS, f"worst close locked after {worst} references")
-    return f"worst of {len(closes)} closes locked after {worst} references"
+    model_first, = need(figures, "model_first_lock_refs")
+    against = f"first lock at reference {first} against the model's {model_first}"
+    check(model_first is not None, f"{against}: the model does not lock")
+    check(abs(first / model_first - 1) <= MODEL_LOCK_TOLERANCE, f"{against} ({first / model_first - 1:+.1%})")
+    return (f"worst of {len(closes)} closes locked after {worst} references, first lock at reference {first} "
+            f"(model {model_first})")
 
 
 def judge_like_pairs(figures):

@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from model.blocks import Blocks  # noqa: E402
 from model.dco_fit import PeriodModel  # noqa: E402
-from model.loop import Settings, cold_lock  # noqa: E402
+from model.figures import relock_phase_errors  # noqa: E402
+from model.loop import Settings, cold_lock, relock  # noqa: E402
 from model.edges import AnalogSide, fine_count  # noqa: E402
 
 REF_PS = 4000
@@ -298,7 +299,8 @@ async def cold_start(bench, n, started=None):
     figures.update(cal_failed=pins["cal_failed"], lock_lost=pins["lock_lost"], refused=pins["refused"],
                    coarse=pins["coarse"], expected_coarse=model.coarse, gt_code=result >> 24 & 31,
                    model_gt_code=model.gt_code, fine_gain=result >> 8 & 4095, model_fine_gain=model.gains.fine_gain,
-                   state=status >> 24 & 15, failure_cause=status >> 16 & 3)
+                   model_lock_refs=model.pin_reference, state=status >> 24 & 15, failure_cause=status >> 16 & 3)
+    bench.model_start = model
     return figures
 
 
@@ -361,7 +363,23 @@ async def standby_wake(bench):
     relocked = await bench.wait_for("locked", RELOCK_LIMIT)
     figures["relock_refs"] = None if relocked is None else bench.refs - woken
     figures["relock_held"] = relocked is not None and await bench.held("locked", HOLD_REFS)
+    figures["model_relock_refs"] = model_relock_span(bench.model_start, DRIFT - 1)
     return figures
+
+
+MODEL_RELOCK_SEEDS = 10
+
+
+def model_relock_span(cold, drift):
+    """Fastest and slowest relock of the model's own locked loop for this wake, over its wake errors and seeds."""
+    if not cold.locked:
+        return None
+    cold.loop.run_for(HOLD_REFS)
+    results = [relock(cold.loop, error, drift, seed).lock_reference for error in relock_phase_errors(cold.loop)
+               for seed in range(MODEL_RELOCK_SEEDS)]
+    if any(result is None for result in results):
+        return None
+    return [min(results), max(results)]
 
 
 @case("reset_in_search", 20.625, seed=6)
@@ -422,7 +440,7 @@ async def random_phase(bench):
     """Loop closed again and again from the calibrated codes at random DCO phases."""
     await bench.reset()
     first = await cold_start(bench, bench.n)
-    figures = {"first_lock_refs": first["lock_refs"], "closes": []}
+    figures = {"first_lock_refs": first["lock_refs"], "model_first_lock_refs": first["model_lock_refs"], "closes": []}
     if first["lock_refs"] is None:
         return figures
     result = await bench.read_register(RESULT)

@@ -8,7 +8,8 @@ import logic_bench
 from logic_bench import judge, summary
 
 COLD = {"lock_refs": 700, "held": True, "cal_failed": 0, "lock_lost": 0, "refused": 0, "coarse": 38,
-        "expected_coarse": 38, "fine_gain": 537, "model_fine_gain": 537, "gt_code": 16, "model_gt_code": 16}
+        "expected_coarse": 38, "fine_gain": 537, "model_fine_gain": 537, "gt_code": 16, "model_gt_code": 16,
+        "model_lock_refs": 710}
 
 
 def record(name, figures):
@@ -18,13 +19,13 @@ def record(name, figures):
 def test_cold_start_known_answer():
     passed, text = judge("cold_20.625", record("cold_20.625", COLD))
     assert passed, text
-    assert text == "lock 2.80 us, coarse 38, fine gain 537, g_T 16"
+    assert text == "lock 2.80 us (reference 700, model 710, -1.4%), coarse 38, fine gain 537, g_T 16"
 
 
 @pytest.mark.parametrize("change", [
     {"lock_refs": None}, {"lock_refs": 2501}, {"held": False}, {"cal_failed": 1}, {"refused": 1},
     {"coarse": 40}, {"coarse": 36}, {"fine_gain": 480}, {"fine_gain": 600}, {"gt_code": 12}, {"gt_code": 20},
-    {"gt_code": 0},
+    {"gt_code": 0}, {"model_lock_refs": 666}, {"model_lock_refs": 737}, {"model_lock_refs": None},
 ])
 def test_cold_start_misses(change):
     passed, _ = judge("cold_18.3", record("cold_18.3", {**COLD, **change}))
@@ -33,7 +34,7 @@ def test_cold_start_misses(change):
 
 def test_tolerances_pass_at_their_edges():
     for change in ({"coarse": 37}, {"coarse": 39}, {"fine_gain": 590}, {"fine_gain": 484}, {"gt_code": 13},
-                   {"gt_code": 19}):
+                   {"gt_code": 19}, {"model_lock_refs": 667}, {"model_lock_refs": 736}):
         assert judge("cold_25.7", record("cold_25.7", {**COLD, **change}))[0], change
 
 
@@ -54,12 +55,13 @@ def test_reset_must_land_in_the_search():
 
 
 def test_random_phase_takes_the_worst_close():
-    figures = {"first_lock_refs": 500, "closes": [30, 150, 41]}
+    figures = {"first_lock_refs": 500, "model_first_lock_refs": 510, "closes": [30, 150, 41]}
     passed, text = judge("random_phase", record("random_phase", figures))
     assert passed and "after 150 references" in text
     assert not judge("random_phase", record("random_phase", {**figures, "closes": [151, 30]}))[0]
     assert not judge("random_phase", record("random_phase", {**figures, "closes": [30, None]}))[0]
     assert not judge("random_phase", record("random_phase", {**figures, "closes": []}))[0]
+    assert not judge("random_phase", record("random_phase", {**figures, "model_first_lock_refs": 400}))[0]
 
 
 OUT = {"done_refs": 180, "cal_failed": 1, "locked": 0, "locked_later": 0, "dco_en": 1, "coarse": 0,
