@@ -870,7 +870,8 @@ def read_frequency(loop, coarse, fine):
     reading = loop.word.integer - (words[last] - words[FIRST_WORD]) / (PHASE_STEPS * (last - FIRST_WORD))
     if not 0 < reading < 8 * loop.word.integer:
         raise CalibrationError(f"frequency word {reading:.2f} can't be told from the divider's Gray count")
-    loop.visited.append(reading * loop.settings.reference_hz)
+    # the DCO's own frequency, since a far reading's word comes from a few words only
+    loop.visited.append(loop.drift / loop.period(coarse, fine))
     loop.reading_refs.append(len(words))
     return reading
 
