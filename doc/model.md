@@ -72,12 +72,35 @@ part of a phase error within half a period of a whole period. A wake error of 20
 (1.03 periods) leaves 0.03 periods to slew, and one of 100 ps (0.52 periods) leaves -0.48. The filter updates
 from the word after the base, and the first 32 updates use the acquisition gains.
 
-A cold start runs a binary search of the coarse code at mid fine (7 readings of 16 references, each the
-frequency word from the phase words over the last 14), one more reading so that the band whose centre is nearest
-the target is kept, and two readings at fine 16 and 48 for `K`. The integral is preset from those readings and
-the loop closes through a restart. The estimator then takes 96 references, and cold lock is the later of the
-estimate and the declaration of the lock that the detector then holds. The search and the estimator are not in
-the logic yet.
+A cold start replays the logic's start-up reference for reference, with every count taken from one table in
+model/loop.py (`LOGIC_COUNTS`, keyed by the module and parameter names of rtl/). tests/test_model_loop.py
+reads those parameters from rtl/ and fails when the table differs, so a count changed in the logic must be
+changed in the model too. The sequence, counted from the START write, is:
+
+| step | references | from |
+|---|---|---|
+| start-up to the first reading | 1 | startup |
+| each reading: divider held, then counting | 4, then up to 67 | calibrator HOLD_REFS, GRAY_START, WINDOW_REFS |
+| coarse search at mid fine | 7 readings | calibrator |
+| the last code and the next, read again, the nearer kept | 2 readings | calibrator |
+| gain readings at fine 16 and 48 | 2 readings | calibrator |
+| division and integral preset | 24 | calibrator DIVIDE_STEPS |
+| reading at the closing codes, which refills the period estimate | 1 reading | calibrator |
+| restart to the divider's release | 4 | startup RESTART_REFS |
+| acquisition gains, then the g_T estimate | 32 updates; estimate from 37 after the release, 64 + 32 words and 5 to resolve | loop_filter ACQUIRE_REFS, startup ACQUIRE_REFS, gt_estimator |
+
+A reading ends early when the divider's cycle count runs two cycles from the reference count and does not
+follow a near slope (under 0.6 period a reference), two references after the count has run out, as the logic
+samples and registers it. A reading's word is the slope over eight words after the release and base words,
+or over the words a far reading has. For example, at N = 20.625 on the tt fits the first three readings (coarse
+64, 32 and 48) end after 11, 29 and 22 references, and the logic's after 12, 27 and 24, and every other reading
+runs the whole 67.
+
+The locked pin is seen three references after the REF edge of the word that decides the lock, so the model
+counts cold lock and relock to that edge. Cold lock is the later of the pin and the end of the g_T estimate,
+because the specification's cold lock includes the estimate. The model does not replay the start-up's retry
+after 512 references without lock, nor the estimator's retries after a window with too little modulator
+activity beyond the first.
 
 Standby holds every code, the integral, the period estimate, g_T and the gains. Wake counts from the REF edge
 that ends standby: the divider is released on the next edge (the logic's `WAKE_REFS` = 1), the base word
@@ -100,16 +123,17 @@ against 164 ns (notes: Acquisition gains too weak for relock; Model brought to t
 
 | figure | what it is |
 |---|---|
-| relock_ns | worst relock over N = 20.625, 25.3 and 26, +-0.2% drift and 50 seeds, from the band the search chose and from any neighbour whose centre lies within 0.6 of a coarse step of the target; the wake error is +-200 ps and +-0.49 periods, the largest remainder the base can leave from an error within +-200 ps; time from the REF edge that ends standby to the edge of the word on which the detector declares the lock it then holds for 32 references |
-| cold_lock_us | worst over those words and 5 seeds, from DCO enable to the later of the g_T estimate and the held lock |
+| relock_ns | worst relock over N = 18 + 2^-10, 20.625, 25.3, 25.9 and 26, +-0.2% drift and 50 seeds, from the band the search chose and from any neighbour whose centre lies within 0.6 of a coarse step of the target; the wake error is +-200 ps and +-0.49 periods, the largest remainder the base can leave from an error within +-200 ps; time from the REF edge that ends standby to the edge on which the locked pin is seen, for the lock the detector then holds for 32 references |
+| cold_lock_us | worst over those words and 5 seeds, from the START write to the later of the locked pin and the g_T estimate |
 | cancellation_db | DCO phase noise in 112.5 to 125 MHz of the reference-sampled phase (f_ref/2 less f_ref/20 up to f_ref/2), cancellation off over on, at N = 20.625 after g_T trim, modulator dithered |
 | cancellation_headroom_db | the same band with cancellation off over a run that subtracts all of g_T P; the bench fails below 15 dB |
 | bandwidth_mhz | -3 dB point of the reference-to-output phase transfer, from the calibrated gain words and the DCO gain at the locked code |
 | jitter_*_ps | terms integrated from 100 kHz to 100 MHz at 5.15625 GHz: modulator residue, TDC and phase-word quantization, fine-code quantization, and the DCO's own noise when its data exist |
 | jitter_ps | root sum of the terms, printed only with the DCO term |
 
-The lock flag itself rises 2.5 references after the word that declares it (the detector works on the phase
-registered one falling edge after the word's capture), so the flag of a 164 ns relock comes at 174 ns.
+The bench also prints, on its standard error, the slowest cold start with its pin and estimate references,
+the worst relock with the time to its deciding word beside the time to the pin (the pin comes 12 ns later),
+and the worst relock at each word.
 
 The modulator is dithered for the cancellation figure because 5/8 from reset repeats every 16 references and
 puts nothing at f_ref/2. The band stops short of 7 f_ref/16, where that pattern has a tone. The dither is the
@@ -128,31 +152,63 @@ a transistor run.
 
 ## Results
 
-These are model figures with block parameters from transistors. The tt column is the run of
-`signoff sim signoff/akeclk.toml model --corner tt` that followed the change to the logic's timing, which fitted
-cells/dco.sp (model/dco_fit.py) and measured cells/tdc.sp at tt, schematic netlists as they stood at the run.
-The ss and ff columns came from the model with 0.5 references of latency and have not been run since.
+These are model figures with block parameters from transistors. Each column is a run of
+`signoff sim signoff/akeclk.toml model --corner C` on this tree, which fitted cells/dco.sp (model/dco_fit.py)
+and measured cells/tdc.sp at the corner, schematic netlists as they stood at the run. Each run took about
+3.5 minutes of wall time and 250 CPU-seconds at tt and 271 at ff (245 at ss), most of it in the two blocks' ngspice runs.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| tdc_step_ps | 5.88 | not rerun | not rerun | |
-| fine_gain_word (fine step) | 536 (3.7 MHz) | not rerun | not rerun | |
-| bandwidth_mhz | 7.75 | not rerun | not rerun | 6 to 10 |
-| relock_ns | 164 (140 at +-200 ps alone) | not rerun | not rerun | 300 (stretch 200) |
-| cold_lock_us | 1.10 | not rerun | not rerun | 10 |
-| cancellation_db | 18.7 | not rerun | not rerun | 12 |
-| cancellation_headroom_db | 25.9 | not rerun | not rerun | 15 (bench) |
-| jitter_residue_ps | 1.31 | not rerun | not rerun | |
-| jitter_residue_dithered_ps | 2.70 | not rerun | not rerun | |
-| jitter_tdc_ps | 0.57 | not rerun | not rerun | |
-| jitter_fine_ps | 1.91 | not rerun | not rerun | |
+| tdc_step_ps | 5.88 | 8.64 | 4.18 | |
+| fine_gain_word | 539 | 462 | 604 | |
+| bandwidth_mhz | 7.80 | 7.98 | 7.80 | 6 to 10 |
+| relock_ns (to the locked pin) | 284 | 208 | 416 | 300 (stretch 200) |
+| relock at the deciding word (ns) | 272 | 196 | 404 | |
+| worst relock word | 25.9 | 25.9 | 18 + 2^-10 | |
+| cold_lock_us | 3.58 | 3.32 | 3.71 | 10 |
+| cancellation_db | 18.2 | 19.0 | 18.1 | 12 |
+| cancellation_headroom_db | 25.7 | 22.9 | 26.8 | 15 (bench) |
+| jitter_residue_ps | 1.32 | 1.35 | 1.32 | |
+| jitter_residue_dithered_ps | 2.71 | 2.76 | 2.71 | |
+| jitter_tdc_ps | 0.57 | 0.80 | 0.45 | |
+| jitter_fine_ps | 1.91 | 2.25 | 1.70 | |
 | jitter_ps | not given | not given | not given | 5 at ss (stretch 4) |
 
-The worst relock at tt is a remainder of -0.49 periods (-77 ps) at N = 25.3 with the drift of -0.2%. Cold lock
-takes 274 references, because the loop already holds lock when the g_T estimate lands. The fine step is 3.7 MHz
-against the 2.5 MHz that the architecture budgets, and the extra reference of latency lets each fine-code error
-run longer, so the fine-code term has grown from 1.62 ps to 1.91 ps and is the largest one. jitter_ps is not
-given until the DCO's impulse sensitivity and .noise runs exist.
+The worst relock at each word, to the locked pin, in ns:
+
+| N | tt | ss | ff |
+|---|---|---|---|
+| 18 + 2^-10 | 132 | 128 | 416 |
+| 20.625 | 172 | 148 | 204 |
+| 25.3 | 216 | 148 | 292 |
+| 25.9 | 284 | 208 | 292 |
+| 26 | 136 | 124 | 176 |
+
+The relock row misses at ff, and at tt it keeps only 5% of margin. At N = 18 + 2^-10 the modulator hardly
+moves, so nothing dithers the fine code, which settles into a slow limit cycle between two codes while the
+cancelled error wanders outside the +-2 step window, finer at ff (note: Relock at ff misses near an integer
+word). At N = 25.9 the slowest case is a remainder of 0.49 periods against the drift. Neither is mended yet,
+and both are listed in signoff/pending. The ss column came from a run before the search's highest frequency
+was taken from the DCO's own period, so its search_max_ghz (6.64) is from the readings, and its other figures
+are unchanged by that edit.
+
+The slowest cold start reaches the locked pin at reference 786 at tt, 721 at ss and 820 at ff, as the logic's
+starts do, and the g_T estimate ends 108 references after the pin, which sets cold_lock_us. In the logic bench of this tree (`signoff sim signoff/akeclk.toml logic`,
+81 s of wall time, 136 CPU-seconds) each cold start lies within 2.7% of the model's for the same word and
+blocks:
+
+| case | logic lock reference | model |
+|---|---|---|
+| cold_20.625 | 779 | 770 |
+| cold_18.3 | 770 | 781 |
+| cold_25.7 | 752 | 766 |
+| near_integer | 748 | 751 |
+| r3_ff_18.3 (ff fits) | 808 | 830 |
+
+The same bench's wake case relocked in 140 ns, where the model's own locked loop at the same word and drift
+relocks in 76 to 120 ns over its wake errors and ten seeds. The logic counts from the register write that ends
+standby, about one reference before the REF edge the model counts from, and the rest of the gap is not yet
+explained, so the model's relock may be optimistic by some 20 ns.
 
 ![Phase noise by source](img/phase_noise.png)
 

@@ -1,0 +1,20 @@
+# Relock at ff misses near an integer word
+
+Seen: with relock words added at both ends of the range, the model bench at ff (`signoff sim
+signoff/akeclk.toml model --corner ff`, DCO and TDC on transistors) relocked in 416 ns at N = 18 + 2^-10, past
+the 300 ns row. At the same word tt took 132 ns and ss 128 ns. The model on the frozen ff fits of the logic
+bench (tests/cases/logic_fits_ff.toml) gives 364 ns at that word, and the model before the start was replayed
+gives the same, so the miss is not new; the bench just never woke at that word before.
+
+Cause: at N = 18 + 2^-10 the modulator hardly moves, so nothing dithers the fine code. After acquisition the
+fine code sits in a slow limit cycle between two codes either side of the integral (31 and 33 around 32.0),
+and the cancelled phase error wanders by about +-0.07 period against a lock window of +-0.038 period (two
+4.2 ps TDC steps). Eight words in a row inside the window come only by chance. Longer or stronger acquisition
+does not help, because the wander is set by the tracking loop and the fine step. On the ff fits, 16 to 64
+acquisition references, acquisition Kp of 1.5 to 2.5 times the tracking Kp and its Ki at a quarter to a sixteenth of it gave 156 to 496 ns at that word
+over ten seeds, with no setting good at every word and corner.
+
+Fix, not yet made: the model's first-order fine-code dither (`Settings.fine_dither`) breaks the limit cycle,
+and on the ff fits it brings the word to 168 ns over 30 seeds (N = 25.3 192 ns, N = 25.9 288 ns). The logic
+has no such dither yet, so the relock row at ff stays open in signoff/pending until the dither is built in
+rtl/loop_filter.sv and the model alike and the jitter terms are remeasured with it on.
