@@ -326,6 +326,10 @@ def test_cold_start_runs_the_logic_sequence(blocks, settings):
     # seven search bits, the last code and the next, two gain readings and the reading at the closing codes
     assert len(reads) == 12
     assert max(reads) == L.READING_FULL_REFS
+    # code 64 lies near 5.15625 GHz on these blocks and reads whole; the next trials are far and end once the
+    # divider's count runs out
+    assert reads[0] == L.READING_FULL_REFS
+    assert all(r < L.READING_FULL_REFS // 2 for r in reads[1:4])
     assert reads[-1] == L.READING_FULL_REFS
     before_close = (L.START_REFS + sum(L.READING_SETUP_REFS + r for r in reads) + L.DIVIDE_REFS
                     + L.CLOSE_REFS)

@@ -51,8 +51,8 @@ corner.
 | ten references on transistors: divider cycles counted right | 9 of 9 | 9 of 9 | 9 of 9 | all | loop bench transistor run in the same .ci/run (the cycle the release starts is not counted) |
 | ten references on transistors: code move after a 60 ps REF step | +5 LSB (right sign) | +5 LSB (right sign) | +8 LSB (right sign) | positive | same |
 | phase sweep at 6.5 GHz: largest decoded jump less the REF step (TDC steps) | 0.893 | 0.884; 0.886 with mismatch seed 1 | 35.1 (no word placed) | at most 1 (design review R1) | `make phase-sweep`, TDC, sampler and divider transistors, the logic's decode in Icarus (the Phase sweep document) |
-| relock after standby (ns) | 160 | 168 | 276 | at most 300 | model bench in the .ci/run of commit 34d50b3, model |
-| cold lock (us) | 1.10 | 1.10 | 1.10 | at most 10 | same model bench run |
+| relock after standby, to the locked pin (ns) | 284 (N = 25.9) | 208 (N = 25.9) | 416 (N = 18 + 2^-10, missed) | at most 300 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on the tree of the model's replayed start, model with DCO and TDC from transistors; five words from 18 + 2^-10 to 26 |
+| cold lock, START write to the later of the locked pin and the g_T estimate (us) | 3.58 | 3.32 | 3.71 | at most 10 | same model bench runs; the model replays the logic's start from its counts, and the logic bench's cold starts lie within 2.7% of it |
 | modulator noise at f_ref/2, cancellation on against off (dB) | 18.4 | 18.2 | 18.6 | at least 12 | same model bench run, on the logic's own modulator (the model replays its LFSR) |
 | closed-loop bandwidth (MHz) | 7.75 | 7.96 | 7.74 | 6 to 10 | same model bench run |
 | jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 1.31 / 0.57 / 1.91 | 1.35 / 0.80 / 2.25 | 1.32 / 0.45 / 1.71 | total at most 5 at ss | model bench, model; no DCO noise term yet |
@@ -85,7 +85,10 @@ the loop, flow and logic figures from the .ci/run of commit 47a148f in a fresh c
 19,776 CPU-seconds on 8 cores, before the step runs were added).
 The model rows are from the .ci/run of commit 34d50b3 on the faster machine (2,847 s of wall time and 18,936
 CPU-seconds on 8 cores), whose loop and flow figures equal those of commit c2a91f3. The jitter row has no
-total yet because the DCO's own noise has not been simulated; the relock stretch (200 ns) is missed at ff.
+total yet because the DCO's own noise has not been simulated. The relock and cold lock rows are from later
+model bench runs of their own (about 250 CPU-seconds a corner), whose other figures agree with the .ci/run's to
+within 0.8 dB and 0.06 MHz. Relock misses 300 ns at ff near an integer word and keeps 5% of margin at tt, and
+the stretch (200 ns) is missed at tt and ss too (note: Relock at ff misses near an integer word).
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed with their
 reasons in signoff/pending, which CI prints.
