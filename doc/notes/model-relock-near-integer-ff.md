@@ -15,6 +15,7 @@ acquisition references, acquisition Kp of 1.5 to 2.5 times the tracking Kp and i
 over ten seeds, with no setting good at every word and corner.
 
 Fix, not yet made: the model's first-order fine-code dither (`Settings.fine_dither`) breaks the limit cycle,
-and on the ff fits it brings the word to 168 ns over 30 seeds (N = 25.3 192 ns, N = 25.9 288 ns). The logic
+and on the ff fits it brings the word from 364 ns to 176 ns over the bench's 50 seeds (N = 25.3 from 292 to
+192 ns), but N = 25.9 stays at 288 ns, where the worst case is a remainder of 0.49 period against the drift. The logic
 has no such dither yet, so the relock row at ff stays open in signoff/pending until the dither is built in
 rtl/loop_filter.sv and the model alike and the jitter terms are remeasured with it on.
