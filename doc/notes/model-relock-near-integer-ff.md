@@ -19,3 +19,9 @@ and on the ff fits it brings the word from 364 ns to 176 ns over the bench's 50 
 192 ns), but N = 25.9 stays at 288 ns, where the worst case is a remainder of 0.49 period against the drift. The logic
 has no such dither yet, so the relock row at ff stays open in signoff/pending until the dither is built in
 rtl/loop_filter.sv and the model alike and the jitter terms are remeasured with it on.
+
+The bench's relock runs with the modulator undithered, while the product resets with the 20-bit dither on and
+the logic bench's wake case runs dithered. With the dither on, the model on the ff fits relocks in 416 ns at
+N = 20.625 (200 ns undithered), 240 ns at 25.3 and 252 ns at 25.9, and on the tt fits in 196, 196 and 232 ns
+(50 seeds each). The model refuses the 20-bit dither at N = 18 + 2^-10 and 26, where rtl/mash.sv turns it off,
+so those words were not run dithered. The relock row is therefore not yet measured in the reset configuration.
