@@ -20,6 +20,7 @@ module akeclk_core #(
     input  logic        standby,
     input  logic        measure = 1'b0,
     input  logic        keep_period = 1'b0,
+    input  logic        free_period = 1'b0,
     input  logic [4:0]  n_int,
     input  logic [23:0] frac,
     input  logic        dither_en,
@@ -60,7 +61,11 @@ module akeclk_core #(
     output logic        word_miss,
     output logic        word_slip,
     output logic signed [17:0] error_full,
-    output logic signed [14:0] word_step
+    output logic signed [14:0] word_step,
+    output logic [6:0]  rise_tap,
+    output logic [6:0]  fall_tap,
+    output logic        word_ok,
+    output logic [10:0] period
 );
 
     // Sampled divider words; the TDC word is captured inside tdc_decode after its edge search
@@ -92,13 +97,13 @@ module akeclk_core #(
         .y, .p, .p_prev, .p_prev2
     );
 
-    // TDC word and period
-    logic [6:0]  rise_tap, fall_tap, frac64;
-    logic        word_ok;
-    logic [10:0] period;
+    // TDC word and period. With free_period the estimate follows the free-running DCO while idle instead of
+    // taking the preset, so a start finds it measured.
+    logic [6:0]  frac64;
     logic [13:0] recip;
     tdc_decode tdc (
-        .ref_clk, .rst_n, .q(tdc_q), .average, .load_period(idle && !keep_period), .period_preset,
+        .ref_clk, .rst_n, .q(tdc_q), .average(average || (idle && free_period)),
+        .load_period(idle && !keep_period && !free_period), .period_preset,
         .rise_tap, .fall_tap, .word_ok, .frac64, .period, .recip, .pair_seen(), .no_pair
     );
 

@@ -60,7 +60,7 @@ module akeclk_cosim #(
         .fine_gain(12'(FINE_GAIN)), .gt_code(5'(GT_CODE)), .cancel_en(1'(CANCEL_EN)),
         .coarse, .fine, .p, .div_rst_n, .dco_en, .tdc_en, .locked, .loop_closed, .lock_lost, .fine_rail,
         .no_pair, .word_error(), .count_slip(), .count_miss(), .fine_code(), .theta(), .word_valid(),
-        .word_miss(), .word_slip(), .error_full(), .word_step()
+        .word_miss(), .word_slip(), .error_full(), .word_step(), .rise_tap(), .fall_tap(), .word_ok(), .period()
     );
 
 endmodule

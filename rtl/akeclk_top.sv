@@ -5,6 +5,8 @@
 // code, integral preset and fine-gain word, and later the estimated g_T, take the place of the registers'.
 // The modulator's dither is 20 bits wide here, against 14 in the core's own default, because the narrower one
 // leaves too little modulator noise near f_ref/2 above the floor to show the cancellation.
+// With DECODE.period_preset at zero (its reset value) the core's period estimate follows the DCO from reset
+// and the sampler offset comes from the calibration's readings, so FREQUENCY and START make a whole start.
 module akeclk_top #(
     parameter int WAKE_REFS = 1,
     parameter int DITHER_BITS = 20
@@ -43,6 +45,7 @@ module akeclk_top #(
     logic [10:0] period_preset;
     logic [5:0]  restart_lag;
     logic signed [5:0] sample_offset;
+    logic        measure_decode;
     logic [2:0]  kp_track_mantissa, ki_track_mantissa, kp_acquire_mantissa, ki_acquire_mantissa;
     logic [3:0]  kp_track_shift, ki_track_shift, kp_acquire_shift, ki_acquire_shift;
     logic [11:0] fine_gain;
@@ -53,7 +56,7 @@ module akeclk_top #(
     logic        calibrating, cal_start, est_start, abort, core_start, keep_period;
     logic        load_config, load_results, apply_gt;
     logic        set_cal_failed, set_lock_lost, set_gt_inactive, set_fine_rail, clear_failure;
-    logic [1:0]  fail_cause;
+    logic [2:0]  fail_cause;
 
     // Core
     logic        loop_closed, core_lock_lost, fine_rail, no_pair, word_error, count_slip, count_miss;
@@ -62,10 +65,16 @@ module akeclk_top #(
     logic signed [13:0] theta;
     logic signed [17:0] error_full;
     logic signed [14:0] word_step;
+    logic [6:0]  rise_tap, fall_tap;
+    logic        word_ok;
+    logic [10:0] period;
 
     // Calibration and estimator
     logic        measure, cal_busy, cal_done, cal_failure;
-    logic [1:0]  cal_cause;
+    logic [2:0]  cal_cause;
+    logic        finding, find_clear;
+    logic [6:0]  offset_checked, offset_wrong;
+    logic signed [5:0] found_offset, core_sample_offset;
     logic [6:0]  trial_coarse, trial_fine, result_coarse;
     logic [12:0] result_integral;
     logic [11:0] result_fine_gain;
@@ -87,7 +96,7 @@ module akeclk_top #(
         .result_fine_gain(active_fine_gain), .result_gt_code(active_gt_code),
         .rdata(reg_rdata), .start, .stop, .standby, .dither_en, .cancel_en, .calibrate, .estimate_gt,
         .n_int, .frac, .coarse_preset, .integral_preset, .period_preset, .restart_lag, .sample_offset,
-        .kp_track_mantissa, .kp_track_shift, .ki_track_mantissa, .ki_track_shift,
+        .measure_decode, .kp_track_mantissa, .kp_track_shift, .ki_track_mantissa, .ki_track_shift,
         .kp_acquire_mantissa, .kp_acquire_shift, .ki_acquire_mantissa, .ki_acquire_shift,
         .fine_gain, .gt_code, .cal_failed, .lock_lost, .refused
     );
@@ -139,10 +148,18 @@ module akeclk_top #(
     end
 
     calibrator search (
-        .ref_clk, .rst_n, .start(cal_start), .abort, .word_valid, .word_slip, .error_full, .gray, .measure,
+        .ref_clk, .rst_n, .start(cal_start), .abort, .word_valid, .word_slip, .error_full, .gray,
+        .offset_checked, .offset_wrong, .measure,
         .coarse(trial_coarse), .fine(trial_fine), .busy(cal_busy), .done(cal_done), .failed(cal_failure),
-        .fail_cause(cal_cause), .result_coarse, .result_integral, .result_fine_gain
+        .fail_cause(cal_cause), .finding, .find_clear, .result_coarse, .result_integral, .result_fine_gain
     );
+
+    // Sampler offset from the calibration's own words, unless DECODE gives it
+    offset_finder finder (
+        .ref_clk, .rst_n, .track(measure), .clear(find_clear), .divider_running(div_rst_n), .word_ok, .rise_tap,
+        .fall_tap, .div_r, .div_f, .period, .offset(found_offset), .checked(offset_checked), .wrong(offset_wrong)
+    );
+    assign core_sample_offset = measure_decode ? found_offset : sample_offset;
 
     gt_estimator estimator (
         .ref_clk, .rst_n, .start(est_start), .abort(abort || cal_start), .word_valid, .theta, .word_step, .frac, .busy(est_busy),
@@ -153,13 +170,13 @@ module akeclk_top #(
     akeclk_core #(.WAKE_REFS(WAKE_REFS), .DITHER_BITS(DITHER_BITS)) core (
         .ref_clk, .rst_n, .tdc_q, .div_r, .div_f, .start(core_start), .standby, .measure, .keep_period,
         .n_int, .frac, .dither_en, .coarse_preset(core_coarse_preset), .integral_preset(core_integral_preset),
-        .period_preset, .restart_lag, .sample_offset,
+        .free_period(measure_decode), .period_preset, .restart_lag, .sample_offset(core_sample_offset),
         .kp_track_mantissa, .kp_track_shift, .ki_track_mantissa, .ki_track_shift,
         .kp_acquire_mantissa, .kp_acquire_shift, .ki_acquire_mantissa, .ki_acquire_shift,
         .fine_gain(active_fine_gain), .gt_code(core_gt_code), .cancel_en,
         .coarse, .fine, .p, .div_rst_n, .dco_en, .tdc_en, .locked, .loop_closed, .lock_lost(core_lock_lost),
         .fine_rail, .no_pair, .word_error, .count_slip, .count_miss, .fine_code, .theta, .word_valid,
-        .word_miss, .word_slip, .error_full, .word_step
+        .word_miss, .word_slip, .error_full, .word_step, .rise_tap, .fall_tap, .word_ok, .period
     );
 
 endmodule

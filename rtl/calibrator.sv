@@ -5,6 +5,8 @@
 // slope counts only when it is under 0.6 period a reference and the count agrees with it, and a count that
 // disagrees gives the sign alone. The coarse code is searched bit by bit at mid fine, the nearer of the
 // last code and the next is kept, and readings at fine 16 and 48 give the fine-gain word round(8 / gain).
+// Between the search and those readings the DCO runs free at the searched band for FIND_REFS references, so
+// that the sampler offset and the period estimate are measured near the target before words must be placed.
 // A last reading at the calibrated codes leaves the period estimate measured there for the loop to close on.
 module calibrator #(
     parameter int HOLD_REFS = 2,
@@ -18,7 +20,11 @@ module calibrator #(
     // Cycles a near slope can move the count over the window, in its own direction: 2.1 at 0.6 period a
     // reference and N = 18, plus one for where the count starts. A slope aliased by two periods a reference
     // moves it by at least 3.6 cycles at N = 27, or against the slope's sign.
-    parameter int COUNT_NEAR = 3
+    parameter int COUNT_NEAR = 3,
+    // Free run at the searched band for the sampler offset, and the wrong level predictions it may leave in
+    // the finder's last check window (a quarter: a sampler that tells nothing gets half wrong)
+    parameter int FIND_REFS = 160,
+    parameter int WRONG_LIMIT = 16
 ) (
     input  logic               ref_clk,
     input  logic               rst_n,
@@ -28,20 +34,25 @@ module calibrator #(
     input  logic               word_slip,
     input  logic signed [17:0] error_full,
     input  logic [2:0]         gray,
+    input  logic [6:0]         offset_checked,
+    input  logic [6:0]         offset_wrong,
     output logic               measure,
     output logic [6:0]         coarse,
     output logic [6:0]         fine,
     output logic               busy,
     output logic               done,
     output logic               failed,
-    output logic [1:0]         fail_cause,
+    output logic [2:0]         fail_cause,
+    output logic               finding,
+    output logic               find_clear,
     output logic [6:0]         result_coarse,
     output logic [12:0]        result_integral,
     output logic [11:0]        result_fine_gain
 );
 
-    localparam logic [1:0] OUTSIDE_RANGE = 2'd1;
-    localparam logic [1:0] NO_TUNING     = 2'd2;
+    localparam logic [2:0] OUTSIDE_RANGE = 3'd1;
+    localparam logic [2:0] NO_TUNING     = 3'd2;
+    localparam logic [2:0] NO_DECODE     = 3'd4;
 
     // Reading
 
@@ -61,7 +72,7 @@ module calibrator #(
     logic signed [7:0]  slip;
     logic signed [17:0] e_first, e_trend, e_last;
     logic               v_trend, v_last;
-    logic               read_go, read_done, read_near, read_fast;
+    logic               read_go, read_free, free, read_done, read_near, read_fast, read_broken;
     logic signed [18:0] read_delta;
 
     // Johnson count of divider cycles to its index
@@ -116,7 +127,9 @@ module calibrator #(
             read_done  <= 1'b0;
             read_near  <= 1'b0;
             read_fast  <= 1'b0;
+            read_broken <= 1'b0;
             read_delta <= '0;
+            free       <= 1'b0;
         end else begin
             read_done <= 1'b0;
             if (abort) begin
@@ -125,6 +138,7 @@ module calibrator #(
                 R_IDLE: if (read_go) begin
                     r_state <= R_HOLD;
                     r_count <= '0;
+                    free    <= read_free;
                 end
                 R_HOLD: begin
                     if (r_count == 8'(HOLD_REFS - 1)) begin
@@ -177,16 +191,24 @@ module calibrator #(
                         default: ;
                     endcase
 
-                    // Verdict
-                    if (slipped) begin
+                    // Verdict; a free run has none
+                    if (free) begin
+                        if (r_count == 8'(FIND_REFS - 1)) begin
+                            r_state   <= R_IDLE;
+                            read_done <= 1'b1;
+                        end
+                    end else if (slipped) begin
                         r_state   <= R_IDLE;
                         read_done <= 1'b1;
                         read_near <= 1'b0;
                         read_fast <= slip_next > 0;
+                        read_broken <= 1'b0;
                     end else if (window_end) begin
                         r_state   <= R_IDLE;
                         read_done <= 1'b1;
                         read_delta <= slope_last;
+                        // the count stayed with the target, so the phase words should have been placed
+                        read_broken <= !v_last;
                         if (slope_near) begin
                             read_near <= 1'b1;
                             read_fast <= slope_last < 0;
@@ -202,6 +224,7 @@ module calibrator #(
     end
 
     assign measure = r_state == R_RUN;
+    assign finding = free && r_state == R_RUN;
 
     // Sequence
 
@@ -215,11 +238,12 @@ module calibrator #(
     localparam logic [3:0] S_PRESET    = 4'd7;
     localparam logic [3:0] S_LAUNCH    = 4'd8;
     localparam logic [3:0] S_PERIOD    = 4'd9;
+    localparam logic [3:0] S_FIND      = 4'd10;
 
     logic [3:0]         s_state, s_next;
     logic [2:0]         bit_index;
     logic [6:0]         code, chosen;
-    logic               near_a, fast_a;
+    logic               near_a, fast_a, broken_a;
     logic signed [18:0] delta_a, delta_mid, delta_fast;
     logic [18:0]        divisor, remainder;
     logic [22:0]        dividend;
@@ -250,6 +274,7 @@ module calibrator #(
             code             <= '0;
             chosen           <= 7'd64;
             near_a           <= 1'b0;
+            broken_a         <= 1'b0;
             fast_a           <= 1'b0;
             delta_a          <= '0;
             delta_mid        <= '0;
@@ -262,6 +287,8 @@ module calibrator #(
             coarse           <= 7'd64;
             fine             <= 7'd32;
             read_go          <= 1'b0;
+            read_free        <= 1'b0;
+            find_clear       <= 1'b0;
             done             <= 1'b0;
             failed           <= 1'b0;
             fail_cause       <= '0;
@@ -269,8 +296,10 @@ module calibrator #(
             result_integral  <= 13'd2048;
             result_fine_gain <= 12'd512;
         end else begin
-            read_go <= 1'b0;
-            done    <= 1'b0;
+            read_go    <= 1'b0;
+            read_free  <= 1'b0;
+            find_clear <= 1'b0;
+            done       <= 1'b0;
             if (abort) begin
                 s_state <= S_IDLE;
             end else case (s_state)
@@ -294,8 +323,10 @@ module calibrator #(
                     kept = read_fast ? trial : code;
                     code <= kept;
                     if (bit_index == 3'd6) begin
-                        coarse  <= kept;
-                        s_next  <= S_FINAL_A;
+                        coarse     <= kept;
+                        s_next     <= S_FIND;
+                        read_free  <= 1'b1;
+                        find_clear <= 1'b1;
                     end else begin
                         coarse    <= kept | (7'd32 >> bit_index);
                         bit_index <= bit_index + 3'd1;
@@ -305,7 +336,20 @@ module calibrator #(
                     s_state <= S_LAUNCH;
                 end
 
+                // The sampler offset and the period estimate settle at the searched band before the readings
+                // that need its phase words placed
+                S_FIND: if (read_done) begin
+                    if (offset_checked == '0 || offset_wrong > 7'(WRONG_LIMIT)) begin
+                        fail(NO_DECODE, code, 13'd2048);
+                    end else begin
+                        read_go <= 1'b1;
+                        s_state <= S_LAUNCH;
+                        s_next  <= S_FINAL_A;
+                    end
+                end
+
                 S_FINAL_A: if (read_done) begin
+                    broken_a <= read_broken;
                     near_a  <= read_near;
                     fast_a  <= read_fast;
                     delta_a <= read_delta;
@@ -342,7 +386,7 @@ module calibrator #(
                         s_state <= S_LAUNCH;
                         s_next  <= S_GAIN_FAST;
                     end else begin
-                        fail(OUTSIDE_RANGE, code, rail(fast_a));
+                        fail((broken_a || read_broken) ? NO_DECODE : OUTSIDE_RANGE, code, rail(fast_a));
                     end
                 end
 
@@ -354,7 +398,7 @@ module calibrator #(
                         s_state <= S_LAUNCH;
                         s_next  <= S_GAIN_SLOW;
                     end else begin
-                        fail(NO_TUNING, chosen, 13'd2048);
+                        fail(read_broken ? NO_DECODE : NO_TUNING, chosen, 13'd2048);
                     end
                 end
 
@@ -362,7 +406,9 @@ module calibrator #(
                 S_GAIN_SLOW: if (read_done) begin
                     logic signed [19:0] difference;
                     difference = 20'(read_delta) - 20'(delta_fast);
-                    if (!read_near || difference < 20'sd512) begin
+                    if (!read_near && read_broken) begin
+                        fail(NO_DECODE, chosen, 13'd2048);
+                    end else if (!read_near || difference < 20'sd512) begin
                         fail(NO_TUNING, chosen, 13'd2048);
                     end else begin
                         divisor   <= 19'(difference);
@@ -425,7 +471,7 @@ module calibrator #(
     endfunction
 
     // Ends the search flagged, leaving the DCO at the best codes found
-    task automatic fail(input logic [1:0] cause, input logic [6:0] best_coarse, input logic [12:0] best_integral);
+    task automatic fail(input logic [2:0] cause, input logic [6:0] best_coarse, input logic [12:0] best_integral);
         failed          <= 1'b1;
         fail_cause      <= cause;
         done            <= 1'b1;

@@ -2,7 +2,8 @@
 // Writes are taken on the REF falling edge, the edge the datapath runs on, so that every configuration field
 // reaches the loop from a flop a whole reference away. A write that carries an illegal value, or that comes
 // while a start-up runs, is refused whole: the running field keeps its value, and STATUS records the refusal,
-// its cause and its address until software clears it.
+// its cause and its address until software clears it. A period preset of zero, the reset value, leaves the
+// period and the sampler offset to be measured at the start.
 module config_regs (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -13,7 +14,7 @@ module config_regs (
 
     // sticky events and live state for STATUS
     input  logic        set_cal_failed,
-    input  logic [1:0]  fail_cause,
+    input  logic [2:0]  fail_cause,
     input  logic        set_lock_lost,
     input  logic        set_gt_inactive,
     input  logic        set_fine_rail,
@@ -47,6 +48,7 @@ module config_regs (
     output logic [10:0] period_preset,
     output logic [5:0]  restart_lag,
     output logic signed [5:0] sample_offset,
+    output logic        measure_decode,
     output logic [2:0]  kp_track_mantissa,
     output logic [3:0]  kp_track_shift,
     output logic [2:0]  ki_track_mantissa,
@@ -115,7 +117,7 @@ module config_regs (
                 else if (new_integral > 13'd4096) cause = VALUE_RANGE;
             DECODE:
                 if (busy)                       cause = BUSY;
-                else if (new_period < 11'd128)  cause = VALUE_RANGE;
+                else if (new_period != '0 && new_period < 11'd128) cause = VALUE_RANGE;
             GAINS_TRACK, GAINS_ACQUIRE:
                 if (busy)                                          cause = BUSY;
                 else if (new_kp_shift == 4'd15 || new_ki_shift == 4'd15) cause = ZERO_GAIN;
@@ -142,8 +144,8 @@ module config_regs (
             frac                <= 24'hA0_0000;
             coarse_preset       <= 7'd64;
             integral_preset     <= 13'd2048;
-            period_preset       <= 11'd512;
-            restart_lag         <= 6'd16;
+            period_preset       <= 11'd0;
+            restart_lag         <= 6'd38;
             sample_offset       <= 6'sd0;
             kp_track_mantissa   <= 3'd7;
             kp_track_shift      <= 4'd4;
@@ -198,6 +200,8 @@ module config_regs (
         end
     end
 
+    assign measure_decode = period_preset == '0;
+
     // Commands last one reference
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -211,7 +215,7 @@ module config_regs (
 
     // Sticky status; a one written to a flag clears it, and a new event in the same reference wins
     logic       gt_inactive, fine_rail;
-    logic [1:0] failure;
+    logic [2:0] failure;
     logic [2:0] refused_cause;
     logic [3:0] refused_addr;
     logic       clearing;
@@ -259,7 +263,7 @@ module config_regs (
 
     // Read port
     logic [31:0] status_word;
-    assign status_word = {4'd0, state, 2'd0, count_miss, count_slip, word_error, no_pair, failure,
+    assign status_word = {4'd0, state, 1'b0, no_pair, count_miss, count_slip, word_error, failure,
                           refused_addr, refused_cause, refused, fine_rail, gt_inactive, lock_lost, cal_failed,
                           dco_stopped, loop_closed, busy, locked};
 

@@ -20,7 +20,7 @@ module startup #(
     input  logic       estimate_gt,
     input  logic       cal_done,
     input  logic       cal_failed,
-    input  logic [1:0] cal_cause,
+    input  logic [2:0] cal_cause,
     input  logic       est_done,
     input  logic       est_found,
     input  logic       est_inactive,
@@ -38,7 +38,7 @@ module startup #(
     output logic       load_results,
     output logic       apply_gt,
     output logic       set_cal_failed,
-    output logic [1:0] fail_cause,
+    output logic [2:0] fail_cause,
     output logic       set_lock_lost,
     output logic       set_gt_inactive,
     output logic       set_fine_rail,
@@ -57,7 +57,7 @@ module startup #(
     localparam logic [3:0] WAKING    = 4'd9;
     localparam logic [3:0] FAILED    = 4'd10;
 
-    localparam logic [1:0] NO_LOCK = 2'd3;
+    localparam logic [2:0] NO_LOCK = 3'd3;
 
     logic [9:0] wait_count;
     logic       retried, use_calibration, est_done_before;
