@@ -25,8 +25,9 @@ FINE_GAIN_TOLERANCE = 0.10
 GT_TOLERANCE = 3
 PERIOD_TOLERANCE = 0.01
 
-CASES = ("cold_20.625", "cold_18.3", "cold_25.7", "near_integer", "standby_wake", "reset_in_search",
-         "random_phase", "r3_ff_18.3", "out_of_range", "reset_outputs")
+CASES = ("cold_20.625", "cold_18.3", "cold_25.7", "near_integer", "start_tt_18.05", "start_tt_25.95",
+         "start_ff_18.05", "start_ff_25.95", "standby_wake", "reset_in_search", "random_phase", "r3_ff_18.3",
+         "out_of_range", "reset_outputs")
 
 
 class CaseFailure(Exception):
@@ -59,7 +60,8 @@ def judge_cold(figures):
     gain, model_gain, gt, model_gt = need(figures, "fine_gain", "model_fine_gain", "gt_code", "model_gt_code")
     check(abs(gain / model_gain - 1) <= FINE_GAIN_TOLERANCE, f"fine-gain word {gain} against the model's {model_gain}")
     check(abs(gt - model_gt) <= GT_TOLERANCE, f"g_T code {gt} against the model's {model_gt}")
-    return f"lock {lock_refs * REF_NS / 1000:.2f} us, coarse {coarse}, fine gain {gain}, g_T {gt}"
+    found = f", sampler offset {figures['found_offset']} taps" if "found_offset" in figures else ""
+    return f"lock {lock_refs * REF_NS / 1000:.2f} us, coarse {coarse}, fine gain {gain}, g_T {gt}{found}"
 
 
 def judge_standby(figures):
@@ -119,6 +121,8 @@ def judge_out_of_range(figures):
 
 RULES = {
     "cold_20.625": judge_cold, "cold_18.3": judge_cold, "cold_25.7": judge_cold, "near_integer": judge_cold,
+    "start_tt_18.05": judge_cold, "start_tt_25.95": judge_cold, "start_ff_18.05": judge_cold,
+    "start_ff_25.95": judge_cold,
     "standby_wake": judge_standby, "reset_in_search": judge_reset, "random_phase": judge_phase,
     "r3_ff_18.3": judge_like_pairs, "out_of_range": judge_out_of_range, "reset_outputs": judge_reset_outputs,
 }

@@ -40,8 +40,9 @@ OUTPUTS = ("reg_rdata", "coarse", "fine", "p", "div_rst_n", "dco_en", "tdc_en", 
 
 
 # with LOGIC_TRACE set, a line a reference for debugging
-TRACE_SIGNALS = ("control.state", "core.theta", "core.error_full", "search.coarse", "search.fine")
-SIGNED = ("core.theta", "core.error_full")
+TRACE_SIGNALS = ("control.state", "core.theta", "core.error_full", "search.coarse", "search.fine", "finder.offset",
+                 "core.period")
+SIGNED = ("core.theta", "core.error_full", "finder.offset")
 
 
 class CaseError(RuntimeError):
@@ -235,11 +236,10 @@ class Bench:
         await self.run(1)
 
     async def configure(self, n, coarse=64, integral=None, dither=True, calibrate=True):
-        """Frequency, decode and presets for the target word; gains and g_T stay at their reset values."""
+        """FREQUENCY for the target word, as the datasheet's start writes it; DECODE stays at its reset value,
+        so the logic measures the period and the sampler offset itself."""
         integer, fraction = frequency_word(n)
-        period, lag, offset = decode_words(n, self.step, self.offset)
         await self.write_register(FREQUENCY, integer << 24 | fraction)
-        await self.write_register(DECODE, period | lag << 16 | (offset & 63) << 24)
         if integral is not None:
             await self.write_register(CODES, coarse | integral << 8)
         control = CANCEL_EN | ESTIMATE_GT | (DITHER if dither else 0) | (CALIBRATE if calibrate else 0)
@@ -298,7 +298,13 @@ async def cold_start(bench, n, started=None):
     figures.update(cal_failed=pins["cal_failed"], lock_lost=pins["lock_lost"], refused=pins["refused"],
                    coarse=pins["coarse"], expected_coarse=model.coarse, gt_code=result >> 24 & 31,
                    model_gt_code=model.gt_code, fine_gain=result >> 8 & 4095, model_fine_gain=model.gains.fine_gain,
-                   state=status >> 24 & 15, failure_cause=status >> 16 & 3)
+                   state=status >> 24 & 15, failure_cause=status >> 16 & 7)
+    # the offset the logic found, beside the one the benches used to compute from the fits (printed, not judged)
+    try:
+        figures["found_offset"] = bench.dut.finder.offset.value.to_signed()
+    except AttributeError:
+        pass
+    figures["fits_offset"] = decode_words(bench.n, bench.step, bench.offset)[2]
     return figures
 
 
@@ -334,6 +340,28 @@ async def cold_high(bench):
 
 @case("near_integer", 25 + 2 ** -20, seed=4)
 async def near_integer(bench):
+    return await case_cold(bench, bench.n)
+
+
+# FREQUENCY and START alone near both ends of the range at the tt and ff fits
+
+@case("start_tt_18.05", 18.05, seed=11)
+async def start_tt_low(bench):
+    return await case_cold(bench, bench.n)
+
+
+@case("start_tt_25.95", 25.95, seed=12)
+async def start_tt_high(bench):
+    return await case_cold(bench, bench.n)
+
+
+@case("start_ff_18.05", 18.05, seed=13, fits="logic_fits_ff.toml")
+async def start_ff_low(bench):
+    return await case_cold(bench, bench.n)
+
+
+@case("start_ff_25.95", 25.95, seed=14, fits="logic_fits_ff.toml")
+async def start_ff_high(bench):
     return await case_cold(bench, bench.n)
 
 

@@ -10,7 +10,7 @@ module tb_config_regs;
     logic        busy = 1'b0;
     logic        set_cal_failed = 1'b0, set_lock_lost = 1'b0, set_gt_inactive = 1'b0, set_fine_rail = 1'b0;
     logic        clear_failure = 1'b0;
-    logic [1:0]  fail_cause = 2'd1;
+    logic [2:0]  fail_cause = 3'd1;
 
     logic [31:0] rdata;
     logic        start, stop, standby, dither_en, cancel_en, calibrate, estimate_gt;
@@ -21,6 +21,7 @@ module tb_config_regs;
     logic [10:0] period_preset;
     logic [5:0]  restart_lag;
     logic signed [5:0] sample_offset;
+    logic        measure_decode;
     logic [2:0]  kp_track_mantissa, ki_track_mantissa, kp_acquire_mantissa, ki_acquire_mantissa;
     logic [3:0]  kp_track_shift, ki_track_shift, kp_acquire_shift, ki_acquire_shift;
     logic [11:0] fine_gain;
@@ -35,7 +36,7 @@ module tb_config_regs;
         .result_integral(13'd2304), .result_fine_gain(12'd800), .result_gt_code(5'd15),
         .rdata, .start, .stop, .standby, .dither_en, .cancel_en, .calibrate, .estimate_gt,
         .n_int, .frac, .coarse_preset, .integral_preset, .period_preset, .restart_lag, .sample_offset,
-        .kp_track_mantissa, .kp_track_shift, .ki_track_mantissa, .ki_track_shift,
+        .measure_decode, .kp_track_mantissa, .kp_track_shift, .ki_track_mantissa, .ki_track_shift,
         .kp_acquire_mantissa, .kp_acquire_shift, .ki_acquire_mantissa, .ki_acquire_shift,
         .fine_gain, .gt_code, .cal_failed, .lock_lost, .refused
     );
@@ -97,7 +98,8 @@ module tb_config_regs;
         expect_reg("reset values: control", CONTROL, 32'h3C);
         expect_reg("reset values: 20.625", FREQUENCY, 32'h14A0_0000);
         expect_reg("reset values: codes", CODES, {11'd0, 13'd2048, 1'b0, 7'd64});
-        expect_reg("reset values: decode", DECODE, {2'd0, 6'd0, 2'd0, 6'd16, 5'd0, 11'd512});
+        expect_reg("reset values: decode measured, lag 38", DECODE, {2'd0, 6'd0, 2'd0, 6'd38, 5'd0, 11'd0});
+        check("reset decode means measure", measure_decode);
         expect_reg("reset values: tracking gains 7/4 and 7/9", GAINS_TRACK, 32'h9747);
         expect_reg("reset values: acquisition gains 7/3 and 7/6", GAINS_ACQUIRE, 32'h6737);
         expect_reg("reset values: fine gain 512, g_T 16", CANCEL, 32'h0010_0200);
@@ -113,7 +115,8 @@ module tb_config_regs;
         write_reg(CODES, {11'd0, 13'd4096, 1'b0, 7'd127});
         check("codes at their limits accepted", coarse_preset == 7'd127 && integral_preset == 13'd4096);
         write_reg(DECODE, {2'd0, 6'h38, 2'd0, 6'd20, 5'd0, 11'd128});
-        check("decode accepted", period_preset == 11'd128 && restart_lag == 6'd20 && sample_offset == -6'sd8);
+        check("decode accepted", period_preset == 11'd128 && restart_lag == 6'd20 && sample_offset == -6'sd8
+                                 && !measure_decode);
         write_reg(GAINS_TRACK, 32'h8615);
         check("tracking gains accepted", kp_track_mantissa == 3'd5 && kp_track_shift == 4'd1
                                           && ki_track_mantissa == 3'd6 && ki_track_shift == 4'd8);
@@ -135,6 +138,8 @@ module tb_config_regs;
         refuse("zero fine-gain word", CANCEL, {11'd0, 5'd16, 4'd0, 12'd0}, 3'd4);
         refuse("integral preset above 64 codes", CODES, {11'd0, 13'd4097, 1'b0, 7'd64}, 3'd7);
         refuse("period preset under 8 taps", DECODE, {2'd0, 6'd0, 2'd0, 6'd16, 5'd0, 11'd127}, 3'd7);
+        write_reg(DECODE, {2'd0, 6'd0, 2'd0, 6'd38, 5'd0, 11'd0});
+        check("period preset zero accepted, decode measured again", measure_decode && !refused);
         refuse("write to a result register", RESULT, 32'h1, 3'd6);
         refuse("write to an unused address", 4'd15, 32'h1, 3'd6);
         busy = 1'b1;
@@ -149,7 +154,7 @@ module tb_config_regs;
         @(negedge ref_clk);
         #100 set_lock_lost = 1'b1;
         set_cal_failed = 1'b1;
-        fail_cause = 2'd2;
+        fail_cause = 3'd2;
         @(negedge ref_clk);
         #100 set_lock_lost = 1'b0;
         set_cal_failed = 1'b0;

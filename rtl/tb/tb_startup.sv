@@ -7,13 +7,13 @@ module tb_startup;
     logic       start = 1'b0, stop = 1'b0, standby = 1'b0, calibrate = 1'b1, estimate_gt = 1'b1;
     logic       cal_done = 1'b0, cal_failed = 1'b0, est_done = 1'b0, est_found = 1'b0, est_inactive = 1'b0;
     logic       locked = 1'b0, fine_rail = 1'b0;
-    logic [1:0] cal_cause = 2'd0;
+    logic [2:0] cal_cause = 3'd0;
 
     logic [3:0] state;
     logic       busy, calibrating, cal_start, est_start, abort, core_start, keep_period;
     logic       load_config, load_results, apply_gt, set_cal_failed, set_lock_lost, set_gt_inactive;
     logic       set_fine_rail, clear_failure;
-    logic [1:0] fail_cause;
+    logic [2:0] fail_cause;
 
     startup dut (.*);
 
@@ -27,7 +27,7 @@ module tb_startup;
 
     // Pulses, and a record of the ones the controller gave
     int cal_starts = 0, est_starts = 0, lock_losses = 0, failures_flagged = 0, gt_applied = 0, inactive_flags = 0;
-    logic [1:0] last_cause;
+    logic [2:0] last_cause;
     always @(negedge ref_clk) begin
         #10;
         if (cal_start) cal_starts++;
@@ -134,18 +134,18 @@ module tb_startup;
         check("the retry closes and estimates again", count >= 0 && est_starts == 2 && gt_applied == 2);
         reach(FAILED, 600, count);
         check("no lock within 512 references after the retry ends in FAILED", count >= 500
-              && failures_flagged == 1 && last_cause == 2'd3 && !core_start);
+              && failures_flagged == 1 && last_cause == 3'd3 && !core_start);
 
         // A calibration that fails
         est_found = 1'b0;
         pulse(START);
         reach(CALIBRATE, 3, count);
         cal_failed = 1'b1;
-        cal_cause = 2'd1;
+        cal_cause = 3'd1;
         pulse(CAL_DONE);
         reach(FAILED, 3, count);
         check("a failed calibration ends in FAILED with its cause", count >= 0 && failures_flagged == 2
-              && last_cause == 2'd1 && !core_start && !busy);
+              && last_cause == 3'd1 && !core_start && !busy);
         cal_failed = 1'b0;
 
         // No modulator activity: flagged, the start-up goes on
