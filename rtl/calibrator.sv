@@ -23,7 +23,7 @@ module calibrator #(
     parameter int COUNT_NEAR = 3,
     // Free run at the searched band for the sampler offset, and the wrong level predictions it may leave in
     // the finder's last check window (a quarter: a sampler that tells nothing gets half wrong)
-    parameter int FIND_REFS = 160,
+    parameter int FIND_REFS = 96,
     parameter int WRONG_LIMIT = 16
 ) (
     input  logic               ref_clk,

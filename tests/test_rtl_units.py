@@ -11,6 +11,7 @@ UNITS = {
     "tb_tdc_decode": ["tdc_decode", "first_two", "prefix_or"],
     "tb_lock_detect": ["lock_detect"],
     "tb_phase_decode": ["phase_decode", "div_table"],
+    "tb_offset_finder": ["offset_finder"],
 }
 
 

@@ -13,6 +13,7 @@ through rtl/akeclk_cosim.sv with the configuration as parameters.
 | calibrator | band search and fine-gain calibration from open-loop readings, as model/loop.py does them |
 | gt_estimator | the g_T estimate by sign-data correlation (M = 31, K = 63) with the lag of R9 |
 | startup | cold start, standby and wake, loss of lock and a calibration that can't succeed |
+| offset_finder | the sampler's decision offset in TDC taps, from the calibration's own words |
 | akeclk_core | the loop itself, with an open-loop measuring mode for the calibration |
 
 While the calibration measures, the phase decode adds the DCO's drift over the last reference to its
@@ -50,9 +51,11 @@ code latency of 1.5 (not 0.5), and the tracking Kp for 8 MHz falls to about 0.12
 
 The TDC word is cleaned by a three-tap majority, and the first two 1-to-0 and 0-to-1 transitions give the taps
 of the last rising and falling edges and the like-pair spacings. Sixteen references that show a like pair make
-one period estimate in 1/16 tap; a window of 16 references without one sets `no_pair`. A preset period is
-loaded while idle, so a run starts closed-loop at once. The rising-edge tap scaled by 2^16/period gives the
-fraction since the last rising edge in 1/64 period.
+one period estimate in 1/16 tap; a window of 16 references without one sets `no_pair`. In akeclk_top, with
+DECODE at its reset value, the estimate follows the free-running DCO while idle as well, so the first band
+search reading starts from the period of the band it reads. With a period preset written, or in the core
+alone (`free_period` low), the preset is loaded while idle, so a run starts closed-loop at once. The
+rising-edge tap scaled by 2^16/period gives the fraction since the last rising edge in 1/64 period.
 
 The whole periods come from the divider word. When the TDC puts a rising edge within a quarter period of the
 sampler's decision time, the logic reads div_f, otherwise div_r (the sampler decides `sample_offset` taps after
@@ -71,6 +74,29 @@ the coasted phase, is allowed to move. A real jump of more than half a period co
 word one edge stale, as the tt settling run showed once (note: A word one edge off at tt at reference 21),
 costs nothing. While the band search and gain readings run the DCO open loop (`track_drift`), moves are taken
 at once, as before.
+
+## Sampler offset
+
+The sampler's decision time depends on the REF tree and the sampler's own delay, and in taps on the TDC step,
+so no firmware can know it. The top measures it. When the DCO is high at the decision, the sampler's falling
+edge word is taken one rising edge before its rising edge word, so the two differ; when it is low they are the
+same word. The TDC word of the same reference places the last rising and falling edges, so every reference
+says on which side of those edges the decision lies. `offset_finder` keeps an estimate of the offset modulo the
+period and moves it one tap towards the nearer edge whenever the level it predicts is wrong. It runs while the
+calibration's readings release the divider, and it needs the DCO's phase to move against REF, which an
+open-loop reading always gives.
+
+The offset follows the band search through its changes of period. After the last bit of the search the DCO
+runs free for FIND_REFS (96) references at the searched band, and the finder's last window of 64 usable
+references must show at most WRONG_LIMIT (16) wrong predictions. A sampler that tells nothing gets about half
+wrong. A finder that misses that, or a reading near the target whose phase words can't be placed, ends the
+calibration with failure cause 4. Words where the divider has run for less than two references, or whose TDC
+word is damaged, are not used.
+
+The estimate comes out folded to within half a period of tap 0. It sits about a tap later than the offset the
+benches compute from the TDC offset and the sampler skew (for example 7 against 6 taps at tt and 25.7, model
+blocks), because a DCO edge within the sampler's late window (8 ps) is taken one edge later. That is where the
+sampler really decides, so the decode uses the measured value.
 
 The first word after a divider restart has no history. It is predicted from the restart: cycle 0 divides by
 N_int from about `restart_lag` after REF, so the first word reads 1.5 - alpha + restart_lag periods, and the
@@ -130,7 +156,7 @@ phase holds from the first cycle.
 | dither_en | 1 | | shaped LSB dither of the modulator (LFSR x^23 + x^18 + 1, fixed seed 0x2A5C3E, DITHER_BITS bits a reference: 20 in akeclk_top, 14 by akeclk_core's default); active only for 2^DITHER_BITS <= frac <= 2^24 - 2^DITHER_BITS |
 | coarse_preset | 7 | binary | coarse code, loaded while idle and held in run and standby |
 | integral_preset | 13 | UQ7.6 fine LSBs | integral (and fine code) loaded while idle |
-| period_preset | 11 | UQ7.4 taps | DCO period in TDC taps loaded while idle |
+| period_preset | 11 | UQ7.4 taps | DCO period in TDC taps loaded while idle; in akeclk_top zero means measure |
 | restart_lag | 6 | 1/64 period | divider restart lag for the first-word prediction |
 | sample_offset | 6 | signed taps | sampler decision time after the TDC's tap 0 |
 | kp_track_mantissa, _shift | 3, 4 | (8 + m)/8 * 2^-s | tracking Kp (about 0.12 at 1.5 references of latency) |
