@@ -29,7 +29,8 @@ def centre_for(fcw):
 # of a DCO whose top band reaches 6.18 GHz; "notune" has a fine bank that does nothing; "integer" is N = 25,
 # where the estimator sees no modulator activity; "lose" moves the DCO 2% in lock. "cold_n25.7_fine7" has 7 MHz
 # fine steps, so its gain readings run 0.49 and 0.41 period a reference from the target and the divider's count
-# may slip by two cycles while the slope is still good.
+# may slip by two cycles while the slope is still good. "blind" starts with DECODE at its reset value and a
+# sampler whose two words always agree, so the offset check after the band search must fail with cause 4.
 TOP_CASES = {
     "cold": {},
     "cold_n18.3_ff": {"FCW": 18.3, "CENTRE_HZ": centre_for(18.3), "TDC_STEP_FS": 4000},
@@ -38,6 +39,7 @@ TOP_CASES = {
                          "EXPECT_INTEGRAL": 2139},
     "outside": {"FCW": 26.0, "CENTRE_HZ": 4.9e9, "COARSE_HZ": 20e6},
     "notune": {"FINE_HZ": 0.0},
+    "blind": {},
     "integer": {"FCW": 25.0, "CENTRE_HZ": 4.88e9},
     "lose": {},
 }

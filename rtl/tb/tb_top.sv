@@ -1,5 +1,6 @@
 // akeclk_top around behavioural DCO, TDC, divider and sampler: cold start, calibration that can't succeed,
-// standby and wake, loss of lock and refused writes. CASE picks the run.
+// standby and wake, loss of lock and refused writes. CASE picks the run; "blind" gives the logic a sampler
+// whose falling-edge word always repeats the rising-edge one, from a start with DECODE at its reset value.
 `timescale 1fs/1fs
 module tb_top;
 
@@ -31,9 +32,12 @@ module tb_top;
     logic [3:0]  p;
     logic        div_rst_n, dco_en, tdc_en, locked, busy, cal_failed, lock_lost, refused;
     logic        dco, div_out;
+    logic        blind = 1'b0;
+    logic [4:0]  div_f_seen;
+    assign div_f_seen = blind ? div_r : div_f;
 
     akeclk_top #(.WAKE_REFS(1)) dut (
-        .ref_clk, .rst_n, .reg_addr, .reg_wdata, .reg_write, .reg_rdata, .tdc_q, .div_r, .div_f,
+        .ref_clk, .rst_n, .reg_addr, .reg_wdata, .reg_write, .reg_rdata, .tdc_q, .div_r, .div_f(div_f_seen),
         .coarse, .fine, .p, .div_rst_n, .dco_en, .tdc_en, .locked, .busy, .cal_failed, .lock_lost, .refused
     );
 
@@ -121,8 +125,9 @@ module tb_top;
         #10_000_000 rst_n = 1'b1;
         repeat (2) @(posedge ref_clk);
 
+        blind = run == "blind";
         write_reg(FREQUENCY, {3'd0, 5'(n_int), 24'(fraction)});
-        write_reg(DECODE, {2'd0, 6'(int'((TDC_OFFSET_FS + SKEW_FS) / TDC_STEP_FS + 0.5)), 2'd0, 6'd16, 5'd0,
+        if (!blind) write_reg(DECODE, {2'd0, 6'(int'((TDC_OFFSET_FS + SKEW_FS) / TDC_STEP_FS + 0.5)), 2'd0, 6'd16, 5'd0,
                            11'(int'(16.0 * 1.0e15 / (FCW * 250e6) / TDC_STEP_FS + 0.5))});
         read_reg(FREQUENCY, value);
         check("frequency word written", value == {3'd0, 5'(n_int), 24'(fraction)});
@@ -157,6 +162,10 @@ module tb_top;
             repeat (20) @(posedge ref_clk);
             check("loop left open with the DCO running", !dut.loop_closed && dco_en && !div_rst_n);
             check("DCO at the best codes (coarse 0, fine at its fast rail)", coarse == 7'd0 && fine == '0);
+        end else if (run == "blind") begin
+            check("calibration ends", count > 0);
+            check("calibration flagged as failed, words can't be decoded", cal_failed && status[18:16] == 3'd4);
+            check("failed at the sampler offset check", dut.finder.checked == 7'd64 && dut.finder.wrong > 7'd16);
         end else if (run == "notune") begin
             check("calibration ends", count > 0);
             check("calibration flagged as failed, fine bank does not tune", cal_failed && status[17:16] == 2'd2);

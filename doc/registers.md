@@ -38,9 +38,9 @@ with stop set.
 | | | n_int | 28:24 | 20 | 18 to 26 | 1 |
 | 2 | CODES | coarse_preset | 6:0 | 64 | 0 to 127 | |
 | | | integral_preset | 20:8 | 2048 | 0 to 4096 (1/64 fine code) | 7 |
-| 3 | DECODE | period_preset | 10:0 | 512 | 128 to 2047 (1/16 TDC tap) | 7 |
-| | | restart_lag | 21:16 | 16 | 0 to 63 (1/64 period) | |
-| | | sample_offset | 29:24 | 0 | -32 to 31 taps | |
+| 3 | DECODE | period_preset | 10:0 | 0 | 0 (measure), or 128 to 2047 (1/16 TDC tap) | 7 |
+| | | restart_lag | 21:16 | 38 | 0 to 63 (1/64 period) | |
+| | | sample_offset | 29:24 | 0 | -32 to 31 taps, used with a period preset | |
 | 4 | GAINS_TRACK | kp mantissa, shift | 2:0, 7:4 | 7, 4 | shift 0 to 14 | 3 for shift 15 |
 | | | ki mantissa, shift | 10:8, 15:12 | 7, 9 | shift 0 to 14 | 3 for shift 15 |
 | 5 | GAINS_ACQUIRE | kp mantissa, shift | 2:0, 7:4 | 7, 3 | shift 0 to 14 | 3 for shift 15 |
@@ -55,10 +55,19 @@ Any other address is refused with cause 6. A gain is (8 + mantissa)/8 · 2^-shif
 period of error. Shift 15 would turn it off, which the loop can't work with, so it is refused. The reset gains
 are the model's for an 8 MHz bandwidth at a code latency of 1.5 references.
 
-FREQUENCY, the gains, restart_lag, sample_offset, dither_en and cancel_en act at once, and period_preset is
-loaded whenever the start-up is idle. CODES and CANCEL are read at a start. With
-calibrate set, the calibration's coarse code, integral preset and fine-gain word replace them, and with
-estimate_gt set the estimated g_T replaces gt_code. RESULT and RESULT2 show the values in force.
+A start needs only FREQUENCY and START. With period_preset at zero, its reset value, the logic measures what
+it needs to decode the TDC and sampler words: the period estimate follows the DCO from reset, and the
+sampler's decision offset is found from the calibration's own words (the Loop logic document, Sampler offset).
+A period preset written between 128 and 2047 overrides both, together with sample_offset, and is loaded
+whenever the start-up is idle. The override is meant for benches that drive a known corner. A start with
+calibrate clear measures no offset and keeps the one found by the last calibration (0 after reset).
+restart_lag holds the fraction of the divider's restart, 1.6 DCO periods after the REF edge, which the benches
+take as the same at every corner.
+
+FREQUENCY, the gains, restart_lag, sample_offset, dither_en and cancel_en act at once. CODES and CANCEL are
+read at a start. With calibrate set, the calibration's coarse code, integral preset and fine-gain word replace
+them, and with estimate_gt set the estimated g_T replaces gt_code. RESULT and RESULT2 show the values in
+force.
 
 ## Status
 
@@ -75,9 +84,9 @@ estimate_gt set the estimated g_T replaces gt_code. RESULT and RESULT2 show the 
 | 8 | refused | sticky, a 1 also clears bits 15:9 |
 | 11:9 | refusal cause of the last refused write | |
 | 15:12 | address of the last refused write | |
-| 17:16 | failure cause: 1 target outside the DCO's range, 2 fine bank does not tune, 3 no lock | cleared with bit 4 |
-| 18 | no_pair (no like pair in a period window) | live |
+| 18:16 | failure cause: 1 target outside the DCO's range, 2 fine bank does not tune, 3 no lock, 4 the words can't be decoded | cleared with bit 4 |
 | 19, 20, 21 | word_error, count_slip, count_miss of the core | sticky in the core, cleared at the next start |
+| 22 | no_pair (no like pair in a period window) | live |
 | 27:24 | start-up state (table below) | live |
 
 Refusal causes are 1 n_int outside 18 to 26, 2 a fraction with n_int at 26, 3 a zero gain, 4 a zero fine-gain
@@ -105,6 +114,7 @@ A write of CONTROL with start and calibrate set runs the whole start-up. The cou
 | step | references | what happens |
 |---|---|---|
 | band search | 7 readings | binary search of the coarse code at fine 32, keeping each trial that reads faster than the target |
+| sampler offset | 2 and 96 | the DCO runs free at the searched band while the sampler offset and the period estimate settle, then the offset is checked |
 | nearest band | 2 readings | the last code and the next one, keeping the one nearer the target |
 | gain | 2 readings and 23 | fine 16 and 48 at the kept band, then fine_gain = round(8 / gain) by a restoring divide |
 | period | 1 reading | at the calibrated codes, so the loop closes on a period estimate measured there |
@@ -118,9 +128,10 @@ at the target word, and watches the phase and the divider's cycle count for up t
 from the target slips the cycle count by two within a few references and ends its reading early. A reading
 near the target takes the slope of the fully cancelled phase over eight words, and its count may then move by
 up to three cycles in the slope's direction without ending it. Each reading lasts at most 72 references, so the
-calibration takes at most about 890. In the logic bench (the model's blocks at the tt fits, `signoff sim` of the
-logic bench after the period reading was added) the whole cold start, lock included, took 3.08, 3.12 and 3.01 µs
-at 18.3, 20.625 and 25.7.
+calibration takes at most about 990 with the free run. In the logic bench (the model's blocks at the tt fits,
+`signoff sim signoff/akeclk.toml logic --corner tt` after the sampler offset was measured, every start written
+as FREQUENCY and START alone) the whole cold start, lock included, took 3.48, 3.51 and 3.41 µs at 18.3, 20.625
+and 25.7, and 3.62 and 3.39 µs at 18.05 and 25.95 on the ff fits. The free run costs 99 references (0.4 µs).
 
 The integral preset for the loop close is 32 fine codes plus the mid-fine reading's distance from the target in
 fine codes. For example, a band 10 MHz fast with 2.5 MHz steps gives 36 codes (2304).
@@ -152,7 +163,10 @@ handled the same way. A second failure ends in FAILED with failure cause 3.
 
 The calibration fails when no band's reading comes near the target (the target lies outside the DCO's range),
 when the integral preset would fall outside the fine range of the best band, or when the two gain readings
-don't show a fine bank that tunes (a word of 4096 or more, or no gain at all). It then stops in FAILED with
+don't show a fine bank that tunes (a word of 4096 or more, or no gain at all). It fails with cause 4 when the
+words can't be decoded: the sampler offset check after the free run finds more than 16 of 64 levels wrong, or
+a reading whose divider count stays with the target has phase words that can't be placed. A cause-4 failure
+points at the TDC, the sampler or the period estimate (STATUS.no_pair), not at the DCO. It then stops in FAILED with
 STATUS.cal_failed and the cause set. The loop stays open and the divider held, and the DCO runs at the best
 codes found: the nearest band, with the fine code at the rail that moves it towards the target when the target
 is out of range, or at mid fine when the fine bank does not tune. A new start clears the failure and tries
