@@ -5,7 +5,9 @@ cocotb and closes its loops around the model's blocks. The DCO, the divider and 
 Python (model/edges.py), edge for edge as rtl/tb/model_dco.sv and rtl/tb/model_divider.sv build them, with the
 DCO's period taken from the fitted period model and the TDC's step and offset from the same fits as the model
 bench. Each case drives the logic through its register port only, as firmware would, and reads its pins and
-RESULT register. The bench also runs the core's own reset test (rtl/tb/tb_core_reset.sv), which fails on any
+RESULT register. Every start is the datasheet's firmware sequence: write FREQUENCY, set START (with the
+reset value of DECODE, so the logic measures the period and the sampler offset itself) and wait for the locked
+pin. The bench also runs the core's own reset test (rtl/tb/tb_core_reset.sv), which fails on any
 unknown output of akeclk_core after reset.
 
 ## Block parameters
@@ -19,8 +21,9 @@ the DCO or TDC, run the loop bench at tt and then
     build/venv/bin/python3 benches/freeze_fits.py
 
 The sampler decides 10 ps after REF reaches the TDC's flops, and CKR resolves one edge late when the DCO edge
-falls within 8 ps of that time. These are the loop bench's and the Verilog models' values. The decode words
-(period preset, restart lag and sampler offset) are folded from them as the loop bench does.
+falls within 8 ps of that time. These are the loop bench's and the Verilog models' values. The bench no longer
+writes the decode words. It still folds the sampler offset from the fits as the loop bench does, and prints it
+beside the offset the logic found, without judging it.
 
 ## How a reference is stepped
 
@@ -42,6 +45,8 @@ and word) gives the coarse code, the fine-gain word and the g_T code that the lo
 | cold_18.3 | cold start at N = 18.3 | as cold_20.625 |
 | cold_25.7 | cold start at N = 25.7 | as cold_20.625 |
 | near_integer | cold start at N = 25 + 2^-20 | as cold_20.625 |
+| start_tt_18.05, start_tt_25.95 | cold start near the two ends of the range | as cold_20.625 |
+| start_ff_18.05, start_ff_25.95 | the same on the ff fits | as cold_20.625 against the model on the same fits |
 | standby_wake | cold start at 20.625, standby for 250 references, wake with the DCO 0.2% fast | cold start as above, DCO and divider stopped in standby, codes held, relock within 75 references (300 ns) and held for 256 |
 | reset_in_search | cold start at 20.625, reset 40 references in, then a new cold start | the reset lands while the calibration runs, leaves busy, lock and `div_rst_n` low and coarse at 64, and the new cold start passes as cold_20.625 |
 | random_phase | after a cold start, six stops and restarts from the calibrated codes, each after a random wait and with the DCO shifted by a random part of a period | every restart locks within 150 references |
@@ -60,33 +65,40 @@ start-up state, the phase and the DCO's frequency word.
 
 ## Results
 
-`signoff sim signoff/akeclk.toml logic`, run in a copy of this tree, took 108 s (3.2 CPU-minutes) and printed
-`failures = 0` of 11 cases and `unknown_outputs = 0`.
+`signoff sim signoff/akeclk.toml logic --corner tt` of this tree, with every start written as FREQUENCY and
+START alone, took 80 s of wall time (2.1 CPU-minutes) and printed `failures = 0` of 15 cases and
+`unknown_outputs = 0`. The same command with `--corner ff` runs the same cases (the bench has no corners) and
+printed the same lines. The figures are the logic in Icarus around the model's blocks.
 
 | case | result | figure |
 |---|---|---|
-| cold_20.625 | pass | lock 3.12 µs, coarse 38, fine gain 542, g_T 16 |
-| cold_18.3 | pass | lock 3.08 µs, coarse 49, fine gain 690, g_T 16 |
-| cold_25.7 | pass | lock 3.01 µs, coarse 21, fine gain 358, g_T 16 |
-| near_integer | pass | lock 2.99 µs, coarse 23, fine gain 379, g_T 16 |
-| standby_wake | pass | relock 140 ns after a lock at 3.12 µs |
-| reset_in_search | pass | lock 3.12 µs after the reset, coarse 38 |
+| cold_20.625 | pass | lock 3.51 µs, coarse 38, fine gain 539, g_T 16, sampler offset 0 taps |
+| cold_18.3 | pass | lock 3.48 µs, coarse 49, fine gain 679, g_T 16, sampler offset -4 taps |
+| cold_25.7 | pass | lock 3.41 µs, coarse 21, fine gain 356, g_T 16, sampler offset 7 taps |
+| near_integer | pass | lock 3.32 µs, coarse 23, fine gain 379, g_T 16, sampler offset 7 taps |
+| start_tt_18.05 | pass | lock 3.50 µs, coarse 51, fine gain 716, g_T 16, sampler offset -5 taps |
+| start_tt_25.95 | pass | lock 3.30 µs, coarse 20, fine gain 351, g_T 16, sampler offset 8 taps |
+| start_ff_18.05 | pass | lock 3.62 µs, coarse 115, fine gain 799, g_T 16, sampler offset -4 taps |
+| start_ff_25.95 | pass | lock 3.39 µs, coarse 57, fine gain 388, g_T 16, sampler offset 11 taps |
+| standby_wake | pass | relock 140 ns after a lock at 3.52 µs |
+| reset_in_search | pass | lock 3.45 µs after the reset, coarse 38 |
 | random_phase | pass | worst of six closes locked after 39 references |
-| r3_ff_18.3 | pass | period within 0.48%, lock 3.23 µs, coarse 112 (the model's 113) |
-| out_of_range | pass | flagged after 134 references at coarse 0 |
-| reset_outputs | pass | no unknown output in 2,013 samples |
+| r3_ff_18.3 | pass | period within 0.42%, lock 3.57 µs, coarse 113 |
+| out_of_range | pass | flagged after 233 references at coarse 0 |
+| reset_outputs | pass | no unknown output in 2,011 samples |
 | reset_test | pass | no failed check after reset of akeclk_core |
 
-The model's fine-gain words for the four cold starts are 536, 679, 360 and 375, so the logic's are within 1.6%
-of them. In r3_ff_18.3 the bands 112 and 113 both read 0.048 period a reference from the target, and the
-logic keeps the one that its own readings put nearer.
+The offsets the logic found sit within a tap of the ones folded from the fits, mostly a tap later (7 against
+6 at 25.7, -4 against -5 at 18.05), which is the sampler's late window (the Loop logic document, Sampler
+offset). The free run at the searched band makes every cold start about 0.4 µs longer than in the run before
+it, where the bench wrote the decode words (3.01 to 3.23 µs).
 
-No case misses. Until the calibration's count rule was changed, cold_25.7 and near_integer ended in FAILED with
-failure cause 2 (a fine bank that does not tune), because their gain readings ran 0.41 to 0.45 period a
-reference from the target and the divider's count slipped by two cycles within the 64-reference window. The
-note "Gain readings judged far by the cycle count" gives the traces and the rule. Mending them moved the band
-chosen in r3_ff_18.3, and its period estimate then missed by a hair, which the note "Period estimate at the loop
-close" explains. The cold starts now take one reading more, about 0.28 µs.
+Before the offset was measured, cold_25.7 without the decode words ended in FAILED with failure cause 1
+(note: A start from FREQUENCY and START alone). Until the calibration's count rule was changed, cold_25.7 and
+near_integer ended in FAILED with failure cause 2 (a fine bank that does not tune), because their gain
+readings ran 0.41 to 0.45 period a reference from the target and the divider's count slipped by two cycles
+within the 64-reference window. The note "Gain readings judged far by the cycle count" gives the traces and the
+rule.
 
 ## Planted fault
 
