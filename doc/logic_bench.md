@@ -104,7 +104,8 @@ rule.
 
 The logic's `[[fault]]` (signoff/parts/logic.toml) applies tests/faults/logic_estimator_lag.patch to a copy. It
 makes the g_T estimator correlate the phase step with the modulator output of the word before, the lag slip of
-design review R9. The logic bench must then print a non-zero failure count. On a patched copy of this tree the
-bench printed `failures = 7` against 0 without the patch. Six cold starts locked and lost the lock again, and
-none of the six closes of random_phase locked. near_integer still passed, because at an integer word the
-estimator sees no modulator activity and keeps g_T at 16.
+design review R9. The logic bench must then print a non-zero failure count. On a patched copy of this tree,
+with every start written as FREQUENCY and START alone, the bench printed `failures = 11` against 0 without
+the patch. Ten cold starts locked and lost the lock again, and none of the six closes of random_phase locked.
+near_integer still passed, because at an integer word the estimator sees no modulator activity and keeps g_T
+at 16.
