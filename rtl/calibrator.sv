@@ -214,7 +214,8 @@ module calibrator #(
                             read_fast <= slope_last < 0;
                         end else begin
                             read_near <= 1'b0;
-                            read_fast <= v_trend && slope_trend < 0;
+                            // with no trend either, the count's own drift over the window gives the sign
+                            read_fast <= v_trend ? slope_trend < 0 : slip_next > 0;
                         end
                     end
                 end

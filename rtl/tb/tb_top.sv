@@ -16,6 +16,8 @@ module tb_top;
     parameter int  EXPECT_COARSE = 41;
     parameter int  EXPECT_FINE_GAIN = 800;
     parameter int  EXPECT_INTEGRAL = 2304;
+    // leave DECODE at its reset value, so the logic measures the period and the sampler offset
+    parameter bit  MEASURE_DECODE = 1'b0;
 
     localparam real REF_HALF_FS = 2_000_000;
 
@@ -127,7 +129,7 @@ module tb_top;
 
         blind = run == "blind";
         write_reg(FREQUENCY, {3'd0, 5'(n_int), 24'(fraction)});
-        if (!blind) write_reg(DECODE, {2'd0, 6'(int'((TDC_OFFSET_FS + SKEW_FS) / TDC_STEP_FS + 0.5)), 2'd0, 6'd16, 5'd0,
+        if (!blind && !MEASURE_DECODE) write_reg(DECODE, {2'd0, 6'(int'((TDC_OFFSET_FS + SKEW_FS) / TDC_STEP_FS + 0.5)), 2'd0, 6'd16, 5'd0,
                            11'(int'(16.0 * 1.0e15 / (FCW * 250e6) / TDC_STEP_FS + 0.5))});
         read_reg(FREQUENCY, value);
         check("frequency word written", value == {3'd0, 5'(n_int), 24'(fraction)});

@@ -93,6 +93,12 @@ wrong. A finder that misses that, or a reading near the target whose phase words
 calibration with failure cause 4. Words where the divider has run for less than two references, or whose TDC
 word is damaged, are not used.
 
+While the band search moves the period, the offset lags it, and with few like pairs (4 ps step at 18.3 on the
+behavioural testbench) a band reading can end its 64 references with the count still near the target and no
+phase slope. Such a reading now takes its sign from the count's drift over the window, where it used to count
+as slow. In tb_top with DECODE at its reset value and the ff-like 4 ps step this is what moved the search from
+band 40 to band 41.
+
 The estimate comes out folded to within half a period of tap 0. It sits about a tap later than the offset the
 benches compute from the TDC offset and the sampler skew (for example 7 against 6 taps at tt and 25.7, model
 blocks), because a DCO edge within the sampler's late window (8 ps) is taken one edge later. That is where the

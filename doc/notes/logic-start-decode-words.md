@@ -17,3 +17,9 @@ calibration runs the DCO free for 96 references at the searched band before its 
 the offset there. In `signoff sim signoff/akeclk.toml logic --corner tt` every start is written as FREQUENCY
 and START alone, and all of them lock, 25.7 at 3.41 µs with 7 taps found against the fits' 6. A check that
 fails, or phase words that can't be placed near the target, now end with cause 4 instead of 1 or 2.
+
+A second failure showed once the offset was measured. In tb_top at 18.3 with a 4 ps TDC step and DECODE at its
+reset value, the search kept band 40 instead of 41 (integral preset 3849 against 2304), though the start still
+locked. The band 40 reading ran its whole window with the offset still settling, so no phase word was placed,
+and a reading with neither slope nor trend counted as slow. It now takes the sign of the divider's count drift
+over the window, and the same run keeps band 41 (integral 2312). The tb_top case measure_n18.3_ff keeps it.
