@@ -99,6 +99,11 @@ phase slope. Such a reading now takes its sign from the count's drift over the w
 as slow. In tb_top with DECODE at its reset value and the ff-like 4 ps step this is what moved the search from
 band 40 to band 41.
 
+The behavioural testbench (rtl/tb/tb_top.sv with `MEASURE_DECODE` set, so DECODE stays at its reset value)
+was also run once by hand for each of its cases: cold, cold_n18.3_ff (4 ps step), cold_n25.3_ss (11 ps),
+cold_n25.7_fine7, outside, notune, integer and lose. All passed their checks, the cold starts locking after 941
+to 975 references. Of these only measure_n18.3_ff is in the tests, to keep their time down.
+
 The estimate comes out folded to within half a period of tap 0. It sits about a tap later than the offset the
 benches compute from the TDC offset and the sampler skew (for example 7 against 6 taps at tt and 25.7, model
 blocks), because a DCO edge within the sampler's late window (8 ps) is taken one edge later. That is where the

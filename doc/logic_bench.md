@@ -66,7 +66,7 @@ start-up state, the phase and the DCO's frequency word.
 ## Results
 
 `signoff sim signoff/akeclk.toml logic --corner tt` of this tree, with every start written as FREQUENCY and
-START alone, took 80 s of wall time (2.1 CPU-minutes) and printed `failures = 0` of 15 cases and
+START alone, took 89 s of wall time (2.8 CPU-minutes) and printed `failures = 0` of 15 cases and
 `unknown_outputs = 0`. The same command with `--corner ff` runs the same cases (the bench has no corners) and
 printed the same lines. The figures are the logic in Icarus around the model's blocks.
 
