@@ -28,8 +28,9 @@ PERIOD_TOLERANCE = 0.01
 # the model replays the logic's start from the same counts, so its lock reference must agree this closely
 MODEL_LOCK_TOLERANCE = 0.05
 
-CASES = ("cold_20.625", "cold_18.3", "cold_25.7", "near_integer", "standby_wake", "reset_in_search",
-         "random_phase", "r3_ff_18.3", "out_of_range", "reset_outputs")
+CASES = ("cold_20.625", "cold_18.3", "cold_25.7", "near_integer", "start_tt_18.05", "start_tt_25.95",
+         "start_ff_18.05", "start_ff_25.95", "standby_wake", "reset_in_search", "random_phase", "r3_ff_18.3",
+         "out_of_range", "reset_outputs")
 
 
 class CaseFailure(Exception):
@@ -66,8 +67,9 @@ def judge_cold(figures):
     against = f"lock at reference {lock_refs} against the model's {model_lock}"
     check(model_lock is not None, f"{against}: the model does not lock")
     check(abs(lock_refs / model_lock - 1) <= MODEL_LOCK_TOLERANCE, f"{against} ({lock_refs / model_lock - 1:+.1%})")
+    found = f", sampler offset {figures['found_offset']} taps" if "found_offset" in figures else ""
     return (f"lock {lock_refs * REF_NS / 1000:.2f} us (reference {lock_refs}, model {model_lock}, "
-            f"{lock_refs / model_lock - 1:+.1%}), coarse {coarse}, fine gain {gain}, g_T {gt}")
+            f"{lock_refs / model_lock - 1:+.1%}), coarse {coarse}, fine gain {gain}, g_T {gt}{found}")
 
 
 def judge_standby(figures):
@@ -135,6 +137,8 @@ def judge_out_of_range(figures):
 
 RULES = {
     "cold_20.625": judge_cold, "cold_18.3": judge_cold, "cold_25.7": judge_cold, "near_integer": judge_cold,
+    "start_tt_18.05": judge_cold, "start_tt_25.95": judge_cold, "start_ff_18.05": judge_cold,
+    "start_ff_25.95": judge_cold,
     "standby_wake": judge_standby, "reset_in_search": judge_reset, "random_phase": judge_phase,
     "r3_ff_18.3": judge_like_pairs, "out_of_range": judge_out_of_range, "reset_outputs": judge_reset_outputs,
 }

@@ -36,6 +36,7 @@ LOGIC_COUNTS = {
     ("calibrator", "SPANS"): 8,
     ("calibrator", "NEAR_LIMIT"): 4915,
     ("calibrator", "COUNT_NEAR"): 3,
+    ("calibrator", "FIND_REFS"): 96,
     # the restoring division's quotient bits, one a reference, and the fine codes of the gain readings
     ("calibrator", "DIVIDE_STEPS"): 23,
     ("calibrator", "GAIN_FINE_FAST"): 16,
@@ -876,8 +877,15 @@ def read_frequency(loop, coarse, fine):
     return reading
 
 
+def free_run(loop, coarse):
+    """The free run at the searched band, in which the logic finds the sampler offset and the period."""
+    loop.set_codes(coarse, FINE_MAX // 2)
+    loop.run_for(READING_SETUP_REFS + logic_count("calibrator", "FIND_REFS"))
+
+
 def band_search(loop):
-    """Binary search of the coarse code at mid fine, then the last code and the next read again, the nearer kept."""
+    """Binary search of the coarse code at mid fine, a free run at the searched band, then the last code and
+    the next read again, the nearer kept."""
     target = loop.word.value
     readings = {}
     code = 0
@@ -885,6 +893,7 @@ def band_search(loop):
         trial = code | bit
         if read_frequency(loop, trial, FINE_MAX // 2) > target:
             code = trial
+    free_run(loop, code)
     for c in (code, code + 1):
         if c <= COARSE_MAX:
             readings[c] = read_frequency(loop, c, FINE_MAX // 2)
