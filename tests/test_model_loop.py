@@ -331,7 +331,8 @@ def test_cold_start_runs_the_logic_sequence(blocks, settings):
     assert reads[0] == L.READING_FULL_REFS
     assert all(r < L.READING_FULL_REFS // 2 for r in reads[1:4])
     assert reads[-1] == L.READING_FULL_REFS
-    before_close = (L.START_REFS + sum(L.READING_SETUP_REFS + r for r in reads) + L.DIVIDE_REFS
+    free_run = L.READING_SETUP_REFS + L.logic_count("calibrator", "FIND_REFS")
+    before_close = (L.START_REFS + sum(L.READING_SETUP_REFS + r for r in reads) + free_run + L.DIVIDE_REFS
                     + L.CLOSE_REFS)
     assert cold.close_reference == before_close + 1
 
