@@ -31,6 +31,9 @@ BRACKET = (-5e-12, 6e-12)  # bisection range about the nominal flip
 HALVINGS = 9
 SENSE = 2.0               # single-device shifts of this many sigma give the sensitivities
 CHECK_FLOPS = 8           # mismatched flops of the first seed bisected directly
+# A flop model error e moves a threshold by e, so a bin's width and its DNL by up to 2e / step. The bench
+# fails once that reaches a tenth of the DNL row's 0.5 LSB, so the row can't pass on a poor flop model.
+FLOP_MODEL_BOUND_LSB = 0.05
 
 
 # line and clock run of the whole cell
@@ -219,6 +222,20 @@ def bisect(args, cells, shape, specs, flip, stop, run=None):
     return found
 
 
+def flop_model_lsb(error, step):
+    """The most a flop model error (s) can move one bin's DNL, in LSB of the step (s)."""
+    if not step > 0:
+        raise tm.TdcError(f"the line step {step} is not positive")
+    return 2 * error / step
+
+
+def check_flop_model(error, step):
+    moved = flop_model_lsb(error, step)
+    if not moved <= FLOP_MODEL_BOUND_LSB:
+        raise tm.TdcError(f"the flop model misses whole mismatched flops by {error * 1e12:.4f} ps, which can move "
+                          f"the DNL by {moved:.4f} LSB, past the bound of {FLOP_MODEL_BOUND_LSB} LSB")
+
+
 class FlopModel:
     """Flip offset of a flop as its nominal value plus first- and second-order terms in each
     device's threshold shift, from single-device shifts of one sigma either way."""
@@ -329,10 +346,12 @@ def main():
     print(f"dnl_flop_lsb = {tm.worst_dnl(tables['flop'])[0]:.4f}")
     print(f"flop_offset_sigma_ps = {np.mean(spread) * 1e12:.4f}")
     print(f"flop_model_error_ps = {check_error * 1e12:.4f}")
+    print(f"flop_model_error_lsb = {flop_model_lsb(check_error, step):.4f}")
     print(f"line_step_ps = {step * 1e12:.4f}")
     for kind in KINDS:
         ranked = sorted(zip(np.abs(models[kind].slope) * np.array(sigmas), devices), reverse=True)[:4]
         print(f"largest {kind} sensitivities: " + ", ".join(f"{d} {v * 1e12:.2f} ps" for v, d in ranked))
+    check_flop_model(check_error, step)
 
 
 if __name__ == "__main__":

@@ -99,3 +99,21 @@ def test_flop_lines_rename_nodes_and_add_their_own_shift():
     lines = mm.flop_lines(body, "r3_", {"clk": "ck", "vss": "0"}, {"Ntail": 0.012})
     assert lines[0] == "Nr3_tail r3_t ck 0 0 nmos_slvt l=20n nfin=4 delvtrand=1.200000e-02"
     assert lines[1] == "Cr3_w1 r3_t 0 {wire_c*cscale}"
+
+
+def test_flop_model_error_counts_twice_against_the_step():
+    assert mm.flop_model_lsb(0.035e-12, 5.88e-12) == pytest.approx(0.0119, abs=1e-4)
+
+
+def test_flop_model_within_its_bound_passes():
+    mm.check_flop_model(0.035e-12, 5.88e-12)
+    mm.check_flop_model(0.14e-12, 5.88e-12)
+
+
+def test_flop_model_past_its_bound_fails_the_bench():
+    with pytest.raises(tm.TdcError):
+        mm.check_flop_model(0.16e-12, 5.88e-12)
+    with pytest.raises(tm.TdcError):
+        mm.check_flop_model(float("nan"), 5.88e-12)
+    with pytest.raises(tm.TdcError):
+        mm.check_flop_model(0.035e-12, 0.0)
