@@ -73,6 +73,10 @@ def model_figures(parameters, settings=None):
     print(f"# worst relock at +-200 ps alone: {at_200.nanoseconds(fr):.0f} ns", file=sys.stderr)
     report("relock_ns", worst.nanoseconds(fr))
 
+    # noise rows in the reset configuration
+    print(f"# noise rows: dither {settings.modulator_dither_bits} bits, cancellation {settings.cancel}, "
+          f"g_T code {cold.gt_code} from the estimator", file=sys.stderr)
+
     # modulator noise near f_ref/2, cancellation on against off
     result = figures.cancellation(parameters, settings)
     report("cancellation_db", result.db)
@@ -84,10 +88,8 @@ def model_figures(parameters, settings=None):
     if os.environ.get("SIGNOFF_DIR"):
         offsets, spectra, _ = figures.phase_noise_terms(parameters, settings, cold, noise)
         figures.write_phase_noise(Path(os.environ["SIGNOFF_DIR"]) / "phase_noise.csv", offsets, spectra)
-    dithered = figures.jitter_terms(parameters, settings, cold, None, dithered=True)
     for name, value in terms.items():
         report(f"jitter_{name}_ps", value * 1e12)
-    report("jitter_residue_dithered_ps", dithered["residue"] * 1e12)
     if "dco" in terms:
         report("jitter_ps", figures.total_jitter(terms) * 1e12)
     else:

@@ -20,7 +20,6 @@ DRIFT = 0.002
 # The band reaches f_ref/20 below the null at f_ref/2. It stops short of 7 f_ref/16, where a
 # short modulator pattern puts a tone that is no noise at f_ref/2.
 CANCELLATION_BAND = 1 / 20
-CANCELLATION_DITHER_BITS = 20
 FLOOR_MARGIN_DB = 15.0
 SPECTRUM_REFS = 8192
 SEGMENT = 1024
@@ -160,11 +159,11 @@ class Cancellation:
 def cancellation(blocks, settings, word=CANCELLATION_WORD, seed=0, refs=SPECTRUM_REFS):
     """Modulator noise near f_ref/2 with the FIR cancellation on against off, after g_T trim.
 
-    The modulator is dithered, so that its noise at f_ref/2 is not lost in
-    a short periodic pattern. The floor run subtracts g_T P in full and shows
-    what is left without the modulator's noise; off must stand well above it.
+    Measured in the configuration given, the reset one by default: without the
+    dither 5/8 repeats every 16 references and puts nothing at f_ref/2. The
+    floor run subtracts g_T P in full and shows what is left without the
+    modulator's noise; off must stand well above it.
     """
-    settings = replace(settings, modulator_dither_bits=CANCELLATION_DITHER_BITS, cancel="fir")
     cold = L.cold_lock(blocks, settings, word, seed)
     fr = settings.reference_hz
     band = (fr / 2 - CANCELLATION_BAND * fr, fr / 2)
@@ -210,7 +209,7 @@ def interpolation(f, reference_hz):
     return np.sinc(f / reference_hz) ** 4
 
 
-def phase_noise_terms(blocks, settings, cold, dco_noise=None, dithered=False, points=4000):
+def phase_noise_terms(blocks, settings, cold, dco_noise=None, points=4000):
     """One-sided output phase PSD of each source (periods^2/Hz) over JITTER_BAND, and the DCO period."""
     fr = settings.reference_hz
     f = np.geomspace(*JITTER_BAND, points)
@@ -226,7 +225,7 @@ def phase_noise_terms(blocks, settings, cold, dco_noise=None, dithered=False, po
 
     # modulator residue after cancellation, from the modulator's own sequence
     word = L.Word.of(cold.loop.word.value)
-    bits = CANCELLATION_DITHER_BITS if dithered else 0
+    bits = L.active_dither_bits(word.fraction, settings.modulator_dither_bits)
     _, p = L.mash_sequence(word.fraction, 16384, bits)
     g = cold.gt_code / 16
     moving = np.convolve(p, np.ones(L.MA_TAPS) / L.MA_TAPS)[:p.size]
@@ -249,9 +248,9 @@ def phase_noise_terms(blocks, settings, cold, dco_noise=None, dithered=False, po
     return f, terms, period
 
 
-def jitter_terms(blocks, settings, cold, dco_noise=None, dithered=False):
+def jitter_terms(blocks, settings, cold, dco_noise=None):
     """Integrated jitter of each source (s rms) over JITTER_BAND at the locked code."""
-    f, terms, period = phase_noise_terms(blocks, settings, cold, dco_noise, dithered)
+    f, terms, period = phase_noise_terms(blocks, settings, cold, dco_noise)
     return {name: period * math.sqrt(np.trapezoid(psd, f)) for name, psd in terms.items()}
 
 

@@ -170,6 +170,11 @@ def kp_for_bandwidth(bandwidth, integral_shift, latency, reference_hz):
 
 # Settings (register values and design choices, not measured)
 
+# Width of the modulator's shaped dither, akeclk_top's DITHER_BITS. The logic resets with the dither and the
+# cancellation on and g_T from the estimator, and Settings() is that reset configuration.
+DITHER_BITS = 20
+
+
 @dataclass(frozen=True)
 class Settings:
     reference_hz: float = 250e6
@@ -187,7 +192,7 @@ class Settings:
     estimator_refs: int = 32
     average_refs: int = 64
     estimator_min_activity: float = 8.0
-    modulator_dither_bits: int = 0
+    modulator_dither_bits: int = DITHER_BITS
     fine_dither: bool = False
     lock_window_steps: int = 2
     lock_hold: int = 8
@@ -318,6 +323,12 @@ class Modulator:
     @property
     def error_sum(self):
         return self.error_units / ONE
+
+
+def active_dither_bits(fraction, dither_bits):
+    """The dither the logic applies: none where it would carry the first stage outside 0..1 (rtl/mash.sv)."""
+    span = 1 << dither_bits
+    return dither_bits if dither_bits and span <= fraction <= ONE - span else 0
 
 
 def mash_sequence(fraction, count, dither_bits=0):
@@ -458,7 +469,7 @@ class Loop:
         self.error = 0.0
         self.y_history = deque([0, 0, 0, 0], maxlen=4)
         self.modulating = False
-        dither = settings.modulator_dither_bits
+        dither = active_dither_bits(self.word.fraction, settings.modulator_dither_bits)
         self.modulator = Modulator(self.word.fraction, dither)
         self.p_history = deque([0] * 16, maxlen=16)
         self.ys = []
@@ -745,7 +756,7 @@ class Loop:
         part within half a period of a whole period is left to the loop.
         """
         s = self.settings
-        self.modulator = Modulator(self.word.fraction, s.modulator_dither_bits)
+        self.modulator = Modulator(self.word.fraction, active_dither_bits(self.word.fraction, s.modulator_dither_bits))
         self.y_history.extend([0] * self.y_history.maxlen)
         self.p_history.extend([0] * self.p_history.maxlen)
         self.modulating = True
@@ -1072,11 +1083,6 @@ class LogicConfig:
                    period_preset=period)
 
 
-# Shaped dither of the logic's modulator, DITHER_BITS = 20 in akeclk_top, the width the cancellation row is
-# measured with
-LOGIC_DITHER_BITS = 20
-
-
 @dataclass
 class LogicResponse:
     """The model's reference log, one row a REF edge: theta and the lock detector's error (periods) and the flag."""
@@ -1126,7 +1132,7 @@ def logic_response(blocks, config, step_s, step_ref, refs, release_ref=1, start_
     if not -0.5 <= start_phase <= 0.5:
         raise LoopError(f"start_phase {start_phase} is more than half a period from the base")
     settings = replace(settings or Settings(), cancel="fir" if config.cancel else "off",
-                       modulator_dither_bits=LOGIC_DITHER_BITS if config.dither else 0)
+                       modulator_dither_bits=DITHER_BITS if config.dither else 0)
     loop = preset_loop(blocks, settings, config.word, config.coarse, config.integral, seed, config.period_preset)
     loop.gt_code = config.gt_code
     loop.reference = release_ref - 1

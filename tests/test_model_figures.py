@@ -57,10 +57,9 @@ def test_cancellation_lag_error_fails_even_with_a_true_gt(blocks, settings, lag)
     assert F.cancellation(blocks, replace(settings, cancel_lag=lag)).db < 12
 
 
-def test_undithered_five_eighths_has_nothing_at_half_the_reference(blocks, settings, monkeypatch):
-    monkeypatch.setattr(F, "CANCELLATION_DITHER_BITS", 0)
+def test_undithered_five_eighths_has_nothing_at_half_the_reference(blocks, settings):
     with pytest.raises(F.FigureError, match="above the floor"):
-        F.cancellation(blocks, settings)
+        F.cancellation(blocks, replace(settings, modulator_dither_bits=0))
 
 
 # Relock and cold lock
@@ -136,9 +135,17 @@ def test_jitter_needs_dco_noise_for_a_total(blocks, settings, cold):
 
 
 def test_dithered_modulator_leaves_more_residue(blocks, settings, cold):
-    plain = F.jitter_terms(blocks, settings, cold)["residue"]
-    dithered = F.jitter_terms(blocks, settings, cold, dithered=True)["residue"]
+    plain = F.jitter_terms(blocks, replace(settings, modulator_dither_bits=0), cold)["residue"]
+    dithered = F.jitter_terms(blocks, settings, cold)["residue"]
     assert dithered > plain
+
+
+def test_integer_word_runs_undithered_as_the_logic_does(blocks, settings):
+    assert L.active_dither_bits(L.Word.of(26.0).fraction, settings.modulator_dither_bits) == 0
+    assert L.active_dither_bits(L.Word.of(25 + 2 ** -20).fraction, 20) == 0
+    assert L.active_dither_bits(L.Word.of(25 + 2 ** -4).fraction, 20) == 20
+    assert L.active_dither_bits(L.Word.of(25 + 1 - 2 ** -4).fraction, 20) == 20
+    assert L.active_dither_bits(L.Word.of(25 + 1 - 2 ** -4 + 2 ** -24).fraction, 20) == 0
 
 
 def test_dco_noise_walk_matches_its_spectrum():
