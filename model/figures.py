@@ -156,6 +156,18 @@ class Cancellation:
         return 10 * math.log10(self.off / self.floor)
 
 
+def cancellation_levels(blocks, settings, word=CANCELLATION_WORD, seed=0, refs=SPECTRUM_REFS):
+    """Modulator noise near f_ref/2 with the FIR cancellation on, off, and with g_T P subtracted in full."""
+    cold = L.cold_lock(blocks, settings, word, seed)
+    fr = settings.reference_hz
+    band = (fr / 2 - CANCELLATION_BAND * fr, fr / 2)
+    levels = {}
+    for mode, scale in (("fir", None), ("off", None), ("full", 1.0)):
+        f, psd = run_spectrum(cold.loop, mode, refs, scale)
+        levels[mode] = band_power(f, psd, *band)
+    return Cancellation(cold.gt_code, band, levels["off"], levels["fir"], levels["full"])
+
+
 def cancellation(blocks, settings, word=CANCELLATION_WORD, seed=0, refs=SPECTRUM_REFS):
     """Modulator noise near f_ref/2 with the FIR cancellation on against off, after g_T trim.
 
@@ -164,14 +176,7 @@ def cancellation(blocks, settings, word=CANCELLATION_WORD, seed=0, refs=SPECTRUM
     floor run subtracts g_T P in full and shows what is left without the
     modulator's noise; off must stand well above it.
     """
-    cold = L.cold_lock(blocks, settings, word, seed)
-    fr = settings.reference_hz
-    band = (fr / 2 - CANCELLATION_BAND * fr, fr / 2)
-    levels = {}
-    for mode, scale in (("fir", None), ("off", None), ("full", 1.0)):
-        f, psd = run_spectrum(cold.loop, mode, refs, scale)
-        levels[mode] = band_power(f, psd, *band)
-    result = Cancellation(cold.gt_code, band, levels["off"], levels["fir"], levels["full"])
+    result = cancellation_levels(blocks, settings, word, seed, refs)
     if result.headroom_db < FLOOR_MARGIN_DB:
         raise FigureError(f"modulator noise with cancellation off stands only {result.headroom_db:.1f} dB "
                           f"above the floor near f_ref/2; the measurement can't show the row")

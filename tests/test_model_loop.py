@@ -125,7 +125,7 @@ def test_mash_mean_range_and_error_sum():
 def test_mash_dither_keeps_the_mean_and_breaks_the_pattern():
     fraction = L.Word.of(20.625).fraction
     plain, _ = L.mash_sequence(fraction, 4096)
-    dithered, p = L.mash_sequence(fraction, 4096, dither_bits=20)
+    dithered, p = L.mash_sequence(fraction, 4096, dither_bits=L.DITHER_BITS)
     assert np.array_equal(plain[16:32], plain[32:48])
     assert not np.array_equal(dithered[2016:2032], dithered[2032:2048])
     assert np.sum(dithered) == pytest.approx(0.625 * 4096, abs=2)
@@ -154,7 +154,7 @@ endmodule
 """
 
 
-@pytest.mark.parametrize("dither_bits", [0, 20])
+@pytest.mark.parametrize("dither_bits", [0, L.DITHER_BITS])
 def test_mash_words_equal_the_logic(tmp_path, dither_bits):
     fraction = L.Word.of(20.625).fraction
     count = 600

@@ -37,3 +37,9 @@ def test_model_settings_are_the_logic_reset_configuration():
     # the model's cold start always estimates g_T, from the code the logic holds until then
     assert values["estimate_gt"] == 1
     assert settings.gt_default == values["gt_code"]
+
+
+def test_closed_loop_bench_runs_the_top_width():
+    text = (RTL / "tb" / "tb_core_loop.sv").read_text()
+    found = re.findall(r"localparam\s+int\s+DITHER_BITS\s*=\s*(\d+)", text)
+    assert found == [str(top_dither_bits())]

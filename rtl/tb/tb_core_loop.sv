@@ -12,6 +12,11 @@ module tb_core_loop;
     parameter int  CHECK_CANCEL = 1;
 
     localparam real REF_HALF_FS = 2_000_000;
+    // The gains are config_regs' reset values. The DCO's fine step is the one the default fine-gain word of
+    // 512 describes (8 / 512 periods a reference), so the loop runs at its designed bandwidth.
+    localparam real FINE_HZ = 250e6 * 8.0 / 512.0;
+    // akeclk_top's width
+    localparam int  DITHER_BITS = 19;
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -30,20 +35,20 @@ module tb_core_loop;
     logic signed [13:0] theta;
     logic        dco, div_out;
 
-    akeclk_core #(.WAKE_REFS(1), .DITHER_BITS(14)) dut (
+    akeclk_core #(.WAKE_REFS(1), .DITHER_BITS(DITHER_BITS)) dut (
         .ref_clk, .rst_n, .tdc_q, .div_r, .div_f, .start, .standby,
         .n_int(5'(int'($floor(FCW)))), .frac(24'(longint'((FCW - $floor(FCW)) * 16777216.0))),
         .dither_en(1'(DITHER)), .coarse_preset(7'd64), .integral_preset(13'd2048),
         .period_preset(11'(int'(16.0 * 1.0e15 / (FCW * 250e6) / TDC_STEP_FS))), .restart_lag(6'(RESTART_LAG)),
         .sample_offset(6'(int'((TDC_OFFSET_FS + SKEW_FS) / TDC_STEP_FS + 0.5))),
-        .kp_track_mantissa(3'd0), .kp_track_shift(4'd3), .ki_track_mantissa(3'd0), .ki_track_shift(4'd8),
-        .kp_acquire_mantissa(3'd4), .kp_acquire_shift(4'd3), .ki_acquire_mantissa(3'd4), .ki_acquire_shift(4'd7),
-        .fine_gain(12'd800), .gt_code(5'd16), .cancel_en,
+        .kp_track_mantissa(3'd7), .kp_track_shift(4'd4), .ki_track_mantissa(3'd7), .ki_track_shift(4'd9),
+        .kp_acquire_mantissa(3'd7), .kp_acquire_shift(4'd3), .ki_acquire_mantissa(3'd7), .ki_acquire_shift(4'd6),
+        .fine_gain(12'd512), .gt_code(5'd16), .cancel_en,
         .coarse, .fine, .p, .div_rst_n, .dco_en, .tdc_en, .locked, .loop_closed, .lock_lost, .fine_rail,
         .no_pair, .word_error, .count_slip, .count_miss, .fine_code, .theta
     );
 
-    model_dco #(.CENTRE_HZ(FCW * 250e6 * (1.0 + START_ERROR)), .FINE_HZ(2.5e6), .COARSE_HZ(60e6)) oscillator (
+    model_dco #(.CENTRE_HZ(FCW * 250e6 * (1.0 + START_ERROR)), .FINE_HZ(FINE_HZ), .COARSE_HZ(60e6)) oscillator (
         .en(dco_en), .coarse, .fine, .out(dco)
     );
     model_divider #(.SKEW_FS(SKEW_FS), .LATE_FS(8_000)) divider (
