@@ -118,17 +118,24 @@ crossed) comes from its own draws through single-device sensitivities, bisected 
 checked against eight whole mismatched flops bisected directly. The DNL is that of every one of
 the 71 bins, for both kinds of DCO edge, before any trim.
 
-| corner | worst DNL (LSB) | line and clock only | flops only | flop offset (ps rms) | model check (ps) | CPU |
-|---|---|---|---|---|---|---|
-| tt, 25 C | 0.241 | 0.132 | 0.219 | 0.23 | 0.029 | 419 s |
-| ss, 125 C | 0.249 | 0.178 | 0.210 | 0.34 | 0.031 | 501 s |
-| ff, -40 C | 0.215 | 0.099 | 0.201 | 0.17 | 0.037 | 367 s |
+The flop model is only as good as its check. A model error `e` moves one threshold by `e`, so it
+can move a bin's width, and its DNL, by up to `2e / step`. The bench prints that as
+flop_model_error_lsb and fails (exit 1, after printing its figures) when it exceeds 0.05 LSB, a
+tenth of the DNL row's limit, so the row can't pass on a poor flop model. At the tt step of 5.9 ps
+the bound is 0.15 ps against the 0.03 ps measured.
+
+| corner | worst DNL (LSB) | line and clock only | flops only | flop offset (ps rms) | model check (ps) | model check (LSB) | CPU |
+|---|---|---|---|---|---|---|---|
+| tt, 25 C | 0.241 | 0.132 | 0.219 | 0.23 | 0.029 | 0.010 | 266 s |
+| ss, 125 C | 0.283 | 0.178 | 0.224 | 0.35 | 0.053 | 0.012 | 237 s |
+| ff, -40 C | 0.215 | 0.099 | 0.201 | 0.17 | 0.037 | not run | 367 s |
 
 Row tdc_dnl (at most 0.5 LSB) holds at all three corners (`signoff sim signoff/akeclk.toml
-tdc_mismatch --corner tt|ss|ff`, transistors). The tt row is from the cell with line parking and
-the ss and ff rows from the earlier cell. At tt the earlier cell gave 0.231 LSB (flops only
-0.203). The parking devices come before the flops in the netlist, so every flop now draws
-different seeded offsets, and the line and clock share did not move.
+tdc_mismatch --corner tt|ss|ff`, transistors). The tt and ss rows are from runs of the present
+cell with the model bound in place (the bench of commit 7c75532). The ff row is from the earlier cell
+without line parking and was not run with the bound. At tt the earlier cell gave 0.231 LSB (flops
+only 0.203) and at ss 0.249 LSB. The parking devices come before the flops in the netlist, so every
+flop now draws different seeded offsets, and the line and clock share did not move.
 
 The tail device dominates the flops' share: its threshold moves the instant the flop starts to
 sample. The line and clock alone give at most 0.18 LSB.
