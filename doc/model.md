@@ -102,24 +102,57 @@ against 164 ns (notes: Acquisition gains too weak for relock; Model brought to t
 |---|---|
 | relock_ns | worst relock over N = 20.625, 25.3 and 26, +-0.2% drift and 50 seeds, from the band the search chose and from any neighbour whose centre lies within 0.6 of a coarse step of the target; the wake error is +-200 ps and +-0.49 periods, the largest remainder the base can leave from an error within +-200 ps; time from the REF edge that ends standby to the edge of the word on which the detector declares the lock it then holds for 32 references |
 | cold_lock_us | worst over those words and 5 seeds, from DCO enable to the later of the g_T estimate and the held lock |
-| cancellation_db | DCO phase noise in 112.5 to 125 MHz of the reference-sampled phase (f_ref/2 less f_ref/20 up to f_ref/2), cancellation off over on, at N = 20.625 after g_T trim, modulator dithered |
+| cancellation_db | DCO phase noise in 112.5 to 125 MHz of the reference-sampled phase (f_ref/2 less f_ref/20 up to f_ref/2), cancellation off over on, at N = 20.625 after g_T trim, in the reset configuration |
 | cancellation_headroom_db | the same band with cancellation off over a run that subtracts all of g_T P; the bench fails below 15 dB |
 | bandwidth_mhz | -3 dB point of the reference-to-output phase transfer, from the calibrated gain words and the DCO gain at the locked code |
-| jitter_*_ps | terms integrated from 100 kHz to 100 MHz at 5.15625 GHz: modulator residue, TDC and phase-word quantization, fine-code quantization, and the DCO's own noise when its data exist |
+| jitter_*_ps | terms integrated from 100 kHz to 100 MHz at 5.15625 GHz in the reset configuration: modulator residue, TDC and phase-word quantization, fine-code quantization, and the DCO's own noise when its data exist |
 | jitter_ps | root sum of the terms, printed only with the DCO term |
 
 The lock flag itself rises 2.5 references after the word that declares it (the detector works on the phase
 registered one falling edge after the word's capture), so the flag of a 164 ns relock comes at 174 ns.
 
-The modulator is dithered for the cancellation figure because 5/8 from reset repeats every 16 references and
-puts nothing at f_ref/2. The band stops short of 7 f_ref/16, where that pattern has a tone. The dither is the
-logic's own: a first-order shaped word of 20 bits (DITHER_BITS of akeclk_top, 1/16 period) from its LFSR
-(x^23 + x^18 + 1, seed 0x2A5C3E, reseeded at each divider restart). model/loop.py's Modulator replays that
-LFSR, and tests/test_model_loop.py runs rtl/mash.sv in Icarus and checks its outputs against the model's word
-for word over 600 references, with dither and without, so the cancellation row is measured on the logic's own
-modulator. With a 14-bit dither the modulator's noise near f_ref/2 stood only 9 dB above the floor at tt, too
-little for the row to be read, which is why the logic's dither is 20 bits. With the cancellation lag wrong by
-one or two references the figure falls below 12 dB (tests/test_model_figures.py).
+## Noise configuration
+
+Every row of the bench, and cancellation and the jitter terms above all, is measured in the configuration the
+logic resets to, which is the one the datasheet gives: the modulator's dither on at akeclk_top's width of 20
+bits, cancellation on, and g_T from the estimator. `model.loop.Settings()` is that configuration, and
+`model.loop.DITHER_BITS` is the model's one copy of the width. tests/test_model_reset.py reads the reset values
+of dither_en, cancel_en, estimate_gt and gt_code in rtl/config_regs.sv and DITHER_BITS in rtl/akeclk_top.sv,
+and fails when the model's defaults or tb_core_loop's width differ from them. As in rtl/mash.sv, the dither is
+off for a fraction within 2^-4 of an integer (N = 26.0, for example), because it would carry the first stage
+outside 0..1 there.
+
+The dither is the logic's own: a first-order shaped word (1/16 period at 20 bits) from its LFSR (x^23 + x^18 +
+1, seed 0x2A5C3E, reseeded at each divider restart). model/loop.py's Modulator replays that LFSR, and
+tests/test_model_loop.py runs rtl/mash.sv in Icarus and checks its outputs against the model's word for word
+over 600 references, with dither and without. Without it, 5/8 from reset repeats every 16 references and puts
+nothing at f_ref/2, so the cancellation row could not be read at all. The band stops short of 7 f_ref/16, where
+that pattern has a tone. With the cancellation lag wrong by one or two references the figure falls below 12 dB
+(tests/test_model_figures.py).
+
+The dither costs jitter. At tt the residue term is 1.31 ps undithered and 2.70 ps at 20 bits, because the
+dither turns the four lines of 5/8 beyond the loop's bandwidth into noise that reaches into it. The width
+itself matters much less, as benches/dither_width.py shows. It measures the blocks once at the corner and then
+runs the cancellation figure and the jitter terms at each width (model, block parameters from transistors, the
+netlists of the model bench runs of commit 2148c0d; 223 CPU-seconds at tt and 206 at ss):
+
+| dither bits | cancellation tt / ss (dB) | headroom tt / ss (dB) | residue tt / ss (ps) | terms summed tt / ss (ps) |
+|---|---|---|---|---|
+| 16 | 12.3 / 10.4 | 16.0 / 12.3 | 2.38 / 2.44 | 3.11 / 3.42 |
+| 17 | 14.0 / 12.5 | 17.5 / 15.0 | 2.43 / 2.49 | 3.14 / 3.45 |
+| 18 | 15.2 / 12.8 | 19.9 / 15.8 | 2.43 / 2.50 | 3.15 / 3.46 |
+| 19 | 16.4 / 17.4 | 28.3 / 24.7 | 2.41 / 2.46 | 3.13 / 3.43 |
+| 20 | 18.5 / 17.7 | 25.4 / 21.8 | 2.70 / 2.75 | 3.35 / 3.65 |
+
+The sum leaves out the DCO's own noise. Below 18 bits the headroom at ss falls under the bench's 15 dB, and 18
+bits keeps only 0.8 dB of it. 19 bits looked best on these two rows, but with the logic and the model at 19
+bits the model bench's relock at tt grew to 388 ns (N = 20.625, -200 ps, +0.2% drift). After the restart the
+LFSR starts from its seed every time, and at 19 bits its first words hold the lock error near the +-2 step
+window's edge for some 60 references, whatever the DCO's starting phase. On the frozen tt fits
+(tests/cases/logic_fits_tt.toml) the worst relock at N = 20.625 over the same cases was 40 references
+undithered, 40 at 17 bits, 37 at 18, 95 at 19 and 45 at 20 (note: Dither width and relock). We keep 20 bits,
+which holds both rows with margin and costs about 0.3 ps of residue against 18 or 19 bits. At ss the model's
+terms then sum to 3.65 ps, which leaves 3.4 ps rms for the DCO's own noise within the 5 ps row.
 
 Jitter terms are computed from the linear loop: each source's spectrum is taken through the reference or error
 transfer and the DCO's continuous phase is the straight line between reference samples (a factor `sinc^4`).
