@@ -172,7 +172,7 @@ def kp_for_bandwidth(bandwidth, integral_shift, latency, reference_hz):
 
 # Width of the modulator's shaped dither, akeclk_top's DITHER_BITS. The logic resets with the dither and the
 # cancellation on and g_T from the estimator, and Settings() is that reset configuration.
-DITHER_BITS = 20
+DITHER_BITS = 18
 
 
 @dataclass(frozen=True)

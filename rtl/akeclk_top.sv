@@ -3,11 +3,11 @@
 // and the calibration's codes reach the loop from flops a whole reference away. During the band search the
 // core is held open in its measuring state with the calibration's codes; afterwards the calibrated coarse
 // code, integral preset and fine-gain word, and later the estimated g_T, take the place of the registers'.
-// The modulator's dither is 20 bits wide here, against 14 in the core's own default, because the narrower one
-// leaves too little modulator noise near f_ref/2 above the floor to show the cancellation.
+// The modulator's dither is 18 bits wide here, against 14 in the core's own default. A 14-bit dither leaves too
+// little modulator noise near f_ref/2 above the floor to show the cancellation, and 19 or 20 bits slow the relock.
 module akeclk_top #(
     parameter int WAKE_REFS = 1,
-    parameter int DITHER_BITS = 20
+    parameter int DITHER_BITS = 18
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

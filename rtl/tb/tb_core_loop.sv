@@ -16,7 +16,7 @@ module tb_core_loop;
     // 512 describes (8 / 512 periods a reference), so the loop runs at its designed bandwidth.
     localparam real FINE_HZ = 250e6 * 8.0 / 512.0;
     // akeclk_top's width
-    localparam int  DITHER_BITS = 20;
+    localparam int  DITHER_BITS = 18;
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;
