@@ -127,7 +127,7 @@ phase holds from the first cycle.
 |---|---|---|---|
 | n_int | 5 | integer | integer part of the frequency word, 18 to 26 |
 | frac | 24 | 2^-24 | fraction of the frequency word |
-| dither_en | 1 | | shaped LSB dither of the modulator (LFSR x^23 + x^18 + 1, fixed seed 0x2A5C3E, DITHER_BITS bits a reference: 20 in akeclk_top, 14 by akeclk_core's default); active only for 2^DITHER_BITS <= frac <= 2^24 - 2^DITHER_BITS |
+| dither_en | 1 | | shaped LSB dither of the modulator (LFSR x^23 + x^18 + 1, fixed seed 0x2A5C3E, DITHER_BITS bits a reference: 18 in akeclk_top, 14 by akeclk_core's default); active only for 2^DITHER_BITS <= frac <= 2^24 - 2^DITHER_BITS |
 | coarse_preset | 7 | binary | coarse code, loaded while idle and held in run and standby |
 | integral_preset | 13 | UQ7.6 fine LSBs | integral (and fine code) loaded while idle |
 | period_preset | 11 | UQ7.4 taps | DCO period in TDC taps loaded while idle |
@@ -190,7 +190,7 @@ operating point. It must hold `rst_n` low for a few REF periods, then raise `sta
 | rtl/tb/tb_lock_detect.sv | the eight-reference rule at the window edges, hysteresis, window scaling |
 | rtl/tb/tb_phase_decode.sv | the words of an ss settling run: every word placed with the true divider words, and the three refusals and one slip that a dropped g0 gave (always using div_r fails it); the words of a tt settling run: the one stale word refused and the next placed with no move, and a move seen on two words in a row taken on the second (the decode before the doubt fails the three) |
 | rtl/tb/tb_core_reset.sv | no unknown output from reset through run, standby and wake (a planted register without reset fails it) |
-| rtl/tb/tb_core_loop.sv | closed loop around behavioural DCO, TDC, divider and sampler (edge for edge after model/divider.py), with the sampler deciding 50 ps after or 40 ps before the TDC's tap 0, and at the slow and fast corners' TDC steps |
+| rtl/tb/tb_core_loop.sv | closed loop around behavioural DCO, TDC, divider and sampler (edge for edge after model/divider.py) on the gain registers' reset values and akeclk_top's dither width, with the sampler deciding 50 ps after or 40 ps before the TDC's tap 0, and at the slow and fast corners' TDC steps |
 | benches/logic_cosim.py | the wrapper in ngspice: reset values, presets, p pattern, standby and wake |
 | rtl/tb/tb_config_regs.sv, tb_gt_estimator.sv, tb_startup.sv, tb_top.sv | each refused write, the estimator on known gains and a planted lag, the start-up sequences, cold starts of the top around behavioural blocks |
 | benches/logic_bench.py | akeclk_top under cocotb around the model's blocks at the tt fits (the Logic bench document) |
