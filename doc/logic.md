@@ -195,11 +195,21 @@ operating point. It must hold `rst_n` low for a few REF periods, then raise `sta
 | rtl/tb/tb_config_regs.sv, tb_gt_estimator.sv, tb_startup.sv, tb_top.sv | each refused write, the estimator on known gains and a planted lag, the start-up sequences, cold starts of the top around behavioural blocks |
 | benches/logic_bench.py | akeclk_top under cocotb around the model's blocks at the tt fits (the Logic bench document) |
 
-The closed-loop bench's figures come from behavioural blocks, not transistors. At 5.15625 GHz with dither, a
-6 ps TDC step, a 30 ps sampler skew and a DCO 0.1% off its preset, the loop locks in 27 references; in lock the
-DCO phase is 0.014 periods rms with cancellation and 0.031 without, 16 to 22 dB lower near f_ref/2 with it on;
-after standby and 0.2% drift it relocks in 44 references (176 ns). With the fast corner's 4 ps step the
-same wake takes 75 references (300 ns), because the +-2 step window is then +-8 ps.
+The closed-loop bench's figures come from behavioural blocks, not transistors. It runs on the reset values
+of the gain registers (tracking 7/4 and 7/9, acquisition 7/3 and 7/6) and of the fine-gain word (512), with
+the behavioural DCO's fine step set to the 3.9 MHz that word describes, and with akeclk_top's 18-bit dither.
+The figures below are from its runs for the traces of commit a291e92 (`python3 tests/test_rtl_core_unchanged.py
+--write`, Icarus):
+
+| case | lock after start | phase rms, cancellation on / off (periods) | near f_ref/2 with it on | relock after 0.2% drift |
+|---|---|---|---|---|
+| 5.15625 GHz, 6 ps step, sampler 50 ps after tap 0 | 24 references | 0.0174 / 0.0294 | 22.1 dB lower | 31 references (124 ns) |
+| the same, sampler 40 ps before tap 0 | 29 references | 0.0189 / 0.0295 | 22.5 dB lower | 29 references (116 ns) |
+| N = 18.3, fast corner's 4 ps step | 46 references | 0.0168 / 0.0282 | 15.0 dB lower | 22 references (88 ns) |
+| N = 26, slow corner's 11 ps step, undithered | 14 references | 0.0311 / 0.0311 | no modulator noise | 20 references (80 ns) |
+
+The DCO starts 0.1% off its preset (0.2% below at N = 18.3). At N = 26 the fraction is zero, so the modulator
+has no noise to cancel and the bench does not check cancellation there.
 
 ## Area and timing
 

@@ -114,15 +114,15 @@ registered one falling edge after the word's capture), so the flag of a 164 ns r
 ## Noise configuration
 
 Every row of the bench, and cancellation and the jitter terms above all, is measured in the configuration the
-logic resets to, which is the one the datasheet gives: the modulator's dither on at akeclk_top's width of 20
+logic resets to, which is the one the datasheet gives: the modulator's dither on at akeclk_top's width of 18
 bits, cancellation on, and g_T from the estimator. `model.loop.Settings()` is that configuration, and
 `model.loop.DITHER_BITS` is the model's one copy of the width. tests/test_model_reset.py reads the reset values
 of dither_en, cancel_en, estimate_gt and gt_code in rtl/config_regs.sv and DITHER_BITS in rtl/akeclk_top.sv,
 and fails when the model's defaults or tb_core_loop's width differ from them. As in rtl/mash.sv, the dither is
-off for a fraction within 2^-4 of an integer (N = 26.0, for example), because it would carry the first stage
+off for a fraction within 2^-6 of an integer (N = 26.0, for example), because it would carry the first stage
 outside 0..1 there.
 
-The dither is the logic's own: a first-order shaped word (1/16 period at 20 bits) from its LFSR (x^23 + x^18 +
+The dither is the logic's own: a first-order shaped word (1/64 period at 18 bits) from its LFSR (x^23 + x^18 +
 1, seed 0x2A5C3E, reseeded at each divider restart). model/loop.py's Modulator replays that LFSR, and
 tests/test_model_loop.py runs rtl/mash.sv in Icarus and checks its outputs against the model's word for word
 over 600 references, with dither and without. Without it, 5/8 from reset repeats every 16 references and puts
@@ -130,11 +130,11 @@ nothing at f_ref/2, so the cancellation row could not be read at all. The band s
 that pattern has a tone. With the cancellation lag wrong by one or two references the figure falls below 12 dB
 (tests/test_model_figures.py).
 
-The dither costs jitter. At tt the residue term is 1.31 ps undithered and 2.70 ps at 20 bits, because the
+The dither costs jitter. At tt the residue term is 1.31 ps undithered and 2.43 ps at 18 bits, because the
 dither turns the four lines of 5/8 beyond the loop's bandwidth into noise that reaches into it. The width
 itself matters much less, as benches/dither_width.py shows. It measures the blocks once at the corner and then
-runs the cancellation figure and the jitter terms at each width (model, block parameters from transistors, the
-netlists of the model bench runs of commit 2148c0d; 223 CPU-seconds at tt and 206 at ss):
+runs the cancellation figure and the jitter terms at each width (model, block parameters from transistors, on
+the netlists of the model bench runs of commit 2148c0d; 223 CPU-seconds at tt and 206 at ss):
 
 | dither bits | cancellation tt / ss (dB) | headroom tt / ss (dB) | residue tt / ss (ps) | terms summed tt / ss (ps) |
 |---|---|---|---|---|
@@ -144,15 +144,26 @@ netlists of the model bench runs of commit 2148c0d; 223 CPU-seconds at tt and 20
 | 19 | 16.4 / 17.4 | 28.3 / 24.7 | 2.41 / 2.46 | 3.13 / 3.43 |
 | 20 | 18.5 / 17.7 | 25.4 / 21.8 | 2.70 / 2.75 | 3.35 / 3.65 |
 
-The sum leaves out the DCO's own noise. Below 18 bits the headroom at ss falls under the bench's 15 dB, and 18
-bits keeps only 0.8 dB of it. 19 bits looked best on these two rows, but with the logic and the model at 19
-bits the model bench's relock at tt grew to 388 ns (N = 20.625, -200 ps, +0.2% drift). After the restart the
-LFSR starts from its seed every time, and at 19 bits its first words hold the lock error near the +-2 step
-window's edge for some 60 references, whatever the DCO's starting phase. On the frozen tt fits
-(tests/cases/logic_fits_tt.toml) the worst relock at N = 20.625 over the same cases was 40 references
-undithered, 40 at 17 bits, 37 at 18, 95 at 19 and 45 at 20 (note: Dither width and relock). We keep 20 bits,
-which holds both rows with margin and costs about 0.3 ps of residue against 18 or 19 bits. At ss the model's
-terms then sum to 3.65 ps, which leaves 3.4 ps rms for the DCO's own noise within the 5 ps row.
+The sum leaves out the DCO's own noise. Below 18 bits the headroom at ss falls under the bench's 15 dB. The
+relock decided between the rest. After the restart the LFSR starts from its seed every time, so every relock
+at a word sees the same first dither words, and at 19 and 20 bits those words hold the lock error near the
++-2 step window's edge for tens of references. The model bench printed a relock of 388 ns at tt with 19 bits
+and 400 ns at ff with 20 bits (both at N = 20.625), against the 300 ns row. On the frozen fits
+(tests/cases/logic_fits_tt.toml and logic_fits_ff.toml) the worst relock at N = 20.625 over the bench's
+cases was:
+
+| dither bits | tt (references) | ff (references) |
+|---|---|---|
+| none | 40 | 48 |
+| 17 | 40 | not run |
+| 18 | 37 | 40 |
+| 19 | 95 | not run |
+| 20 | 45 | 107 |
+
+We chose 18 bits (note: Dither width and relock). It holds every row of the bench at tt, ss and ff and gives
+the lowest residue of the widths that do, but its margins at ss are small: cancellation 12.8 dB against 12 and
+headroom 15.8 dB against the bench's 15. At ss the model's terms sum to 3.46 ps, which leaves 3.5 ps rms for
+the DCO's own noise within the 5 ps row.
 
 Jitter terms are computed from the linear loop: each source's spectrum is taken through the reference or error
 transfer and the DCO's continuous phase is the straight line between reference samples (a factor `sinc^4`).
@@ -161,37 +172,37 @@ a transistor run.
 
 ## Results
 
-These are model figures with block parameters from transistors. The tt column is the run of
-`signoff sim signoff/akeclk.toml model --corner tt` that followed the change to the logic's timing, which fitted
-cells/dco.sp (model/dco_fit.py) and measured cells/tdc.sp at tt, schematic netlists as they stood at the run.
-The ss and ff columns came from the model with 0.5 references of latency and have not been run since.
+These are model figures with block parameters from transistors, in the reset configuration with the 18-bit
+dither. Each column is a run of `signoff sim signoff/akeclk.toml model --corner C` on commit a291e92, which
+fitted cells/dco.sp (model/dco_fit.py) and measured cells/tdc.sp at the corner, schematic netlists as they
+stood at the run. The blocks took 202 to 230 s of each run and the model's rows a few seconds more.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| tdc_step_ps | 5.88 | not rerun | not rerun | |
-| fine_gain_word (fine step) | 536 (3.7 MHz) | not rerun | not rerun | |
-| bandwidth_mhz | 7.75 | not rerun | not rerun | 6 to 10 |
-| relock_ns | 164 (140 at +-200 ps alone) | not rerun | not rerun | 300 (stretch 200) |
-| cold_lock_us | 1.10 | not rerun | not rerun | 10 |
-| cancellation_db | 18.7 | not rerun | not rerun | 12 |
-| cancellation_headroom_db | 25.9 | not rerun | not rerun | 15 (bench) |
-| jitter_residue_ps | 1.31 | not rerun | not rerun | |
-| jitter_residue_dithered_ps | 2.70 | not rerun | not rerun | |
-| jitter_tdc_ps | 0.57 | not rerun | not rerun | |
-| jitter_fine_ps | 1.91 | not rerun | not rerun | |
+| tdc_step_ps | 5.88 | 8.64 | 4.18 | |
+| fine_gain_word (fine step) | 536 (3.7 MHz) | 461 (4.3 MHz) | 600 (3.3 MHz) | |
+| bandwidth_mhz | 7.75 | 7.96 | 7.74 | 6 to 10 |
+| relock_ns | 172 (148 at +-200 ps alone) | 168 (168) | 260 | 300 (stretch 200) |
+| cold_lock_us | 1.10 | 1.10 | 1.10 | 10 |
+| cancellation_db | 15.2 | 12.8 | 15.3 | 12 |
+| cancellation_headroom_db | 19.9 | 15.8 | 20.1 | 15 (bench) |
+| jitter_residue_ps | 2.43 | 2.50 | 2.43 | |
+| jitter_tdc_ps | 0.57 | 0.80 | 0.45 | |
+| jitter_fine_ps | 1.91 | 2.25 | 1.71 | |
 | jitter_ps | not given | not given | not given | 5 at ss (stretch 4) |
 
-The worst relock at tt is a remainder of -0.49 periods (-77 ps) at N = 25.3 with the drift of -0.2%. Cold lock
-takes 274 references, because the loop already holds lock when the g_T estimate lands. The fine step is 3.7 MHz
-against the 2.5 MHz that the architecture budgets, and the extra reference of latency lets each fine-code error
-run longer, so the fine-code term has grown from 1.62 ps to 1.91 ps and is the largest one. jitter_ps is not
-given until the DCO's impulse sensitivity and .noise runs exist.
+The worst relock at tt is a remainder of +0.49 periods (+77 ps) at N = 25.3 with the drift of +0.2%, and at ss
++200 ps at N = 25.3 with +0.2%. At ff the relock misses the 200 ns stretch row. Cold lock takes 274 references,
+because the loop already holds lock when the g_T estimate lands. The dithered residue is now the largest term
+at every corner. The fine step is 3.7 MHz at tt against the 2.5 MHz that the architecture budgets, and the
+extra reference of latency lets each fine-code error run longer, so the fine-code term comes next. jitter_ps is
+not given until the DCO's impulse sensitivity and .noise runs exist.
 
 ![Phase noise by source](img/phase_noise.png)
 
 The plot is the tt run's phase_noise.csv (benches/model_plot.py): each source the model has, taken through
-the loop, at 5.15625 GHz. The residue of 5/8 without dither is four lines at odd multiples of f_ref/16, since
-the eight-tap average removes the even ones. The DCO's own noise is missing from it.
+the loop, at 5.15625 GHz. With the dither the residue is a broad floor with lines at multiples of f_ref/32
+(7.8 MHz) on top. The DCO's own noise is missing from it.
 
 ## Planted fault
 
