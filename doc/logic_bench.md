@@ -60,19 +60,19 @@ start-up state, the phase and the DCO's frequency word.
 
 ## Results
 
-`signoff sim signoff/akeclk.toml logic`, run in a copy of this tree, took 108 s (3.2 CPU-minutes) and printed
-`failures = 0` of 11 cases and `unknown_outputs = 0`.
+`signoff sim signoff/akeclk.toml logic`, run on commit a291e92 with akeclk_top's dither at 18 bits, took 68 s
+and printed `failures = 0` of 11 cases and `unknown_outputs = 0`.
 
 | case | result | figure |
 |---|---|---|
-| cold_20.625 | pass | lock 3.12 µs, coarse 38, fine gain 542, g_T 16 |
-| cold_18.3 | pass | lock 3.08 µs, coarse 49, fine gain 690, g_T 16 |
-| cold_25.7 | pass | lock 3.01 µs, coarse 21, fine gain 358, g_T 16 |
+| cold_20.625 | pass | lock 3.07 µs, coarse 38, fine gain 542, g_T 16 |
+| cold_18.3 | pass | lock 3.13 µs, coarse 49, fine gain 683, g_T 16 |
+| cold_25.7 | pass | lock 3.00 µs, coarse 21, fine gain 356, g_T 16 |
 | near_integer | pass | lock 2.99 µs, coarse 23, fine gain 379, g_T 16 |
-| standby_wake | pass | relock 140 ns after a lock at 3.12 µs |
+| standby_wake | pass | relock 152 ns after a lock at 3.11 µs |
 | reset_in_search | pass | lock 3.12 µs after the reset, coarse 38 |
 | random_phase | pass | worst of six closes locked after 39 references |
-| r3_ff_18.3 | pass | period within 0.48%, lock 3.23 µs, coarse 112 (the model's 113) |
+| r3_ff_18.3 | pass | period within 0.53%, lock 3.24 µs, coarse 113 |
 | out_of_range | pass | flagged after 134 references at coarse 0 |
 | reset_outputs | pass | no unknown output in 2,013 samples |
 | reset_test | pass | no failed check after reset of akeclk_core |
