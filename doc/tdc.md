@@ -128,13 +128,12 @@ the bound is 0.15 ps against the 0.03 ps measured.
 |---|---|---|---|---|---|---|---|
 | tt, 25 C | 0.241 | 0.132 | 0.219 | 0.23 | 0.029 | 0.010 | 266 s |
 | ss, 125 C | 0.283 | 0.178 | 0.224 | 0.35 | 0.053 | 0.012 | 237 s |
-| ff, -40 C | 0.215 | 0.099 | 0.201 | 0.17 | 0.037 | not run | 367 s |
+| ff, -40 C | 0.222 | 0.099 | 0.224 | 0.17 | 0.043 | 0.020 | 245 s |
 
 Row tdc_dnl (at most 0.5 LSB) holds at all three corners (`signoff sim signoff/akeclk.toml
-tdc_mismatch --corner tt|ss|ff`, transistors). The tt and ss rows are from runs of the present
-cell with the model bound in place (the bench of commit 7c75532). The ff row is from the earlier cell
-without line parking and was not run with the bound. At tt the earlier cell gave 0.231 LSB (flops
-only 0.203) and at ss 0.249 LSB. The parking devices come before the flops in the netlist, so every
+tdc_mismatch --corner tt|ss|ff`, transistors). Every row is from a run of the present cell with
+the model bound in place (the bench of commit 7c75532). At tt the earlier cell without line parking
+gave 0.231 LSB (flops only 0.203), at ss 0.249 LSB and at ff 0.215 LSB. The parking devices come before the flops in the netlist, so every
 flop now draws different seeded offsets, and the line and clock share did not move.
 
 The tail device dominates the flops' share: its threshold moves the instant the flop starts to
