@@ -21,7 +21,6 @@ DRIFT = 0.002
 # The band reaches f_ref/20 below the null at f_ref/2. It stops short of 7 f_ref/16, where a
 # short modulator pattern puts a tone that is no noise at f_ref/2.
 CANCELLATION_BAND = 1 / 20
-CANCELLATION_DITHER_BITS = 20
 FLOOR_MARGIN_DB = 15.0
 SPECTRUM_REFS = 8192
 SEGMENT = 1024
@@ -160,14 +159,8 @@ class Cancellation:
         return 10 * math.log10(self.off / self.floor)
 
 
-def cancellation(blocks, settings, word=CANCELLATION_WORD, seed=0, refs=SPECTRUM_REFS):
-    """Modulator noise near f_ref/2 with the FIR cancellation on against off, after g_T trim.
-
-    The modulator is dithered, so that its noise at f_ref/2 is not lost in
-    a short periodic pattern. The floor run subtracts g_T P in full and shows
-    what is left without the modulator's noise; off must stand well above it.
-    """
-    settings = replace(settings, modulator_dither_bits=CANCELLATION_DITHER_BITS, cancel="fir")
+def cancellation_levels(blocks, settings, word=CANCELLATION_WORD, seed=0, refs=SPECTRUM_REFS):
+    """Modulator noise near f_ref/2 with the FIR cancellation on, off, and with g_T P subtracted in full."""
     cold = L.cold_lock(blocks, settings, word, seed)
     fr = settings.reference_hz
     band = (fr / 2 - CANCELLATION_BAND * fr, fr / 2)
@@ -175,7 +168,18 @@ def cancellation(blocks, settings, word=CANCELLATION_WORD, seed=0, refs=SPECTRUM
     for mode, scale in (("fir", None), ("off", None), ("full", 1.0)):
         f, psd = run_spectrum(cold.loop, mode, refs, scale)
         levels[mode] = band_power(f, psd, *band)
-    result = Cancellation(cold.gt_code, band, levels["off"], levels["fir"], levels["full"])
+    return Cancellation(cold.gt_code, band, levels["off"], levels["fir"], levels["full"])
+
+
+def cancellation(blocks, settings, word=CANCELLATION_WORD, seed=0, refs=SPECTRUM_REFS):
+    """Modulator noise near f_ref/2 with the FIR cancellation on against off, after g_T trim.
+
+    Measured in the configuration given, the reset one by default: without the
+    dither 5/8 repeats every 16 references and puts nothing at f_ref/2. The
+    floor run subtracts g_T P in full and shows what is left without the
+    modulator's noise; off must stand well above it.
+    """
+    result = cancellation_levels(blocks, settings, word, seed, refs)
     if result.headroom_db < FLOOR_MARGIN_DB:
         raise FigureError(f"modulator noise with cancellation off stands only {result.headroom_db:.1f} dB "
                           f"above the floor near f_ref/2; the measurement can't show the row")
@@ -213,7 +217,7 @@ def interpolation(f, reference_hz):
     return np.sinc(f / reference_hz) ** 4
 
 
-def phase_noise_terms(blocks, settings, cold, dco_noise=None, dithered=False, points=4000):
+def phase_noise_terms(blocks, settings, cold, dco_noise=None, points=4000):
     """One-sided output phase PSD of each source (periods^2/Hz) over JITTER_BAND, and the DCO period."""
     fr = settings.reference_hz
     f = np.geomspace(*JITTER_BAND, points)
@@ -229,7 +233,7 @@ def phase_noise_terms(blocks, settings, cold, dco_noise=None, dithered=False, po
 
     # modulator residue after cancellation, from the modulator's own sequence
     word = L.Word.of(cold.loop.word.value)
-    bits = CANCELLATION_DITHER_BITS if dithered else 0
+    bits = L.active_dither_bits(word.fraction, settings.modulator_dither_bits)
     _, p = L.mash_sequence(word.fraction, 16384, bits)
     g = cold.gt_code / 16
     moving = np.convolve(p, np.ones(L.MA_TAPS) / L.MA_TAPS)[:p.size]
@@ -252,9 +256,9 @@ def phase_noise_terms(blocks, settings, cold, dco_noise=None, dithered=False, po
     return f, terms, period
 
 
-def jitter_terms(blocks, settings, cold, dco_noise=None, dithered=False):
+def jitter_terms(blocks, settings, cold, dco_noise=None):
     """Integrated jitter of each source (s rms) over JITTER_BAND at the locked code."""
-    f, terms, period = phase_noise_terms(blocks, settings, cold, dco_noise, dithered)
+    f, terms, period = phase_noise_terms(blocks, settings, cold, dco_noise)
     return {name: period * math.sqrt(np.trapezoid(psd, f)) for name, psd in terms.items()}
 
 
