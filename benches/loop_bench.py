@@ -237,6 +237,99 @@ def engine_reversals(log):
     return len(sizes), max(sizes, default=0.0)
 
 
+PAST_INPUT = re.compile(r"simulated event is in the past")
+
+
+def dropped_inputs(log):
+    """Input changes that d_cosim threw away because they came at or before the engine's own time."""
+    return len(PAST_INPUT.findall(Path(log).read_text(errors="replace")))
+
+
+# REF as seen on each side: ngspice's event node after the input bridge, and the engine's own record
+REF_EVENTS = "ref_events.txt"
+ENGINE_EDGES = "ref_edges.log"
+# an engine edge belongs to an analog crossing within this window (bridge delay and the engine's reversals)
+EDGE_MATCH_S = 20e-12
+# edges this close to the end of a run are left out, since the engine may not have reached them
+EDGE_END_S = 50e-12
+
+
+def read_ref_events(path):
+    """Rising-edge times (s) of ngspice's REF event node, from eprint's listing."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"ngspice wrote no REF events at {path}")
+    rises, level = [], None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2 or words[1] not in ("0s", "1s", "Us", "0r", "1r", "Ur", "0z", "1z", "Uz", "0u", "1u", "Uu"):
+            continue
+        try:
+            time_s = float(words[0])
+        except ValueError:
+            continue
+        state = words[1][0]
+        if state == "1" and level != "1" and time_s > 0:
+            rises.append(time_s)
+        level = state
+    if level is None:
+        raise LoopError(f"{path} lists no REF events")
+    return np.asarray(rises)
+
+
+def read_engine_edges(path):
+    """Rising-edge times (s) of REF in the logic's engine, from its log of every REF level."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"the logic wrote no REF edge log at {path}")
+    rises, level = [], None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != 2 or not words[0].isdigit() or words[1] not in ("0", "1", "x", "z"):
+            raise LoopError(f"{path}:{number}: unreadable line {line!r}")
+        if words[1] == "1" and level != "1":
+            rises.append(int(words[0]) * 1e-15)
+        level = words[1]
+    return np.asarray(rises)
+
+
+@dataclass
+class EdgeCount:
+    analog: int
+    events: int
+    logic: int
+    lines_off: int
+    lost_ns: list
+
+    @property
+    def agree(self):
+        return self.analog == self.events == self.logic and not self.lines_off and not self.lost_ns
+
+
+def count_ref_edges(analog_rises, event_rises, engine_rises, rows, end_s):
+    """REF rising edges up to end_s less a margin on the analog node, ngspice's event node and in the logic.
+
+    Each reference line carries the engine's count of edges, which must equal the analog count at its time
+    and its own number. Every analog edge must have one engine edge within EDGE_MATCH_S; those that don't
+    are listed by time."""
+    analog = np.asarray(analog_rises)
+    engine = np.asarray(engine_rises)
+    horizon = end_s - EDGE_END_S
+    near = analog[np.abs(analog - horizon) <= EDGE_MATCH_S]
+    if near.size:
+        horizon = near.min() - EDGE_MATCH_S
+    if any("edges" not in row.flags for row in rows):
+        raise LoopError("the reference log has no count of REF edges")
+    lost = [round(t * 1e9, 3) for t in analog[analog <= horizon]
+            if not np.any(np.abs(engine - t) <= EDGE_MATCH_S)]
+    lines_off = sum(1 for row in rows
+                    if row.flags["edges"] != np.count_nonzero(analog <= row.time_s) or row.flags["edges"] != row.index + 1)
+    return EdgeCount(analog=int(np.count_nonzero(analog <= horizon)),
+                     events=int(np.count_nonzero(np.asarray(event_rises) <= horizon)),
+                     logic=int(np.count_nonzero(engine <= horizon + EDGE_MATCH_S)),
+                     lines_off=lines_off, lost_ns=lost)
+
+
 @dataclass
 class Reference:
     index: int
@@ -311,6 +404,11 @@ def settle_length(lock_rows, hold=SETTLE_HOLD, margin=SETTLE_MARGIN, limit=SETTL
 # decks
 
 LOGIC_EDGE_S = 20e-12
+# d_cosim's output delay. When the engine changes an output more than this delay before the end of the time
+# step in which it runs, d_cosim cuts the step and throws away the input changes it holds for that step, so
+# an input that arrives with an output in one step can be lost for good (a whole REF edge at tt, note: A REF
+# edge lost in the co-simulation). A delay longer than the largest step never cuts a step.
+ENGINE_DELAY_S = MAX_STEP_S + 1e-12
 
 
 def bridge_models(vdd, edge_s=LOGIC_EDGE_S):
@@ -358,7 +456,7 @@ def common_lines(header, netlist, vdd, references, shifts):
     ]
 
 
-def control_lines(stop_s, data_file, saves, stop_when=None):
+def control_lines(stop_s, data_file, saves, stop_when=None, ref_node="d_ref"):
     return [
         f".option method=trap chgtol={CHGTOL:.0e}",
         "* Every node starts at 0 V: the operating point of the TDC and DCO together fails at some corners,",
@@ -372,6 +470,7 @@ def control_lines(stop_s, data_file, saves, stop_when=None):
         "set wr_vecnames",
         "set wr_singlescale",
         f"wrdata {data_file} " + " ".join(f"v({node})" for node in saves),
+        f"eprint {ref_node} > {REF_EVENTS}",
         ".endc",
         ".end",
     ]
@@ -400,7 +499,7 @@ def settle_deck(header, netlist, vdd, vvp, dco_edge_s, references, shifts=None, 
         f"akeclk closed-loop {title}: behavioural oscillator and divider, TDC and sampler as transistors",
         *common_lines(header, netlist, vdd, references, shifts or {SETTLE_STEP_REF: SETTLE_STEP_S}),
         f".model dco_edge dac_bridge out_low=0 out_high={vdd:.4f} out_undef=0 t_rise={dco_edge_s:.3e} t_fall={dco_edge_s:.3e}",
-        f".model loop_engine d_cosim simulation=\"ivlng\" sim_args=[\"./{vvp.name}\"] delay=1e-12",
+        f".model loop_engine d_cosim simulation=\"ivlng\" sim_args=[\"./{vvp.name}\"] delay={ENGINE_DELAY_S:.1e}",
         f"ain [{' '.join(settle_inputs())}] [{' '.join('d_in_' + n for n in settle_inputs())}] to_logic",
         f"aengine [{' '.join('d_in_' + n for n in settle_inputs())}] [{' '.join('d_' + n for n in outputs)}] loop_engine",
         "adco [d_dco] [dco] dco_edge",
@@ -411,7 +510,7 @@ def settle_deck(header, netlist, vdd, vvp, dco_edge_s, references, shifts=None, 
         "Cdiv dco 0 {0.5f*cscale}",
     ]
     lines += control_lines(stop, f"{name}.txt", ["ref", "dco", "div_out"],
-                           settle_stop_when(vdd) if name == "settle" else None)
+                           settle_stop_when(vdd) if name == "settle" else None, "d_in_ref")
     return "\n".join(lines) + "\n"
 
 
@@ -495,17 +594,27 @@ CORE_WIRES = """
 
 # one line a reference, 300 ps after REF rises, when theta holds the word read two REF edges before
 REFERENCE_LOG = """
-    integer log_file, ref_count;
+    integer log_file, edge_file, ref_count, ref_edges;
     initial begin
         log_file = $fopen("reference.log", "w");
+        edge_file = $fopen("ref_edges.log", "w");
         ref_count = 0;
+        ref_edges = 0;
     end
+
+    // every REF level the engine takes, and a count of its rising edges, to check against the analog side
+    always @(ref_clk) begin
+        if (ref_clk === 1'b1) ref_edges = ref_edges + 1;
+        $fdisplay(edge_file, "%0d %b", $time, ref_clk);
+        $fflush(edge_file);
+    end
+
     always @(posedge ref_clk) begin
         #300000;
-        $fdisplay(log_file, "ref %0d %0d %0d %0d %0d %0d %0d rail=%0d no_pair=%0d word_error=%0d slip=%0d miss=%0d lost=%0d error=%0d word_slip=%0d word_miss=%0d{extra_format}",
+        $fdisplay(log_file, "ref %0d %0d %0d %0d %0d %0d %0d rail=%0d no_pair=%0d word_error=%0d slip=%0d miss=%0d lost=%0d error=%0d word_slip=%0d word_miss=%0d edges=%0d{extra_format}",
                   ref_count, $time, theta, fine_code, p, locked, loop_closed,
                   fine_rail, no_pair, word_error, count_slip, count_miss, lock_lost, core.error_full, core.slip,
-                  core.miss{extra_values});
+                  core.miss, ref_edges{extra_values});
         $fflush(log_file);
         ref_count = ref_count + 1;
     end
@@ -582,7 +691,7 @@ def xtor_deck(header, netlist, vdd, vvp):
     lines = [
         "akeclk ten references on transistors: DCO, divider, TDC, sampler and output buffer, logic in the loop",
         *common_lines(header, netlist, vdd, XTOR_REFS + 1, {XTOR_STEP_REF: XTOR_STEP_S}),
-        f".model loop_engine d_cosim simulation=\"ivlng\" sim_args=[\"./{vvp.name}\"] delay=1e-12",
+        f".model loop_engine d_cosim simulation=\"ivlng\" sim_args=[\"./{vvp.name}\"] delay={ENGINE_DELAY_S:.1e}",
         f"ain [{' '.join(logic_inputs())}] [{' '.join('d_' + n for n in logic_inputs())}] to_logic",
         f"aengine [{' '.join('d_' + n for n in logic_inputs())}] [{' '.join('d_' + n for n in outputs)}] loop_engine",
         f"aout [{' '.join('d_' + n for n in outputs)}] [{' '.join(outputs)}] from_logic",
@@ -595,6 +704,79 @@ def xtor_deck(header, netlist, vdd, vvp):
     return "\n".join(lines) + "\n"
 
 
+# the transistor run's start
+
+# cycles left out while the oscillator starts, and cycles averaged
+START_SKIP = 3
+START_CYCLES = 8
+START_ENABLE_S = 40e-12
+
+
+def start_deck(header, netlist, vdd, codes, stop_s, data_file):
+    """The DCO at fixed codes with the transistor run's load on its node: TDC, sampler, divider and output
+    buffer, enabled, REF held low. Same step control as the transistor run."""
+    coarse, fine = codes
+    lines = [
+        f"akeclk loaded DCO at coarse {coarse} fine {fine}, as the transistor run starts",
+        f".include {header}",
+        f".include {netlist}",
+        ".option rshunt=1e10",
+        "Vdd vdd 0 {vdd}",
+        f"Ven en_src 0 pwl(0 0 {START_ENABLE_S - LOGIC_EDGE_S:.3e} 0 {START_ENABLE_S:.3e} {{vdd}})",
+        "Ren en_src dco_en 1k",
+        *[f"Vc{k} coarse{k} 0 {'{vdd}' if (coarse >> k) & 1 else 0}" for k in range(7)],
+        *[f"Vf{k} fine{k} 0 {'{vdd}' if k < fine else 0}" for k in range(64)],
+        "Vref ref 0 0",
+        "Vtdc tdc_en 0 {vdd}",
+        "Vrst div_rst_n 0 {vdd}",
+        *[f"Vp{k} p{k} 0 {'{vdd}' if (int(TARGET_N) - 16) >> k & 1 else 0}" for k in range(4)],
+        f"Xtdc vdd 0 tdc_en dco ref {' '.join(bus('q', TAPS, False))} tdc",
+        f"Xsmp vdd 0 ref dco c1 c2 g0 g1 g2 {' '.join(bus('div_r', 5, False))} {' '.join(bus('div_f', 5, False))} sampler",
+        *[f"Cl{kind}{i} div_{kind}{i} 0 {SAMPLER_LOAD}" for kind in "rf" for i in range(5)],
+        f"Xdco vdd 0 dco_en {' '.join(bus('coarse', 7, False))} {' '.join(bus('fine', 64, False))} dco dco",
+        "Xdiv vdd 0 dco div_rst_n p0 p1 p2 p3 div_out c1 c2 g0 g1 g2 div",
+        "Xob vdd 0 vdd dco clk_out outbuf",
+        "Cload clk_out 0 {20f*cscale}",
+    ]
+    lines += control_lines(stop_s, data_file, ["dco"])[:-3] + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def start_stop(period):
+    return START_ENABLE_S + 100e-12 + (START_SKIP + START_CYCLES + 1.5) * period
+
+
+def measure_start(folder, header, netlist, vdd, codes, period):
+    """Frequency of the loaded DCO at codes, and the CPU seconds it took."""
+    work = folder / f"c{codes[0]}_f{codes[1]}"
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit", work / ".spiceinit")
+    deck = work / "start.sp"
+    deck.write_text(start_deck(header, netlist, vdd, codes, start_stop(period), "start.txt"))
+    cpu = run_ngspice(deck)
+    data = measure.read_wrdata(work / "start.txt", ["v(dco)"])
+    rises = measure.crossings(data["scale"], data["v(dco)"], vdd / 2, "rising")[START_SKIP:]
+    if rises.size < START_CYCLES + 1:
+        raise LoopError(f"the loaded DCO at {codes} shows {rises.size} rising edges after start-up")
+    return (rises.size - 1) / (rises[-1] - rises[0]), cpu
+
+
+def start_codes(folder, header, netlist, vdd, codes, kdco):
+    """Codes that start the transistor run in lock: the fit's, corrected once from the loaded DCO at them.
+
+    Returns the codes, the frequency errors (parts) before and after the correction, and the CPU seconds."""
+    target = TARGET_N * REF_HZ
+    before, cpu = measure_start(folder, header, netlist, vdd, codes, 1 / target)
+    # a fine bit set slows the DCO
+    fine = min(max(codes[1] + int(round((before - target) / kdco)), 0), 64)
+    corrected = (codes[0], fine)
+    after = before
+    if corrected != codes:
+        after, more = measure_start(folder, header, netlist, vdd, corrected, 1 / target)
+        cpu += more
+    return corrected, before / target - 1, after / target - 1, cpu
+
+
 # settings at the corner
 
 def gain_code(value):
@@ -603,10 +785,11 @@ def gain_code(value):
     return best
 
 
-def loop_settings(dco, tdc_step, tdc_offset, sampler_skew, restart_lag_periods):
-    """Configuration of the logic for a run at 5.15625 GHz from the fits at this corner."""
+def loop_settings(dco, tdc_step, tdc_offset, sampler_skew, restart_lag_periods, codes=None):
+    """Configuration of the logic for a run at 5.15625 GHz from the fits at this corner, preset at codes
+    or at the fit's own codes for that frequency."""
     period = 1 / (TARGET_N * REF_HZ)
-    coarse, fine = dco.model.codes_for(TARGET_N * REF_HZ)
+    coarse, fine = codes or dco.model.codes_for(TARGET_N * REF_HZ)
     kdco = abs(dco.model.fine_gain(coarse, fine))
     fine_gain = int(round(8 * REF_HZ / kdco))
     if not 1 <= fine_gain < 4096:
@@ -705,6 +888,25 @@ def xtor_figures(rows, t, waves, vdd):
             "xtor_code_move": after.fine_code - before.fine_code,
             "xtor_frequency_ghz": 1e-9 / period,
             "xtor_codes_seen": len(set(codes))}
+
+
+def start_frequency(rows, dco_rise, preset_fine):
+    """Mean DCO frequency of the transistor run between the first and the last reference logged at the
+    preset fine code, before the loop has moved it."""
+    # the lines before the loop closes show the reset code
+    closed = [row for row in rows if row.closed]
+    held = []
+    for row in closed:
+        if row.fine_code != preset_fine:
+            break
+        held.append(row)
+    if not held:
+        raise LoopError("the transistor run logged no reference at its preset fine code")
+    edges = np.asarray(dco_rise)
+    edges = edges[(edges >= held[0].time_s) & (edges <= held[-1].time_s)]
+    if edges.size < START_CYCLES + 1:
+        raise LoopError(f"the transistor run shows {edges.size} DCO edges at its preset codes")
+    return (edges.size - 1) / (edges[-1] - edges[0])
 
 
 def dco_behav_parameters(dco):
@@ -844,7 +1046,22 @@ def step_figures(kind, log, dco, tdc_step, tdc_offset, settings, shifts, period)
     return figures
 
 
+def parse_args():
+    import argparse
+
+    parser = argparse.ArgumentParser(description="closed-loop bench of akeclk at one corner (run through signoff)")
+    # while designing: some of the runs, and the settling run bounded by hand
+    parser.add_argument("--runs", default="settle,steps,xtor", help="comma-separated subset of settle, steps, xtor")
+    parser.add_argument("--settle-refs", type=int, help="references of the settling run, in place of the model's bound")
+    args = parser.parse_args()
+    args.runs = set(args.runs.split(","))
+    if not args.runs <= {"settle", "steps", "xtor"}:
+        parser.error(f"unknown runs {sorted(args.runs - {'settle', 'steps', 'xtor'})}")
+    return args
+
+
 def main():
+    args = parse_args()
     # The settling run at tt is the longest job of a sign-off run, so the bench and its ngspice runs go
     # ahead of the other benches on a loaded machine. Only root may raise a priority; others run as they are.
     try:
@@ -881,6 +1098,9 @@ def main():
         print(f"model_lock_ref_latest = {max(locking)}")
         print(f"model_lock_ref_earliest = {min(locking)}")
         print(f"model_starts_unlocked = {len(model_rows) - len(locking)}")
+        if args.settle_refs:
+            print(f"settle_refs_model = {settle_refs}")
+            settle_refs = args.settle_refs
         print(f"settle_refs_planned = {settle_refs}")
     except LoopError as error:
         # the transistor run is still made, for its own figures
@@ -889,13 +1109,14 @@ def main():
 
     devices = {"settle": sum(device_count(netlist, cell) for cell in ("tdc", "sampler", "outbuf")),
                "xtor": sum(device_count(netlist, cell) for cell in ("tdc", "sampler", "outbuf", "dco", "div"))}
-    spans = {"xtor": xtor_stop()}
-    if settle_refs is not None:
+    spans = {"xtor": xtor_stop()} if "xtor" in args.runs else {}
+    if settle_refs is not None and "settle" in args.runs:
         spans["settle"] = settle_stop(settle_refs)
-        for kind in STEP_KINDS:
-            devices[f"{kind}_step"] = devices["settle"]
-            spans[f"{kind}_step"] = settle_stop(STEP_REFS)
-        print(f"step_refs_planned = {STEP_REFS}")
+        if "steps" in args.runs:
+            for kind in STEP_KINDS:
+                devices[f"{kind}_step"] = devices["settle"]
+                spans[f"{kind}_step"] = settle_stop(STEP_REFS)
+            print(f"step_refs_planned = {STEP_REFS}")
     for name in spans:
         print(f"{name}_devices = {devices[name]}")
         points = POINTS_PER_NS["xtor" if name == "xtor" else "settle"] * spans[name] * 1e9
@@ -904,28 +1125,39 @@ def main():
     behaviour = [ROOT / "benches" / "behav" / "dco_behav.v", ROOT / "benches" / "behav" / "div_behav.v"]
     runs = {}
     # the read-back waits for the DCO node to cross vdd/2 (half its ramp) with 20 ps to spare
-    watch_fs = int(round(1e15 * (dco_ramp(dco) / 2 + 20e-12)))
-    for name, top, deck in (("settle", settle_top(settings, dco_behav_parameters(dco), div_internal_delays(delays_fs, dco),
-                                                  watch_fs=watch_fs), settle_deck),
-                            ("xtor", xtor_top(settings), xtor_deck)):
-        if name not in spans:
-            continue
+    watch_fs = int(round(1e15 * (ENGINE_DELAY_S + dco_ramp(dco) / 2 + 20e-12)))
+
+    def make_run(name, top, text_of):
         work = folder / name
         work.mkdir(parents=True, exist_ok=True)
         shutil.copy(Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit", work / ".spiceinit")
         vvp = compile_logic(top, f"loop_{name}", work, behaviour if name == "settle" else ())
-        if name == "settle":
-            text = deck(header, netlist, vdd, vvp, dco_ramp(dco), settle_refs)
-        else:
-            text = deck(header, netlist, vdd, vvp)
-        (work / f"{name}.sp").write_text(text)
+        (work / f"{name}.sp").write_text(text_of(vvp))
         runs[name] = work / f"{name}.sp"
+        return runs[name]
 
-    stops = {"settle": settle_stop_when(vdd)}
     steps = {}
-    with concurrent.futures.ThreadPoolExecutor(len(runs) + len(STEP_KINDS)) as pool:
-        futures = {name: pool.submit(run_ngspice, path, stops.get(name)) for name, path in runs.items()}
-        if "settle" in futures:
+    with concurrent.futures.ThreadPoolExecutor(2 + len(STEP_KINDS)) as pool:
+        futures = {}
+        if "settle" in spans:
+            top = settle_top(settings, dco_behav_parameters(dco), div_internal_delays(delays_fs, dco), watch_fs=watch_fs)
+            deck = make_run("settle", top, lambda vvp: settle_deck(header, netlist, vdd, vvp, dco_ramp(dco), settle_refs))
+            futures["settle"] = pool.submit(run_ngspice, deck, settle_stop_when(vdd))
+        if "xtor" in spans:
+            # the loaded DCO at the fit's codes, corrected once, so that the transistor run starts in lock
+            start_budget = budget_cpu_min(devices["xtor"], POINTS_PER_NS["xtor"] * start_stop(1 / (TARGET_N * REF_HZ)) * 1e9)
+            print(f"xtor_start_budget_cpu_min = {2 * start_budget:.1f}")
+            codes, before, after, start_cpu = start_codes(folder / "start", header, netlist, vdd, settings["codes"],
+                                                          settings["kdco"])
+            print(f"xtor_start_cpu_min = {start_cpu / 60:.1f}")
+            print(f"xtor_fit_start_error_pct = {100 * before:.3f}")
+            print(f"xtor_preset_coarse = {codes[0]}")
+            print(f"xtor_preset_fine = {codes[1]}")
+            print(f"xtor_start_error_pct = {100 * after:.3f}")
+            xtor_settings = loop_settings(dco, tdc_step, tdc_offset, SAMPLER_SKEW_S, RESTART_LAG_PERIODS, codes)
+            deck = make_run("xtor", xtor_top(xtor_settings), lambda vvp: xtor_deck(header, netlist, vdd, vvp))
+            futures["xtor"] = pool.submit(run_ngspice, deck)
+        if "settle" in futures and "steps" in args.runs:
             # the step runs are the settling run's twins up to its base word, so they wait for its remainder
             try:
                 steps = prepare_step_runs(folder, header, netlist, vdd, dco, tdc_step, tdc_offset, settings,
@@ -947,6 +1179,7 @@ def main():
                 del runs[name]
                 del steps[name[:-len("_step")]]
 
+    edges_agree = {}
     for name in runs:
         points = time_points(folder / name / f"{name}.txt")
         print(f"{name}_cpu_min = {cpu[name] / 60:.1f}")
@@ -955,18 +1188,72 @@ def main():
         count, largest = engine_reversals(folder / name / f"{name}.log")
         print(f"{name}_engine_reversals = {count}")
         print(f"{name}_engine_reversal_max_ps = {largest * 1e12:.3f}")
+        print(f"{name}_engine_inputs_dropped = {dropped_inputs(folder / name / f'{name}.log')}")
+        edges_agree[name] = check_ref_edges(name, folder / name, vdd)
 
-    rows = read_reference_log(folder / "xtor" / "reference.log")
-    data = measure.read_wrdata(folder / "xtor" / "xtor.txt", ["v(ref)", "v(dco)", "v(div_out)", "v(clk_out)"])
-    xtor = xtor_figures(rows, data["scale"], data, vdd)
-    for name, value in xtor.items():
-        print(f"{name} = {value}")
+    xtor = None
+    if "xtor" in runs:
+        rows = read_reference_log(folder / "xtor" / "reference.log")
+        data = measure.read_wrdata(folder / "xtor" / "xtor.txt", ["v(ref)", "v(dco)", "v(div_out)", "v(clk_out)"])
+        xtor = xtor_figures(rows, data["scale"], data, vdd)
+        for name, value in xtor.items():
+            print(f"{name} = {value}")
+        target = TARGET_N * REF_HZ
+        print(f"xtor_frequency_error_pct = {100 * (xtor['xtor_frequency_ghz'] * 1e9 / target - 1):.3f}")
+        dco_rise = measure.crossings(data["scale"], data["v(dco)"], vdd / 2, "rising")
+        held = start_frequency(rows, dco_rise, xtor_settings["codes"][1])
+        print(f"xtor_run_start_frequency_error_pct = {100 * (held / target - 1):.3f}")
     if unsized is not None:
         raise unsized
 
     period = 1 / (TARGET_N * REF_HZ)
+    settle = {"settle_locked": 0}
+    if "settle" in runs:
+        settle = settle_run_figures(folder, dco, tdc_step, tdc_offset, settings, period, edges_agree["settle"])
+    for kind, step in steps.items():
+        if not edges_agree[f"{kind}_step"]:
+            print(f"the {kind} step run was not compared with the model: its logic did not see every REF edge",
+                  file=sys.stderr)
+            continue
+        try:
+            for name, value in step_figures(kind, folder / f"{kind}_step" / "reference.log", dco, tdc_step,
+                                            tdc_offset, settings, step["shifts"], period).items():
+                print(f"{name} = {value}")
+        except (LoopError, measure.MeasureError) as error:
+            print(f"the {kind} step run was not compared with the model: {error}", file=sys.stderr)
+    if xtor is None or "settle" not in runs:
+        print("locked is not judged: some runs were left out", file=sys.stderr)
+        return
+    right_count = xtor["xtor_cycles"] >= 6 and xtor["xtor_wrong_counts"] == 0
+    right_sign = xtor["xtor_code_move"] > 0
+    every_edge = all(edges_agree.get(name, False) for name in ("settle", "xtor"))
+    print(f"locked = {int(bool(settle['settle_locked']) and right_count and right_sign and every_edge)}")
+
+
+def check_ref_edges(name, work, vdd):
+    """Print the REF rising edges counted on each side of one run; whether they agree."""
+    data = measure.read_wrdata(work / f"{name}.txt", ["v(ref)"])
+    analog = measure.crossings(data["scale"], data["v(ref)"], vdd / 2, "rising")
+    counts = count_ref_edges(analog, read_ref_events(work / REF_EVENTS), read_engine_edges(work / ENGINE_EDGES),
+                             read_reference_log(work / "reference.log"), float(data["scale"][-1]))
+    print(f"{name}_ref_edges_analog = {counts.analog}")
+    print(f"{name}_ref_edges_events = {counts.events}")
+    print(f"{name}_ref_edges_logic = {counts.logic}")
+    print(f"{name}_ref_lines_off = {counts.lines_off}")
+    if counts.lost_ns:
+        print(f"the {name} run's logic saw no REF edge at {', '.join(f'{t:.3f}' for t in counts.lost_ns)} ns",
+              file=sys.stderr)
+    return counts.agree
+
+
+def settle_run_figures(folder, dco, tdc_step, tdc_offset, settings, period, every_edge):
+    """The settling run's lock and its comparison with the model, neither passed if an edge was lost."""
     settle_rows = read_reference_log(folder / "settle" / "reference.log")
     settle = settle_figures(settle_rows, tdc_step, period)
+    if not every_edge:
+        print("the settling run's lock is not taken: its logic did not see every REF edge", file=sys.stderr)
+        settle["settle_locked"] = 0
+        settle.pop("settle_lock_ns", None)
     for name, value in settle.items():
         print(f"{name} = {value}")
     # the model for the same start: the remainder of the run's own base word, as the model's TDC reads it
@@ -981,20 +1268,13 @@ def main():
     try:
         if start is None:
             raise LoopError(f"the settling run ended at reference {len(settle_rows)}, before its base word")
+        if not every_edge:
+            raise LoopError("its logic did not see every REF edge")
         model = model_settle(dco, tdc_step, tdc_offset, settings, start, len(settle_rows))
         print(f"settle_phase_step_error_pct = {phase_step_error(settle_rows, model.error):.2f}")
     except LoopError as error:  # the lock figures are printed whatever the comparison gives
         print(f"the settling run was not compared with the model: {error}", file=sys.stderr)
-    for kind, step in steps.items():
-        try:
-            for name, value in step_figures(kind, folder / f"{kind}_step" / "reference.log", dco, tdc_step,
-                                            tdc_offset, settings, step["shifts"], period).items():
-                print(f"{name} = {value}")
-        except (LoopError, measure.MeasureError) as error:
-            print(f"the {kind} step run was not compared with the model: {error}", file=sys.stderr)
-    right_count = xtor["xtor_cycles"] >= 6 and xtor["xtor_wrong_counts"] == 0
-    right_sign = xtor["xtor_code_move"] > 0
-    print(f"locked = {int(bool(settle['settle_locked']) and right_count and right_sign)}")
+    return settle
 
 
 if __name__ == "__main__":

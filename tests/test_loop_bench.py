@@ -413,3 +413,76 @@ def test_same_start_is_one_the_model_reads_back_as_the_logged_word(start):
     assert tt_like_step_response("phase", found).theta[lb.BASE_ROW] == logged
     # the logged word itself is read back a word higher, which the search takes out
     assert tt_like_step_response("phase", logged).theta[lb.BASE_ROW] != logged
+
+
+# REF edges on both sides of the co-simulation
+
+def edge_rows(rises, lost=()):
+    """Reference lines as the engine logs them, 300 ps after each edge it saw."""
+    seen = [t for k, t in enumerate(rises) if k not in lost]
+    return [lb.Reference(k, t + 300e-12, 0.0, 32, 4, 0, 1, {"edges": k + 1}) for k, t in enumerate(seen)]
+
+
+def test_every_ref_edge_seen_agrees():
+    rises = 2e-9 + 4e-9 * np.arange(6) + 10e-12
+    counts = lb.count_ref_edges(rises, rises + 3.5e-12, rises + 3.5e-12, edge_rows(rises), 24e-9)
+    assert (counts.analog, counts.events, counts.logic, counts.lines_off) == (6, 6, 6, 0)
+    assert counts.agree
+
+
+def test_a_ref_edge_lost_in_the_engine_is_named_and_fails():
+    rises = 2e-9 + 4e-9 * np.arange(6) + 10e-12
+    engine = np.delete(rises, 3) + 3.5e-12
+    counts = lb.count_ref_edges(rises, rises + 3.5e-12, engine, edge_rows(rises, lost=(3,)), 24e-9)
+    assert (counts.analog, counts.events, counts.logic) == (6, 6, 5)
+    assert counts.lines_off == 2
+    assert counts.lost_ns == [pytest.approx(14.01)]
+    assert not counts.agree
+
+
+def test_an_edge_at_the_end_of_the_run_is_left_out_on_both_sides():
+    rises = 2e-9 + 4e-9 * np.arange(6) + 10e-12
+    counts = lb.count_ref_edges(rises, rises + 3.5e-12, rises[:-1] + 3.5e-12, edge_rows(rises[:-1]),
+                                rises[-1] + 30e-12)
+    assert (counts.analog, counts.logic) == (5, 5)
+    assert counts.agree
+
+
+def test_ref_event_listing_and_engine_edge_log_are_read(tmp_path):
+    events = tmp_path / "ref_events.txt"
+    events.write_text("\n**** Results Data ****\n\nTime or Step\nd_ref\n\n\n0.000000000e+00    0s\n"
+                      "2.013500000e-09    1s\n4.033500000e-09    0s\n6.013500000e-09    1s\n")
+    assert lb.read_ref_events(events) == pytest.approx([2.0135e-9, 6.0135e-9])
+    edges = tmp_path / "ref_edges.log"
+    edges.write_text("0 0\n2013500 1\n4033500 0\n6013500 1\n")
+    assert lb.read_engine_edges(edges) == pytest.approx([2.0135e-9, 6.0135e-9])
+    edges.write_text("0 0\n2013500 one\n")
+    with pytest.raises(lb.LoopError):
+        lb.read_engine_edges(edges)
+    with pytest.raises(lb.LoopError):
+        lb.read_ref_events(tmp_path / "none.txt")
+
+
+def test_reference_log_without_an_edge_count_fails():
+    rises = 2e-9 + 4e-9 * np.arange(3)
+    rows = [lb.Reference(k, t + 300e-12, 0.0, 32, 4, 0, 1) for k, t in enumerate(rises)]
+    with pytest.raises(lb.LoopError):
+        lb.count_ref_edges(rises, rises, rises, rows, 12e-9)
+
+
+def test_engine_output_delay_is_longer_than_the_largest_time_step(tmp_path):
+    deck = lb.xtor_deck("header.spice", "cells.spice", 0.7, tmp_path / "loop_xtor.vvp")
+    (line,) = [line for line in deck.splitlines() if " d_cosim " in line]
+    delay = float(line.split("delay=")[1].split()[0])
+    assert delay > lb.MAX_STEP_S
+
+
+def test_recorded_settling_run_that_lost_a_ref_edge_fails(capsys):
+    from pathlib import Path
+
+    case = Path(__file__).resolve().parent / "cases" / "loop_lost_edge"
+    assert not lb.check_ref_edges("settle", case, 0.7)
+    printed = capsys.readouterr()
+    assert "settle_ref_edges_analog = 31" in printed.out
+    assert "settle_ref_edges_logic = 30" in printed.out
+    assert "114.070 ns" in printed.err
