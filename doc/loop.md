@@ -15,8 +15,10 @@ FIR-embedded cancellation on and g_T at its nominal code.
 | frequency step | the response to a REF frequency step follows the model's | the same, REF 0.5% slower (below) |
 | transistor | the divider counts right and the loop corrects with the right sign | every divider cycle holds 16 + p DCO periods, and the fine code moves up after a 60 ps late REF step at reference 5 |
 
-loop.locked is 1 only when the settling and transistor runs both hold. The logic reaches the engine through d_cosim (Icarus), and each
-reference it logs its phase, fine code, p, lock flag and decode flags 300 ps after REF rises.
+loop.locked is 1 only when the settling and transistor runs both hold and the logic saw every REF edge in
+both (Every REF edge seen, below). The logic reaches the engine through d_cosim (Icarus), and each
+reference it logs its phase, fine code, p, lock flag, decode flags and its count of REF edges 300 ps after
+REF rises.
 
 ## Start and length of the settling run
 
@@ -37,6 +39,26 @@ the logic declared lock next to the model's for the remainder that the run actua
 A start from which the model holds no lock within 40 references is left out of the bound and counted in
 `model_starts_unlocked`. At tt the model holds no lock from +-0.5 period within 40 references, and at ff
 neither (note: The model does not lock from a half-period start at tt and ff).
+
+## Start of the transistor run
+
+The transistor run starts from the fit's codes for the target frequency, checked on transistors first. Before
+the run the bench simulates the DCO at those codes with the run's own load on its node (TDC and sampler
+enabled with REF held low, the divider counting, the output buffer and its 20 fF) and the run's step
+control, and averages eight cycles after three for start-up. If the DCO is off by half a fine step or more, the
+fine code is corrected once by the fit's gain and the corrected codes are measured again. The bench prints
+`xtor_fit_start_error_pct` (the fit's codes), `xtor_preset_fine` and `xtor_start_error_pct` (the codes the
+run starts from). After the run it prints `xtor_run_start_frequency_error_pct`, the DCO's mean frequency
+over the references logged at the preset fine code, and `xtor_frequency_error_pct` for the median over the
+whole run. The two short runs cost about a minute of CPU each at ff.
+
+At ff (a run of the loop bench outside signoff, transistor run alone) the fit's codes (91, 35) gave
+-0.017% with the load, so no correction was made, and the run itself held 5.15509 GHz (-0.023%) on
+references 1 to 4. The 5.127 GHz (-0.57%) that the run's median shows is the loop at work: the base word
+left half a period of phase (theta -32/64 at reference 4), and with the 60 ps step at reference 5 the loop
+moved the fine code from 35 to 54, down to 5.093 GHz on its slowest reference. So the transistor run starts
+in lock in frequency but not in phase. Its phase start is the remainder of its base word, as in the
+settling run.
 
 ## Step runs against the model
 
@@ -123,6 +145,7 @@ about twice the settling run's.
 | trtol | 7 (`set xtrtol=7`) | ngspice drops it to 1 with XSPICE devices; the block benches run at 7 (note: XSPICE devices tighten the loop decks' step control) |
 | breakpoints | every 1 ps from 15 to 50 ps after each REF rising edge (a 0 V PWL source, Vpace) | a step that fails to converge while a dac_bridge output ramps is cut to nothing, and the flops' decision is where steps fail; both ff runs stopped there (Loop runs stop where a sampler output crosses the logic's threshold, The second stop) |
 | start | every node at 0 V (`uic`) | the logic holds the DCO stopped and the divider in reset for the first nanosecond |
+| d_cosim delay | 4 ps | longer than the maximum step, so d_cosim never cuts a step and drops the inputs it holds (note: A REF edge lost in the co-simulation) |
 
 The settling run's engine reads its own DCO and divider outputs back through adc_bridges: ngspice's d_cosim
 can drop an output change when two output bits change within one of its calls, and it never sends that level
@@ -135,7 +158,36 @@ and moved words during acquisition at ss).
 The engine has no such view of its inputs. In the tt settling runs of the .ci/runs of commits 5cc04cd and
 fbcdcb7 the sampler latched c1 right (its div_r0 node fell at 78.440 ns and stayed low), 2 ps before the
 engine's next DCO output, and the logic read the old level for that reference. The decode's doubt of a move
-right after a placed word covers such a word (note: A word one edge off at tt at reference 21).
+right after a placed word covers such a word (note: A word one edge off at tt at reference 21). The same
+path lost a whole REF edge at tt, and the 4 ps d_cosim delay closes it (note: A REF edge lost in the
+co-simulation).
+
+## Every REF edge seen
+
+A lost REF edge costs the logic a whole reference, and the reference log then shows nothing but a longer
+gap between two lines. So every run counts REF's rising edges three ways: the crossings of vdd/2 on the
+analog node v(ref), the rises of ngspice's event node after the input bridge (listed with `eprint` into
+ref_events.txt), and the rises that the engine took (ref_edges.log, one line for each REF level it takes).
+Each reference line also carries the engine's count (`edges`), which must equal the analog count at the
+line's time. Edges within 50 ps of the end of a run are left out. The bench prints, for each run,
+
+| figure | meaning |
+|---|---|
+| NAME_ref_edges_analog | rising crossings of v(ref) |
+| NAME_ref_edges_events | rises of the event node |
+| NAME_ref_edges_logic | rises in the engine |
+| NAME_ref_lines_off | reference lines whose count differs from the analog count at their time |
+| NAME_engine_reversals, NAME_engine_reversal_max_ps | time reversals reported by the Icarus shim, and the largest |
+| NAME_engine_inputs_dropped | input changes that d_cosim refused as older than the engine's time |
+
+and names the time of any analog edge with no engine edge within 20 ps. If any count differs, the settling
+run's lock is not taken (`settle_locked = 0`) and it is not compared with the model, a step run gets no
+error figure, and loop.locked is 0. The reversals are printed and not judged: a reversal moves an input
+by under 2 ps at most, which the counts would show if it ever lost an edge.
+
+The tt settling run bounded to 30 references, on this tree before the d_cosim delay was raised, counted 31,
+31 and 30 edges with the edge at 114.070 ns named, and tests/test_loop_bench.py keeps its records
+(tests/cases/loop_lost_edge) as a case that must fail.
 
 ## Cost
 
