@@ -254,6 +254,10 @@ EDGE_MATCH_S = 20e-12
 EDGE_END_S = 50e-12
 
 
+# eprint's lines: time, then state (0, 1 or U) and strength
+EVENT_LINE = re.compile(r"^\s*([-+.\deE]+)\s+([01U])[srzu]\s*$")
+
+
 def read_ref_events(path):
     """Rising-edge times (s) of ngspice's REF event node, from eprint's listing."""
     path = Path(path)
@@ -261,14 +265,10 @@ def read_ref_events(path):
         raise LoopError(f"ngspice wrote no REF events at {path}")
     rises, level = [], None
     for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) != 2 or words[1] not in ("0s", "1s", "Us", "0r", "1r", "Ur", "0z", "1z", "Uz", "0u", "1u", "Uu"):
+        match = EVENT_LINE.match(line)
+        if not match:
             continue
-        try:
-            time_s = float(words[0])
-        except ValueError:
-            continue
-        state = words[1][0]
+        time_s, state = float(match.group(1)), match.group(2)
         if state == "1" and level != "1" and time_s > 0:
             rises.append(time_s)
         level = state
@@ -1189,7 +1189,13 @@ def main():
         print(f"{name}_engine_reversals = {count}")
         print(f"{name}_engine_reversal_max_ps = {largest * 1e12:.3f}")
         print(f"{name}_engine_inputs_dropped = {dropped_inputs(folder / name / f'{name}.log')}")
-        edges_agree[name] = check_ref_edges(name, folder / name, vdd)
+        try:
+            edges_agree[name] = check_ref_edges(name, folder / name, vdd)
+        except (LoopError, measure.MeasureError) as error:
+            if not name.endswith("_step"):
+                raise
+            print(f"the {name.replace('_', ' ')} run's REF edges were not counted: {error}", file=sys.stderr)
+            edges_agree[name] = False
 
     xtor = None
     if "xtor" in runs:

@@ -486,3 +486,13 @@ def test_recorded_settling_run_that_lost_a_ref_edge_fails(capsys):
     assert "settle_ref_edges_analog = 31" in printed.out
     assert "settle_ref_edges_logic = 30" in printed.out
     assert "114.070 ns" in printed.err
+
+
+def test_start_frequency_is_taken_while_the_preset_code_holds():
+    period = 1 / 5.155e9
+    edges = np.concatenate([np.arange(0, 6e-9, 1 / 5.6e9), np.arange(6e-9, 40e-9, period)])
+    codes = [32, 35, 35, 35, 35, 40, 46]
+    rows = [lb.Reference(k, 2.3e-9 + 4e-9 * k, 0.0, code, 4, 0, int(k > 0)) for k, code in enumerate(codes)]
+    assert lb.start_frequency(rows, edges, 35) == pytest.approx(5.155e9, rel=1e-6)
+    with pytest.raises(lb.LoopError):
+        lb.start_frequency(rows, edges, 36)
