@@ -58,7 +58,9 @@ references 1 to 4. The 5.127 GHz (-0.57%) that the run's median shows is the loo
 left half a period of phase (theta -32/64 at reference 4), and with the 60 ps step at reference 5 the loop
 moved the fine code from 35 to 54, down to 5.093 GHz on its slowest reference. So the transistor run starts
 in lock in frequency but not in phase. Its phase start is the remainder of its base word, as in the
-settling run.
+settling run. At tt (the same kind of run, with the 4 ps d_cosim delay) the fit's codes (38, 36) read
+-0.034% loaded, again under half a fine step, and the run held -0.032% on references 1 to 4, with a median
+of -0.048% over the run. These are transistor figures from runs outside signoff; ss has not been run.
 
 ## Step runs against the model
 
