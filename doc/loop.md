@@ -189,7 +189,9 @@ by under 2 ps at most, which the counts would show if it ever lost an edge.
 
 The tt settling run bounded to 30 references, on this tree before the d_cosim delay was raised, counted 31,
 31 and 30 edges with the edge at 114.070 ns named, and tests/test_loop_bench.py keeps its records
-(tests/cases/loop_lost_edge) as a case that must fail.
+(tests/cases/loop_lost_edge) as a case that must fail. With the 4 ps delay the same run counted 31 on every
+side with no reversal, and the tt transistor run 11 (runs of the loop bench outside signoff, 37.7 and 18.0
+CPU-minutes).
 
 ## Cost
 

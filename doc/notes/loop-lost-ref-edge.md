@@ -37,5 +37,9 @@ check of the settling run waits the 3 ps more.
 The bench now counts the REF rising edges on the three sides of every run and fails the run's lock and
 agreement figures on any difference (the Closed loop document, Every REF edge seen).
 
-Result: the tt settling run bounded to 30 references, rerun with the 4 ps delay, is given in the Closed
-loop document, Every REF edge seen.
+Result: the same tt settling run bounded to 30 references, rerun with the 4 ps delay, counted 31 edges on
+all three sides, and the shim reported no time reversal at all, so the reversals too came from the cut
+steps. The tt transistor run with the delay counted 11, 11 and 11 with no reversal. Its comparison with the
+model read 8.93% (22.3% in the signoff sim before). The lock flag rose at reference 30, three references
+later than before, which the constant phase can account for, and the bound of 30 left no room to hold it.
+The step runs and the ss and ff runs have not been rerun.
