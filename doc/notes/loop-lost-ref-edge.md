@@ -41,5 +41,6 @@ Result: the same tt settling run bounded to 30 references, rerun with the 4 ps d
 all three sides, and the shim reported no time reversal at all, so the reversals too came from the cut
 steps. The tt transistor run with the delay counted 11, 11 and 11 with no reversal. Its comparison with the
 model read 8.93% (22.3% in the signoff sim before). The lock flag rose at reference 30, three references
-later than before, which the constant phase can account for, and the bound of 30 left no room to hold it.
+later than before. With every engine output 3 ps later the two are no longer the same run, and the bound of
+30 left no room to hold the flag.
 The step runs and the ss and ff runs have not been rerun.
