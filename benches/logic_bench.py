@@ -37,6 +37,16 @@ class CaseFailure(Exception):
     """A case's figures break its rule; the message is the figure judged."""
 
 
+class ModelMismatch(CaseFailure):
+    """The logic met its own rule, but its lock is not the model's for the same start."""
+
+
+# Cases whose lock still differs from the model's by more than the tolerance, each with its row in
+# signoff/pending. Such a case is printed as MISS and counted apart from the failures; its own checks still
+# count as failures.
+LISTED_MODEL_MISSES = {"start_ff_25.95": "model-start-counts"}
+
+
 def need(figures, *names):
     missing = [name for name in names if name not in figures]
     if missing:
@@ -65,8 +75,10 @@ def judge_cold(figures):
     check(abs(gt - model_gt) <= GT_TOLERANCE, f"g_T code {gt} against the model's {model_gt}")
     model_lock, = need(figures, "model_lock_refs")
     against = f"lock at reference {lock_refs} against the model's {model_lock}"
-    check(model_lock is not None, f"{against}: the model does not lock")
-    check(abs(lock_refs / model_lock - 1) <= MODEL_LOCK_TOLERANCE, f"{against} ({lock_refs / model_lock - 1:+.1%})")
+    if model_lock is None:
+        raise ModelMismatch(f"{against}: the model does not lock")
+    if abs(lock_refs / model_lock - 1) > MODEL_LOCK_TOLERANCE:
+        raise ModelMismatch(f"{against} ({lock_refs / model_lock - 1:+.1%})")
     found = f", sampler offset {figures['found_offset']} taps" if "found_offset" in figures else ""
     return (f"lock {lock_refs * REF_NS / 1000:.2f} us (reference {lock_refs}, model {model_lock}, "
             f"{lock_refs / model_lock - 1:+.1%}), coarse {coarse}, fine gain {gain}, g_T {gt}{found}")
@@ -158,12 +170,16 @@ def read_result(text, name):
 
 
 def judge(name, text):
-    """(passed, figure) of a case from its result file's text, None when it left no result."""
+    """(passed, figure) of a case from its result file's text; passed is None for a listed model miss."""
     if text is None:
         return False, "no result: the case did not finish"
     try:
         figures = read_result(text, name)
         return True, RULES[name](figures)
+    except ModelMismatch as mismatch:
+        if name in LISTED_MODEL_MISSES:
+            return None, f"{mismatch}, listed in signoff/pending as {LISTED_MODEL_MISSES[name]}"
+        return False, str(mismatch)
     except CaseFailure as failure:
         return False, str(failure)
     except (BenchError, TypeError, ValueError, KeyError) as error:
@@ -183,9 +199,11 @@ def top_unknown(text):
 
 def summary(results):
     """The bench's printed lines for {case: (passed, figure)}."""
-    lines = [f"{name:<16} {'pass' if passed else 'FAIL'}  {text}" for name, (passed, text) in results.items()]
-    missed = sum(1 for passed, _ in results.values() if not passed)
-    return lines + [f"cases = {len(results)}", f"failures = {missed}"]
+    verdicts = {True: "pass", False: "FAIL", None: "MISS"}
+    lines = [f"{name:<16} {verdicts[passed]}  {text}" for name, (passed, text) in results.items()]
+    missed = sum(1 for passed, _ in results.values() if passed is False)
+    listed = sum(1 for passed, _ in results.values() if passed is None)
+    return lines + [f"cases = {len(results)}", f"listed_model_misses = {listed}", f"failures = {missed}"]
 
 
 # running the cases

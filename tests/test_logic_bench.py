@@ -32,6 +32,20 @@ def test_cold_start_misses(change):
     assert not passed
 
 
+def test_a_listed_model_miss_is_counted_apart_from_the_failures(monkeypatch):
+    monkeypatch.setattr(logic_bench, "LISTED_MODEL_MISSES", {"cold_25.7": "some-row"})
+    far = record("cold_25.7", {**COLD, "model_lock_refs": 760})
+    passed, text = judge("cold_25.7", far)
+    assert passed is None and text.endswith("listed in signoff/pending as some-row")
+    assert judge("cold_18.3", record("cold_18.3", {**COLD, "model_lock_refs": 760}))[0] is False
+
+    # the listed case's own checks still fail it
+    assert judge("cold_25.7", record("cold_25.7", {**COLD, "model_lock_refs": 760, "held": False}))[0] is False
+    lines = summary({"cold_25.7": (passed, text), "cold_18.3": (True, "lock")})
+    assert lines[0].startswith("cold_25.7        MISS")
+    assert lines[-2:] == ["listed_model_misses = 1", "failures = 0"]
+
+
 def test_tolerances_pass_at_their_edges():
     for change in ({"coarse": 37}, {"coarse": 39}, {"fine_gain": 590}, {"fine_gain": 484}, {"gt_code": 13},
                    {"gt_code": 19}, {"model_lock_refs": 667}, {"model_lock_refs": 736}):
@@ -89,9 +103,9 @@ def test_missing_or_garbled_result_fails(text):
 
 def test_summary_counts_every_miss():
     lines = summary({"a": (True, "fine"), "b": (False, "late"), "c": (False, "no result")})
-    assert lines[-2:] == ["cases = 3", "failures = 2"]
+    assert lines[-3:] == ["cases = 3", "listed_model_misses = 0", "failures = 2"]
     assert lines[1].split()[:2] == ["b", "FAIL"]
-    assert all(" = " not in line for line in lines[:-2])
+    assert all(" = " not in line for line in lines[:-3])
 
 
 def test_every_case_has_a_rule():

@@ -51,15 +51,15 @@ corner.
 | ten references on transistors: divider cycles counted right | 9 of 9 | 9 of 9 | 9 of 9 | all | loop bench transistor run in the same .ci/run (the cycle the release starts is not counted) |
 | ten references on transistors: code move after a 60 ps REF step | +5 LSB (right sign) | +5 LSB (right sign) | +8 LSB (right sign) | positive | same |
 | phase sweep at 6.5 GHz: largest decoded jump less the REF step (TDC steps) | 0.893 | 0.884; 0.886 with mismatch seed 1 | 35.1 (no word placed) | at most 1 (design review R1) | `make phase-sweep`, TDC, sampler and divider transistors, the logic's decode in Icarus (the Phase sweep document) |
-| relock after standby, to the locked pin (ns) | 284 (N = 25.9) | 208 (N = 25.9) | 416 (N = 18 + 2^-10, missed) | at most 300 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on the tree of the model's replayed start, model with DCO and TDC from transistors; five words from 18 + 2^-10 to 26 |
-| cold lock, START write to the later of the locked pin and the g_T estimate (us) | 3.58 | 3.32 | 3.71 | at most 10 | same model bench runs; the model replays the logic's start from its counts, and the logic bench's cold starts lie within 2.7% of it |
-| modulator noise at f_ref/2, cancellation on against off (dB) | 18.4 | 18.2 | 18.6 | at least 12 | same model bench run, on the logic's own modulator (the model replays its LFSR) |
-| closed-loop bandwidth (MHz) | 7.75 | 7.96 | 7.74 | 6 to 10 | same model bench run |
-| jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 1.31 / 0.57 / 1.91 | 1.35 / 0.80 / 2.25 | 1.32 / 0.45 / 1.71 | total at most 5 at ss | model bench, model; no DCO noise term yet |
+| relock after standby, to the locked pin (ns) | 180 (N = 25.3) | 180 (N = 25.3) | 364 (N = 18 + 2^-10, missed) | at most 300 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on commit f6ca5b7, model in the reset configuration (18-bit dither) with DCO and TDC from transistors; five words from 18 + 2^-10 to 26, both drift signs |
+| cold lock, START write to the later of the locked pin and the g_T estimate (us) | 3.98 | 3.72 | 4.11 | at most 10 | same model bench runs; the model replays the logic's start from its counts, and 14 of the logic bench's 15 cold starts lie within 5% of it (start_ff_25.95 at -7.0% is listed) |
+| modulator noise at f_ref/2, cancellation on against off (dB) | 15.1 | 14.1 | 15.8 | at least 12 | same model bench runs, reset configuration, on the logic's own modulator (the model replays its LFSR) |
+| closed-loop bandwidth (MHz) | 7.80 | 8.04 | 7.80 | 6 to 10 | same model bench runs |
+| jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 2.45 / 0.57 / 1.91 | 2.52 / 0.80 / 2.25 | 2.45 / 0.45 / 1.70 | total at most 5 at ss | same model bench runs, reset configuration (dithered residue); no DCO noise term yet |
 | DCO power at 6.25 GHz (mW) | 0.73 | 0.45 | 1.20 | | dco bench, transistors |
 | logic after routing: worst slack slow / fast (ps) | 36.7 / 18.1 (hold; setup 199 / 701) | | | at least 0 | flow bench in the .ci/runs of commits c2a91f3 and 47a148f: akeclk_top on SLVT cells; OpenROAD on the kit's slow and fast Liberty |
 | logic: routing violations, cells, area, power | 0, 25,502, 2,881 um2, 2.92 mW | | | 0 | same flow bench run |
-| logic bench: cases failed of those run | 0 of 11 | | | 0 | logic bench in the same .ci/run, akeclk_top under cocotb around the model's blocks at the tt fits |
+| logic bench: cases failed of those run | 0 of 15, one listed model miss | | | 0 | `signoff sim signoff/akeclk.toml logic` on this tree, akeclk_top under cocotb around the model's blocks at the tt and ff fits, every start from FREQUENCY and START alone |
 | logic: unknown outputs after reset | 0 | | | 0 | logic bench, Icarus |
 
 In the .ci/run of commit 47a148f the closed loop reached and held lock at every corner, and on transistors
@@ -83,12 +83,12 @@ runs;
 the loop, flow and logic figures from the .ci/run of commit 47a148f in a fresh clone with an empty HOME
 (4,880 s of wall time and 34,327 CPU-seconds on 8 cores, SIGNOFF OPEN with 23 of 26 items met, 3 of 3 faults caught and 449 tests passed). Its flow and logic figures equal those of the .ci/run of commit c2a91f3 (3,271 s of wall time and
 19,776 CPU-seconds on 8 cores, before the step runs were added).
-The model rows are from the .ci/run of commit 34d50b3 on the faster machine (2,847 s of wall time and 18,936
-CPU-seconds on 8 cores), whose loop and flow figures equal those of commit c2a91f3. The jitter row has no
-total yet because the DCO's own noise has not been simulated. The relock and cold lock rows are from later
-model bench runs of their own (about 250 CPU-seconds a corner), whose other figures agree with the .ci/run's to
-within 0.8 dB and 0.06 MHz. Relock misses 300 ns at ff near an integer word and keeps 5% of margin at tt, and
-the stretch (200 ns) is missed at tt and ss too (note: Relock at ff misses near an integer word).
+The model rows are from `signoff sim signoff/akeclk.toml model --corner C` on commit f6ca5b7 (about 5
+CPU-minutes a corner), in the reset configuration that the registers give: dither on at 18 bits,
+cancellation on and g_T from the estimator. The jitter row has no total yet because the DCO's own noise has
+not been simulated. Relock misses 300 ns at ff near an integer word, where the dither is off and the fine
+code settles into a slow limit cycle, and the stretch (200 ns) is missed at ff (note: Relock at ff misses
+near an integer word).
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed with their
 reasons in signoff/pending, which CI prints.

@@ -69,28 +69,36 @@ start-up state, the phase and the DCO's frequency word.
 
 ## Results
 
-`signoff sim signoff/akeclk.toml logic --corner tt` of this tree, with every start written as FREQUENCY and
-START alone, took 89 s of wall time (2.8 CPU-minutes) and printed `failures = 0` of 15 cases and
-`unknown_outputs = 0`. The same command with `--corner ff` runs the same cases (the bench has no corners) and
-printed the same lines. The figures are the logic in Icarus around the model's blocks.
+`signoff sim signoff/akeclk.toml logic --corner tt` on the merge of the third landing's repairs (the tree of
+commit d568e2c with the listed miss below) took 3.6 CPU-minutes and printed `failures = 0` of 15 cases,
+`listed_model_misses = 1` and `unknown_outputs = 0`. Every start writes FREQUENCY and START alone, and the
+figures are the logic in Icarus around the model's blocks at the tt fits, or the ff fits where the case says.
 
 | case | result | figure |
 |---|---|---|
-| cold_20.625 | pass | lock 3.51 µs, coarse 38, fine gain 539, g_T 16, sampler offset 0 taps |
-| cold_18.3 | pass | lock 3.48 µs, coarse 49, fine gain 679, g_T 16, sampler offset -4 taps |
-| cold_25.7 | pass | lock 3.41 µs, coarse 21, fine gain 356, g_T 16, sampler offset 7 taps |
-| near_integer | pass | lock 3.32 µs, coarse 23, fine gain 379, g_T 16, sampler offset 7 taps |
-| start_tt_18.05 | pass | lock 3.50 µs, coarse 51, fine gain 716, g_T 16, sampler offset -5 taps |
-| start_tt_25.95 | pass | lock 3.30 µs, coarse 20, fine gain 351, g_T 16, sampler offset 8 taps |
-| start_ff_18.05 | pass | lock 3.62 µs, coarse 115, fine gain 799, g_T 16, sampler offset -4 taps |
-| start_ff_25.95 | pass | lock 3.39 µs, coarse 57, fine gain 388, g_T 16, sampler offset 11 taps |
-| standby_wake | pass | relock 140 ns after a lock at 3.52 µs |
-| reset_in_search | pass | lock 3.45 µs after the reset, coarse 38 |
-| random_phase | pass | worst of six closes locked after 39 references |
-| r3_ff_18.3 | pass | period within 0.42%, lock 3.57 µs, coarse 113 |
+| cold_20.625 | pass | lock 3.46 µs (reference 865, model 879, -1.6%), coarse 38, fine gain 539, sampler offset 0 taps |
+| cold_18.3 | pass | lock 3.53 µs (reference 882, model 883, -0.1%), coarse 49, fine gain 690, sampler offset -3 taps |
+| cold_25.7 | pass | lock 3.33 µs (reference 833, model 867, -3.9%), coarse 21, fine gain 358, sampler offset 7 taps |
+| near_integer | pass | lock 3.32 µs (reference 830, model 849, -2.2%), coarse 23, fine gain 379, sampler offset 7 taps |
+| start_tt_18.05 | pass | lock 3.50 µs (reference 874, model 884, -1.1%), coarse 51, fine gain 716, sampler offset -5 taps |
+| start_tt_25.95 | pass | lock 3.30 µs (reference 825, model 868, -5.0%), coarse 20, fine gain 350, sampler offset 8 taps |
+| start_ff_18.05 | pass | lock 3.62 µs (reference 904, model 908, -0.4%), coarse 115, fine gain 799, sampler offset -4 taps |
+| start_ff_25.95 | MISS | lock at reference 851 against the model's 915 (-7.0%), listed as model-start-counts |
+| standby_wake | pass | relock 152 ns (model 76 to 156 ns) after a lock at 3.50 µs |
+| reset_in_search | pass | lock 3.50 µs after the reset, coarse 38 |
+| random_phase | pass | worst of six closes locked after 40 references, first lock at reference 868 (model 879) |
+| r3_ff_18.3 | pass | period within 0.53%, lock 3.56 µs (reference 889, model 921, -3.5%), coarse 113 |
 | out_of_range | pass | flagged after 233 references at coarse 0 |
 | reset_outputs | pass | no unknown output in 2,011 samples |
 | reset_test | pass | no failed check after reset of akeclk_core |
+
+g_T settles at code 16 in every cold start. A case whose own checks pass but whose lock lies more than 5%
+from the model's is printed as MISS when it is listed in LISTED_MODEL_MISSES with its row in
+signoff/pending, and FAIL otherwise; its own checks count as failures either way. start_ff_25.95 is such a
+case. In a traced run of it the logic's first band reading (coarse 64) ended after 23 references and the one
+at coarse 60 after 46, where the model read all 67 references of each, which accounts for the 64 references
+between them. The logic ends those far readings early since its period estimate now follows the free-running
+DCO, and the model's rule for a far reading does not yet follow it.
 
 The offsets the logic found sit within a tap of the ones folded from the fits, mostly a tap later (7 against
 6 at 25.7, -4 against -5 at 18.05), which is the sampler's late window (the Loop logic document, Sampler

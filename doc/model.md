@@ -60,8 +60,8 @@ over the next M + 1 = 32 references
 
 which is resolved bit by bit into the 5-bit code. With the lag wrong by one reference the correlation turns
 negative and the code falls to zero. When `sum(|q|)` is below 8 periods (N = 25 + 2^-20, or any integer word)
-the ratio is 0/0: the code stays at 16, the window is flagged and the estimate is tried again. The estimator is
-in the model only; the logic holds g_T at its configured code.
+the ratio is 0/0: the code stays at 16, the window is flagged and the estimate is tried again. The logic's
+estimator (rtl/gt_estimator.sv) uses the same windows, and the model takes their lengths from it.
 
 ## Sequences
 
@@ -196,63 +196,50 @@ a transistor run.
 
 ## Results
 
-These are model figures with block parameters from transistors. Each column is a run of
-`signoff sim signoff/akeclk.toml model --corner C` on this tree, which fitted cells/dco.sp (model/dco_fit.py)
-and measured cells/tdc.sp at the corner, schematic netlists as they stood at the run. Each run took about
-3.5 minutes of wall time and 250 CPU-seconds at tt and 271 at ff (245 at ss), most of it in the two blocks' ngspice runs.
+These are model figures with block parameters from transistors, in the reset configuration (dither on at 18
+bits, cancellation on, g_T from the estimator). Each column is a run of `signoff sim signoff/akeclk.toml model
+--corner C` on commit f6ca5b7, which fitted cells/dco.sp (model/dco_fit.py) and measured cells/tdc.sp at the
+corner, schematic netlists as they stood at the run. Each run took 4.7 to 5.2 CPU-minutes, most of it in the
+two blocks' ngspice runs.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | tdc_step_ps | 5.88 | 8.64 | 4.18 | |
-| fine_gain_word | 539 | 462 | 604 | |
-| bandwidth_mhz | 7.80 | 7.98 | 7.80 | 6 to 10 |
-| relock_ns (to the locked pin) | 284 | 208 | 416 | 300 (stretch 200) |
-| relock at the deciding word (ns) | 272 | 196 | 404 | |
-| worst relock word | 25.9 | 25.9 | 18 + 2^-10 | |
-| cold_lock_us | 3.58 | 3.32 | 3.71 | 10 |
-| cancellation_db | 18.2 | 19.0 | 18.1 | 12 |
-| cancellation_headroom_db | 25.7 | 22.9 | 26.8 | 15 (bench) |
-| jitter_residue_ps | 1.32 | 1.35 | 1.32 | |
-| jitter_residue_dithered_ps | 2.71 | 2.76 | 2.71 | |
+| fine_gain_word | 539 | 465 | 604 | |
+| bandwidth_mhz | 7.80 | 8.04 | 7.80 | 6 to 10 |
+| relock_ns (to the locked pin) | 180 | 180 | 364 | 300 (stretch 200) |
+| worst relock word | 25.3 | 25.3 | 18 + 2^-10 | |
+| cold_lock_us | 3.98 | 3.72 | 4.11 | 10 |
+| cancellation_db | 15.1 | 14.1 | 15.8 | 12 |
+| cancellation_headroom_db | 17.2 | 17.3 | 20.0 | 15 (bench) |
+| jitter_residue_ps | 2.45 | 2.52 | 2.45 | |
 | jitter_tdc_ps | 0.57 | 0.80 | 0.45 | |
 | jitter_fine_ps | 1.91 | 2.25 | 1.70 | |
 | jitter_ps | not given | not given | not given | 5 at ss (stretch 4) |
 
-The worst relock at each word, to the locked pin, in ns:
+The worst relock at each word over both drift signs, to the locked pin, in ns (the deciding word comes 12 ns
+earlier):
 
 | N | tt | ss | ff |
 |---|---|---|---|
-| 18 + 2^-10 | 132 | 128 | 416 |
-| 20.625 | 172 | 148 | 204 |
-| 25.3 | 216 | 148 | 292 |
-| 25.9 | 284 | 208 | 292 |
-| 26 | 136 | 124 | 176 |
+| 18 + 2^-10 | 136 | 132 | 364 |
+| 20.625 | 164 | 152 | 176 |
+| 25.3 | 180 | 180 | 288 |
+| 25.9 | 180 | 144 | 224 |
+| 26 | 144 | 128 | 164 |
 
-The relock row misses at ff, and at tt it keeps only 5% of margin. At N = 18 + 2^-10 the modulator hardly
-moves, so nothing dithers the fine code, which settles into a slow limit cycle between two codes while the
-cancelled error wanders outside the +-2 step window, finer at ff (note: Relock at ff misses near an integer
-word). At N = 25.9 the slowest case is a remainder of 0.49 periods against the drift. Neither is mended yet,
-and both are listed in signoff/pending. The ss column came from a run before the search's highest frequency
-was taken from the DCO's own period, so its search_max_ghz (6.64) is from the readings, and its other figures
-are unchanged by that edit.
+The relock row misses at ff near an integer word. At N = 18 + 2^-10 the modulator hardly moves and the dither
+is off there, as the logic's modulator turns it off, so nothing dithers the fine code, which settles into a
+slow limit cycle between two codes while the cancelled error wanders outside the +-2 step window, finer at ff
+(note: Relock at ff misses near an integer word). At ff N = 25.3 keeps 4% of margin. Neither is mended yet,
+and both are listed in signoff/pending.
 
-The slowest cold start reaches the locked pin at reference 786 at tt, 721 at ss and 820 at ff, as the logic's
-starts do, and the g_T estimate ends 108 references after the pin, which sets cold_lock_us. In the logic bench of this tree (`signoff sim signoff/akeclk.toml logic`,
-81 s of wall time, 136 CPU-seconds) each cold start lies within 2.7% of the model's for the same word and
-blocks:
-
-| case | logic lock reference | model |
-|---|---|---|
-| cold_20.625 | 779 | 770 |
-| cold_18.3 | 770 | 781 |
-| cold_25.7 | 752 | 766 |
-| near_integer | 748 | 751 |
-| r3_ff_18.3 (ff fits) | 808 | 830 |
-
-The same bench's wake case relocked in 140 ns, where the model's own locked loop at the same word and drift
-relocks in 76 to 120 ns over its wake errors and ten seeds. The logic counts from the register write that ends
-standby, about one reference before the REF edge the model counts from, and the rest of the gap is not yet
-explained, so the model's relock may be optimistic by some 20 ns.
+The slowest cold start reaches the locked pin at reference 886 at tt, 820 at ss and 927 at ff, and the g_T
+estimate ends about 105 references after the pin, which sets cold_lock_us. The start counts the calibrator's
+free run at the searched band (FIND_REFS, 96 references), in which the logic finds the sampler offset. The
+logic bench's cold starts on the same tree lie within 5% of the model's for the same word and blocks, except
+start_ff_25.95 at -7.0%, which is listed (the Logic bench document, Results). Its wake case relocked in 152 ns
+against the model's 76 to 156 ns for the same word and drift over its wake errors and seeds.
 
 ![Phase noise by source](img/phase_noise.png)
 
