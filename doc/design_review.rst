@@ -286,3 +286,115 @@ bench's own logs, copies of its decks and the model.
        the .ci/run of commit 47a148f they took 23.6 to 27.2 CPU-minutes each, and the whole run took 4,880 s
        of wall time and 34,327 CPU-seconds on 8 cores, inside two hours on this machine but about 4.8 hours
        of CPU for a machine with 2 cores. The CPU total stays listed (ci-time).
+
+Review of the third landing
+---------------------------
+
+The landings that brought the whole logic, the lock at every corner and the model's step comparison were
+reviewed by reading the netlists, the RTL, the model and the loop bench's reference logs, by one whole .ci/run
+in a fresh clone, by model runs at both ends of the range and by logic bench cases written around the frozen
+tt and ff fits. The status column gives the runs of the merge that answered it (commit d568e2c and the commit
+after it), which were single benches under `signoff sim`, not a whole .ci/run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - W1
+     - The model's cold start locks at reference 274 (1.10 us) at every corner, word and seed, because its
+       readings last 16 references, while the logic's calibrator reads over 64-reference windows and the
+       logic bench's cold starts lock at references 725 to 824.
+     - the cold_lock figure is the model's, not the logic's
+     - The model replays the logic's start from one table of counts (LOGIC_COUNTS), which a test compares
+       with the parameters in rtl/, including the calibrator's new free run.
+     - logic bench, model against logic for every cold case, failed past 5%; tests/test_model_loop.py
+     - Partly met. 14 of 15 cold cases lie within 5% (-0.1% to -5.0%). start_ff_25.95 reads -7.0%, because
+       the logic ends two far band readings early and the model does not; it is printed as MISS and listed
+       (model-start-counts). The model's cold lock is 3.98, 3.72 and 4.11 us at tt, ss and ff.
+   * - W2
+     - The model's worst relock at ff lies near both ends of the range (264 ns at N = 18 + 2^-10, 276 ns at
+       25.9), where the bench did not wake, and the locked pin rises after the deciding word.
+     - the relock margin was smaller than shown
+     - Wakes at N = 18 + 2^-10, 20.625, 25.3, 25.9 and 26 at every corner with both drift signs, the figure
+       taken at the locked pin with the deciding word printed beside it.
+     - model bench at tt, ss and ff
+     - Not met at ff. In the reset configuration the relock is 180, 180 and 364 ns at tt, ss and ff; ff
+       misses 300 ns at N = 18 + 2^-10, where nothing dithers the fine code. Acquisition gains and length
+       were swept and the model's fine-code dither tried, neither enough (akeclk:spec:relock,
+       relock-range-ends).
+   * - W3
+     - The jitter terms were printed undithered while the product resets with the dither on, and the
+       cancellation row was measured dithered.
+     - a row's figure for another configuration
+     - One reset configuration in the model, read from rtl/ by a test. The dither is 18 bits, since 19 and 20
+       bits slowed the relock past 300 ns at tt and ff in the model.
+     - model bench; tests/test_model_reset.py
+     - Met. The dithered residue is 2.45, 2.52 and 2.45 ps at tt, ss and ff, and the cancellation 15.1, 14.1
+       and 15.8 dB. The jitter total still waits for the DCO's noise.
+   * - W4
+     - rtl/tb/tb_core_loop.sv closed the loop on gains other than the register defaults, and two documents
+       quoted figures of those gains and of a model without the search.
+     - misleads a reader
+     - The testbench on the register defaults and the top's dither, its traces remade with their generator,
+       the Loop logic and Loop model documents from their runs.
+     - tests/test_rtl_core_unchanged.py
+     - Met.
+   * - W5
+     - At tt, N = 25.7, FREQUENCY and START with DECODE at its reset value ended with cal_failed, cause 2,
+       because the period preset and the sampler offset came from the TDC step at the corner.
+     - a product start fails unless firmware knows the corner
+     - The period estimate follows the free-running DCO when period_preset is 0 (its reset value), and the
+       calibrator's free run at the searched band finds the sampler offset from the sampler's own words. A
+       decode that can't place its words ends with cause 4.
+     - logic bench, every case started from FREQUENCY and START alone, with starts near 18 and 26 on the tt
+       and ff fits; tb_offset_finder; tb_top with a sampler that tells nothing
+     - Met in the logic bench, 15 cases with no failure. The loop and phase-sweep benches still preset the
+       decode words on akeclk_core (loop-decode-preset).
+   * - W6
+     - The tt settling run lost the REF edge at 114.07 ns, with 583 time reversals in the Icarus shim.
+     - a figure could come from a run whose logic missed a clock
+     - REF edges are counted on v(ref), on ngspice's event node and in the logic, and a difference fails the
+       run's lock and agreement figures. The cause was d_cosim cutting a step shorter than its 1 ps output
+       delay and dropping the input it held; the delay is now 4 ps, longer than the 3 ps largest step.
+     - loop bench at every corner; a recorded run with the edge lost in tests/cases, which the bench fails
+     - Partly met. A 30-reference tt settling run outside signoff saw 31 edges on every side with no
+       reversal. The whole loop bench with the new delay runs first in the next .ci/run (ref-edges-counted).
+   * - W7
+     - tdc_mismatch printed the flop model's error and judged nothing.
+     - the DNL row could hide an error
+     - The bench fails when the error could move a bin's DNL by more than 0.05 LSB, a tenth of the limit.
+     - tdc_mismatch at every corner; tests/test_tdc_mismatch.py
+     - Met. 0.010, 0.012 and 0.020 LSB at tt, ss and ff.
+   * - W8
+     - The ff transistor run ran at 5.127 GHz against 5.15625 GHz.
+     - weakens "started in lock"
+     - The start codes come from short runs of the DCO with its real load, and the run prints its start
+       frequency error.
+     - loop bench transistor runs
+     - Partly met. The loaded DCO at the fit's codes was within 0.034% at tt and 0.017% at ff, and the ff run
+       held -0.023% on its first references. The 5.127 GHz was the median over a run that also removes half
+       a period of start phase and the REF step, so the start is in lock in frequency, not in phase
+       (xtor-start-frequency).
+   * - W9
+     - The whole CI took 21,891 CPU-seconds, about three hours on 2 cores.
+     - blocks landing on a smaller machine
+     - A CPU budget of 240 CPU-minutes split by bench, printed by each bench beside its CPU and by .ci/run per
+       run. The two tests that refitted blocks read recorded fits checked by one transistor run, and the div
+       bench stops at the first speed step that counts right.
+     - .ci/run's CPU table; the Continuous integration document
+     - Not met. The test suite went from 660 to 446 s, but the loop (about 318 CPU-minutes) and the flow
+       (156) keep the whole run near 590 CPU-minutes (ci-time).
+   * - W10
+     - `make lock-typical` printed nothing for 49 minutes and ended with make's Error 1, although the loop
+       had locked.
+     - a new user takes the IP for broken
+     - The command follows the bench's log and the settling run's reference log as they grow, ends with the
+       bench's plain verdict line, and the README says what signoff's exit status means.
+     - the README command in a fresh clone; tests/test_follow_loop.py
+     - Run with a stand-in bench only; the fresh-clone run of the whole command goes with the next .ci/run.
