@@ -51,7 +51,12 @@ def reference_line(line):
     except (ValueError, KeyError):
         return f"  settling run: {line}"
     state = "locked" if locked else ("loop closed" if closed else "calibrating")
+
+    # the logic's own count of REF edges, shown only when it is not this line's
+    seen = flags.pop("edges", index + 1)
     raised = " ".join(name for name, value in flags.items() if value)
+    if seen != index + 1:
+        raised = f"{raised} REF edges seen {seen}".strip()
     return (f"  settling run: ref {index:4d} at {time_fs * 1e-6:9.2f} ns  phase error {error / 1024:+8.4f} period"
             f"  fine {fine:4d}  {state}{'  ' + raised if raised else ''}")
 

@@ -37,3 +37,8 @@ def test_follower_skips_an_earlier_run_and_restarts_on_a_new_file(tmp_path):
     path.unlink()
     path.write_text("new\n")
     assert follower.lines() == ["new"]
+
+
+def test_reference_line_shows_a_lost_ref_edge():
+    assert "REF edges" not in reference_line(LINE + " edges=28 dropped=0")
+    assert reference_line(LINE + " edges=27 dropped=0").endswith("slip REF edges seen 27")
