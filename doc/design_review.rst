@@ -293,8 +293,9 @@ Review of the third landing
 The landings that brought the whole logic, the lock at every corner and the model's step comparison were
 reviewed by reading the netlists, the RTL, the model and the loop bench's reference logs, by one whole .ci/run
 in a fresh clone, by model runs at both ends of the range and by logic bench cases written around the frozen
-tt and ff fits. The status column gives the runs of the merge that answered it (commit d568e2c and the commit
-after it), which were single benches under `signoff sim`, not a whole .ci/run.
+tt and ff fits. The status column gives the runs that answered it: single benches under `signoff sim` on the
+merge (commits f6ca5b7 to bb4b701), and the .ci/run of commit 9d9a5e5 in a fresh clone with an empty HOME
+(rc 0, SIGNOFF OPEN with 22 of 26 items met, 3 of 3 faults caught, 500 tests passed).
 
 .. list-table::
    :header-rows: 1
@@ -363,8 +364,9 @@ after it), which were single benches under `signoff sim`, not a whole .ci/run.
        run's lock and agreement figures. The cause was d_cosim cutting a step shorter than its 1 ps output
        delay and dropping the input it held; the delay is now 4 ps, longer than the 3 ps largest step.
      - loop bench at every corner; a recorded run with the edge lost in tests/cases, which the bench fails
-     - Partly met. A 30-reference tt settling run outside signoff saw 31 edges on every side with no
-       reversal. The whole loop bench with the new delay runs first in the next .ci/run (ref-edges-counted).
+     - Met. In the .ci/run of commit 9d9a5e5 every settling, step and transistor run at tt, ss and ff
+       counted the same REF edges on every side, with no time reversal and no dropped input, and the
+       settling runs' own comparison with the model fell from 22.3% to 8.9% at tt.
    * - W7
      - tdc_mismatch printed the flop model's error and judged nothing.
      - the DNL row could hide an error
@@ -377,10 +379,10 @@ after it), which were single benches under `signoff sim`, not a whole .ci/run.
      - The start codes come from short runs of the DCO with its real load, and the run prints its start
        frequency error.
      - loop bench transistor runs
-     - Partly met. The loaded DCO at the fit's codes was within 0.034% at tt and 0.017% at ff, and the ff run
-       held -0.023% on its first references. The 5.127 GHz was the median over a run that also removes half
-       a period of start phase and the REF step, so the start is in lock in frequency, not in phase
-       (xtor-start-frequency).
+     - Met. In the .ci/run of commit 9d9a5e5 the runs held -0.032%, -0.026% and -0.022% on their first
+       references at tt, ss and ff. The 5.127 GHz was the median over a run that also removes half a period
+       of start phase and the REF step, so the start is in lock in frequency, not in phase (the Closed loop
+       document).
    * - W9
      - The whole CI took 21,891 CPU-seconds, about three hours on 2 cores.
      - blocks landing on a smaller machine
@@ -388,8 +390,8 @@ after it), which were single benches under `signoff sim`, not a whole .ci/run.
        run. The two tests that refitted blocks read recorded fits checked by one transistor run, and the div
        bench stops at the first speed step that counts right.
      - .ci/run's CPU table; the Continuous integration document
-     - Not met. The test suite went from 660 to 446 s, but the loop (about 318 CPU-minutes) and the flow
-       (156) keep the whole run near 590 CPU-minutes (ci-time).
+     - Not met. The test suite went from 660 to 446 s alone. The .ci/run of commit 9d9a5e5 took 30,091
+       CPU-seconds (502 CPU-minutes), of which the loop bench took 276 and the flow 82 (ci-time).
    * - W10
      - `make lock-typical` printed nothing for 49 minutes and ended with make's Error 1, although the loop
        had locked.
@@ -397,4 +399,6 @@ after it), which were single benches under `signoff sim`, not a whole .ci/run.
      - The command follows the bench's log and the settling run's reference log as they grow, ends with the
        bench's plain verdict line, and the README says what signoff's exit status means.
      - the README command in a fresh clone; tests/test_follow_loop.py
-     - Run with a stand-in bench only; the fresh-clone run of the whole command goes with the next .ci/run.
+     - Met. In a fresh clone of commit 06ab925 with an empty HOME the command printed the bench's lines and
+       each of the settling run's 34 references as they came, met the loop's four rows at tt, ended with the
+       bench's verdict line and exited 0.

@@ -43,13 +43,13 @@ corner.
 | TDC range (ps), -40 / 125 C | 385 / 459 | 510 / 612 | 297 / 353 | at least 260 | same tdc bench runs |
 | TDC worst DNL over 16 mismatch seeds (LSB) | 0.241 | 0.283 | 0.222 | at most 0.5 | tdc_mismatch bench in the .ci/run of commit fbcdcb7 (lines parked while REF is high), transistors with a sensitivity model of each flop's offset |
 | divider wrong counts, sampler word errors | 0, 0 | 0, 0 | 0, 0 | | div bench, transistors |
-| settling run: lock declared at reference (model for the same start), held to the run's end | 26 (24), held 4; one stale word refused at reference 21 | 31 (30), held 4 | 17 (15), held 4 | lock | loop bench settling run in the .ci/run of commit 47a148f; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4 |
-| settling run: references run of the model's bound, CPU (min) | 30 of 36, 40.2 | 35 of 36, 42.6 | 21 of 39, 31.1 | | same .ci/run |
-| phase step from lock (75 ps at reference 5): lock error against the model's for the same start, twelve references (RMS of the difference over the model's RMS) | 12.1 % | 13.8 % | 11.6 % | at most 20 % | loop bench phase step run in the same .ci/run, against model/loop.py; blocks as in the settling run |
-| frequency step from lock (REF 0.5 % slower from reference 5): the same | 10.7 % | 15.7 % | 8.1 % | at most 20 % | loop bench frequency step run in the same .ci/run, against model/loop.py |
-| settling run against the model over the twelve references after its base word (listed miss, not the row) | 22.3 % | 11.4 % | 11.4 % | | same settling runs against model/loop.py |
-| ten references on transistors: divider cycles counted right | 9 of 9 | 9 of 9 | 9 of 9 | all | loop bench transistor run in the same .ci/run (the cycle the release starts is not counted) |
-| ten references on transistors: code move after a 60 ps REF step | +5 LSB (right sign) | +5 LSB (right sign) | +8 LSB (right sign) | positive | same |
+| settling run: lock declared at reference (model for the same start), held to the run's end | 30 (24), held 4 | 30 (30), held 4 | 17 (16), held 4 | lock | loop bench settling run in the .ci/run of commit 9d9a5e5; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4 |
+| settling run: references run of the model's bound, CPU (min), REF edges on v(ref) / in the logic | 34 of 36, 36.9, 34 / 34 | 34 of 36, 34.6, 34 / 34 | 21 of 39, 26.2, 21 / 21 | every edge seen | same .ci/run; no time reversal and no dropped input in any run of the loop bench |
+| phase step from lock (75 ps at reference 5): lock error against the model's for the same start, twelve references (RMS of the difference over the model's RMS) | 9.3 % | 12.4 % | 6.8 % | at most 20 % | loop bench phase step run in the same .ci/run, against model/loop.py; blocks as in the settling run |
+| frequency step from lock (REF 0.5 % slower from reference 5): the same | 7.3 % | 15.7 % | 7.5 % | at most 20 % | loop bench frequency step run in the same .ci/run, against model/loop.py |
+| settling run against the model over the twelve references after its base word (not the row) | 8.9 % | 4.0 % | 9.9 % | | same settling runs against model/loop.py |
+| ten references on transistors: divider cycles counted right, start frequency error | 9 of 9, -0.032 % | 9 of 9, -0.026 % | 9 of 9, -0.022 % | all | loop bench transistor run in the same .ci/run, started from the loaded DCO's measured codes (the cycle the release starts is not counted) |
+| ten references on transistors: code move after a 60 ps REF step | +5 LSB (right sign) | +5 LSB (right sign) | +7 LSB (right sign) | positive | same |
 | phase sweep at 6.5 GHz: largest decoded jump less the REF step (TDC steps) | 0.893 | 0.884; 0.886 with mismatch seed 1 | 35.1 (no word placed) | at most 1 (design review R1) | `make phase-sweep`, TDC, sampler and divider transistors, the logic's decode in Icarus (the Phase sweep document) |
 | relock after standby, to the locked pin (ns) | 180 (N = 25.3) | 180 (N = 25.3) | 364 (N = 18 + 2^-10, missed) | at most 300 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on commit f6ca5b7, model in the reset configuration (18-bit dither) with DCO and TDC from transistors; five words from 18 + 2^-10 to 26, both drift signs |
 | cold lock, START write to the later of the locked pin and the g_T estimate (us) | 3.98 | 3.72 | 4.11 | at most 10 | same model bench runs; the model replays the logic's start from its counts, and 14 of the logic bench's 15 cold starts lie within 5% of it (start_ff_25.95 at -7.0% is listed) |
@@ -57,34 +57,30 @@ corner.
 | closed-loop bandwidth (MHz) | 7.80 | 8.04 | 7.80 | 6 to 10 | same model bench runs |
 | jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 2.45 / 0.57 / 1.91 | 2.52 / 0.80 / 2.25 | 2.45 / 0.45 / 1.70 | total at most 5 at ss | same model bench runs, reset configuration (dithered residue); no DCO noise term yet |
 | DCO power at 6.25 GHz (mW) | 0.73 | 0.45 | 1.20 | | dco bench, transistors |
-| logic after routing: worst slack slow / fast (ps) | 36.7 / 18.1 (hold; setup 199 / 701) | | | at least 0 | flow bench in the .ci/runs of commits c2a91f3 and 47a148f: akeclk_top on SLVT cells; OpenROAD on the kit's slow and fast Liberty |
-| logic: routing violations, cells, area, power | 0, 25,502, 2,881 um2, 2.92 mW | | | 0 | same flow bench run |
-| logic bench: cases failed of those run | 0 of 15, one listed model miss | | | 0 | `signoff sim signoff/akeclk.toml logic` on this tree, akeclk_top under cocotb around the model's blocks at the tt and ff fits, every start from FREQUENCY and START alone |
+| logic after routing: worst slack slow / fast (ps) | 31.4 / 15.0 (hold; setup 222 / 694) | | | at least 0 | flow bench in the .ci/run of commit 9d9a5e5: akeclk_top on SLVT cells; OpenROAD on the kit's slow and fast Liberty |
+| logic: routing violations, cells, area, power | 0, 27,103, 3,045 um2, 3.04 mW | | | 0 | same flow bench run |
+| logic bench: cases failed of those run | 0 of 15, one listed model miss | | | 0 | logic bench in the .ci/run of commit 9d9a5e5, akeclk_top under cocotb around the model's blocks at the tt and ff fits, every start from FREQUENCY and START alone |
 | logic: unknown outputs after reset | 0 | | | 0 | logic bench, Icarus |
 
-In the .ci/run of commit 47a148f the closed loop reached and held lock at every corner, and on transistors
-every corner counted each divider cycle right and corrected a late REF edge with the right sign. tt locked at
-reference 26 (model 24), ss at 31 (model 30) and ff at 17 (model 15), as in the .ci/run of commit c2a91f3. The
-model's agreement is judged on two twins of the settling run that start in lock from its own start, one with a
-75 ps REF phase step and one with REF 0.5% slower; both agree within 16% at every corner. The settling run's
-own comparison, which mixes the remainder of its base word with its step, still reads 22.3% at tt and stays
-listed. The ff runs pass the TDC's decision after
-each REF edge now that the decks place breakpoints there. At ss the settling engine resent ten outputs that
-the co-simulation dropped, and the decode could not place one word (reference 13) and coasted over it. At tt the logic read one
-divider word at reference 21 one edge stale, although the sampler had latched it right on the nodes: the
-co-simulation lost that input change. Before commit c2a91f3 the decode moved that word by a period and the run
-reached its bound without the lock flag (the .ci/runs of commits 5cc04cd and fbcdcb7); the decode now doubts a
-move right after a placed word in closed loop, so the word coasts and the next is placed (note: A word one edge
-off at tt at reference 21). How the settling run is started, bounded,
-ended and compared with the model is in the Closed loop document.
+In the .ci/run of commit 9d9a5e5 the closed loop reached and held lock at every corner, and on transistors
+every corner counted each divider cycle right and corrected a late REF edge with the right sign. tt and ss
+locked at reference 30 (model 24 and 30) and ff at 17 (model 16). Every run of the loop bench counted the same
+REF edges on v(ref), on ngspice's event node and in the logic, with no time reversal in the engine and no
+dropped input, now that the co-simulation's output delay (4 ps) is longer than the largest time step (note: A
+REF edge lost in the co-simulation). The model's agreement is judged on two twins of the settling run that
+start in lock from its own start, one with a 75 ps REF phase step and one with REF 0.5% slower, and both agree
+within 16% at every corner; the settling run's own comparison reads 4.0% to 9.9%. The transistor run starts
+from codes measured on the loaded DCO and holds its first references within 0.032% of the target. How the
+settling run is started, bounded, ended and compared with the model is in the Closed loop document.
 
 The block figures at -40 and 125 C come from `signoff sim signoff/akeclk.toml dco --corner C --at temp=T`
-runs;
-the loop, flow and logic figures from the .ci/run of commit 47a148f in a fresh clone with an empty HOME
-(4,880 s of wall time and 34,327 CPU-seconds on 8 cores, SIGNOFF OPEN with 23 of 26 items met, 3 of 3 faults caught and 449 tests passed). Its flow and logic figures equal those of the .ci/run of commit c2a91f3 (3,271 s of wall time and
-19,776 CPU-seconds on 8 cores, before the step runs were added).
+runs; the loop, flow and logic figures from the .ci/run of commit 9d9a5e5 in a fresh clone with an empty HOME
+(4,432 s of wall time and 30,091 CPU-seconds on 8 cores, SIGNOFF OPEN with 22 of 26 items met, 3 of 3 faults
+caught and 500 tests passed). In a fresh clone of commit 06ab925 with an empty HOME, `make lock-typical` took
+47 minutes beside that .ci/run, printed each of the settling run's 34 references as it came, met all four of
+the loop's rows at tt and exited 0.
 The model rows are from `signoff sim signoff/akeclk.toml model --corner C` on commit f6ca5b7 (about 5
-CPU-minutes a corner), in the reset configuration that the registers give: dither on at 18 bits,
+CPU-minutes a corner, the same figures as the .ci/run), in the reset configuration that the registers give: dither on at 18 bits,
 cancellation on and g_T from the estimator. The jitter row has no total yet because the DCO's own noise has
 not been simulated. Relock misses 300 ns at ff near an integer word, where the dither is off and the fine
 code settles into a slow limit cycle, and the stretch (200 ns) is missed at ff (note: Relock at ff misses

@@ -41,6 +41,12 @@ two benches. outbuf was not timed.
 The budget is missed by the loop and the flow, which between them take 474 of about 590 CPU-minutes, and by
 the div, dco and model benches. The open row ci-time in signoff/pending says so.
 
+The .ci/run of commit 9d9a5e5, in a fresh clone with an empty HOME on 8 cores, took 4,432 s of wall time
+and 30,091 CPU-seconds (502 CPU-minutes). Its table of bench runs gave the loop 91, 90 and 95 CPU-minutes at
+ff, ss and tt (276 in all), the flow 82, the div bench 38, the model 15, the dco, tdc and tdc_mismatch benches
+13, 10 and 14, the logic 3.6 and the fault reruns 24. The loop's printed budgets are about twice its runs' cost,
+because they take 50 CPU-microseconds a device and time point where these runs took about 21.
+
 ## Tests
 
 Every test still runs in CI. The two tests that compare a behavioural block with its transistors used to
