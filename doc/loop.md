@@ -122,8 +122,9 @@ the base word leaves and the 60 ps REF step at reference 4. The bench still comp
 started from the same remainder over the twelve references after the base word, and prints the figure as
 `settle_phase_step_error_pct`. It was the agreement figure until the step runs were built. At tt it read
 23.7% in the .ci/runs of commits 5cc04cd, fbcdcb7 and c2a91f3 and 22.3% in that of commit 47a148f, whose
-model starts where its TDC reads the logged remainder back (11.4% at ss and at ff), so it is listed in
-signoff/pending as a miss.
+model starts where its TDC reads the logged remainder back (11.4% at ss and at ff), and it was listed in
+signoff/pending as a miss. With the co-simulation's output delay at 4 ps, so that no REF edge or input is
+lost, the .ci/run of commit 9d9a5e5 read 8.9%, 4.0% and 9.9% at tt, ss and ff, and the row was taken out.
 
 In the run of commit c2a91f3, with the model rerun on the same tt fits (TDC step 0.0303 period) from the
 logged start of +0.219 period, the difference on each of the twelve references was 0, 1/64 or 2/64 period,
