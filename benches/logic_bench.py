@@ -59,6 +59,15 @@ def check(ok, text):
         raise CaseFailure(text)
 
 
+def against_model(what, logic, model):
+    """The logic's lock reference must lie within the tolerance of the model's for the same start."""
+    against = f"{what} at reference {logic} against the model's {model}"
+    if model is None:
+        raise ModelMismatch(f"{against}: the model does not lock")
+    if abs(logic / model - 1) > MODEL_LOCK_TOLERANCE:
+        raise ModelMismatch(f"{against} ({logic / model - 1:+.1%})")
+
+
 def judge_cold(figures):
     lock_refs, cal_failed, lock_lost, refused, coarse, expected = need(
         figures, "lock_refs", "cal_failed", "lock_lost", "refused", "coarse", "expected_coarse")
@@ -74,11 +83,7 @@ def judge_cold(figures):
     check(abs(gain / model_gain - 1) <= FINE_GAIN_TOLERANCE, f"fine-gain word {gain} against the model's {model_gain}")
     check(abs(gt - model_gt) <= GT_TOLERANCE, f"g_T code {gt} against the model's {model_gt}")
     model_lock, = need(figures, "model_lock_refs")
-    against = f"lock at reference {lock_refs} against the model's {model_lock}"
-    if model_lock is None:
-        raise ModelMismatch(f"{against}: the model does not lock")
-    if abs(lock_refs / model_lock - 1) > MODEL_LOCK_TOLERANCE:
-        raise ModelMismatch(f"{against} ({lock_refs / model_lock - 1:+.1%})")
+    against_model("lock", lock_refs, model_lock)
     found = f", sampler offset {figures['found_offset']} taps" if "found_offset" in figures else ""
     return (f"lock {lock_refs * REF_NS / 1000:.2f} us (reference {lock_refs}, model {model_lock}, "
             f"{lock_refs / model_lock - 1:+.1%}), coarse {coarse}, fine gain {gain}, g_T {gt}{found}")
@@ -113,9 +118,7 @@ def judge_phase(figures):
     worst = max(closes)
     check(worst <= CLOSE_REFS, f"worst close locked after {worst} references")
     model_first, = need(figures, "model_first_lock_refs")
-    against = f"first lock at reference {first} against the model's {model_first}"
-    check(model_first is not None, f"{against}: the model does not lock")
-    check(abs(first / model_first - 1) <= MODEL_LOCK_TOLERANCE, f"{against} ({first / model_first - 1:+.1%})")
+    against_model("first lock", first, model_first)
     return (f"worst of {len(closes)} closes locked after {worst} references, first lock at reference {first} "
             f"(model {model_first})")
 

@@ -18,3 +18,19 @@ logic bench of this tree every cold start now lies within 2.7% of the model's fo
 (cold_20.625 at reference 779 against the model's 770, r3_ff_18.3 at 808 against 830), and a case fails past 5%.
 The model's far readings end within about two references of the logic's (11, 29 and 22 references against 12,
 27 and 24 at N = 20.625 on the tt fits), and its loop close comes one reference before the logic's.
+
+## After the measured start
+
+Seen: once the logic measured its own period and sampler offset (a free run of 96 references at the searched
+band, FIND_REFS), the model without that stage lay 12% behind every cold start. With the free run added to the
+model, 14 of the 15 cold starts lie within 5%, but start_ff_25.95 locks at reference 851 against the model's
+915 (-7.0%) and start_tt_25.95 at -5.0%.
+
+Cause: in a traced run of start_ff_25.95 the logic's first band reading (coarse 64, 5% from the target) ended
+after 23 references and the one at coarse 60 after 46, where the model read all 67 of each. The logic's
+period estimate now follows the free-running DCO from reset, so its phase words at a far band differ from the
+model's, which still decodes with the target's period, and the count runs out of the near-slope rule sooner.
+
+Fix: not made yet. The bench prints the case as MISS with its row (model-start-counts) in signoff/pending, and
+its own checks still count as failures. The model's far reading must take the period estimate the logic
+holds at that point.
