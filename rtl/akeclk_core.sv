@@ -21,6 +21,7 @@ module akeclk_core #(
     input  logic        measure = 1'b0,
     input  logic        keep_period = 1'b0,
     input  logic        free_period = 1'b0,
+    input  logic        restart_period = 1'b0,
     input  logic [4:0]  n_int,
     input  logic [23:0] frac,
     input  logic        dither_en,
@@ -65,7 +66,8 @@ module akeclk_core #(
     output logic [6:0]  rise_tap,
     output logic [6:0]  fall_tap,
     output logic        word_ok,
-    output logic [10:0] period
+    output logic [10:0] period,
+    output logic        period_fresh
 );
 
     // Sampled divider words; the TDC word is captured inside tdc_decode after its edge search
@@ -98,13 +100,14 @@ module akeclk_core #(
     );
 
     // TDC word and period. With free_period the estimate follows the free-running DCO while idle instead of
-    // taking the preset, so a start finds it measured.
+    // taking the preset, so a start finds it measured. restart_period drops the samples so far, and
+    // period_fresh then rises with the first estimate after it, made from four samples.
     logic [6:0]  frac64;
     logic [13:0] recip;
     tdc_decode tdc (
         .ref_clk, .rst_n, .q(tdc_q), .average(average || (idle && free_period)),
-        .load_period(idle && !keep_period && !free_period), .period_preset,
-        .rise_tap, .fall_tap, .word_ok, .frac64, .period, .recip, .pair_seen(), .no_pair
+        .load_period(idle && !keep_period && !free_period), .restart(restart_period), .period_preset,
+        .rise_tap, .fall_tap, .word_ok, .frac64, .period, .recip, .pair_seen(), .no_pair, .fresh(period_fresh)
     );
 
     // Phase word

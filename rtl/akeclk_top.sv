@@ -7,6 +7,7 @@
 // little modulator noise near f_ref/2 above the floor to show the cancellation, and 19 or 20 bits slow the relock.
 // With DECODE.period_preset at zero (its reset value) the core's period estimate follows the DCO from reset
 // and the sampler offset comes from the calibration's readings, so FREQUENCY and START make a whole start.
+// A start on the CODES presets then measures the period afresh at those codes before the loop closes.
 module akeclk_top #(
     parameter int WAKE_REFS = 1,
     parameter int DITHER_BITS = 18
@@ -53,7 +54,7 @@ module akeclk_top #(
 
     // Start-up control
     logic [3:0]  state;
-    logic        calibrating, cal_start, est_start, abort, core_start, keep_period;
+    logic        calibrating, cal_start, est_start, abort, core_start, keep_period, restart_period;
     logic        load_config, load_results, apply_gt;
     logic        set_cal_failed, set_lock_lost, set_gt_inactive, set_fine_rail, clear_failure;
     logic [2:0]  fail_cause;
@@ -68,6 +69,7 @@ module akeclk_top #(
     logic [6:0]  rise_tap, fall_tap;
     logic        word_ok;
     logic [10:0] period;
+    logic        period_fresh;
 
     // Calibration and estimator
     logic        measure, cal_busy, cal_done, cal_failure;
@@ -103,8 +105,9 @@ module akeclk_top #(
 
     startup control (
         .ref_clk, .rst_n, .start, .stop, .standby, .calibrate, .estimate_gt, .cal_done, .cal_failed(cal_failure),
-        .cal_cause, .est_done, .est_found, .est_inactive, .locked, .fine_rail, .state, .busy, .calibrating, .cal_start,
-        .est_start, .abort, .core_start, .keep_period, .load_config, .load_results, .apply_gt, .set_cal_failed,
+        .cal_cause, .est_done, .est_found, .est_inactive, .locked, .fine_rail, .period_free(measure_decode),
+        .period_fresh, .state, .busy, .calibrating, .cal_start, .est_start, .abort, .core_start, .keep_period,
+        .restart_period, .load_config, .load_results, .apply_gt, .set_cal_failed,
         .fail_cause, .set_lock_lost, .set_gt_inactive, .set_fine_rail, .clear_failure
     );
 
@@ -170,13 +173,13 @@ module akeclk_top #(
     akeclk_core #(.WAKE_REFS(WAKE_REFS), .DITHER_BITS(DITHER_BITS)) core (
         .ref_clk, .rst_n, .tdc_q, .div_r, .div_f, .start(core_start), .standby, .measure, .keep_period,
         .n_int, .frac, .dither_en, .coarse_preset(core_coarse_preset), .integral_preset(core_integral_preset),
-        .free_period(measure_decode), .period_preset, .restart_lag, .sample_offset(core_sample_offset),
+        .free_period(measure_decode), .restart_period, .period_preset, .restart_lag, .sample_offset(core_sample_offset),
         .kp_track_mantissa, .kp_track_shift, .ki_track_mantissa, .ki_track_shift,
         .kp_acquire_mantissa, .kp_acquire_shift, .ki_acquire_mantissa, .ki_acquire_shift,
         .fine_gain(active_fine_gain), .gt_code(core_gt_code), .cancel_en,
         .coarse, .fine, .p, .div_rst_n, .dco_en, .tdc_en, .locked, .loop_closed, .lock_lost(core_lock_lost),
         .fine_rail, .no_pair, .word_error, .count_slip, .count_miss, .fine_code, .theta, .word_valid,
-        .word_miss, .word_slip, .error_full, .word_step, .rise_tap, .fall_tap, .word_ok, .period
+        .word_miss, .word_slip, .error_full, .word_step, .rise_tap, .fall_tap, .word_ok, .period, .period_fresh
     );
 
 endmodule

@@ -1,15 +1,18 @@
 // Start-up, standby and loss-of-lock controller above the loop core.
 // A start runs the band search and gain calibration (or takes the preset codes), restarts the divider on a
 // REF edge with the modulator and P cleared, closes the loop on acquisition gains, estimates g_T and waits
-// for lock. Every wait is bounded by a count of references. A lock that is lost, or never comes, is flagged
-// and answered by one fresh cold start; a second failure, or a calibration that can't succeed, ends in
-// FAILED with the loop open and the DCO running at the best codes found.
+// for lock. A start on the preset codes while the period is measured (period_free) holds the divider until
+// the core has measured the period at those codes. Every wait is bounded by a count of references. A lock
+// that is lost, or never comes, is flagged and answered by one fresh cold start; a second failure, or a
+// calibration that can't succeed, ends in FAILED with the loop open and the DCO running at the best codes
+// found.
 module startup #(
     parameter int RESTART_REFS = 2,
     parameter int ACQUIRE_REFS = 36,
     parameter int ESTIMATE_REFS = 512,
     parameter int LOCK_REFS = 512,
-    parameter int RELOCK_REFS = 256
+    parameter int RELOCK_REFS = 256,
+    parameter int PERIOD_REFS = 32
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -26,6 +29,8 @@ module startup #(
     input  logic       est_inactive,
     input  logic       locked,
     input  logic       fine_rail,
+    input  logic       period_free,
+    input  logic       period_fresh,
     output logic [3:0] state,
     output logic       busy,
     output logic       calibrating,
@@ -34,6 +39,7 @@ module startup #(
     output logic       abort,
     output logic       core_start,
     output logic       keep_period,
+    output logic       restart_period,
     output logic       load_config,
     output logic       load_results,
     output logic       apply_gt,
@@ -61,6 +67,14 @@ module startup #(
 
     logic [9:0] wait_count;
     logic       retried, use_calibration, est_done_before;
+
+    // The loaded codes reach the DCO two references into RESTART (the top's active codes, then the core's),
+    // and the first word taken at them is captured a reference later, so the period samples of the first
+    // LOAD_REFS references are dropped
+    localparam int LOAD_REFS = 3;
+    logic measure_period;
+    assign measure_period = !use_calibration && period_free;
+    assign restart_period = state == RESTART && measure_period && wait_count < 10'(LOAD_REFS);
 
     // An estimate that ends after the start-up has moved on still takes effect
     logic est_finished;
@@ -130,8 +144,12 @@ module startup #(
                     end
                 end
 
-                // The divider stays held here, so the loop closes through a restart on a REF edge
-                RESTART: if (wait_count == 10'(RESTART_REFS - 1)) begin
+                // The divider stays held here, so the loop closes through a restart on a REF edge. On the
+                // preset codes the period estimate restarts once they reach the DCO and the loop waits for it,
+                // for PERIOD_REFS at most (a DCO with no like pair in the line goes on as before).
+                RESTART: if (measure_period ? (period_fresh && wait_count >= 10'(LOAD_REFS))
+                                              || wait_count == 10'(PERIOD_REFS - 1)
+                                            : wait_count == 10'(RESTART_REFS - 1)) begin
                     state      <= ACQUIRE;
                     wait_count <= '0;
                 end

@@ -4,13 +4,16 @@
 // search runs in the word's stable window (REF + 0.7 ns to the falling edge) to keep it off the
 // decode-to-code path. From the captured word, a like pair in range gives one period sample; sixteen make
 // one period estimate in 1/16 tap (a reference with no pair adds nothing), and a table with linear
-// interpolation turns it into 2^16/period, which scales the rising-edge tap to 1/64 period.
+// interpolation turns it into 2^16/period, which scales the rising-edge tap to 1/64 period. A restart drops
+// the samples so far and makes the next estimate from four samples, so that a start can close the loop on a
+// period measured at its own codes a few references after loading them.
 module tdc_decode (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic [71:0] q,
     input  logic        average,
     input  logic        load_period,
+    input  logic        restart = 1'b0,
     input  logic [10:0] period_preset,
     output logic [6:0]  rise_tap,
     output logic [6:0]  fall_tap,
@@ -19,7 +22,8 @@ module tdc_decode (
     output logic [10:0] period,
     output logic [13:0] recip,
     output logic        pair_seen,
-    output logic        no_pair
+    output logic        no_pair,
+    output logic        fresh
 );
 
     localparam int MIN_SPACING = 8;
@@ -106,11 +110,12 @@ module tdc_decode (
     end
     assign pair_seen = pair;
 
-    // Sixteen-sample average
+    // Sixteen-sample average, or four after a restart
     logic [11:0] sum;
     logic [3:0]  count;
     logic [4:0]  missing;
     logic [12:0] sum_next;
+    logic        first_window;
     assign sum_next = {1'b0, sum} + 13'(sample);
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -120,17 +125,31 @@ module tdc_decode (
             period  <= PERIOD_RESET;
             missing <= '0;
             no_pair <= 1'b0;
+            first_window <= 1'b0;
+            fresh   <= 1'b0;
         end else if (load_period) begin
             sum     <= '0;
             count   <= '0;
             period  <= (period_preset < PERIOD_MIN) ? PERIOD_MIN : period_preset;
             missing <= '0;
             no_pair <= 1'b0;
+        end else if (restart) begin
+            sum     <= '0;
+            count   <= '0;
+            first_window <= 1'b1;
+            fresh   <= 1'b0;
         end else if (average) begin
             if (pair) begin
                 missing <= '0;
                 no_pair <= 1'b0;
-                if (count == 4'd15) begin
+                if (first_window && count == 4'd3) begin
+                    // sum of 4 samples in half taps, doubled, is the mean in 1/16 tap
+                    period  <= {sum_next[9:0], 1'b0};
+                    sum     <= '0;
+                    count   <= '0;
+                    first_window <= 1'b0;
+                    fresh   <= 1'b1;
+                end else if (count == 4'd15) begin
                     // sum of 16 samples in half taps, halved, is the mean in 1/16 tap
                     period <= sum_next[12:1] + 11'(sum_next[0]);
                     sum    <= '0;

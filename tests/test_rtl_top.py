@@ -32,7 +32,9 @@ def centre_for(fcw):
 # may slip by two cycles while the slope is still good. "blind" starts with DECODE at its reset value and a
 # sampler whose two words always agree, so the offset check after the band search must fail with cause 4.
 # "measure_n18.3_ff" is cold_n18.3_ff with DECODE at its reset value: the band search reads band 40 while the
-# sampler offset is still settling, and must keep it as fast from the divider's count.
+# sampler offset is still settling, and must keep it as fast from the divider's count. "preset" starts from
+# CODES without the calibration, with DECODE at its reset value, so the period must be measured at the loaded
+# codes before the loop closes.
 TOP_CASES = {
     "cold": {},
     "cold_n18.3_ff": {"FCW": 18.3, "CENTRE_HZ": centre_for(18.3), "TDC_STEP_FS": 4000},
@@ -43,6 +45,7 @@ TOP_CASES = {
     "notune": {"FINE_HZ": 0.0},
     "blind": {},
     "measure_n18.3_ff": {"FCW": 18.3, "CENTRE_HZ": centre_for(18.3), "TDC_STEP_FS": 4000, "MEASURE_DECODE": 1},
+    "preset": {"MEASURE_DECODE": 1},
     "integer": {"FCW": 25.0, "CENTRE_HZ": 4.88e9},
     "lose": {},
 }

@@ -1,5 +1,6 @@
 // Phase decode on the words of an ss settling run (TDC and sampler as transistors, 5.15625 GHz, 8.64 ps step),
-// and of a tt settling run (5.88 ps step) in which one sampled word was one edge stale.
+// and of a tt settling run (5.88 ps step) in which one sampled word was one edge stale. The ss words also
+// start the decode from first predictions that are off, and from a first word that can't be placed.
 `timescale 1ps/1ps
 module tb_phase_decode;
 
@@ -101,6 +102,50 @@ module tb_phase_decode;
         p_step = 15'(rows[i * FIELDS + 8]);
     endtask
 
+
+    // The ss rows from a given first prediction and sample offset. damage 1 refuses the first decoded word
+    // (row 3), damage 2 replaces it with a word two edges later, which places the first base two periods off.
+    // Counts the missed and slipped rows from first_checked on and the rows whose phase is not the true
+    // phase plus one constant number of whole periods. A new base shows as a slip.
+    int start_misses, start_slips, start_wrong, start_shift;
+    task automatic replay_start(input logic [23:0] start_frac, input logic [5:0] lag, input logic signed [5:0] offset,
+                                input int damage, input int first_checked);
+        int shift;
+        logic shift_known;
+        frac = start_frac;
+        restart_lag = lag;
+        sample_offset = offset;
+        rst_n = 1'b0;
+        #10 rst_n = 1'b1;
+        start_misses = 0;
+        start_slips = 0;
+        start_wrong = 0;
+        shift_known = 1'b0;
+        for (int k = 0; k < ROWS; k++) begin
+            apply(k);
+            if (k == 3 && damage == 1) word_ok = 1'b0;
+            if (k == 3 && damage == 2) begin
+                div_r = 5'd5;
+                div_f = 5'd5;
+            end
+            #10 ref_clk = 1'b0;
+            #10 ref_clk = 1'b1;
+            if (k >= first_checked) begin
+                start_misses += int'(miss);
+                start_slips += int'(slip);
+                shift = int'(theta) - true_theta[k - 3];
+                if (!shift_known) begin
+                    start_shift = shift;
+                    shift_known = 1'b1;
+                end
+                start_wrong += int'(shift != start_shift || shift % 64 != 0);
+            end
+        end
+        frac = 24'd10485760;
+        restart_lag = 6'd38;
+        sample_offset = 6'sd22;
+    endtask
+
     // Phase word after rows 3 to 19, as the run logged it
     int tt_logged [17] = '{14, -27, -23, 2, 25, -10, 17, -21, 6, 31, -10, 16, -27, -6, 17, 41, 2};
     int tt_theta [TT_ROWS];
@@ -179,6 +224,21 @@ module tb_phase_decode;
         replay_tt(1'b1);
         check("tt: a move seen on two words in a row is taken on the second",
               tt_miss[20] && !tt_miss[21] && tt_slip[21] && tt_theta[21] == 49);
+
+        // First predictions off. Offset -1 sees the same words in a frame a period earlier, as a folded
+        // sampler offset does; a first prediction of 144/64 then lies 1.75 periods from the first word.
+        replay_start(24'hFFFFFF, 6'd0, 6'sd22, 0, 3);
+        check("first word one period from its prediction: every word placed, true phase",
+              start_misses == 0 && start_wrong == 0 && start_shift == 0);
+        replay_start(24'd0, 6'd48, -6'sd1, 0, 3);
+        check("first word 1.75 periods from its prediction: every word placed, true phase",
+              start_misses == 0 && start_wrong == 0 && start_shift == 0);
+        replay_start(24'd0, 6'd48, -6'sd1, 1, 4);
+        check("first word refused: the base is placed on the next and every word after it is placed",
+              start_misses == 0 && start_wrong == 0);
+        replay_start(24'd10485760, 6'd38, 6'sd22, 2, 5);
+        check("first base two periods off: a new base on the second word off, every word after it placed",
+              start_slips == 1 && start_misses == 0 && start_wrong == 0);
 
         $display("failures = %0d", failures);
         $finish;

@@ -7,10 +7,11 @@ module tb_startup;
     logic       start = 1'b0, stop = 1'b0, standby = 1'b0, calibrate = 1'b1, estimate_gt = 1'b1;
     logic       cal_done = 1'b0, cal_failed = 1'b0, est_done = 1'b0, est_found = 1'b0, est_inactive = 1'b0;
     logic       locked = 1'b0, fine_rail = 1'b0;
+    logic       period_free = 1'b0, period_fresh = 1'b1;
     logic [2:0] cal_cause = 3'd0;
 
     logic [3:0] state;
-    logic       busy, calibrating, cal_start, est_start, abort, core_start, keep_period;
+    logic       busy, calibrating, cal_start, est_start, abort, core_start, keep_period, restart_period;
     logic       load_config, load_results, apply_gt, set_cal_failed, set_lock_lost, set_gt_inactive;
     logic       set_fine_rail, clear_failure;
     logic [2:0] fail_cause;
@@ -72,7 +73,7 @@ module tb_startup;
         end
     endtask
 
-    int count;
+    int count, restarts;
 
     initial begin
         #10_000 rst_n = 1'b1;
@@ -185,6 +186,43 @@ module tb_startup;
         check("without calibrate a start goes straight to the restart", count >= 0 && cal_starts == 5);
         reach(LOCKING, 50, count);
         check("without estimate_gt acquisition goes straight to lock", count >= 0 && est_starts == 4);
+
+        // Presets with the period measured: the estimate restarts for the three references after the start
+        // and the divider waits for the estimate after it. period_fresh falls at the restart, as in the core.
+        pulse(STOP);
+        period_free = 1'b1;
+        pulse(START);
+        reach(RESTART, 3, count);
+        restarts = 0;
+        repeat (3) begin
+            @(negedge ref_clk);
+            restarts += int'(restart_period);
+            #10 period_fresh = 1'b0;
+        end
+        @(negedge ref_clk);
+        check("the period estimate restarts for three references", restarts == 3 && !restart_period);
+        repeat (5) @(posedge ref_clk);
+        check("the divider waits for the estimate at the loaded codes", state == RESTART && !core_start);
+        period_fresh = 1'b1;
+        reach(ACQUIRE, 3, count);
+        check("a fresh estimate closes the loop", count >= 0 && count <= 2 && core_start);
+
+        pulse(STOP);
+        period_fresh = 1'b0;
+        pulse(START);
+        reach(RESTART, 3, count);
+        reach(ACQUIRE, 40, count);
+        check("without an estimate the loop closes after 32 references", count >= 30 && count <= 32);
+
+        // A calibrated start does not wait
+        pulse(STOP);
+        calibrate = 1'b1;
+        pulse(START);
+        pulse(CAL_DONE);
+        reach(RESTART, 3, count);
+        check("a calibrated start leaves the estimate alone", !restart_period);
+        reach(ACQUIRE, 4, count);
+        check("a calibrated start holds the divider two references", count >= 0 && count <= 2);
 
         $display("failures = %0d", failures);
         $finish;

@@ -1,4 +1,4 @@
-// TDC decoder: edge taps in both polarities, period average, normalisation, bubbles, damaged words.
+// TDC decoder: edge taps in both polarities, period average, restart, normalisation, bubbles, damaged words.
 `timescale 1ps/1ps
 module tb_tdc_decode;
 
@@ -7,9 +7,10 @@ module tb_tdc_decode;
     logic [71:0] q = '0;
     logic        average = 1'b0;
     logic        load_period = 1'b0;
+    logic        restart = 1'b0;
     logic [10:0] period_preset = 11'd320;
     logic [6:0]  rise_tap, fall_tap, frac64;
-    logic        word_ok, pair_seen, no_pair;
+    logic        word_ok, pair_seen, no_pair, fresh;
     logic [10:0] period;
     logic [13:0] recip;
 
@@ -100,6 +101,28 @@ module tb_tdc_decode;
         mean = real'(period) / 16.0;
         $display("     26.25-tap DCO reads %0.4f taps", mean);
         check("fractional period", mean > 26.1 && mean < 26.4);
+
+        // A restart drops the samples so far, including the captured word, and makes the next estimate from
+        // four samples; sixteen make each estimate after it
+        average = 1'b1;
+        for (int k = 0; k < 7; k++) apply(word_for(40.0, 3.0 + k * 5));
+        restart = 1'b1;
+        apply(word_for(22.0, 2.0));
+        restart = 1'b0;
+        check("a restart clears the fresh flag", !fresh);
+        hits = 0;
+        for (int k = 1; k < 4; k++) begin
+            apply(word_for(22.0, 2.0 + k * 7));
+            hits += int'(fresh);
+        end
+        apply(word_for(20.0, 2.0));
+        check("the first estimate after a restart comes from four samples, without the earlier ones",
+              hits == 0 && fresh && period == 11'd352);
+        for (int k = 1; k < 16; k++) apply(word_for(20.0, 2.0 + (k * 7) % 19));
+        check("then sixteen samples make each estimate", period == 11'd352);
+        apply(word_for(20.0, 5.0));
+        check("the next window is the sixteen-sample mean", period == 11'd320 && fresh);
+        average = 1'b0;
 
         // A single-tap bubble is removed
         apply(word_for(24.0, 10.0) ^ (72'd1 << 5));

@@ -1,6 +1,7 @@
 // akeclk_top around behavioural DCO, TDC, divider and sampler: cold start, calibration that can't succeed,
 // standby and wake, loss of lock and refused writes. CASE picks the run; "blind" gives the logic a sampler
-// whose falling-edge word always repeats the rising-edge one, from a start with DECODE at its reset value.
+// whose falling-edge word always repeats the rising-edge one, from a start with DECODE at its reset value;
+// "preset" starts from CODES without the calibration.
 `timescale 1fs/1fs
 module tb_top;
 
@@ -78,6 +79,19 @@ module tb_top;
         if (dut.state == RESTART_STATE && !cal_failed && coarse != dut.result_coarse) restart_moves++;
     end
 
+    // START write to the divider's release, and the period estimate at the first closed-loop word
+    int  write_ref = -1, release_ref = -1;
+    int  first_word_period = -1;
+    real first_word_true = 0.0;
+    always @(negedge ref_clk)
+        if (reg_write && reg_addr == 4'd0 && reg_wdata[0] && !reg_wdata[6]) write_ref = int'(refs);
+    always @(posedge div_rst_n) release_ref = int'(refs);
+    always @(negedge ref_clk)
+        if (first_word_period < 0 && dut.core.update) begin
+            first_word_period = int'(dut.period);
+            first_word_true = 16.0e15 / oscillator.frequency() / TDC_STEP_FS;
+        end
+
     `include "tb_check.svh"
 
     always @(failures)
@@ -142,8 +156,14 @@ module tb_top;
         read_reg(FREQUENCY, value);
         check("frequency word written", value == {3'd0, 5'(n_int), 24'(fraction)});
 
+        if (run == "preset") begin
+            // The calibration's codes for this DCO, given by hand, and a start that does not calibrate
+            write_reg(CODES, {11'd0, 13'(EXPECT_INTEGRAL), 1'b0, 7'(EXPECT_COARSE)});
+            write_reg(CANCEL, {11'd0, 5'd16, 4'd0, 12'(EXPECT_FINE_GAIN)});
+        end
+
         start_ref = int'(refs);
-        write_reg(CONTROL, RUN_BITS | 32'h1);
+        write_reg(CONTROL, (run == "preset" ? RUN_BITS & ~32'h10 : RUN_BITS) | 32'h1);
         repeat (3) @(posedge ref_clk);
         check("start raises busy", busy);
 
@@ -182,6 +202,18 @@ module tb_top;
             repeat (20) @(posedge ref_clk);
             check("loop left open with the DCO running", !dut.loop_closed && dco_en && !div_rst_n);
             check("DCO at the band found with mid fine", coarse == 7'(EXPECT_COARSE) && dut.fine_code == 7'd32);
+        end else if (run == "preset") begin
+            wait_for("locked", 2500, count);
+            $display("     preset start: divider released %0d references after the START write, locked at reference %0d",
+                     release_ref - write_ref, int'(refs) - start_ref);
+            $display("     period at the first closed-loop word %0d/16 taps, at the loaded codes %0.1f/16",
+                     first_word_period, first_word_true);
+            check("loaded codes kept", coarse == 7'(EXPECT_COARSE) && !cal_failed);
+            check("period at the first closed-loop word within 2% of the loaded codes' own",
+                  first_word_period > 0 && $abs(real'(first_word_period) - first_word_true) <= 0.02 * first_word_true);
+            check("preset start locks within 10 us", count > 0 && (int'(refs) - start_ref) <= 2500);
+            repeat (400) @(posedge ref_clk);
+            check("holds lock", locked && !lock_lost);
         end else begin
             check("calibration succeeds", count > 0 && !cal_failed);
             check($sformatf("band search picks coarse %0d", EXPECT_COARSE), result[6:0] == 7'(EXPECT_COARSE));

@@ -54,8 +54,10 @@ of the last rising and falling edges and the like-pair spacings. Sixteen referen
 one period estimate in 1/16 tap; a window of 16 references without one sets `no_pair`. In akeclk_top, with
 DECODE at its reset value, the estimate follows the free-running DCO while idle as well, so the first band
 search reading starts from the period of the band it reads. With a period preset written, or in the core
-alone (`free_period` low), the preset is loaded while idle, so a run starts closed-loop at once. The
-rising-edge tap scaled by 2^16/period gives the fraction since the last rising edge in 1/64 period.
+alone (`free_period` low), the preset is loaded while idle, so a run starts closed-loop at once. A restart of
+the estimate (`restart_period`) drops the samples so far and makes the next estimate from four like pairs,
+after which the sixteen-sample windows go on. The rising-edge tap scaled by 2^16/period gives the fraction
+since the last rising edge in 1/64 period.
 
 The whole periods come from the divider word. When the TDC puts a rising edge within a quarter period of the
 sampler's decision time, the logic reads div_f, otherwise div_r (the sampler decides `sample_offset` taps after
@@ -67,6 +69,23 @@ from what was predicted, and flags `count_slip` when it moves. A word that can't
 A word can't be placed when its count is neither this cycle's nor the last one's, or when its (c1, c2) fits
 no offset within one edge of the prediction. The prediction then coasts on the step of P alone, so after a
 few missed words in acquisition the next word can land one edge off it and raise `count_slip`.
+
+After a divider restart the base is taken from the first word that can be placed at all. Its whole periods
+come from the offset nearest the prediction anywhere in the ROM's window, not only within one edge, and the
+base absorbs them. The prediction of that first word (1.5 periods less the fraction plus `restart_lag`) only
+picks between candidates, so no restart lag has to be right for a corner or a frequency to lock. A word
+that can't be placed (a damaged TDC word, or a count that fits neither cycle) never sets the base, and the
+next word is tried the same way. The base word itself is not passed on.
+
+The nearest candidate can be the wrong one when the prediction is off by two edges or more. A base two or four
+periods off still places every later word whose (c1, c2) shows the same alias, and those words give the right
+phase, because the base took the same whole periods out. A word whose candidates don't repeat the alias
+lies two edges or more from its prediction and can't be placed. We don't wait for that to fix itself.
+When two words in a row show offsets but none within one edge of the prediction, the second places a new
+base from its nearest offset and raises `count_slip`. The phase then jumps by whole periods, and the filter
+is not updated on that word. A lone far word still coasts as before, so a locked loop never rebases on one
+stale or damaged word. An alias that repeats on every word is kept, because the decode can't tell it from the
+true offset and the phase it gives is right anyway.
 
 In closed loop a placed word predicts the next one to a small part of a period, so a word that needs a move
 right after a placed word is doubted: it is counted as a miss and coasts, and the next word, predicted from
@@ -149,14 +168,27 @@ Lock is eight references in a row within +-2 TDC steps of the fully cancelled er
 | WAKE | 1 | 1 | 0 | held | standby low |
 
 `start` is a level. The divider is released on the REF rising edge where RUN begins; the word read at that
-edge shows the held divider and is skipped, the next one sets the base, and the filter updates from the word
-after that. Wake enables the DCO and TDC, releases the divider WAKE_REFS references later (1 by default) and
+edge shows the held divider and is skipped, the first word after it that can be placed sets the base, and
+the filter updates from the word after that. Wake enables the DCO and TDC, releases the divider WAKE_REFS
+references later (1 by default) and
 closes the loop on the held integral with acquisition gains. The modulator and P are held clear while the
 divider is held, and run from the first falling edge after its release.
 
 Any closing of the loop, including the one that will follow a cold start's last frequency reading, must restart
 the divider on a REF edge with the modulator and P cleared, so that the two-reference lag between y and the
 phase holds from the first cycle.
+
+A start that does not calibrate, with DECODE.period_preset at zero, would otherwise close the loop on a period
+measured at whatever codes the DCO idled at (coarse 64 and fine 32 after reset). In tb_top's "preset" case on
+the logic of commit 37bd2da, the estimate at the first closed-loop word read 671/16 taps against 517/16 at
+the loaded codes, 30% off, for up to 16 references (Icarus, behavioural blocks). The start-up controller now
+holds such a start in RESTART. It restarts the estimate for the first three references, while the CODES values
+reach the DCO and the first word taken at them is captured. It then releases the divider on the first
+estimate, made from four like pairs, or after 32 references if no pair comes. With a pair on every reference
+the divider is released on the tenth REF rising edge after the START write, against the fourth before (six
+references more), and the same tb_top run reads 526/16 taps at the first closed-loop word (1.7% from the
+loaded codes' 517.2/16) and locks 156 references after the write. Starts that calibrate, wake and the core
+alone are unchanged.
 
 ## Configuration
 
@@ -223,13 +255,13 @@ operating point. It must hold `rst_n` low for a few REF periods, then raise `sta
 | rtl/tb/tb_mash.sv | a hand-worked sequence for alpha = 1/4, the exact sum of y, the -1..+2 range, the 16-reference pattern of 5/8 and the dither that breaks it |
 | rtl/tb/tb_noise_filter.sv | the correction and lock error against a known P sequence, the two-reference lag (a planted lag of one fails it) |
 | rtl/tb/tb_loop_filter.sv | a known error step in both signs, the 32 acquisition updates, clamps, rails and presets |
-| rtl/tb/tb_tdc_decode.sv | edge taps in both polarities, period average, normalisation, bubbles, damaged words, the no-pair flag |
+| rtl/tb/tb_tdc_decode.sv | edge taps in both polarities, period average, the four-sample estimate after a restart, normalisation, bubbles, damaged words, the no-pair flag |
 | rtl/tb/tb_lock_detect.sv | the eight-reference rule at the window edges, hysteresis, window scaling |
-| rtl/tb/tb_phase_decode.sv | the words of an ss settling run: every word placed with the true divider words, and the three refusals and one slip that a dropped g0 gave (always using div_r fails it); the words of a tt settling run: the one stale word refused and the next placed with no move, and a move seen on two words in a row taken on the second (the decode before the doubt fails the three) |
+| rtl/tb/tb_phase_decode.sv | the words of an ss settling run: every word placed with the true divider words, and the three refusals and one slip that a dropped g0 gave (always using div_r fails it); the words of a tt settling run: the one stale word refused and the next placed with no move, and a move seen on two words in a row taken on the second (the decode before the doubt fails the three); the ss words from a first prediction one period and 1.75 periods off, with the first word refused, and with a first base two periods off, which a new base must correct (the decode that predicted its base from the restart lag alone fails the last three) |
 | rtl/tb/tb_core_reset.sv | no unknown output from reset through run, standby and wake (a planted register without reset fails it) |
 | rtl/tb/tb_core_loop.sv | closed loop around behavioural DCO, TDC, divider and sampler (edge for edge after model/divider.py) on the gain registers' reset values and akeclk_top's dither width, with the sampler deciding 50 ps after or 40 ps before the TDC's tap 0, and at the slow and fast corners' TDC steps |
 | benches/logic_cosim.py | the wrapper in ngspice: reset values, presets, p pattern, standby and wake |
-| rtl/tb/tb_config_regs.sv, tb_gt_estimator.sv, tb_startup.sv, tb_top.sv | each refused write, the estimator on known gains and a planted lag, the start-up sequences, cold starts of the top around behavioural blocks |
+| rtl/tb/tb_config_regs.sv, tb_gt_estimator.sv, tb_startup.sv, tb_top.sv | each refused write, the estimator on known gains and a planted lag, the start-up sequences, cold starts of the top around behavioural blocks, and a start on CODES that must close on a period within 2% of the loaded codes' own |
 | benches/logic_bench.py | akeclk_top under cocotb around the model's blocks at the tt fits (the Logic bench document) |
 
 The closed-loop bench's figures come from behavioural blocks, not transistors. It runs on the reset values

@@ -61,8 +61,9 @@ sampler's decision offset is found from the calibration's own words (the Loop lo
 A period preset written between 128 and 2047 overrides both, together with sample_offset, and is loaded
 whenever the start-up is idle. The override is meant for benches that drive a known corner. A start with
 calibrate clear measures no offset and keeps the one found by the last calibration (0 after reset).
-restart_lag holds the fraction of the divider's restart, 1.6 DCO periods after the REF edge, which the benches
-take as the same at every corner.
+restart_lag holds the fraction of the divider's restart, 1.6 DCO periods after the REF edge. It only picks
+between the candidates of the first word that sets the phase base, so a lag that is wrong at a corner or a
+frequency costs no lock (the Loop logic document, Phase decode).
 
 FREQUENCY, the gains, restart_lag, sample_offset, dither_en and cancel_en act at once. CODES and CANCEL are
 read at a start. With calibrate set, the calibration's coarse code, integral preset and fine-gain word replace
@@ -142,6 +143,30 @@ windows in all, and a later estimate takes effect when it comes.
 
 With calibrate clear, a start skips the readings and closes the loop from CODES and CANCEL, as the core did
 before the calibration was added. With estimate_gt clear the estimate is skipped and CANCEL.gt_code is used.
+
+## Start on preset codes
+
+A write of CONTROL with start set and calibrate clear, while period_preset is zero, measures the period at the
+CODES values before it closes the loop. The period estimate has followed whatever codes the DCO idled at
+(coarse 64 and fine 32 after reset), so the loop would otherwise close on a period from another band. The
+counts are references from the falling edge that takes the START write.
+
+| step | references | what happens |
+|---|---|---|
+| command | 1 | the start pulse reaches the start-up controller, as at every start |
+| load | 2 | CODES and CANCEL reach the active codes, then the core, which sets them on the DCO |
+| restart | 1 | the period samples so far, and the word captured at the old codes, are dropped |
+| first estimate | 4 with a like pair each | the mean of four like-pair spacings at the loaded codes |
+| release | 1.5 | the controller sees the estimate, and the divider is released on the next REF rising edge with the loop closed on acquisition gains |
+
+With a like pair on every reference the divider is released on the tenth REF rising edge after the START
+write (9.5 references, 38 ns), against the fourth (3.5 references) with a period preset or before this
+sequence was added. Without a like pair the step waits, for 32
+references at most, and then closes on the estimate it has (STATUS.no_pair shows the cause). After the
+first estimate the sixteen-sample windows go on as usual. In the tb_top "preset" case (Icarus, behavioural
+DCO, TDC and divider at 20.625, 6 ps TDC step) the estimate at the first closed-loop word was 526/16 taps
+against 517.2/16 at the loaded codes, and the loop locked 156 references after the write. A start with
+calibrate clear still measures no sampler offset, so it keeps the one found by the last calibration.
 
 ## Standby and wake
 
