@@ -44,7 +44,8 @@ class ModelMismatch(CaseFailure):
 # Cases whose lock still differs from the model's by more than the tolerance, each with its row in
 # signoff/pending. Such a case is printed as MISS and counted apart from the failures; its own checks still
 # count as failures.
-LISTED_MODEL_MISSES = {"start_ff_25.95": "model-start-counts"}
+LISTED_MODEL_MISSES = {"start_ff_25.95": "model-start-counts", "cold_18.3": "model-start-counts",
+                       "start_tt_25.95": "model-start-counts"}
 
 
 def need(figures, *names):

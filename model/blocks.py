@@ -92,6 +92,9 @@ TDC_REF_HZ = 500e6
 TDC_CAPTURES = 4
 TDC_SETTLE = 1e-9
 TDC_READ_AFTER = 1.8e-9
+# The clock starts this many periods before the first REF edge. The line must reach half a period past
+# that edge, where a running clock would be high, which holds down to ff and -40 C (a 4.15 ps step).
+TDC_DCO_LEAD = 0.6
 
 
 def tdc_deck(header, netlist, raw_name):
@@ -101,6 +104,9 @@ def tdc_deck(header, netlist, raw_name):
     edges, and every q output drives one inverter, as the capture flop would.
     The run starts from zero (uic): the operating point of the flops' latches
     fails at ff and -40 C, and a nanosecond passes before the first REF edge.
+    The DCO clock stays low until 0.6 periods before that edge, so the first
+    word holds the clock's first rising edge with nothing older behind it.
+    That word fixes the whole periods of t0, which a running clock can't.
     """
     period = 1 / TDC_DCO_HZ
     ref_period = 1 / TDC_REF_HZ
@@ -117,7 +123,7 @@ def tdc_deck(header, netlist, raw_name):
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Ven en 0 {{vdd}}
-Vdsrc dsrc 0 PULSE(0 {{vdd}} {period / 4:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
+Vdsrc dsrc 0 PULSE(0 {{vdd}} {TDC_SETTLE - TDC_DCO_LEAD * period:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
 Vrsrc rsrc 0 PULSE(0 {{vdd}} {TDC_SETTLE:.6e} 15p 15p {ref_period / 2 - 15e-12:.6e} {ref_period:.6e})
 * source drivers: two inverters each, sized like a buffer output
 Ndp1 d1 dsrc vdd vdd pmos_rvt l=20n nfin=3
@@ -154,13 +160,18 @@ def tdc_transitions(q_levels):
     return found
 
 
-def fit_tdc(captures, period, rising_phase, falling_phase):
+def fit_tdc(captures, period, rising_phase, falling_phase, first_rise=None):
     """Step and offset from words read at known REF times against a clean clock.
 
     captures: list of (t_ref, q levels). The DCO input rises at rising_phase
-    + k*period and falls at falling_phase + k*period. A boundary at tap i
-    means an edge at about t_ref - t0 - (i - 0.5)*step. Returns (step, t0)
-    with t0 reduced into one period.
+    + k*period and falls at falling_phase + k*period, from its first rising
+    edge at first_rise on (low before it). A boundary at tap i means an edge
+    at about t_ref - t0 - (i - 0.5)*step. Returns (step, t0), t0 signed.
+
+    A running clock fixes t0 only to within whole periods. The whole periods
+    come from a word that reaches back past first_rise: of the candidates a
+    period apart, the one whose predicted words match the captured ones best.
+    Without first_rise t0 is returned in [0, period).
     """
     points = []
     spacings = []
@@ -188,7 +199,38 @@ def fit_tdc(captures, period, rising_phase, falling_phase):
     spread = np.std(((t_ref - (taps - 0.5) * step - phase - t0 + period / 2) % period) - period / 2)
     if spread > step:
         raise BlocksError(f"TDC boundaries scatter {spread * 1e12:.1f} ps about the fit, more than a step")
-    return float(step), float(t0 % period)
+    t0 %= period
+    if first_rise is None:
+        return float(step), float(t0)
+    return float(step), float(whole_periods(captures, period, step, t0, rising_phase, falling_phase, first_rise))
+
+
+def clock_levels(times, period, rising_phase, falling_phase, first_rise):
+    """Levels of a clean clock that is low until its first rising edge."""
+    high = (falling_phase - rising_phase) % period
+    levels = (times - rising_phase) % period < high
+    return levels & (times >= first_rise)
+
+
+def whole_periods(captures, period, step, t0, rising_phase, falling_phase, first_rise):
+    """t0 plus the whole periods that make the predicted words agree best with the captured ones."""
+    line = TDC_TAPS * step
+    candidates = [t0 + k * period for k in range(-math.ceil(line / period) - 1, math.ceil(line / period) + 2)]
+    misses = []
+    for candidate in candidates:
+        count = 0
+        for t_ref, levels in captures:
+            times = t_ref - candidate - np.arange(len(levels)) * step
+            count += int(np.sum(clock_levels(times, period, rising_phase, falling_phase, first_rise)
+                                != np.asarray(levels, dtype=bool)))
+        misses.append(count)
+    order = np.argsort(misses)
+    best, runner_up = misses[order[0]], misses[order[1]]
+    # a clear winner needs a good part of a half period's taps more than the next candidate
+    if runner_up - best < max(3, period / step / 8):
+        raise BlocksError(f"no word reaches back past the DCO's first edge to fix t0's whole periods "
+                          f"({best} and {runner_up} bits off for the two best candidates)")
+    return candidates[order[0]]
 
 
 def measure_tdc(header, netlist, workdir):
@@ -223,7 +265,13 @@ def read_tdc(raw):
     falls = falling[falling > usable[0]]
     rising_phase = float(np.mean(usable - np.arange(usable.size) * period))
     falling_phase = float(np.mean(falls - np.arange(falls.size) * period))
-    return fit_tdc(captures, period, rising_phase, falling_phase)
+    # a raw file of the older deck, whose clock ran from the start, can't place t0's whole periods
+    start = TDC_SETTLE - TDC_DCO_LEAD * period
+    first = rising[rising > 0.1e-9][0]
+    if first < start or not first - start < period / 2:
+        raise BlocksError(f"the DCO clock rises first at {first * 1e12:.0f} ps, "
+                          f"not just after its start at {start * 1e12:.0f} ps")
+    return fit_tdc(captures, period, rising_phase, falling_phase, first_rise=float(first))
 
 
 # DCO

@@ -103,7 +103,11 @@ class Oscillator:
 
 
 def tdc_word(oscillator, t_ref, step, offset, taps=TDC_TAPS):
-    """q[i] is the DCO level at t_ref - offset - i step; bit i of the integer is tap i."""
+    """q[i] is the DCO level at t_ref - offset - i step; bit i of the integer is tap i.
+
+    offset is the TDC's t0 as measured, signed and not reduced into a period: a t0 a period off is a
+    different word at every other DCO frequency.
+    """
     word = 0
     for i in range(taps):
         if oscillator.level_at(t_ref - offset - i * step):
@@ -199,5 +203,8 @@ class AnalogSide:
         """(tdc_q, div_r, div_f) for the last REF edge; call once the sampler's edges have passed."""
         if self.last_ref is None:
             raise EdgeError("no REF edge yet")
+        # with t0 < 0 tap 0 samples after REF
+        if self.time < self.last_ref - self.tdc_offset:
+            raise EdgeError("the TDC word is read before tap 0 has sampled")
         q = tdc_word(self.oscillator, self.last_ref, self.tdc_step, self.tdc_offset) if self.tdc_en else 0
         return q, self.sampler.div_r, self.sampler.div_f

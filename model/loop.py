@@ -590,10 +590,14 @@ class Loop:
     # TDC and normalisation
 
     def tdc_word(self):
-        """Tap of the last DCO rising edge, and the period sample in half taps (None without a like pair)."""
+        """Tap of the newest DCO rising edge on the line, the period sample in half taps (None without a like
+        pair), and the whole periods between that edge and the last one before REF."""
         step = self.blocks.tdc_step
         period = self.period(self.coarse, self.fine) / self.drift
-        delay = self.frac * period + self.blocks.tdc_offset
+        # tap 0 samples at t_REF - t0, so with t0 < 0 an edge just after REF is the newest on the line
+        delay = self.frac * period - self.blocks.tdc_offset
+        wraps = math.floor(delay / period)
+        delay -= wraps * period
         tap = math.floor(delay / step)
         line = self.blocks.tdc_taps * step
         spacings = []
@@ -603,8 +607,8 @@ class Loop:
                 if spacing >= MIN_SPACING:
                     spacings.append(spacing)
         if not spacings:
-            return tap, None
-        return tap, sum(spacings) if len(spacings) == 2 else 2 * spacings[0]
+            return tap, None, wraps
+        return tap, sum(spacings) if len(spacings) == 2 else 2 * spacings[0], wraps
 
     # one reference
 
@@ -627,15 +631,17 @@ class Loop:
             self.error = self.lock_point() + self.pending_phase
             self.pending_phase = None
 
-        tap, sample = self.tdc_word()
+        tap, sample, wraps = self.tdc_word()
         if sample is not None:
             self.period_estimate.add(sample)
         if self.ideal:
             offset = self.blocks.tdc_offset * self.drift / self.period(self.coarse, self.fine)
-            measured = PHASE_STEPS * (self.error - offset)
+            measured = PHASE_STEPS * (self.error + offset)
         else:
+            # the logic picks the count that keeps the phase within half a period of its prediction, so an
+            # edge taken a period early or late never shows as a whole-period jump
             fraction = tap * self.period_estimate.reciprocal / 65536
-            measured = math.floor(PHASE_STEPS * (self.error + self.frac - fraction) + 0.5)
+            measured = math.floor(PHASE_STEPS * (self.error + self.frac - fraction - wraps) + 0.5)
 
         # the release word shows the held divider; the next one sets the whole-period base
         used = False
@@ -715,7 +721,7 @@ class Loop:
     def lock_point(self):
         """Value of error at which the filter input reads zero, less noise."""
         offset = self.blocks.tdc_offset * self.drift / self.period(self.coarse, self.fine)
-        return self.correction() / ERROR_STEPS + offset
+        return self.correction() / ERROR_STEPS - offset
 
     def run_for(self, count):
         for _ in range(count):

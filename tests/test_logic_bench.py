@@ -116,11 +116,20 @@ def test_every_case_has_a_rule():
 
 def test_decode_words_match_the_loop_bench_fold():
     from logic_cases import decode_words
-    # the tt fits' step and offset: the loop bench wrote 528, 38 and 0 for 20.625
-    assert decode_words(20.625, 5.877549757482731e-12, 1.825601313199428e-10) == (528, 38, 0)
-    period, lag, offset = decode_words(18.3, 5.877549757482731e-12, 1.825601313199428e-10)
+    # the tt fits' step and signed offset: the loop bench wrote 528, 38 and 0 for 20.625
+    assert decode_words(20.625, 5.877549757482731e-12, -1.1379262619451124e-11) == (528, 38, 0)
+    period, lag, offset = decode_words(18.3, 5.877549757482731e-12, -1.1379262619451124e-11)
     assert period == round(16 * 4e-9 / 18.3 / 5.877549757482731e-12)
     assert -32 <= offset <= 31
+
+
+def test_decode_words_put_the_sampler_near_tap_0_at_every_word():
+    # t0 signed, so no word needs a fold: the sampler decides 10 ps after tap 0, within a tap of it
+    from logic_cases import decode_words
+    for n in (18.05, 20.625, 25.7, 26.0):
+        assert decode_words(n, 5.877549757482731e-12, -1.1379262619451124e-11)[1:] == (38, 0)
+    # a t0 reduced into a 5.15625 GHz period puts it 7 taps late at 6.5 GHz
+    assert decode_words(26.0, 5.877549757482731e-12, 1.825601313199428e-10)[2] == 7
 
 
 def test_a_top_that_does_not_build_fails_every_case(tmp_path, monkeypatch):
@@ -150,7 +159,8 @@ def test_frozen_tt_fits_give_the_loop_bench_figures():
     assert corner == "tt"
     assert step * 1e12 == pytest.approx(5.878, abs=0.001)
     assert model.codes_for(20.625 * 250e6) == (38, 36)
-    assert 0 < offset < model.period(38, 36)
+    # t0 signed, a little below zero on transistors
+    assert -20e-12 < offset < 0
 
 
 def test_reset_outputs_count():
@@ -167,3 +177,10 @@ def test_reset_outputs_count():
     for text in (None, "garbled", record("reset_outputs", {"samples": 10}),
                  record("reset_outputs", {"unknown_samples": "0", "samples": 10})):
         assert logic_bench.top_unknown(text) is None
+
+
+@pytest.mark.parametrize("name", ["logic_fits_tt.toml", "logic_fits_ff.toml"])
+def test_frozen_fits_keep_t0_signed(name):
+    from logic_cases import load_fits
+    _, step, offset, _ = load_fits(logic_bench.FITS.parent / name)
+    assert -3 * step < offset < 0

@@ -7,14 +7,22 @@ import pytest
 from model import blocks as B
 
 
-def words(step, t0, period, duty=0.5, refs=6, phase0=3e-12):
-    """TDC words as the interface defines them: q[i] = dco high at t_ref - t0 - i*step."""
+def words(step, t0, period, duty=0.5, refs=6, phase0=3e-12, first_rise=None):
+    """TDC words as the interface defines them: q[i] = dco high at t_ref - t0 - i*step.
+
+    With first_rise the clock is low before that edge, and the first REF comes as long after it as in
+    the TDC deck.
+    """
+    start = 1e-9 if first_rise is None else first_rise + B.TDC_DCO_LEAD * period
     captures = []
     for k in range(refs):
-        t_ref = 2e-9 * k + 1e-9
+        t_ref = 2e-9 * k + start
         times = t_ref - t0 - np.arange(B.TDC_TAPS) * step
         phase = ((times - phase0) / period) % 1.0
-        captures.append((t_ref, list(phase < duty)))
+        levels = phase < duty
+        if first_rise is not None:
+            levels &= times >= first_rise
+        captures.append((t_ref, list(levels)))
     return captures
 
 
@@ -24,6 +32,30 @@ def test_tdc_fit_recovers_step_and_offset(step, t0):
     fitted_step, fitted_t0 = B.fit_tdc(words(step, t0, period), period, 3e-12, 3e-12 + period / 2)
     assert fitted_step == pytest.approx(step, rel=0.01)
     assert fitted_t0 == pytest.approx(t0 % period, abs=0.6 * step)
+
+
+# t0 of the transistor TDC at tt and ff, and cases a good part of a period either side
+SIGNED_CASES = [(5.88e-12, -10.5e-12), (4.19e-12, -9.2e-12), (5.88e-12, 30e-12), (8.6e-12, -60e-12),
+                (4.19e-12, 60e-12)]
+
+
+@pytest.mark.parametrize("hz", [5.15625e9, 6.5e9])
+@pytest.mark.parametrize("step,t0", SIGNED_CASES)
+def test_tdc_fit_keeps_t0_signed(step, t0, hz):
+    period = 1 / hz
+    phase0 = 0.37 * period
+    captures = words(step, t0, period, phase0=phase0, first_rise=phase0 + 4 * period)
+    fitted_step, fitted_t0 = B.fit_tdc(captures, period, phase0, phase0 + period / 2, first_rise=phase0 + 4 * period)
+    assert fitted_step == pytest.approx(step, rel=0.01)
+    assert fitted_t0 == pytest.approx(t0, abs=0.6 * step)
+
+
+def test_tdc_fit_needs_a_word_past_the_first_edge():
+    period, step, t0 = 1 / 5.15625e9, 5.88e-12, -10.5e-12
+    # the clock's first edge long before the first REF: every word shows a running clock
+    captures = words(step, t0, period, phase0=3e-12)
+    with pytest.raises(B.BlocksError, match="first edge"):
+        B.fit_tdc(captures, period, 3e-12, 3e-12 + period / 2, first_rise=3e-12 + period)
 
 
 def test_tdc_fit_reads_rising_and_falling_boundaries():

@@ -140,3 +140,69 @@ def test_divider_and_sampler_match_the_verilog_model(tmp_path):
     assert got == expected
     # the words move: the divider runs and its count reaches the sampler
     assert len({w[1] for w in got[RELEASE_REF + 1:]}) > 3
+
+
+# t0 kept signed: the TDC fitted at 5.15625 GHz, its words at that frequency and at 6.5 GHz
+
+T0 = -10.5e-12
+STEP = 5.88e-12
+FIT_HZ = 5.15625e9
+
+
+def interface_word(t_ref, t0, period, first_rise):
+    """q[i] = 1 when a clock low until first_rise, rising at first_rise + k period, is high at t_ref - t0 - i step."""
+    word = 0
+    for i in range(72):
+        t = t_ref - t0 - i * STEP
+        if t >= first_rise and (t - first_rise) % period < period / 2:
+            word |= 1 << i
+    return word
+
+
+def fitted_t0():
+    """t0 from interface words at 5.15625 GHz whose first REF comes just after the clock's first edge."""
+    from model.blocks import TDC_DCO_LEAD, fit_tdc
+    period = 1 / FIT_HZ
+    first_rise = 0.4e-9
+    captures = []
+    for k in range(6):
+        t_ref = first_rise + TDC_DCO_LEAD * period + 2.0137e-9 * k
+        word = interface_word(t_ref, T0, period, first_rise)
+        captures.append((t_ref, [bool(word >> i & 1) for i in range(72)]))
+    step, t0 = fit_tdc(captures, period, first_rise, first_rise + period / 2, first_rise=first_rise)
+    assert step == pytest.approx(STEP, rel=0.01)
+    return t0
+
+
+@pytest.mark.parametrize("hz", [FIT_HZ, 6.5e9])
+def test_tdc_word_with_the_fitted_t0_is_the_interface_word(hz):
+    t0 = fitted_t0()
+    assert t0 == pytest.approx(T0, abs=0.6 * STEP)
+    period = 1 / hz
+    oscillator = ring(period, 30e-12)
+    first_rise = edges_of(oscillator, 1.3e-9)[0][0]
+    refs = [1e-9 + period * k / 29 for k in range(29)]
+    assert all(tdc_word(oscillator, t, STEP, t0) == interface_word(t, t0, period, first_rise) for t in refs)
+
+
+def test_a_t0_folded_into_a_period_is_a_different_word_at_6_5_ghz():
+    t0 = fitted_t0()
+    folded = t0 % (1 / FIT_HZ)
+    oscillator = ring(1 / FIT_HZ, 30e-12)
+    first_rise = edges_of(oscillator, 1.3e-9)[0][0]
+    # at the fit's own frequency the fold is invisible
+    assert tdc_word(oscillator, 1.1e-9, STEP, folded) == interface_word(1.1e-9, t0, 1 / FIT_HZ, first_rise)
+    period = 1 / 6.5e9
+    oscillator = ring(period, 30e-12)
+    first_rise = edges_of(oscillator, 1.3e-9)[0][0]
+    refs = [1e-9 + period * k / 29 for k in range(29)]
+    assert all(tdc_word(oscillator, t, STEP, folded) != interface_word(t, t0, period, first_rise) for t in refs)
+
+
+def test_words_wait_for_tap_0_when_it_samples_after_ref():
+    side = AnalogSide(lambda c, f: 1 / 6.5e9, STEP, T0, 10e-12, 8e-12)
+    side.ref_edge(1e-9)
+    with pytest.raises(EdgeError, match="tap 0"):
+        side.words()
+    side.run_until(1e-9 - T0)
+    side.words()

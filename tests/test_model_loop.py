@@ -11,6 +11,7 @@ from scipy.optimize import brentq
 from scipy.signal import lfilter
 
 from model import loop as L
+from model.blocks import Blocks
 
 CASES = Path(__file__).parent / "cases"
 spec = importlib.util.spec_from_file_location("model_typed", CASES / "model_typed.py")
@@ -500,3 +501,83 @@ def test_relock_beyond_the_fine_range_never_locks(blocks, settings):
     result = L.relock(cold.loop, 0.0, 0.05, seed=1, limit_refs=120)
     assert result.lock_reference is None
     assert max(result.record.fine) == L.FINE_MAX
+
+
+# the model's TDC with t0 kept signed, against the interface word at 5.15625 and 6.5 GHz
+
+T0 = -10.5e-12
+TDC_STEP = 5.88e-12
+FIT_HZ = 5.15625e9
+
+
+def interface_levels(t_ref, t0, period, last_rise):
+    """Levels of q[0..71] for a clock rising at last_rise + k period: q[i] is it high at t_ref - t0 - i step."""
+    times = t_ref - t0 - np.arange(72) * TDC_STEP
+    return (times - last_rise) % period < period / 2
+
+
+def fitted_t0():
+    from model.blocks import TDC_DCO_LEAD, fit_tdc
+    period = 1 / FIT_HZ
+    first_rise = 0.4e-9
+    captures = []
+    for k in range(6):
+        t_ref = first_rise + TDC_DCO_LEAD * period + 2.0137e-9 * k
+        levels = interface_levels(t_ref, T0, period, first_rise)
+        levels &= t_ref - T0 - np.arange(72) * TDC_STEP >= first_rise
+        captures.append((t_ref, list(levels)))
+    return fit_tdc(captures, period, first_rise, first_rise + period / 2, first_rise=first_rise)[1]
+
+
+def model_taps(t0, hz, fracs):
+    loop = L.Loop(Blocks("t0", lambda c, f: 1 / hz, TDC_STEP, t0), L.Settings(), 20.625)
+    taps = []
+    for frac in fracs:
+        loop.frac = frac
+        taps.append(loop.tdc_word()[0])
+    return taps
+
+
+def interface_taps(t0, hz, fracs):
+    """The tap before the word's first 1 -> 0 step, with the last DCO rise frac periods before REF."""
+    period = 1 / hz
+    taps = []
+    for frac in fracs:
+        levels = interface_levels(0.0, t0, period, -frac * period)
+        taps.append(next(i for i in range(1, 72) if levels[i - 1] and not levels[i]) - 1)
+    return taps
+
+
+FRACS = (np.arange(128) + 0.31) / 128
+
+
+@pytest.mark.parametrize("hz", [FIT_HZ, 6.5e9])
+def test_model_tdc_places_edges_as_the_interface_with_the_fitted_t0(hz):
+    t0 = fitted_t0()
+    assert t0 == pytest.approx(T0, abs=0.6 * TDC_STEP)
+    assert model_taps(t0, hz, FRACS) == interface_taps(t0, hz, FRACS)
+
+
+def test_model_tdc_with_a_folded_t0_misplaces_edges_at_6_5_ghz():
+    t0 = fitted_t0()
+    folded = t0 % (1 / FIT_HZ)
+    assert model_taps(folded, FIT_HZ, FRACS) == interface_taps(t0, FIT_HZ, FRACS)
+    wrong = sum(a != b for a, b in zip(model_taps(folded, 6.5e9, FRACS), interface_taps(t0, 6.5e9, FRACS)))
+    assert wrong == len(FRACS)
+
+
+@pytest.mark.parametrize("hz", [FIT_HZ, 6.5e9])
+def test_model_phase_carries_t0_with_its_sign(hz):
+    # without the modulator both words read the error plus t0 in periods, the quantised one half a tap more
+    # since its tap is the last one still high
+    t0 = fitted_t0()
+    loop = L.Loop(Blocks("t0", lambda c, f: 1 / hz, TDC_STEP, t0), L.Settings(), 20.0)
+    assert loop.lock_point() == pytest.approx(-t0 * hz)
+    readings = []
+    for frac in FRACS:
+        loop.frac = frac
+        tap, _, wraps = loop.tdc_word()
+        fraction = tap * loop.period_estimate.reciprocal / 65536
+        readings.append(frac - fraction - wraps)
+    assert np.mean(readings) == pytest.approx((t0 + TDC_STEP / 2) * hz, abs=1 / 64)
+    assert np.ptp(readings) < 1.5 * TDC_STEP * hz

@@ -1,4 +1,5 @@
 # Made by benches/freeze_fits.py from the fits of an ff loop bench run (signoff sim signoff/akeclk.toml loop --corner ff) on a copy of the tree at commit bbe29eb.
+# offset_s is signed: the freeze wrote t0 reduced into one period (1.8470854276354783e-10 s), and one period of the fit's 5.15625 GHz clock (1/5.15625e9 s) was subtracted, the whole period that the model bench's TDC fit reads at ff from a word with the clock's first edge (-10.0 ps on commit 37bd2da).
 corner = "ff"
 vdd = 0.735
 
@@ -31,4 +32,4 @@ table = [
 
 [tdc]
 step_s = 4.1870577690156795e-12
-offset_s = 1.8470854276354783e-10
+offset_s = -9.230851175846097e-12

@@ -1,4 +1,5 @@
 # Made by benches/freeze_fits.py from the fits of the tt loop bench run (signoff sim signoff/akeclk.toml loop --corner tt), build/signoff/akeclk.sim.loop/spec/loop/tt/fits.
+# offset_s is signed: the freeze wrote t0 reduced into one period (1.825601313199428e-10 s), and one period of the fit's 5.15625 GHz clock (1/5.15625e9 s) was subtracted, the whole period that the model bench's TDC fit reads at tt from a word with the clock's first edge (-11.8 ps on commit 37bd2da).
 corner = "tt"
 vdd = 0.7
 
@@ -31,4 +32,4 @@ table = [
 
 [tdc]
 step_s = 5.877549757482731e-12
-offset_s = 1.825601313199428e-10
+offset_s = -1.1379262619451124e-11

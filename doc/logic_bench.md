@@ -20,10 +20,16 @@ the DCO or TDC, run the loop bench at tt and then
 
     build/venv/bin/python3 benches/freeze_fits.py
 
+The TDC's t0 is kept signed in both files (-11.4 ps at tt, -9.2 ps at ff), and model/edges.py applies it as
+a delay, so tap 0 samples the DCO that long after REF at every frequency. The freeze wrote it reduced into one
+period of the TDC deck's 5.15625 GHz clock (182.6 and 184.7 ps), and each file now holds that value less one
+period, a rule its second line states. A reduced t0 is a literal delay a period off at any other frequency, and
+at 6.5 GHz it put the sampler's decision 7 taps after tap 0 at tt where transistors put it near 0.
+
 The sampler decides 10 ps after REF reaches the TDC's flops, and CKR resolves one edge late when the DCO edge
 falls within 8 ps of that time. These are the loop bench's and the Verilog models' values. The bench no longer
-writes the decode words. It still folds the sampler offset from the fits as the loop bench does, and prints it
-beside the offset the logic found, without judging it.
+writes the decode words. It still computes the sampler offset from the fits as the loop bench does (t0 plus the
+skew, in taps, which now needs no fold) and prints it beside the offset the logic found, without judging it.
 
 ## How a reference is stepped
 
@@ -69,41 +75,50 @@ start-up state, the phase and the DCO's frequency word.
 
 ## Results
 
-`signoff sim signoff/akeclk.toml logic --corner tt` on the merge of the third landing's repairs (the tree of
-commit d568e2c with the listed miss below) took 3.6 CPU-minutes and printed `failures = 0` of 15 cases,
-`listed_model_misses = 1` and `unknown_outputs = 0`. Every start writes FREQUENCY and START alone, and the
-figures are the logic in Icarus around the model's blocks at the tt fits, or the ff fits where the case says.
+`signoff sim signoff/akeclk.toml logic` on the tree of commit 37bd2da with t0 kept signed (model/ and both fits
+files as described above) took 5.8 CPU-minutes and printed `failures = 2` of 15 cases, `listed_model_misses = 1`
+and `unknown_outputs = 0`. Both failures were locks further from the model's than 5%. With the two cases listed
+beside start_ff_25.95 (see below) the same bench printed the same figures in 6.2 CPU-minutes, with
+`failures = 0` and `listed_model_misses = 3`. The figures are the logic in Icarus around the model's blocks at the tt
+fits, or the ff fits where the case says. The same bench on commit 37bd2da as it stands, with t0 reduced,
+printed `failures = 0`, and its figures are given beside each case where they differ.
 
-| case | result | figure |
-|---|---|---|
-| cold_20.625 | pass | lock 3.46 µs (reference 865, model 879, -1.6%), coarse 38, fine gain 539, sampler offset 0 taps |
-| cold_18.3 | pass | lock 3.53 µs (reference 882, model 883, -0.1%), coarse 49, fine gain 690, sampler offset -3 taps |
-| cold_25.7 | pass | lock 3.33 µs (reference 833, model 867, -3.9%), coarse 21, fine gain 358, sampler offset 7 taps |
-| near_integer | pass | lock 3.32 µs (reference 830, model 849, -2.2%), coarse 23, fine gain 379, sampler offset 7 taps |
-| start_tt_18.05 | pass | lock 3.50 µs (reference 874, model 884, -1.1%), coarse 51, fine gain 716, sampler offset -5 taps |
-| start_tt_25.95 | pass | lock 3.30 µs (reference 825, model 868, -5.0%), coarse 20, fine gain 350, sampler offset 8 taps |
-| start_ff_18.05 | pass | lock 3.62 µs (reference 904, model 908, -0.4%), coarse 115, fine gain 799, sampler offset -4 taps |
-| start_ff_25.95 | MISS | lock at reference 851 against the model's 915 (-7.0%), listed as model-start-counts |
-| standby_wake | pass | relock 152 ns (model 76 to 156 ns) after a lock at 3.50 µs |
-| reset_in_search | pass | lock 3.50 µs after the reset, coarse 38 |
-| random_phase | pass | worst of six closes locked after 40 references, first lock at reference 868 (model 879) |
-| r3_ff_18.3 | pass | period within 0.53%, lock 3.56 µs (reference 889, model 921, -3.5%), coarse 113 |
-| out_of_range | pass | flagged after 233 references at coarse 0 |
-| reset_outputs | pass | no unknown output in 2,011 samples |
-| reset_test | pass | no failed check after reset of akeclk_core |
+| case | result | figure | with t0 reduced |
+|---|---|---|---|
+| cold_20.625 | pass | lock 3.46 µs (reference 865, model 870, -0.6%), coarse 38, fine gain 544, sampler offset 1 tap | model 879, fine gain 539, offset 0 |
+| cold_18.3 | MISS | lock at reference 829 against the model's 884 (-6.2%), coarse 48, sampler offset 0 taps | pass: 882 against 883, offset -3 |
+| cold_25.7 | pass | lock 3.38 µs (reference 844, model 876, -3.7%), coarse 21, fine gain 359, sampler offset 1 tap | 833 against 867, offset 7 |
+| near_integer | pass | lock 3.38 µs (reference 846, model 850, -0.5%), coarse 23, fine gain 376, sampler offset 1 tap | 830 against 849, offset 7 |
+| start_tt_18.05 | pass | lock 3.53 µs (reference 883, model 884, -0.1%), coarse 51, fine gain 697, sampler offset 0 taps | 874 against 884, offset -5 |
+| start_tt_25.95 | MISS | lock at reference 785 against the model's 868 (-9.6%), sampler offset 1 tap | pass: 825 against 868 (-5.0%), offset 8 |
+| start_ff_18.05 | pass | lock 3.61 µs (reference 903, model 908, -0.6%), coarse 115, fine gain 799, sampler offset 2 taps | 904 against 908, offset -4 |
+| start_ff_25.95 | MISS | lock at reference 863 against the model's 916 (-5.8%) | 851 against 915 (-7.0%) |
+| standby_wake | pass | relock 152 ns (model 80 to 152 ns) after a lock at 3.51 µs | model 76 to 156 ns |
+| reset_in_search | pass | lock 3.50 µs after the reset, coarse 38 | |
+| random_phase | pass | worst of six closes locked after 39 references, first lock at reference 868 (model 870) | 40, model 879 |
+| r3_ff_18.3 | pass | period within 0.39%, lock 3.54 µs (reference 884, model 920, -3.9%), coarse 112, sampler offset 2 taps | 0.53%, 889 against 921, offset -3 |
+| out_of_range | pass | flagged after 233 references at coarse 0 | |
+| reset_outputs | pass | no unknown output in 2,011 samples | |
+| reset_test | pass | no failed check after reset of akeclk_core | |
 
-g_T settles at code 16 in every cold start. A case whose own checks pass but whose lock lies more than 5%
-from the model's is printed as MISS when it is listed in LISTED_MODEL_MISSES with its row in
-signoff/pending, and FAIL otherwise; its own checks count as failures either way. start_ff_25.95 is such a
-case. In a traced run of it the logic's first band reading (coarse 64) ended after 23 references and the one
-at coarse 60 after 46, where the model read all 67 references of each, which accounts for the 64 references
-between them. The logic ends those far readings early since its period estimate now follows the free-running
-DCO, and the model's rule for a far reading does not yet follow it.
+The sampler offset the logic finds now sits 0 to 2 taps after tap 0 at every word and at both corners, as the
+transistor TDC and the 10 ps skew put it, where the reduced t0 gave 7 and 8 taps at 25.7 and 25.95 and -3 to -5
+at the low end. The offset computed from the fits is 0 at every word.
 
-The offsets the logic found sit within a tap of the ones folded from the fits, mostly a tap later (7 against
-6 at 25.7, -4 against -5 at 18.05), which is the sampler's late window (the Loop logic document, Sampler
-offset). The free run at the searched band makes every cold start about 0.4 µs longer than in the run before
-it, where the bench wrote the decode words (3.01 to 3.23 µs).
+g_T settles at code 16 in every cold start. A case whose own checks pass but whose lock lies more than 5% from
+the model's is printed as MISS when it is listed in LISTED_MODEL_MISSES with its row in signoff/pending, and FAIL
+otherwise; its own checks count as failures either way. start_ff_25.95, cold_18.3 and start_tt_25.95 are such
+cases, all three with the logic earlier than the model. In a traced run of start_tt_25.95 the logic's band search
+took a different path once the decision moved near tap 0: from coarse 20 it went to 22, 21, 20, 21 and back to
+20, where with t0 reduced it went to 18, 19 and 20. Its search ended 26 references sooner and the locked pin rose
+40 references sooner. The model, which has no sampler and replays the logic's counts, locked at reference 868
+both ways. In cold_18.3 the reading at coarse 48, next to the final band, took the other sign (down to 40 where
+it went up to 56), and the search then came back through 44, 46 and 47 with readings of 24 to 58 references,
+where the path through 56, 52 and 50 read 70 at each. Both readings near the final band are marginal, and the far
+readings that follow end early in the logic and not in the model. In the earlier traced run of start_ff_25.95 the
+logic's first band reading (coarse 64) ended after 23 references and the one at coarse 60 after 46, where the
+model read all 67 references of each. The logic ends such far readings early since its period estimate now
+follows the free-running DCO, and the model's rule for a far reading does not yet follow it.
 
 Before the offset was measured, cold_25.7 without the decode words ended in FAILED with failure cause 1
 (note: A start from FREQUENCY and START alone). Until the calibration's count rule was changed, cold_25.7 and

@@ -142,7 +142,16 @@ sample. The line and clock alone give at most 0.18 LSB.
 ## Timing for the blocks around it
 
 t0 is negative: tap 0 samples the DCO a little after the REF pin edge, because the REF tree
-(four stages) is slower than the input gate and line inputs (two stages). The flops decide
+(four stages) is slower than the input gate and line inputs (two stages).
+
+The model and the logic bench use t0 with its sign, as a delay. A clean clock at one frequency
+fixes t0 only to within whole periods, and a t0 taken a period off (182.6 ps instead of -11.4 ps
+at tt) is a different word at every other frequency: at 6.5 GHz it moves the sampler's decision
+by about 7 taps. The model's TDC deck (model/blocks.py) therefore holds the DCO low until 0.6
+periods before the first REF edge, so the first word shows the clock's first rising edge with
+nothing older behind it, and the fit takes the whole periods from that word. The model bench's fits with
+this deck on commit 37bd2da read -11.8 ps at tt and -10.0 ps at ff (transistors, the model's own
+rising-edge fit, not the tdc bench's). The flops decide
 within about 85 ps of the REF pin edge at ss. A pair crossing 1 ps from its flop's flip point
 resolves in about 50 ps at ss and 125 C, and each halving of that distance adds about 6 ps, so
 0.7 ns is never reached in practice.
