@@ -94,42 +94,70 @@ REF falling edge on which the logic takes them.
 
 Div bench on transistors (div and sampler, driven by a DCO-like buffer and logic-like drivers), at the
 corner's highest search frequency, 6.5 and 4.5 GHz. p changes once a cycle, halfway through it, through a
-MASH 1-1 at N = 20.625 and the ratios 16, 17, 28 and 31. REF walks through the DCO period in steps of 0.137
-of a period, and only words whose edge is a quarter period or more from REF are judged. Two more runs at
-6.25 GHz step REF by 1.5 ps across a rising and a falling edge to find where the CKR flops decide; their
-words are judged too. The bench took 21 to 28 CPU-minutes a corner on a loaded machine (ff is the
-longest). In `signoff sim signoff/akeclk.toml div --corner tt` of this tree it took 12.9 CPU-minutes with
-the speed steps in rising order and 11.9 with the present order, over 131,504 and 122,741 time points, with
-every figure the same (sample_checks 127). Its budget is 7 CPU-minutes a corner (Continuous integration, CI
-budget). The figures below come from those runs of benches/div.py on this netlist; the sweep has since lost
-four references (an ss rerun gives the same decision points over 58 words).
+MASH 1-1 at N = 20.625 and the ratios 16, 17, 28 and 31. At the highest search frequency the run goes on
+through the speed words (ratios 16, 30, 17, 16, 16 after the 31). REF walks through the DCO period in steps
+of 0.137 of a period, and only words whose edge is a quarter period or more from REF are judged. Two more
+runs at 6.25 GHz step REF by 1.5 ps from 13.5 ps ahead of a rising or a falling edge to 13.5 ps after it, to
+find where the CKR flops decide, and their words are judged too. The figures below come from
+`signoff sim signoff/akeclk.toml div --corner C` at tt, ss and ff in copies of this tree. The tt run still
+had its sweeps at 3e-16 (see Cost), so its sweep figures and words are from `benches/div.py --only sweep`
+on the same header and netlist.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | wrong_periods | 0 | 0 | 0 |
 | state_mismatches | 0 | 0 | 0 |
-| sample_errors (words judged) | 0 (147) | 0 (152) | 0 (144) |
-| speed_margin | 1.30 | 1.15 | 1.50 (end of the sweep) |
-| div power at 6.25 GHz (mW) | 0.018 | 0.017 | 0.020 |
-| sampler power at 6.25 GHz (mW) | 0.012 | 0.011 | 0.014 |
-| switched input capacitance, div in (fF) | 0.11 | 0.10 | 0.13 |
-| switched input capacitance, sampler dco (fF) | 0.22 | 0.19 | 0.25 |
-| switched input capacitance, sampler ref (fF) | 0.11 | 0.10 | 0.13 |
+| sample_errors (words judged) | 0 (113) | 0 (121) | 0 (109) |
+| speed_margin | 1.30 | 1.15 | 1.50 (end of the search) |
+| div power at 6.25 GHz (mW) | 0.0178 | 0.0167 | 0.0196 |
+| sampler power at 6.25 GHz (mW) | 0.0120 | 0.0111 | 0.0135 |
+| switched input capacitance, div in (fF) | 0.109 | 0.095 | 0.127 |
+| switched input capacitance, sampler dco (fF) | 0.217 | 0.194 | 0.253 |
+| switched input capacitance, sampler ref (fF) | 0.108 | 0.097 | 0.127 |
 
 speed_margin is the highest frequency at which every state still settles within one period, over the
-highest search frequency, in steps of 0.15. The bench runs step 1.0 first, since it decides the row, and then
-goes down from 1.5 and stops at the first step that counts right. This takes it as given that a divider
-which counts right at one frequency also does at every lower one, and saves one run at tt and two at ff
-(one more at ss). At ss the divider first shows a late count bit at 9.1 GHz and
-still counts right there. The divider has 182 devices, 32 over its first-cut budget of 150: the four cells,
-the mod chain and the input buffer take 131, and the reset synchroniser, the p latch and the count that the
-interface asks for take 51. The sampler has 114 devices (budget 120).
+highest search frequency, in steps of 0.15. Step 1.0 decides the row, and it is the functional run at the
+highest search frequency, whose words end with the speed words (p = 15, 0, 14, 1, 0, 0). The other steps
+run the speed words alone. They go down from 1.5, with the step at 1.5 beside the first run, and stop at the
+first step that counts right. This takes it as given that a divider which counts right at one frequency
+also does at every lower one. At ss the divider first shows a late count bit at 9.1 GHz and still counts
+right there. The divider has 182 devices, 32 over its first-cut budget of 150: the four cells, the mod chain
+and the input buffer take 131, and the reset synchroniser, the p latch and the count that the interface
+asks for take 51. The sampler has 114 devices (budget 120).
+
+## Cost
+
+Every run holds the same 310 transistors and about 170 capacitors, so its CPU follows its time points. The
+largest step is a 40th of the DCO period. The functional, speed and power runs take the loop decks' charge
+tolerance (3e-16) at tt and ss and 1e-17 at ff, where 1e-16 and 3e-16 stopped on the first DCO edge. The
+two sweeps keep 1e-17 at every corner, because at 3e-16 both tt decision points moved by one sweep step.
+Two runs go at a time (`--jobs`). Each run prints its time points and CPU, and the bench its total CPU
+beside its budget of 7 CPU-minutes a corner (Continuous integration, CI budget). The note "Div bench: over
+its CPU budget" has where the time went and what changed.
+
+| corner | time points | CPU (min) | wall (min) | run |
+|---|---|---|---|---|
+| tt, before | 122,741 | 24.6 | 24.8 | the bench as in commit 37bd2da, one run at a time |
+| tt | 81,172 | 16.9 | 8.7 and 2.9 | this tree, with the sweeps from a second run (below) |
+| ss | 84,829 | 18.2 | 11.6 | this tree |
+| ff | 114,545 | 24.8 | 19.3 | this tree |
+
+The tt row adds the sweep-only run's 19,613 points and 4.8 CPU-minutes to the full run's other runs
+(61,559 points, 12.0 CPU-minutes).
+
+All four ran on a machine shared with other benches (load 8 to 17 on 8 cores), which about doubles the CPU
+of a time point. The same 122,741 points took 11.9 CPU-minutes in an earlier tt run on a quieter machine,
+so at that rate the bench now takes about 7.9 CPU-minutes at tt, 8.2 at ss and 11.1 at ff, still
+over its budget. ff is the dearest corner because it keeps the tight tolerance, and the .ci/run of commit
+9d9a5e5 gave the three corners 38 CPU-minutes together before the change.
 
 ## Use in other decks
 
-Every deck that holds the divider needs `.option rshunt=1e10 chgtol=1e-17`. TSPC nodes float at DC, so there
-is no operating point without the shunt (70 pA, far below the leakage), and with the default charge tolerance
-the first DCO edge can abort the run (notes: Divider: no operating point without a shunt; Div bench: "Timestep too small" on the first DCO edge).
+Every deck that holds the divider needs `.option rshunt=1e10` and a charge tolerance far below the default:
+1e-17 at ff, while 3e-16 runs at tt and ss. TSPC nodes float at DC, so there is no operating point without
+the shunt (70 pA, far below the leakage), and with the default charge tolerance the first DCO edge can abort
+the run (notes: Divider: no operating point without a shunt; Div bench: "Timestep too small" on the first
+DCO edge).
 
 benches/behav/div_behav.v follows model/divider.py edge for edge in Icarus, with rise and fall delays from the
 DCO edge to each output as parameters (R_C1, F_C1, ... in fs). model/div_fit.py fits them at the run's
