@@ -88,8 +88,13 @@ def model_figures(parameters, settings=None):
     print(f"# noise rows: dither {settings.modulator_dither_bits} bits, cancellation {settings.cancel}, "
           f"g_T code {cold.gt_code} from the estimator", file=sys.stderr)
 
-    # modulator noise near f_ref/2, cancellation on against off
+    # modulator noise near f_ref/2, cancellation on against off, averaged over starts
+    before = cpu_budget.cpu_min()
     result = figures.cancellation(parameters, settings)
+    headrooms = result.headrooms_db
+    print(f"# cancellation over {len(headrooms)} starts of {figures.SPECTRUM_REFS} references: g_T codes "
+          f"{sorted(set(result.gt_codes))}, headroom of one start alone {min(headrooms):.1f} to "
+          f"{max(headrooms):.1f} dB, {60 * (cpu_budget.cpu_min() - before):.1f} CPU-seconds", file=sys.stderr)
     report("cancellation_db", result.db)
     report("cancellation_headroom_db", result.headroom_db)
 

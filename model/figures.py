@@ -22,8 +22,15 @@ DRIFT = 0.002
 # short modulator pattern puts a tone that is no noise at f_ref/2.
 CANCELLATION_BAND = 1 / 20
 FLOOR_MARGIN_DB = 15.0
-SPECTRUM_REFS = 8192
+# The floor near f_ref/2 is the fine code's quantization, made of lines that depend on where the loop locks
+# against the TDC's taps. It moves by up to 5 dB from start to start but stays put along one record, so each
+# level is the mean band power over a fixed set of starts, and a record need not be long.
+CANCELLATION_SEEDS = range(32)
+SPECTRUM_REFS = 4096
 SEGMENT = 1024
+MIN_RECORD = 4 * SEGMENT
+# LFSR steps a seed moves the dither ahead before the records, about 455 references at 18 bits
+DITHER_STRIDE = 8191
 JITTER_BAND = (100e3, 100e6)
 # A search that leaves the target this far from the band's centre (in coarse steps) is possible
 # because of reading error, so those bands are relocked from too.
@@ -128,27 +135,50 @@ def search_max_hz(results):
 def phase_psd(output_phase, reference_hz):
     """One-sided PSD of the DCO phase at the reference edges, in periods squared per Hz."""
     phase = np.asarray(output_phase, dtype=float)
-    if phase.size < 2 * SEGMENT:
-        raise FigureError("phase record too short for a spectrum")
+    if phase.ndim != 1 or phase.size < MIN_RECORD:
+        raise FigureError(f"phase record of {phase.size} references is too short for a spectrum "
+                          f"(at least {MIN_RECORD})")
+    if not np.all(np.isfinite(phase)):
+        raise FigureError("phase record holds NaN or infinite values")
     return welch(phase, fs=reference_hz, window="hann", nperseg=SEGMENT, detrend="linear")
 
 
-def run_spectrum(held, mode, refs=SPECTRUM_REFS, gt_scale=None, settle=256):
+def record_band_power(record, reference_hz, band):
+    f, psd = phase_psd(record, reference_hz)
+    return band_power(f, psd, *band)
+
+
+def mean_band_power(records, reference_hz, band):
+    """Band power of each record's spectrum, averaged in power over the records."""
+    powers = [record_band_power(record, reference_hz, band) for record in records]
+    if not powers:
+        raise FigureError("no phase record to measure")
+    return float(np.mean(powers))
+
+
+def run_phase(held, mode, refs=SPECTRUM_REFS, gt_scale=None, settle=256):
+    """Output phase at the reference edges over refs references, after settle references in this mode."""
     loop = copy.deepcopy(held)
     loop.settings = replace(loop.settings, cancel=mode)
     loop.gt_scale = gt_scale
     loop.record = L.Record()
     loop.run_for(settle + refs)
-    return phase_psd(loop.record.output_phase[settle:], loop.settings.reference_hz)
+    return np.asarray(loop.record.output_phase[settle:], dtype=float)
 
 
 @dataclass
 class Cancellation:
-    gt_code: int
+    gt_codes: tuple
     band_hz: tuple
     off: float
     on: float
     floor: float
+    # headroom of each start alone, in dB
+    headrooms_db: tuple = ()
+
+    @property
+    def gt_code(self):
+        return self.gt_codes[0]
 
     @property
     def db(self):
@@ -159,27 +189,45 @@ class Cancellation:
         return 10 * math.log10(self.off / self.floor)
 
 
-def cancellation_levels(blocks, settings, word=CANCELLATION_WORD, seed=0, refs=SPECTRUM_REFS):
-    """Modulator noise near f_ref/2 with the FIR cancellation on, off, and with g_T P subtracted in full."""
+def cancellation_start(blocks, settings, word, seed):
+    """A locked loop from a cold start, its dither moved on by the seed."""
     cold = L.cold_lock(blocks, settings, word, seed)
+    held = copy.deepcopy(cold.loop)
+    held.modulator.lfsr.word(seed * DITHER_STRIDE)
+    return cold.gt_code, held
+
+
+def cancellation_levels(blocks, settings, word=CANCELLATION_WORD, seeds=CANCELLATION_SEEDS, refs=SPECTRUM_REFS):
+    """Modulator noise near f_ref/2 with the FIR cancellation on, off, and with g_T P subtracted in full.
+
+    Each start runs the three modes from one locked state. The seeds move the DCO's start phase, the
+    restart phase and the dither's place in its LFSR sequence.
+    """
     fr = settings.reference_hz
     band = (fr / 2 - CANCELLATION_BAND * fr, fr / 2)
-    levels = {}
-    for mode, scale in (("fir", None), ("off", None), ("full", 1.0)):
-        f, psd = run_spectrum(cold.loop, mode, refs, scale)
-        levels[mode] = band_power(f, psd, *band)
-    return Cancellation(cold.gt_code, band, levels["off"], levels["fir"], levels["full"])
+    modes = (("fir", None), ("off", None), ("full", 1.0))
+    records = {mode: [] for mode, _ in modes}
+    codes = []
+    for seed in seeds:
+        code, held = cancellation_start(blocks, settings, word, seed)
+        codes.append(code)
+        for mode, scale in modes:
+            records[mode].append(run_phase(held, mode, refs, scale))
+    levels = {mode: mean_band_power(records[mode], fr, band) for mode, _ in modes}
+    headrooms = tuple(10 * math.log10(record_band_power(off, fr, band) / record_band_power(floor, fr, band))
+                      for off, floor in zip(records["off"], records["full"]))
+    return Cancellation(tuple(codes), band, levels["off"], levels["fir"], levels["full"], headrooms)
 
 
-def cancellation(blocks, settings, word=CANCELLATION_WORD, seed=0, refs=SPECTRUM_REFS):
+def cancellation(blocks, settings, word=CANCELLATION_WORD, seeds=CANCELLATION_SEEDS, refs=SPECTRUM_REFS):
     """Modulator noise near f_ref/2 with the FIR cancellation on against off, after g_T trim.
 
     Measured in the configuration given, the reset one by default: without the
     dither 5/8 repeats every 16 references and puts nothing at f_ref/2. The
-    floor run subtracts g_T P in full and shows what is left without the
+    floor runs subtract g_T P in full and show what is left without the
     modulator's noise; off must stand well above it.
     """
-    result = cancellation_levels(blocks, settings, word, seed, refs)
+    result = cancellation_levels(blocks, settings, word, seeds, refs)
     if result.headroom_db < FLOOR_MARGIN_DB:
         raise FigureError(f"modulator noise with cancellation off stands only {result.headroom_db:.1f} dB "
                           f"above the floor near f_ref/2; the measurement can't show the row")

@@ -40,26 +40,88 @@ def cold(blocks, settings):
 
 def test_cancellation_meets_the_row_with_the_right_lag(blocks, settings):
     result = F.cancellation(blocks, settings)
-    assert result.gt_code == 16
+    assert set(result.gt_codes) == {16}
+    assert len(result.headrooms_db) == len(F.CANCELLATION_SEEDS)
     assert result.db > 14
     assert result.headroom_db > F.FLOOR_MARGIN_DB
     assert result.band_hz == (112.5e6, 125e6)
 
 
+# Four starts keep these short. Each reads far below the row.
+LAG_SEEDS = range(4)
+
+
 @pytest.mark.parametrize("lag", [1, 3, 0, 4])
 def test_cancellation_lag_off_by_one_or_two_fails_the_row(blocks, settings, lag):
     wrong = replace(settings, cancel_lag=lag, estimator_lag=lag)
-    assert F.cancellation(blocks, wrong).db < 12
+    assert F.cancellation(blocks, wrong, seeds=LAG_SEEDS).db < 12
 
 
 @pytest.mark.parametrize("lag", [1, 3, 0, 4])
 def test_cancellation_lag_error_fails_even_with_a_true_gt(blocks, settings, lag):
-    assert F.cancellation(blocks, replace(settings, cancel_lag=lag)).db < 12
+    assert F.cancellation(blocks, replace(settings, cancel_lag=lag), seeds=LAG_SEEDS).db < 12
 
 
 def test_undithered_five_eighths_has_nothing_at_half_the_reference(blocks, settings):
     with pytest.raises(F.FigureError, match="above the floor"):
         F.cancellation(blocks, replace(settings, modulator_dither_bits=0))
+
+
+def test_starts_move_the_dither_and_the_dco_phase(blocks, settings):
+    _, first = F.cancellation_start(blocks, settings, F.CANCELLATION_WORD, 0)
+    _, second = F.cancellation_start(blocks, settings, F.CANCELLATION_WORD, 1)
+    assert first.modulator.lfsr.state != second.modulator.lfsr.state
+    assert first.frac != second.frac
+
+
+# Band level from phase records
+
+BAND = (112.5e6, 125e6)
+TONE_HZ = 118e6
+
+
+def records(tone_power, floor_variance, count=4, refs=F.SPECTRUM_REFS):
+    """A tone of the given power in the band over a white floor, one record a seed."""
+    n = np.arange(refs)
+    out = []
+    for seed in range(count):
+        rng = np.random.default_rng(seed)
+        tone = math.sqrt(2 * tone_power) * np.sin(2 * np.pi * TONE_HZ / FR * n + seed)
+        out.append(tone + math.sqrt(floor_variance) * rng.standard_normal(refs))
+    return out
+
+
+def test_tone_over_a_floor_gives_its_headroom():
+    # a white floor puts a tenth of its variance into the band, f_ref/20 of the f_ref/2 it spreads over
+    floor = F.mean_band_power(records(0.0, 1e-6), FR, BAND)
+    assert floor == pytest.approx(1e-7, rel=0.08)
+    off = F.mean_band_power(records(1e-5, 1e-6), FR, BAND)
+    assert off == pytest.approx(1e-5 + 1e-7, rel=0.03)
+    result = F.Cancellation((16,), BAND, off, off, floor)
+    assert result.headroom_db == pytest.approx(10 * math.log10(101), abs=0.35)
+
+
+def test_a_level_twice_as_large_shows():
+    single = F.mean_band_power(records(1e-5, 1e-10), FR, BAND)
+    double = F.mean_band_power(records(2e-5, 1e-10), FR, BAND)
+    assert 10 * math.log10(double / single) == pytest.approx(3.01, abs=0.05)
+    # one of two records twice as large raises the mean by half
+    mixed = F.mean_band_power(records(1e-5, 1e-10, count=1) + [np.sqrt(2) * records(1e-5, 1e-10, count=1)[0]],
+                              FR, BAND)
+    assert mixed / single == pytest.approx(1.5, rel=0.01)
+
+
+def test_a_missing_or_short_record_fails():
+    with pytest.raises(F.FigureError, match="no phase record"):
+        F.mean_band_power([], FR, BAND)
+    with pytest.raises(F.FigureError, match="too short"):
+        F.mean_band_power([None], FR, BAND)
+    with pytest.raises(F.FigureError, match="too short"):
+        F.mean_band_power(records(1e-5, 1e-6, count=1, refs=F.MIN_RECORD - 1), FR, BAND)
+    broken = records(1e-5, 1e-6, count=1)[0]
+    broken[100] = np.nan
+    with pytest.raises(F.FigureError, match="NaN"):
+        F.mean_band_power([broken], FR, BAND)
 
 
 # Relock and cold lock
