@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -281,114 +282,160 @@ def level_at(t, wave, times, level):
 
 # the logic
 
+# DECODE at its reset value: the period measured from the words, restart_lag 38/64 and the sampler offset from
+# the logic's own finder, as a start from FREQUENCY and START gets them
+RESTART_LAG_RESET = 38
+# the references that the period estimate takes from the free-running DCO before the finder's pass
+IDLE_REFS = 32
+# the calibration gives up on a finder with more wrong level predictions than this in its last window
+FINDER_WRONG_LIMIT = 16
+# sampler input delay behind the TDC's flops, as the loop decks took it, for the fit's offset that is printed
+# beside the finder's
+SAMPLER_SKEW = 10e-12
+
 BENCH = """`timescale 1ps/1ps
 module phase_sweep_tb;
     reg         ref_clk = 1'b0;
-    reg         rst_n = 1'b0;
+    reg         rst_n = 1'b1;
     reg         start = 1'b0;
+    reg         measure = 1'b0;
+    reg         clear = 1'b0;
     reg  [71:0] tdc_q = 72'd0;
     reg  [4:0]  div_r = 5'd0;
     reg  [4:0]  div_f = 5'd0;
-    wire [6:0]  coarse, fine_code;
+    wire [6:0]  coarse, fine_code, rise_tap, fall_tap;
     wire [63:0] fine;
     wire [3:0]  p;
-    wire        div_rst_n, dco_en, tdc_en, locked, loop_closed, lock_lost, fine_rail, no_pair;
+    wire [10:0] period;
+    wire        div_rst_n, dco_en, tdc_en, locked, loop_closed, lock_lost, fine_rail, no_pair, word_ok;
     wire        word_error, count_slip, count_miss;
     wire signed [13:0] theta;
+    wire signed [5:0]  found_offset;
+    wire [6:0]  checked, wrong;
 
-    // the sampler's decision time in taps, and the file the records go to, may be set from the command line
-    reg signed [5:0] offset;
-    reg [8*64:1] record_name;
+    // The decode pass takes the finder's offset unless one is given on the command line (margin search)
+    reg signed [5:0] forced;
+    reg         force_offset, decoding_pass = 1'b0;
+    reg [8*64:1] record_name, summary_name;
+    wire signed [5:0] offset = (force_offset && decoding_pass) ? forced : found_offset;
     initial begin
-        if (!$value$plusargs("offset=%d", offset)) offset = {sample_offset};
+        force_offset = $value$plusargs("offset=%d", forced);
         if (!$value$plusargs("records=%s", record_name)) record_name = "records.txt";
+        if (!$value$plusargs("summary=%s", summary_name)) summary_name = "summary.txt";
     end
 
     akeclk_core core (
-        .ref_clk, .rst_n, .tdc_q, .div_r, .div_f, .start, .standby(1'b0),
-        .n_int(5'd{n_int}), .frac(24'd0), .dither_en(1'b0), .coarse_preset(7'd64), .integral_preset(13'd2048),
-        .period_preset(11'd{period}), .restart_lag(6'd{restart_lag}), .sample_offset(offset),
-        .kp_track_mantissa(3'd0), .kp_track_shift(4'd3), .ki_track_mantissa(3'd0), .ki_track_shift(4'd8),
-        .kp_acquire_mantissa(3'd0), .kp_acquire_shift(4'd2), .ki_acquire_mantissa(3'd0), .ki_acquire_shift(4'd5),
-        .fine_gain(12'd100), .gt_code(5'd16), .cancel_en(1'b1),
+        .ref_clk, .rst_n, .tdc_q, .div_r, .div_f, .start, .standby(1'b0), .measure, .keep_period(1'b0),
+        .free_period(1'b1), .n_int(5'd{n_int}), .frac(24'd0), .dither_en(1'b0), .coarse_preset(7'd64),
+        .integral_preset(13'd2048), .period_preset(11'd0), .restart_lag(6'd{restart_lag}), .sample_offset(offset),
+        .kp_track_mantissa(3'd7), .kp_track_shift(4'd4), .ki_track_mantissa(3'd7), .ki_track_shift(4'd9),
+        .kp_acquire_mantissa(3'd7), .kp_acquire_shift(4'd3), .ki_acquire_mantissa(3'd7), .ki_acquire_shift(4'd6),
+        .fine_gain(12'd512), .gt_code(5'd16), .cancel_en(1'b1),
         .coarse, .fine, .p, .div_rst_n, .dco_en, .tdc_en, .locked, .loop_closed, .lock_lost, .fine_rail,
-        .no_pair, .word_error, .count_slip, .count_miss, .fine_code, .theta
+        .no_pair, .word_error, .count_slip, .count_miss, .fine_code, .theta, .word_valid(), .word_miss(),
+        .word_slip(), .error_full(), .word_step(), .rise_tap, .fall_tap, .word_ok, .period
     );
 
-    // One REF cycle of 4 ns a recorded word: the word goes on the pins 1 ns after REF rises and is taken on the
-    // falling edge, which decodes the word of the reference before. The REF edge ahead of the first word only
-    // loads the presets, and start makes the first word's edge the divider's release.
-    integer words, records, code, index, last, tap, fall, decoding;
+    offset_finder finder (
+        .ref_clk, .rst_n, .track(measure), .clear, .divider_running(div_rst_n), .word_ok, .rise_tap, .fall_tap,
+        .div_r, .div_f, .period, .offset(found_offset), .checked, .wrong
+    );
+
+    // One REF cycle of 4 ns a word: the word goes on the pins 1 ns after REF rises and is taken on the falling
+    // edge, which decodes the word of the reference before. REF rises 0.5 ns into the cycle, so that measure
+    // and start, set between cycles, stand before the edge that releases the divider.
+    integer records, summary, words, code, count, k, last, tap, fall, decoding;
+    integer period_start, period_low, period_high;
+    reg [71:0] q_mem [0:1023];
+    reg [4:0]  r_mem [0:1023];
+    reg [4:0]  f_mem [0:1023];
     reg [71:0] q_word;
     reg [4:0]  r_word, f_word;
-    initial begin
-        words = $fopen("{words}", "r");
-        records = $fopen(record_name, "w");
-        last = -1;
-        #1000 rst_n = 1'b1;
-        #1000 ref_clk = 1'b1;
-        #2000 ref_clk = 1'b0;
-        #500 start = 1'b1;
-        #1500;
-        code = $fscanf(words, "%d %h %d %d\\n", index, q_word, r_word, f_word);
-        while (code == 4) begin
-            ref_clk = 1'b1;
-            #1000 tdc_q = q_word;
-            div_r = r_word;
-            div_f = f_word;
+
+    task automatic cycle(input [71:0] q, input [4:0] r, input [4:0] f);
+        begin
+            #500 ref_clk = 1'b1;
+            #1000 tdc_q = q;
+            div_r = r;
+            div_f = f;
             #1000 tap = core.decode.rise_tap;
             fall = core.decode.used_fall;
             decoding = core.decode.decode;
             ref_clk = 1'b0;
-            #10 if (last >= 0 && decoding)
+            #10 if (decoding_pass && last >= 0 && decoding)
                 $fdisplay(records, "ref %0d theta %0d used %0d miss %0d slip %0d bad %0d fall %0d tap %0d",
                           last, theta, core.decode.word_used, core.decode.miss, core.decode.slip,
                           core.decode.bad_word, fall, tap);
-            last = index;
-            #1990;
-            code = $fscanf(words, "%d %h %d %d\\n", index, q_word, r_word, f_word);
+            if (decoding_pass && period < period_low) period_low = period;
+            if (decoding_pass && period > period_high) period_high = period;
+            #1490;
         end
-        ref_clk = 1'b1;
-        #2000 tap = core.decode.rise_tap;
-        fall = core.decode.used_fall;
-        decoding = core.decode.decode;
-        ref_clk = 1'b0;
-        #10 if (decoding)
-            $fdisplay(records, "ref %0d theta %0d used %0d miss %0d slip %0d bad %0d fall %0d tap %0d",
-                      last, theta, core.decode.word_used, core.decode.miss, core.decode.slip,
-                      core.decode.bad_word, fall, tap);
+    endtask
+
+    initial begin
+        words = $fopen("{words}", "r");
+        count = 0;
+        code = $fscanf(words, "%d %h %d %d\\n", k, q_word, r_word, f_word);
+        while (code == 4) begin
+            q_mem[count] = q_word;
+            r_mem[count] = r_word;
+            f_mem[count] = f_word;
+            count = count + 1;
+            code = $fscanf(words, "%d %h %d %d\\n", k, q_word, r_word, f_word);
+        end
+        $fclose(words);
+        records = $fopen(record_name, "w");
+        summary = $fopen(summary_name, "w");
+        last = -1;
+        // a reset edge, since nothing else clears the period average when it is never loaded from a preset
+        #10 rst_n = 1'b0;
+        #990 rst_n = 1'b1;
+        #1000;
+
+        // Idle: the period estimate follows the free-running DCO
+        for (k = 0; k < {idle_refs}; k = k + 1) begin
+            clear = (k == {idle_refs} - 1);
+            cycle(q_mem[k % count], 5'd0, 5'd0);
+        end
+        clear = 1'b0;
+
+        // The calibration's free run: the divider released on the first word, the finder tracking
+        measure = 1'b1;
+        for (k = 0; k < count; k = k + 1) cycle(q_mem[k], r_mem[k], f_mem[k]);
+        measure = 1'b0;
+        cycle(q_mem[0], 5'd0, 5'd0);
+        cycle(q_mem[1], 5'd0, 5'd0);
+
+        // The start: the divider released on the first word again, the loop closed on its words
+        period_start = period;
+        period_low = period;
+        period_high = period;
+        decoding_pass = 1'b1;
+        start = 1'b1;
+        for (k = 0; k < count; k = k + 1) begin
+            cycle(q_mem[k], r_mem[k], f_mem[k]);
+            last = k;
+        end
+        cycle(q_mem[0], r_mem[0], f_mem[0]);
+        $fdisplay(summary, "found_offset %0d checked %0d wrong %0d offset %0d period_start %0d period_low %0d period_high %0d",
+                  found_offset, checked, wrong, offset, period_start, period_low, period_high);
         $fclose(records);
+        $fclose(summary);
         $finish;
     end
 endmodule
 """
 
 
-def decode_settings(period, step, t0):
-    """Period preset, sample offset and restart lag by the loop bench's rule for the same TDC and sampler."""
-    period_taps = period / step
-    offset = (t0 + lb.SAMPLER_SKEW_S) / step
-    lag = lb.RESTART_LAG_PERIODS
-    while offset > 31:
-        offset -= period_taps
-        lag -= 1
-    while offset < -32:
-        offset += period_taps
-        lag += 1
-    offset = int(round(offset))
-    return {"period": int(round(16 * period_taps)), "restart_lag": int(round(64 * (lag % 1))) % 64,
-            "sample_offset": f"-6'sd{-offset}" if offset < 0 else f"6'sd{offset}", "offset_taps": offset}
-
-
-def compile_decode(work, settings, words):
-    """The words and an Icarus bench that runs them through tdc_decode and phase_decode inside akeclk_core."""
+def compile_decode(work, words, rtl_dir=ROOT / "rtl"):
+    """The words and an Icarus bench that runs them through the logic's finder, tdc_decode and phase_decode."""
     with open(work / "words.txt", "w") as out:
         for index, (q, r, f) in enumerate(words):
             value = sum(int(bit) << i for i, bit in enumerate(q))
             out.write(f"{index} {value:018x} {r} {f}\n")
-    text = BENCH.format(n_int=N_INT, words="words.txt", **settings)
+    text = BENCH.format(n_int=N_INT, restart_lag=RESTART_LAG_RESET, idle_refs=IDLE_REFS, words="words.txt")
     (work / "phase_sweep_tb.v").write_text(text)
-    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    rtl = sorted(str(path) for path in Path(rtl_dir).glob("*.sv"))
     done = subprocess.run(["iverilog", "-g2012", "-o", "phase_sweep_tb.vvp", "-s", "phase_sweep_tb",
                            "phase_sweep_tb.v", *rtl], cwd=work, capture_output=True, text=True)
     if done.returncode != 0:
@@ -396,27 +443,35 @@ def compile_decode(work, settings, words):
 
 
 def decode(work, count, offset=None):
-    """Records of the compiled bench, at the configured sample offset or at another (taps)."""
-    name = "records.txt" if offset is None else f"records_offset{offset}.txt"
+    """Records and summary of the compiled bench, with the finder's offset or another (taps)."""
+    tag = "" if offset is None else f"_offset{offset}"
     extra = [] if offset is None else [f"+offset={offset}"]
-    done = subprocess.run(["vvp", "-n", "phase_sweep_tb.vvp", f"+records={name}", *extra], cwd=work,
-                          capture_output=True, text=True)
-    (work / name.replace("records", "vvp").replace(".txt", ".log")).write_text(done.stdout + done.stderr)
+    done = subprocess.run(["vvp", "-n", "phase_sweep_tb.vvp", f"+records=records{tag}.txt",
+                           f"+summary=summary{tag}.txt", *extra], cwd=work, capture_output=True, text=True)
+    (work / f"vvp{tag}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise psm.SweepError(f"vvp exited with {done.returncode}")
     # the release word is never decoded
-    return psm.read_records(work / name, expected=count - 1)
+    return psm.read_records(work / f"records{tag}.txt", expected=count - 1), psm.read_summary(work / f"summary{tag}.txt")
 
 
 def offset_margin(work, count, offset, judge, direction):
-    """Taps that the sampler's decision may move from the configured one, one way, with the decode still
-    passing; the search stops at the first failing offset or at the end of the logic's range."""
+    """Taps that the sampler's decision may move from the one in use, one way, with the decode still passing;
+    the search stops at the first failing offset or at the end of the logic's range."""
     moved = 0
     while -32 <= offset + direction * (moved + 1) <= 31:
-        if not judge(decode(work, count, offset + direction * (moved + 1))):
+        if not judge(decode(work, count, offset + direction * (moved + 1))[0]):
             break
         moved += 1
     return moved
+
+
+def fit_offset_taps(period, step, t0):
+    """Where the TDC fit and the loop bench's sampler skew put the decision, folded to within half a period of
+    tap 0; printed beside the finder's, never given to the decode."""
+    taps = (t0 + SAMPLER_SKEW) / step
+    span = period / step
+    return (taps + span / 2) % span - span / 2
 
 
 def main():
@@ -514,21 +569,31 @@ def main():
         raise psm.SweepError(f"REF sits {split * 1e12:.2f} ps apart in the two runs at one position, "
                              f"more than a REF step")
 
-    settings = decode_settings(period, step, t0)
     words = [(tdc_words[k % plan.positions], int(sampled[0][k]), int(sampled[1][k])) for k in range(plan.references)]
-    compile_decode(work, settings, words)
-    records = decode(work, len(words))
+    compile_decode(work, words)
+    records, summary = decode(work, len(words))
     true = position[records.index]
-    decoded = psm.decoded_position(records.theta, period)
-    jump, sign, where = psm.largest_jump(decoded, true, step)
 
-    # the same words with the sampler's decision placed earlier or later than the configured tap
+    def judge(trial):
+        """Largest jump in steps, and whether every word after the base was placed with no slip."""
+        jump = psm.largest_jump(psm.decoded_position(trial.theta, period), true, step)
+        return jump, trial.slip.sum() == 0 and psm.unplaced_after_base(trial) == 0
+
+    (jump, sign, where), placed = judge(records)
+    decoded = psm.decoded_position(records.theta, period)
+
+    # The same words with the sampler's decision placed earlier or later than the finder's tap, and at tap 0,
+    # where a start with calibrate clear after reset leaves it. A count one off shows as a jump of a whole
+    # period, so the margin takes half a period as its bound rather than the row's one step, which the period
+    # estimate's refresh alone can pass at ff.
     def passes(trial):
-        return trial.slip.sum() == 0 and psm.largest_jump(psm.decoded_position(trial.theta, period), true,
-                                                          step)[0] <= 1.0
+        (trial_jump, _, _), trial_placed = judge(trial)
+        return trial_placed and trial_jump * step < period / 2
     # a tap more is a decision one TDC step later in time
-    earlier = offset_margin(work, len(words), settings["offset_taps"], passes, -1)
-    later = offset_margin(work, len(words), settings["offset_taps"], passes, 1)
+    earlier = offset_margin(work, len(words), summary.offset, passes, -1)
+    later = offset_margin(work, len(words), summary.offset, passes, 1)
+    at_zero, _ = decode(work, len(words), 0)
+    (zero_jump, _, _), _ = judge(at_zero)
     span = psm.swept_span(true)
     if span < PERIODS * period:
         raise psm.SweepError(f"the decoded references cover {span / period:.2f} DCO periods, fewer than {PERIODS}")
@@ -537,13 +602,16 @@ def main():
 
     print(f"method: TDC, sampler and divider on transistors at {DCO_HZ / 1e9:.2f} GHz (N = {N_INT}, frac 0), REF "
           f"{plan.step * 1e12:.3f} ps later each reference; TDC words from {len(plan.chunks)} runs over one period, "
-          f"sampler words from one run over {PERIODS}; words decoded by akeclk_core in Icarus")
+          f"sampler words from one run over {PERIODS}; words decoded by akeclk_core in Icarus with DECODE at its "
+          f"reset value, the offset from the logic's finder over the same words")
     figures = {
         "jump_steps": jump,
         "jump_sign": sign,
         "jump_ref": int(records.index[where]),
         "references": int(records.index.size),
+        "base_ref": psm.base_reference(records),
         "misses": int(records.miss.sum()),
+        "unplaced_after_base": psm.unplaced_after_base(records),
         "slips": int(records.slip.sum()),
         "bad_words": int(records.bad.sum()),
         "period_errors": wrong,
@@ -553,12 +621,21 @@ def main():
         "dco_ghz": 1e-9 / period,
         "tdc_step_ps": step * 1e12,
         "tdc_t0_ps": offset * 1e12,
-        "sample_offset_taps": settings["offset_taps"],
-        "period_preset": settings["period"],
-        "restart_lag": settings["restart_lag"],
+        "sample_offset_taps": summary.offset,
+        "finder_checked": summary.checked,
+        "finder_wrong": summary.wrong,
+        "fit_offset_taps": fit_offset_taps(period, step, t0),
+        "logic_period_taps": summary.period_start / 16,
+        "logic_period_low_taps": summary.period_low / 16,
+        "logic_period_high_taps": summary.period_high / 16,
+        "fit_period_taps": period / step,
+        "restart_lag": RESTART_LAG_RESET,
         "split_position_ps": split * 1e12,
         "offset_margin_earlier_taps": earlier,
         "offset_margin_later_taps": later,
+        "offset_zero_jump_steps": zero_jump,
+        "offset_zero_slips": int(at_zero.slip.sum()),
+        "offset_zero_unplaced_after_base": psm.unplaced_after_base(at_zero),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -567,6 +644,12 @@ def main():
     print(f"cpu_min = {(sum(cpu.values()) + time.process_time() - start) / 60:.2f}")
     if unstable:
         raise psm.SweepError(f"{unstable} words changed after REF + {READ_AFTER * 1e9:.1f} ns")
+    if summary.checked == 0 or summary.wrong > FINDER_WRONG_LIMIT:
+        raise psm.SweepError(f"the finder's last window has {summary.wrong} wrong of {summary.checked}, so the "
+                             f"calibration would stop with no decode")
+    if not placed:
+        raise psm.SweepError(f"{figures['slips']} slips and {figures['unplaced_after_base']} words not placed "
+                             f"after the base")
 
 
 if __name__ == "__main__":

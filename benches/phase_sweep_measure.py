@@ -10,6 +10,12 @@ import numpy as np
 RECORD = re.compile(r"^ref (\d+) theta (-?\d+) used (\d) miss (\d) slip (\d) bad (\d) fall (\d) tap (\d+)$")
 
 
+# one line at the end: the finder's offset and its last window, the offset the decode used, and the period
+# estimate (1/16 tap) at the start and its range over the decoded references
+SUMMARY = re.compile(r"^found_offset (-?\d+) checked (\d+) wrong (\d+) offset (-?\d+) period_start (\d+) "
+                     r"period_low (\d+) period_high (\d+)$")
+
+
 class SweepError(RuntimeError):
     """A sweep run or record that cannot give a figure."""
 
@@ -45,6 +51,43 @@ def read_records(path, expected=None):
     if expected is not None and len(rows) != expected:
         raise SweepError(f"{path.name}: {len(rows)} records, expected {expected}")
     return Decoded(*(table[:, i] for i in range(table.shape[1])))
+
+
+@dataclass
+class Summary:
+    found_offset: int
+    checked: int
+    wrong: int
+    offset: int
+    period_start: int
+    period_low: int
+    period_high: int
+
+
+def read_summary(path):
+    """The decode bench's closing line; a missing, empty or unreadable file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"no decode summary at {path}")
+    lines = path.read_text().splitlines()
+    match = SUMMARY.match(lines[0].strip()) if len(lines) == 1 else None
+    if not match:
+        raise SweepError(f"{path.name}: unreadable summary {lines!r}")
+    return Summary(*(int(value) for value in match.groups()))
+
+
+def base_reference(records):
+    """The reference whose word set the whole-period base (the first placed), or -1 if none was placed."""
+    placed = np.flatnonzero(np.asarray(records.miss) == 0)
+    return int(records.index[placed[0]]) if placed.size else -1
+
+
+def unplaced_after_base(records):
+    """Words after the base that the decode could not place; every word when none was placed."""
+    placed = np.flatnonzero(np.asarray(records.miss) == 0)
+    if not placed.size:
+        return int(records.index.size)
+    return int(np.count_nonzero(np.asarray(records.miss)[placed[0]:]))
 
 
 def decoded_position(theta, period):

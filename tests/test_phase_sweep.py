@@ -1,3 +1,5 @@
+import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -97,30 +99,136 @@ def test_positions_that_do_not_pair_fail():
         psm.largest_jump([0.0, 1.0], [0.0, 1.0], 0.0)
 
 
-# the bench's own helpers (no ngspice, no Icarus)
+def test_base_and_unplaced_words_from_the_records():
+    records = psm.read_records(CASES / "phase_sweep_records.txt", expected=5)
+    assert psm.base_reference(records) == 1
+    assert psm.unplaced_after_base(records) == 1
+    records.miss[:] = 1
+    assert psm.base_reference(records) == -1
+    assert psm.unplaced_after_base(records) == 5
 
-def test_decode_settings_follow_the_loop_bench_rule():
+
+def test_summary_is_read(tmp_path):
+    path = tmp_path / "summary.txt"
+    path.write_text("found_offset -1 checked 64 wrong 4 offset -1 period_start 285 period_low 284 period_high 286\n")
+    summary = psm.read_summary(path)
+    assert (summary.found_offset, summary.checked, summary.wrong, summary.offset) == (-1, 64, 4, -1)
+    assert (summary.period_start, summary.period_low, summary.period_high) == (285, 284, 286)
+
+
+@pytest.mark.parametrize("text", ["", "found_offset x checked 64 wrong x offset x period_start X period_low X period_high X\n",
+                                  "found_offset 0 checked 64\n", "found_offset 0 checked 64 wrong 2 offset 0 period_start 573 "
+                                  "period_low 571 period_high 574\nfound_offset 0\n"])
+def test_bad_summary_fails(tmp_path, text):
+    path = tmp_path / "summary.txt"
+    path.write_text(text)
+    with pytest.raises(psm.SweepError):
+        psm.read_summary(path)
+    with pytest.raises(psm.SweepError):
+        psm.read_summary(tmp_path / "none.txt")
+
+
+# the bench's own helpers (no ngspice)
+
+def test_fit_offset_is_folded_to_half_a_period():
     import phase_sweep as ps
-    tt = ps.decode_settings(PERIOD, 5.925e-12, PERIOD - 11.26e-12)
-    assert (tt["period"], tt["offset_taps"], tt["restart_lag"]) == (415, 26, 38)
-    # past 31 taps a whole period is folded into the offset and taken from the restart lag
-    ff = ps.decode_settings(PERIOD, 4.15e-12, PERIOD - 11e-12)
-    assert ff["offset_taps"] == 0
-    assert ff["sample_offset"] == "6'sd0"
-    late = ps.decode_settings(PERIOD, 4.15e-12, PERIOD - 30e-12)
-    assert late["offset_taps"] == -5
-    assert late["sample_offset"] == "-6'sd5"
+    # t0 of about -11 ps and the 10 ps sampler skew put the decision just before tap 0 at every corner
+    assert ps.fit_offset_taps(PERIOD, 5.925e-12, -11.26e-12) == pytest.approx(-0.21, abs=0.01)
+    assert ps.fit_offset_taps(PERIOD, 5.925e-12, PERIOD - 11.26e-12) == pytest.approx(-0.21, abs=0.01)
+    assert ps.fit_offset_taps(PERIOD, 4.3e-12, 80e-12) == pytest.approx(90e-12 / 4.3e-12 - PERIOD / 4.3e-12)
+
+
+# The decode in Icarus on words from ideal blocks: REF swept as in the bench, a TDC of the corner's step and
+# t0 from the transistor runs, and the divider model sampled 10 ps after REF with its 8 ps late window
+
+def behavioural_words(step, t0, skew=10e-12, late=8e-12):
+    import phase_sweep as ps
+    from model import divider
+    plan = ps.Plan("tt")
+    period, first = plan.period, plan.first_dco
+    refs = plan.ref_times()
+    release = math.ceil((refs[0] + ps.RELEASE_AFTER - first) / period - 0.5)
+    edges = int((refs[-1] - first) / period) + 8
+    states = divider.simulate([ps.N_INT - 16] * (edges // ps.N_INT + 2), edges, release).states
+    words = []
+    for ref in refs:
+        decision = ref + skew
+        rise = math.floor((decision - first) / period) + 1
+        rise += 2 if first + rise * period - decision < late else 1
+        fall = math.floor((decision - first) / period - 0.5) + 1
+        fall += 2 if first + (fall + 0.5) * period - decision < late else 1
+        q = [int((ref - t0 - i * step - first) % period < period / 2) for i in range(72)]
+        words.append((q, states[rise].word, states[fall].word))
+    return words, refs - np.arange(refs.size) * ps.N_INT * period - first
+
+
+# TDC step and t0 of the transistor runs at 6.5 GHz (tt, ss, ff)
+FITS = {"tt": (5.93e-12, -11.3e-12), "ss": (8.65e-12, -16.8e-12), "ff": (4.30e-12, -11.0e-12)}
+
+
+# Listed miss: at the ff step every word is placed with no slip, but a fresh 16-sample period estimate in
+# closed loop rescales the fraction and moves one word by 1/64 period against REF's step, 1.02 TDC steps in
+# all (note: Phase sweep: the period estimate's refresh at ff)
+REFRESH_MISS = pytest.mark.xfail(strict=True, reason="period estimate refresh at the ff step")
+
+
+@pytest.mark.parametrize("corner", ["ss", "tt", pytest.param("ff", marks=REFRESH_MISS)])
+def test_decode_at_reset_places_every_word(tmp_path, corner):
+    import phase_sweep as ps
+    step, t0 = FITS[corner]
+    words, true = behavioural_words(step, t0)
+    ps.compile_decode(tmp_path, words)
+    records, summary = ps.decode(tmp_path, len(words))
+    assert summary.checked == 64 and summary.wrong <= ps.FINDER_WRONG_LIMIT
+    assert abs(summary.offset - ps.fit_offset_taps(PERIOD, step, t0)) <= 1.5
+    assert abs(summary.period_start / 16 - PERIOD / step) < 0.25
+    assert psm.base_reference(records) == 1
+    assert psm.unplaced_after_base(records) == 0
+    assert records.slip.sum() == 0
+    jump, _, _ = psm.largest_jump(psm.decoded_position(records.theta, PERIOD), true[records.index], step)
+    assert jump <= 1.0
+
+
+def test_the_ff_words_pass_on_a_held_period(tmp_path):
+    import phase_sweep as ps
+    step, t0 = FITS["ff"]
+    words, true = behavioural_words(step, t0)
+    ps.compile_decode(tmp_path, words)
+    # the estimate held at its value at the start, from then on
+    (tmp_path / "hold.v").write_text("`timescale 1ps/1ps\nmodule hold;\n    initial begin\n"
+                                     "        wait (phase_sweep_tb.decoding_pass);\n"
+                                     "        force phase_sweep_tb.core.tdc.period = phase_sweep_tb.period_start;\n"
+                                     "    end\nendmodule\n")
+    rtl = sorted(str(path) for path in (ps.ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", "phase_sweep_tb.vvp", "-s", "phase_sweep_tb", "-s", "hold",
+                    "phase_sweep_tb.v", "hold.v", *rtl], cwd=tmp_path, check=True, capture_output=True)
+    records, summary = ps.decode(tmp_path, len(words))
+    assert summary.period_low == summary.period_high == summary.period_start
+    assert psm.unplaced_after_base(records) == 0 and records.slip.sum() == 0
+    jump, _, _ = psm.largest_jump(psm.decoded_position(records.theta, PERIOD), true[records.index], step)
+    assert jump < 0.7
+
+
+def test_a_decision_half_a_period_off_slips(tmp_path):
+    import phase_sweep as ps
+    step, t0 = FITS["tt"]
+    words, true = behavioural_words(step, t0)
+    ps.compile_decode(tmp_path, words)
+    records, _ = ps.decode(tmp_path, len(words), 13)
+    jump, _, _ = psm.largest_jump(psm.decoded_position(records.theta, PERIOD), true[records.index], step)
+    assert records.slip.sum() + psm.unplaced_after_base(records) > 0
+    assert jump > 10
 
 
 @pytest.mark.parametrize("direction, expected", [(1, 3), (-1, 6)])
 def test_offset_margin_stops_at_the_first_failing_offset(monkeypatch, direction, expected):
     import phase_sweep as ps
-    monkeypatch.setattr(ps, "decode", lambda work, count, offset=None: offset)
+    monkeypatch.setattr(ps, "decode", lambda work, count, offset=None: (offset, None))
     assert ps.offset_margin(None, 10, 20, lambda offset: 14 <= offset <= 23, direction) == expected
 
 
 def test_offset_margin_stops_at_the_end_of_the_range(monkeypatch):
     import phase_sweep as ps
-    monkeypatch.setattr(ps, "decode", lambda work, count, offset=None: offset)
+    monkeypatch.setattr(ps, "decode", lambda work, count, offset=None: (offset, None))
     assert ps.offset_margin(None, 10, 29, lambda offset: True, 1) == 2
     assert ps.offset_margin(None, 10, -30, lambda offset: True, -1) == 2

@@ -58,20 +58,36 @@ picosecond while the flops decide after each REF edge, and start from the cell's
 
 ## Decode
 
-The words go through akeclk_core in Icarus, one REF cycle of 4 ns a recorded word. A REF edge ahead of the
-first word loads the presets, start makes the first word's edge the divider's release, and each word is on
-the pins from 1 ns after REF rises to the falling edge that takes it.
+The words go through akeclk_core and offset_finder in Icarus, one REF cycle of 4 ns a recorded word, with
+DECODE at its reset value. Nothing fitted from the TDC runs reaches the logic. The logic starts as a start
+from FREQUENCY and START does, in three passes over the words:
+
+1. Idle for 32 references on the TDC words, so that the period estimate follows the free-running DCO
+   (`free_period`, as akeclk_top sets it with period_preset at 0).
+2. The calibration's free run: `measure` releases the divider on the first word and the finder tracks every
+   word of the sweep, after a clear, as in the calibration's search for the offset. The calibration would
+   stop with failure cause 4 if the finder's last window of 64 references held more than 16 wrong
+   predictions, and so does the bench.
+3. The start: the divider is released on the first word again, and the decode places the words with the
+   finder's offset, the period the logic has measured and restart_lag at its reset value.
 
 | setting | value |
 |---|---|
 | n_int, frac, dither_en | 18, 0, 0 |
-| period_preset | 16 DCO periods in TDC steps, from the TDC runs' fitted step |
-| sample_offset | the TDC's fitted t0 plus the loop bench's 10 ps sampler skew, in taps, folded into -32 to 31 |
-| restart_lag | the fraction of the loop bench's 1.6 periods (38/64); the periods that the folding moves are dropped |
-| track_drift (measure) | 0, as in closed loop |
+| period_preset | 0 (measured by the logic, `free_period` high) |
+| sample_offset | the offset_finder's estimate after pass 2 |
+| restart_lag | 38, its reset value |
+| gains, fine_gain, g_T | the registers' reset values (no DCO follows them here) |
 
-The figures follow the loop bench's rule for the same TDC, so the decode runs as it does in the settling run.
-The TDC's step and t0 are fitted from the 77 words of the TDC runs against their own DCO edges.
+We take the finder's offset because a start from reset calibrates: CONTROL.calibrate is set at reset, and
+the calibration's free run at the searched band is where the product finds its offset. A start with
+calibrate clear right after reset keeps offset 0 instead, so the bench also decodes the words once at tap 0
+and prints that result beside the main one. The dither is off because the divider in the sampler run counts
+a fixed N = 18, and the modulator turns it off at frac 0 in any case.
+
+The bench still fits the TDC's step and t0 from the TDC runs, for the figure and for comparison, and prints
+the offset that the fit and the loop decks' 10 ps sampler skew would give (fit_offset_taps) and the period
+in taps (fit_period_taps) beside the logic's.
 
 ## The figure
 
@@ -85,17 +101,62 @@ The word has two quantizers, the TDC's tap and the 1/64 period of the phase word
 with every count right is about 0.88 steps at tt and ss and 0.67 steps at ff. A count one period off reads
 about T/s, 26 steps at tt, 18 at ss and 36 at ff.
 
-The bench also prints, for every decoded reference, whether the decode could place the word (misses), whether
-it moved the count from its prediction (slips), references more than half a period off the rest
-(period_errors), and words that changed after REF + 0.7 ns (unstable_words, which fail the bench). It then
-decodes the same words again with the sampler's decision placed one tap earlier or later at a time, and
-prints how many taps it may move either way with no slip and every jump within a step
-(offset_margin_earlier_taps, offset_margin_later_taps).
+The period estimate adds a third move. With `free_period` the logic keeps averaging while the loop is closed,
+and each new 16-sample estimate rescales the fraction. As REF walks across the DCO, the like-pair spacings in
+a window of 16 references change (35 or 36 taps at ff), so the estimate steps by a few sixteenths of a tap
+and a word can move by 1/64 period (2.4 ps) with its tap unchanged. Where that move falls against REF's 2 ps
+step, the jump reads 4.4 ps. That is more than one ff step (4.3 ps), so at ff the bound can be missed with
+every count right.
+
+The bench also prints, for every decoded reference, whether the decode could place the word (misses, and
+unplaced_after_base for those after the word that set the base), whether it moved the count from its
+prediction or placed a new base (slips), references more than half a period off the rest (period_errors),
+and words that changed after REF + 0.7 ns (unstable_words). It then decodes the same words again with the
+sampler's decision placed one tap earlier or later at a time, and prints how many taps it may move either
+way with every word after the base placed, no slip and no jump of half a period (offset_margin_earlier_taps,
+offset_margin_later_taps). The margin's bound is half a period rather than one step, since a count one off
+reads a whole period and the period estimate alone can move a word past one step at ff. The decode at tap 0
+is printed as offset_zero_jump_steps, offset_zero_slips and offset_zero_unplaced_after_base.
+
+The bench fails on an unstable word, on a finder whose last window the calibration would refuse, and on any
+slip or unplaced word after the base. The jump itself is the sweep's row.
 
 ## Results
 
-All figures are from transistors (the schematics) at 6.5 GHz. The jump row is `phase_sweep_jump` of the sweep's
-own configuration, at most 1 step.
+### With DECODE at its reset value
+
+No corner of the transistor sweep has been decoded yet with DECODE at its reset value. The runs of
+`signoff sim sweeps/phase_sweep.toml phase_sweep --corner C -j 1` (PHASE_SWEEP_JOBS=1) at tt, ss and ff
+shared a machine with about 15 runnable processes, where a run's cost a device and time point doubled to
+34 CPU-microseconds. The sampler runs finished at tt and ss (32.5 and 31.6 CPU-minutes), and their TDC runs
+were not made. At ff, signoff stopped the bench at its 120-minute limit with the sampler run at about 50
+CPU-minutes, and the two TDC runs, made beside it with the bench's own deck and run functions, were not
+finished.
+
+The bench's testbench, with the RTL of commit 73fea6e, was also run in Icarus on the words from ideal blocks
+that tests/test_phase_sweep.py generates: REF swept as on transistors, a TDC of each corner's
+step and t0 from the earlier transistor runs, and the divider model sampled 10 ps after REF with its 8 ps late
+window. These figures are the logic's alone.
+
+| corner | jump (steps) | base word | unplaced after base | slips | finder offset (taps) | fit offset (taps) | finder wrong of 64 | period (taps), at start and over the decode | fit period (taps) | offset margin earlier / later (taps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt (5.93 ps, -11.3 ps) | 0.879 | 1 | 0 | 0 | 0 | -0.22 | 2 | 26.00, 25.88 to 26.00 | 25.94 | 5 / 6 |
+| ss (8.65 ps, -16.8 ps) | 0.881 | 1 | 0 | 0 | -1 | -0.79 | 4 | 17.81, 17.75 to 17.81 | 17.79 | 4 / 4 |
+| ff (4.30 ps, -11.0 ps) | 1.024 (fails) | 1 | 0 | 0 | 0 | -0.23 | 2 | 35.81, 35.69 to 35.88 | 35.78 | 8 / 9 |
+
+Every word is placed from the first decoded reference on, with no slip, and the finder lands within a tap of
+the fit's offset. The decode at tap 0, where a start with calibrate clear leaves the offset, also places
+every word, with the same largest jump. At ff the jump misses the bound by 0.024 steps with every count
+right. It lands on reference 98, where the tap stays at 26 and a new period estimate moves the word by a
+sixty-fourth against REF's step (note "Phase sweep: the period estimate's refresh at ff"). With the estimate held from the start, the same ff words read
+0.65 steps. With the RTL from before the decode's new base, such words with DECODE at reset place no word at
+any of the three corners, which is the failure of the transistor sweep at ff (design review X2).
+
+### With the decode's settings from the TDC fit
+
+These runs used the decode before its new base, driven with period_preset, sample_offset and restart_lag
+computed from the corner's TDC fit by the loop bench's rule, and are kept for comparison. All figures are from
+transistors (the schematics) at 6.5 GHz.
 
 | corner | jump (steps) | references | misses | slips | period errors | TDC step (ps) | sample offset (taps) | offset margin earlier / later (taps) | split (ps) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -109,23 +170,16 @@ build/phase_sweep/tt`, the ss rows from `make phase-sweep PHASE_SWEEP_CORNERS=ss
 to phase_sweep and then to phase_sweep_mismatch. The mismatch bench draws delvtrand on every device of the TDC,
 sampler and divider with sigma_vth over the root of its fin count, each cell from its own stream of seed 1.
 The offset margins of the nominal tt and ss rows come from the bench's decode step run again on the saved
-waveforms of those runs, after the margin search was added (ngspice was not rerun). At ff, `make phase-sweep
-PHASE_SWEEP_CORNERS=ff PHASE_SWEEP_BENCHES=phase_sweep` stopped the sampler run on its first DCO edge (note "Phase sweep: the ff sampler run stopped at the first DCO edge"). Its
-two TDC runs had finished, so the sampler run alone was made again with the charge tolerance fixed, and the
-bench's analysis joined it to those TDC runs. The ff row is from that, and its CPU counts both.
+waveforms of those runs (ngspice was not rerun), with the margin's bound at one step. At ff the sampler run
+was made again alone after the first attempt stopped on its first DCO edge (note "Phase sweep: the ff sampler
+run stopped at the first DCO edge"), and joined to that attempt's TDC runs. Its CPU counts both.
 
 At tt and ss the largest jump is the quantization described above: at tt it lands on reference 85, where the
 tap moves from 14 to 15 and the word by three sixty-fourths (7.2 ps) while REF moves 2 ps. Every word was
-placed, no count moved from its prediction, and the decode switched between div_r and div_f four times, at
-references 23, 61, 100 and 138 at tt, half a period apart. The sampler's decision may move 24 ps later or
-47 ps earlier at tt (26 and 43 ps at ss) before a count slips, so the loop bench's 10 ps sampler skew puts the
-decision about 12 ps later than the middle of the passing window at tt. With mismatch seed 1 at ss the jump
-is still the quantization, and the margin shrinks to 17 ps later and 35 ps earlier.
-
-At ff no word was placed at all, and the row fails. The cause is the first word's prediction, not the choice
-between div_r and div_f (note "Phase sweep: no word placed at ff, 6.5 GHz"). The same ff words decoded again
-in Icarus with restart_lag 0 to 32 sixty-fourths instead of the rule's 38 are placed on every reference with
-no slip, and the largest jump is then 0.67 steps.
+placed and no count moved from its prediction. The sampler's decision may move 24 ps later or 47 ps earlier at
+tt (26 and 43 ps at ss) before a count slips. At ff no word was placed at all, because the first word's
+prediction from the restart lag missed and the decode never retried its base (note "Phase sweep: no word
+placed at ff, 6.5 GHz").
 
 To see that the bench can fail on R1 itself, the tt words were decoded once more with the sampler's decision
 moved half a period (13 taps) from its configured place. The decode then slipped the count 8 times and missed
@@ -134,18 +188,21 @@ moved half a period (13 taps) from its configured place. The decode then slipped
 ## CPU
 
 Each run prints its device count, its planned time points and a budget at 17 CPU-microseconds a device and
-time point and 400 time points a nanosecond, and then the CPU it took. The TDC runs took about 570 time points
-a nanosecond at 21 CPU-microseconds, so they cost about 1.8 times their budget. The sampler run took about
-420 time points a nanosecond at 16 to 18 CPU-microseconds, and about 790 at ff with the smaller charge
-tolerance (33.7 CPU-minutes). The runs of one corner go in parallel (three
-ngspice processes, one thread each), so a corner takes 20 to 35 minutes of wall time. The mismatch run
-printed one device too many for each cell copy (blank lines counted), which was mended after it ran.
+time point and 400 time points a nanosecond, and then the CPU it took. On a quiet machine the TDC runs took
+about 570 time points a nanosecond at 21 CPU-microseconds, about 1.8 times their budget, and the sampler run
+about 420 time points a nanosecond at 16 to 18 CPU-microseconds, and about 790 at ff with the smaller charge
+tolerance (33.7 CPU-minutes). The runs of one corner go in parallel (three ngspice processes, one thread each,
+PHASE_SWEEP_JOBS), so a corner takes 20 to 35 minutes of wall time there. On a loaded machine the cost a device
+and time point doubles (34 CPU-microseconds in the tt and ss sampler runs above).
+
+The decode itself takes a few minutes of one core, most of it in the margin search. Every sweep runs its
+transistor decks afresh.
 
 ## Not run
 
-- Mismatch at tt and ff, and seeds other than 1, because every run costs 47 to 63 CPU-minutes.
-- The ff sweep with a restart lag that places its first word, on transistors. The 0.67 steps above come from
-  the recorded words alone.
+- The transistor sweep with DECODE at its reset value at tt and ss (TDC runs), and the decode of the ff runs.
+- Mismatch with DECODE at its reset value, mismatch at tt and ff at all, and seeds other than 1, because
+  every run costs 47 to 63 CPU-minutes on a quiet machine.
 - The temperature ends, fractional words and the modulator's dither. With frac 0 and the dither off, p stays
   at 2 and P at 0, so the prediction is the last phase.
 - 4.5 GHz and the middle of the range, where the quarter period is longer.

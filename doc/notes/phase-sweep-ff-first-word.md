@@ -18,7 +18,11 @@ it is folded to 0 and the decode's frame moves by a period, but the lag's fracti
 word. When the first word can't be placed, seen_first is still set and each later word is judged against the
 coasted first prediction, so the decode never recovers.
 
-Not fixed. Either the rule that sets restart_lag must follow the fold (or be measured at the corner and
-frequency), or the decode must retry the base when the first word can't be placed. Both are outside this
-bench: the rule lives in the loop bench and the retry would be an RTL change. Until then a start at the top
-of the range at ff with the loop bench's settings places no word.
+Fix: the decode now places its base on the first word after a restart that it can place at all, taking
+whole periods from the nearest offset that the word shows, and a word that can't be placed never becomes
+the anchor (the Loop logic document, Phase decode). The restart lag then only chooses between candidates,
+so the fold of the offset no longer matters. The bench also stopped computing the decode's settings from
+the TDC fit: it runs the logic with DECODE at its reset value, the period measured from the words and the
+offset from the logic's own finder (the Phase sweep document, Decode). Words from ideal blocks at each
+corner's step and t0, decoded in Icarus with DECODE at reset, place no word at tt, ss or ff with the old RTL,
+and every word with no slip with the new base. The transistor sweep has not been decoded this way yet.
