@@ -402,3 +402,53 @@ merge (commits f6ca5b7 to bb4b701), and the .ci/run of commit 9d9a5e5 in a fresh
      - Met. In a fresh clone of commit 06ab925 with an empty HOME the command printed the bench's lines and
        each of the settling run's 34 references as they came, met the loop's four rows at tt, ended with the
        bench's verdict line and exited 0.
+
+Review of the fourth landing
+----------------------------
+
+The landings of the third review's repairs were reviewed by reading the cells, the logic, the model and the
+notes, by model runs on the frozen tt and ff fits with the model bench's own wake cases, by logic bench cases
+written for the review, and by one whole .ci/run in a fresh clone. X1 and X3 to X7 concern the wake, the
+dithers and the model's start, and are not answered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - X2
+     - The decode never recovers from a first word that it can't place. In the phase sweep at ff and
+       6.5 GHz no word was placed, because the first word's prediction from the restart lag missed and the
+       decode then anchored on its own coasted prediction. The logic bench could not show it, since its TDC
+       applied a t0 reduced into one 5.15625 GHz period as a literal delay (182.6 ps at tt where the
+       transistors give about -10 ps), which puts the sampler's decision 8 taps late at 6.5 GHz.
+     - a product start can fail on transistors at a corner and frequency
+     - The base goes on the first word after a restart that can be placed, from the nearest offset that the
+       sampled state shows, and two words in a row far from the prediction place a new base. The fits, the
+       model's TDC and the logic bench's TDC keep t0 signed, and the model samples tap 0 at t_REF - t0. A
+       start on preset codes measures the period at those codes before the divider is released.
+     - rtl/tb/tb_phase_decode.sv (the old decode fails three of its four new starts); t0 at 5.15625 and
+       6.5 GHz in tests/test_model_blocks.py, test_model_edges.py and test_model_loop.py; the phase sweep
+       with DECODE at its reset value; the loop bench through akeclk_top
+     - Partly met. The unit cases pass, and on ideal-block words in Icarus with DECODE at its reset value
+       the phase sweep places every word from the first at every corner (tt 0.879, ss 0.881 TDC steps; ff
+       1.024, one sixty-fourth over, from the period estimate's refresh). With t0 signed the logic bench's
+       offset finder reads 0 to 2 taps at every word (1 at 6.5 GHz at tt). The transistor sweep and the
+       loop bench through akeclk_top were not finished (phase-sweep, loop-decode-preset).
+   * - X8
+     - The .ci/run of commit 9d9a5e5 took 4,432 s of wall time and 502 CPU-minutes, against the
+       specification's aim of 30 minutes and 240 CPU-minutes; the loop bench took 276, the flow 82 and the div
+       bench 38.
+     - no room for the last rows; a smaller machine can't land
+     - One loop run a corner carrying the settling and both steps, the transistor run at N = 25 serving the
+       spur and the power, a smaller logic, a shorter div bench.
+     - .ci/run's table of bench CPU; the Continuous integration document
+     - Partly met. The div bench's time points fell by a third at tt and ss (81,172 against 122,741 at tt,
+       every row unchanged). The one-run loop bench and the loop filter with one product a path were built
+       but are not in this tree: the single run of about 62 references makes CI's wall time near 120 minutes
+       on this machine, and the smaller filter's routed timing had not been measured (ci-time).

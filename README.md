@@ -50,16 +50,16 @@ corner.
 | settling run against the model over the twelve references after its base word (not the row) | 8.9 % | 4.0 % | 9.9 % | | same settling runs against model/loop.py |
 | ten references on transistors: divider cycles counted right, start frequency error | 9 of 9, -0.032 % | 9 of 9, -0.026 % | 9 of 9, -0.022 % | all | loop bench transistor run in the same .ci/run, started from the loaded DCO's measured codes (the cycle the release starts is not counted) |
 | ten references on transistors: code move after a 60 ps REF step | +5 LSB (right sign) | +5 LSB (right sign) | +7 LSB (right sign) | positive | same |
-| phase sweep at 6.5 GHz: largest decoded jump less the REF step (TDC steps) | 0.893 | 0.884; 0.886 with mismatch seed 1 | 35.1 (no word placed) | at most 1 (design review R1) | `make phase-sweep`, TDC, sampler and divider transistors, the logic's decode in Icarus (the Phase sweep document) |
-| relock after standby, to the locked pin (ns) | 180 (N = 25.3) | 180 (N = 25.3) | 364 (N = 18 + 2^-10, missed) | at most 300 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on commit f6ca5b7, model in the reset configuration (18-bit dither) with DCO and TDC from transistors; five words from 18 + 2^-10 to 26, both drift signs |
-| cold lock, START write to the later of the locked pin and the g_T estimate (us) | 3.98 | 3.72 | 4.11 | at most 10 | same model bench runs; the model replays the logic's start from its counts, and 14 of the logic bench's 15 cold starts lie within 5% of it (start_ff_25.95 at -7.0% is listed) |
-| modulator noise at f_ref/2, cancellation on against off (dB) | 15.1 | 14.1 | 15.8 | at least 12 | same model bench runs, reset configuration, on the logic's own modulator (the model replays its LFSR) |
-| closed-loop bandwidth (MHz) | 7.80 | 8.04 | 7.80 | 6 to 10 | same model bench runs |
-| jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 2.45 / 0.57 / 1.91 | 2.52 / 0.80 / 2.25 | 2.45 / 0.45 / 1.70 | total at most 5 at ss | same model bench runs, reset configuration (dithered residue); no DCO noise term yet |
+| phase sweep at 6.5 GHz: largest decoded jump less the REF step (TDC steps) | 0.893 | 0.884; 0.886 with mismatch seed 1 | 35.1 (no word placed) | at most 1 (design review R1) | `make phase-sweep` of commit 47a148f with the decode preset from the TDC fit, TDC, sampler and divider transistors, the logic's decode in Icarus; with DECODE at its reset value the sweep has not yet been decoded on transistors, and on ideal-block words in Icarus it reads 0.879, 0.881 and 1.024 (the Phase sweep document) |
+| relock after standby, to the locked pin (ns) | 180 (N = 25.3) | 180 (N = 25.3) | 364 (N = 18 + 2^-10, missed) | at most 300 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on this tree, model in the reset configuration (18-bit dither) with DCO and TDC from transistors; five words from 18 + 2^-10 to 26, both drift signs |
+| cold lock, START write to the later of the locked pin and the g_T estimate (us) | 3.98 | 3.72 | 4.11 | at most 10 | model bench runs of this tree as above; the model replays the logic's start from its counts, and 12 of the logic bench's 15 cold starts lie within 5% of it (cold_18.3 at -6.2%, start_tt_25.95 at -9.6% and start_ff_25.95 at -5.8% are listed) |
+| modulator noise at f_ref/2, cancellation on against off (dB), mean over 32 starts | 15.0 | 14.5 | 15.9 | at least 12 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on this tree's model (t0 kept signed, each level the mean over 32 starts that move the DCO start and the dither's phase), DCO and TDC from transistors |
+| closed-loop bandwidth (MHz) | 7.89 | 7.90 | 7.85 | 6 to 10 | same model bench runs |
+| jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 2.47 / 0.58 / 1.90 | 2.48 / 0.79 / 2.26 | 2.46 / 0.45 / 1.70 | total at most 5 at ss | same model bench runs, reset configuration (dithered residue); no DCO noise term yet |
 | DCO power at 6.25 GHz (mW) | 0.73 | 0.45 | 1.20 | | dco bench, transistors |
 | logic after routing: worst slack slow / fast (ps) | 31.4 / 15.0 (hold; setup 222 / 694) | | | at least 0 | flow bench in the .ci/run of commit 9d9a5e5: akeclk_top on SLVT cells; OpenROAD on the kit's slow and fast Liberty |
 | logic: routing violations, cells, area, power | 0, 27,103, 3,045 um2, 3.04 mW | | | 0 | same flow bench run |
-| logic bench: cases failed of those run | 0 of 15, one listed model miss | | | 0 | logic bench in the .ci/run of commit 9d9a5e5, akeclk_top under cocotb around the model's blocks at the tt and ff fits, every start from FREQUENCY and START alone |
+| logic bench: cases failed of those run | 0 of 15, three listed model misses | | | 0 | logic bench (`signoff sim signoff/akeclk.toml logic`) on this tree, akeclk_top under cocotb around the model's blocks at the tt and ff fits with t0 kept signed, every start from FREQUENCY and START alone |
 | logic: unknown outputs after reset | 0 | | | 0 | logic bench, Icarus |
 
 In the .ci/run of commit 9d9a5e5 the closed loop reached and held lock at every corner, and on transistors
@@ -79,9 +79,12 @@ runs; the loop, flow and logic figures from the .ci/run of commit 9d9a5e5 in a f
 caught and 500 tests passed). In a fresh clone of commit 06ab925 with an empty HOME, `make lock-typical` took
 47 minutes beside that .ci/run, printed each of the settling run's 34 references as it came, met all four of
 the loop's rows at tt and exited 0.
-The model rows are from `signoff sim signoff/akeclk.toml model --corner C` on commit f6ca5b7 (about 5
-CPU-minutes a corner, the same figures as the .ci/run), in the reset configuration that the registers give: dither on at 18 bits,
-cancellation on and g_T from the estimator. The jitter row has no total yet because the DCO's own noise has
+The model rows are from `signoff sim signoff/akeclk.toml model --corner C` on this tree (7 to 8 CPU-minutes
+a corner on a loaded machine), in the reset configuration that the registers give: dither on at 18 bits,
+cancellation on and g_T from the estimator. The model's TDC now keeps t0 signed (about -10 ps) and samples tap
+0 at t_REF - t0 as the transistor TDC does, and the cancellation is the mean over 32 starts, because one start's
+floor near f_ref/2 is set by the fine code's own lines and moved by up to 5 dB from start to start (note:
+Cancellation floor set by one start). The jitter row has no total yet because the DCO's own noise has
 not been simulated. Relock misses 300 ns at ff near an integer word, where the dither is off and the fine
 code settles into a slow limit cycle, and the stretch (200 ns) is missed at ff (note: Relock at ff misses
 near an integer word).
