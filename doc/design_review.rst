@@ -450,5 +450,9 @@ dithers and the model's start, and are not answered yet.
      - .ci/run's table of bench CPU; the Continuous integration document
      - Partly met. The div bench's time points fell by a third at tt and ss (81,172 against 122,741 at tt,
        every row unchanged). The one-run loop bench and the loop filter with one product a path were built
-       but are not in this tree: the single run of about 62 references makes CI's wall time near 120 minutes
-       on this machine, and the smaller filter's routed timing had not been measured (ci-time).
+       but are not in this tree. The one-run bench, started through the registers with DECODE at its reset
+       value, holds the divider for 12 references while the period is measured at the preset codes, and
+       its runs under `signoff sim` at tt, ss and ff cost about 225 CPU-minutes a corner on a loaded machine
+       against 91 to 95 for the four runs of this tree, and stopped at the bench's 115-minute limit before
+       their frequency step. The smaller filter (7,080 generic cells against 12,348) had no finished
+       routed run (ci-time, loop-decode-preset).
