@@ -50,14 +50,18 @@ module noise_filter (
     // Step of P between the last two words, for the phase prediction
     assign p_step = history[0] - history[1];
 
-    // P[n-2] - MA8(P), eight times over, in Q.12
-    logic signed [19:0] tap_sum;
-    logic signed [19:0] spread;
-    always_comb begin
-        tap_sum = '0;
-        for (int k = 0; k < 8; k++) tap_sum = tap_sum + 20'(history[k]);
+    // Sum of history[1] to history[7], kept as the words shift through. It changes with every step and
+    // clears with the history, so it always equals the sum of those taps.
+    logic signed [19:0] older_sum;
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)     older_sum <= '0;
+        else if (clear) older_sum <= '0;
+        else if (step)  older_sum <= older_sum + 20'(history[0]) - 20'(history[7]);
     end
-    assign spread = (20'(history[0]) <<< 3) - tap_sum;
+
+    // P[n-2] - MA8(P), eight times over, in Q.12
+    logic signed [19:0] spread;
+    assign spread = 20'(history[0]) * 20'sd7 - older_sum;
 
     // Scale by g_T = code/16 and round to 1/1024 period
     logic signed [25:0] corr_scaled, full_scaled;
