@@ -12,6 +12,7 @@ from scipy.signal import lfilter
 
 from model import loop as L
 from model.blocks import Blocks
+from test_model_edges import FIT_HZ, T0, STEP as TDC_STEP, fitted_t0
 
 CASES = Path(__file__).parent / "cases"
 spec = importlib.util.spec_from_file_location("model_typed", CASES / "model_typed.py")
@@ -505,28 +506,10 @@ def test_relock_beyond_the_fine_range_never_locks(blocks, settings):
 
 # the model's TDC with t0 kept signed, against the interface word at 5.15625 and 6.5 GHz
 
-T0 = -10.5e-12
-TDC_STEP = 5.88e-12
-FIT_HZ = 5.15625e9
-
-
 def interface_levels(t_ref, t0, period, last_rise):
     """Levels of q[0..71] for a clock rising at last_rise + k period: q[i] is it high at t_ref - t0 - i step."""
     times = t_ref - t0 - np.arange(72) * TDC_STEP
     return (times - last_rise) % period < period / 2
-
-
-def fitted_t0():
-    from model.blocks import TDC_DCO_LEAD, fit_tdc
-    period = 1 / FIT_HZ
-    first_rise = 0.4e-9
-    captures = []
-    for k in range(6):
-        t_ref = first_rise + TDC_DCO_LEAD * period + 2.0137e-9 * k
-        levels = interface_levels(t_ref, T0, period, first_rise)
-        levels &= t_ref - T0 - np.arange(72) * TDC_STEP >= first_rise
-        captures.append((t_ref, list(levels)))
-    return fit_tdc(captures, period, first_rise, first_rise + period / 2, first_rise=first_rise)[1]
 
 
 def model_taps(t0, hz, fracs):
