@@ -29,6 +29,24 @@ module noise_filter (
     logic signed [27:0] p_increment;
     assign p_increment = ($signed({{25{y[2]}}, y}) <<< 24) - $signed({4'b0000, frac});
 
+    // The taps the history is about to hold: the newest, P as summed so far, and the sum of history[1] to
+    // history[7], kept as the words shift through. The sum changes with every step and clears with the
+    // history, so it always equals the sum of those taps.
+    logic signed [14:0] head_next;
+    logic signed [19:0] older_sum, older_next;
+    always_comb begin
+        if (clear) begin
+            head_next  = '0;
+            older_next = '0;
+        end else if (step) begin
+            head_next  = 15'(p_sum >>> 12);
+            older_next = older_sum + 20'(history[0]) - 20'(history[7]);
+        end else begin
+            head_next  = history[0];
+            older_next = older_sum;
+        end
+    end
+
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             p_sum  <= '0;
@@ -42,7 +60,7 @@ module noise_filter (
             // On the first step y still holds the cleared zero of the cycle the restart made
             primed     <= 1'b1;
             p_sum      <= primed ? p_sum + p_increment : p_sum;
-            history[0] <= 15'(p_sum >>> 12);
+            history[0] <= head_next;
             for (int k = 1; k < 9; k++) history[k] <= history[k-1];
         end
     end
@@ -50,25 +68,28 @@ module noise_filter (
     // Step of P between the last two words, for the phase prediction
     assign p_step = history[0] - history[1];
 
-    // Sum of history[1] to history[7], kept as the words shift through. It changes with every step and
-    // clears with the history, so it always equals the sum of those taps.
-    logic signed [19:0] older_sum;
     always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n)     older_sum <= '0;
-        else if (clear) older_sum <= '0;
-        else if (step)  older_sum <= older_sum + 20'(history[0]) - 20'(history[7]);
+        if (!rst_n) older_sum <= '0;
+        else        older_sum <= older_next;
     end
 
-    // P[n-2] - MA8(P), eight times over, in Q.12
-    logic signed [19:0] spread;
-    assign spread = 20'(history[0]) * 20'sd7 - older_sum;
-
-    // Scale by g_T = code/16 and round to 1/1024 period
+    // P[n-2] - MA8(P), eight times over, in Q.12, formed from the taps that the history is about to hold,
+    // scaled by g_T = code/16, rounded to 1/1024 period and registered with them. The register holds
+    // exactly the correction of the history it sits beside, so the loop filter's multiply starts from a
+    // register and the adders of the cancellation leave the path to the codes. g_T is taken on the edge
+    // that loads the taps, so a change of gt_code reaches the loop one reference later; the enable acts at
+    // once, as a gate after the register.
+    logic signed [19:0] spread_next;
     logic signed [25:0] corr_scaled, full_scaled;
-    logic signed [17:0] full_corr, full_held;
-    assign corr_scaled = spread * $signed({1'b0, gt_code}) + 26'sd256;
+    logic signed [17:0] corr_held, full_corr, full_held;
+    assign spread_next = 20'(head_next) * 20'sd7 - older_next;
+    assign corr_scaled = spread_next * $signed({1'b0, gt_code}) + 26'sd256;
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) corr_held <= '0;
+        else        corr_held <= 18'(corr_scaled >>> 9);
+    end
+    assign correction = cancel_en ? corr_held : 18'sd0;
     assign full_scaled = 26'(history[0]) * $signed({1'b0, gt_code}) + 26'sd32;
-    assign correction  = cancel_en ? 18'(corr_scaled >>> 9) : 18'sd0;
     assign full_corr   = 18'(full_scaled >>> 6);
 
     // Lock error of the word registered on the last falling edge, in Q7.10 periods, saturated

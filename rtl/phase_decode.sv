@@ -198,28 +198,31 @@ module phase_decode (
     assign rebase = based && far && far_before;
     assign basing = !based || rebase;
 
-    logic signed [7:0] chosen;
-    logic              found, moved;
+    // The choice while tracking: the predicted offset, or one edge either side of it
+    logic signed [7:0] tracked;
+    logic              tracked_found, tracked_moved;
     always_comb begin
-        found = 1'b1;
-        moved = 1'b0;
-        if (basing) begin
-            chosen = nearest;
-            found  = any_offset;
-            moved  = nearest != centre;
-        end else if (has_centre) begin
-            chosen = centre;
+        tracked_found = 1'b1;
+        tracked_moved = 1'b0;
+        if (has_centre) begin
+            tracked = centre;
         end else if (has_below && (!has_above || remainder < 0)) begin
-            chosen = centre - 8'sd1;
-            moved  = 1'b1;
+            tracked       = centre - 8'sd1;
+            tracked_moved = 1'b1;
         end else if (has_above) begin
-            chosen = centre + 8'sd1;
-            moved  = 1'b1;
+            tracked       = centre + 8'sd1;
+            tracked_moved = 1'b1;
         end else begin
-            chosen = centre;
-            found  = 1'b0;
+            tracked       = centre;
+            tracked_found = 1'b0;
         end
     end
+
+    logic signed [7:0] chosen;
+    logic              found, moved;
+    assign chosen = basing ? nearest : tracked;
+    assign found  = basing ? any_offset : tracked_found;
+    assign moved  = basing ? (nearest != centre) : tracked_moved;
 
     // Phase = whole - frac: the whole periods from the last rising edge to the boundary, less the base.
     // It coasts on the prediction when the word can't be placed.
@@ -235,7 +238,14 @@ module phase_decode (
     assign rounded       = (measured + 14'sd32) & ~14'sd63;
     assign doubted       = moved && placed_before && !track_drift && !basing;
     assign placed        = decode && word_ok && found && !doubted;
-    assign word_used     = placed && !basing;
+
+    // The same on the tracking choice alone. A word that sets a base is never passed on, so whenever
+    // word_used is high these equal the above, and the base search stays off the path to the codes.
+    logic signed [13:0] tracked_whole;
+    logic               tracked_placed;
+    assign tracked_whole  = (14'(lag) - 14'(tracked)) * 14'sd64;
+    assign tracked_placed = decode && word_ok && tracked_found && !(tracked_moved && placed_before && !track_drift);
+    assign word_used      = tracked_placed && !basing;
 
     // Drift from two placed words in a row, held through a word that can't be placed, limited to 3/8 period
     assign increment = measured - theta_abs - step_rounded;
@@ -253,11 +263,11 @@ module phase_decode (
     end
 
     always_comb begin
-        if (!placed) begin
+        if (!tracked_placed) begin
             theta_whole = predicted - base;
             theta_frac  = '0;
         end else begin
-            theta_whole = whole_periods - base;
+            theta_whole = tracked_whole - base;
             theta_frac  = frac64;
         end
     end

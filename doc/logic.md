@@ -87,6 +87,12 @@ is not updated on that word. A lone far word still coasts as before, so a locked
 stale or damaged word. An alias that repeats on every word is kept, because the decode can't tell it from the
 true offset and the phase it gives is right anyway.
 
+The search for the nearest offset feeds only the decode's own registers (the base, the phase and the anchor).
+The phase sent to the loop filter is formed from the tracking choice alone, the predicted offset or one edge
+either side. The filter takes a phase only on a word that sets no base, and on such a word the two choices
+are the same, so the search stays off the path from the TDC word to the codes (note: Setup at the slow
+corner on the paths to the codes).
+
 In closed loop a placed word predicts the next one to a small part of a period, so a word that needs a move
 right after a placed word is doubted: it is counted as a miss and coasts, and the next word, predicted from
 the coasted phase, is allowed to move. A real jump of more than half a period costs one reference; a sampled
@@ -141,6 +147,10 @@ own c2 - e1 plus the dither word, so it is bounded and has zero mean. For the wo
     e = theta - g_T * (P[n-2] - MA8(P)[n-2])          g_T = gt_code / 16
 
 and the lock detector sees theta - g_T * P[n-2]. With cancellation off the filter sees theta alone.
+
+The loop's correction g_T * (P - MA8(P)) is a register, loaded from the taps that the history is about to hold,
+so the filter's multiply starts from a register. gt_code is taken on the edge that loads the taps, so a change
+of it reaches the loop one reference later; cancel_en gates the register's output and acts at once.
 
 The filter works in fine-code LSBs. Each gain is `(8 + m)/8 * 2^-s` DCO periods a reference per period of
 error, with `s = 15` meaning zero, and `fine_gain / 8` converts periods a reference to fine LSBs. With
