@@ -47,6 +47,15 @@ ff, ss and tt (276 in all), the flow 82, the div bench 38, the model 15, the dco
 13, 10 and 14, the logic 3.6 and the fault reruns 24. The loop's printed budgets are about twice its runs' cost,
 because they take 50 CPU-microseconds a device and time point where these runs took about 21.
 
+The .ci/run of commit b4d1585, in a fresh clone with an empty HOME on 8 cores, took 6,690 s of wall time and
+47,660 CPU-seconds (794 CPU-minutes), and ended SIGNOFF OPEN with 550 tests passed and one expected failure.
+Its table of bench runs gave the loop 137, 138 and 143 CPU-minutes at ff, ss and tt (419 in all), the flow
+151, the div bench 48, the model 22, the dco, tdc and tdc_mismatch benches 26, 17 and 22 and the logic 5.
+A `make lock-typical` in another fresh clone with an empty HOME ran beside it at the lowest scheduling share.
+It built its environment, fitted the blocks and printed the model's start. Its settling run then reached only
+reference 9 before the bench's 115-minute limit, so it gave no row; that run says nothing of the loop, whose
+tt runs in the .ci/run met their rows.
+
 ## Tests
 
 Every test still runs in CI. The two tests that compare a behavioural block with its transistors used to

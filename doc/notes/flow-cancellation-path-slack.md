@@ -48,3 +48,7 @@ taking the whole part of the phase in pieces (64 * count - base for a placed wor
 otherwise), so that the products of the base and the coasted phase, both registers, are formed while the
 word is decoded and the word's own multiplies shrink from 18 by 24 bits to 6 and 7 by 24 bits. Its sums
 are the same: the four traced loops printed the same codes in Icarus.
+
+The .ci/run of commit b4d1585 (the committed form, in a fresh clone with an empty HOME) timed the routed
+logic at setup +201.76 ps slow and +695.51 ps fast, hold +36.92 ps and +18.40 ps, 27,794 cells, no routing
+violation, 150.8 CPU-minutes; the spec check ended OPEN on pending rows alone.
