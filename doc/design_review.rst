@@ -454,5 +454,9 @@ dithers and the model's start, and are not answered yet.
        value, holds the divider for 12 references while the period is measured at the preset codes, and
        its runs under `signoff sim` at tt, ss and ff cost about 225 CPU-minutes a corner on a loaded machine
        against 91 to 95 for the four runs of this tree, and stopped at the bench's 115-minute limit before
-       their frequency step. The smaller filter (7,080 generic cells against 12,348) had no finished
-       routed run (ci-time, loop-decode-preset).
+       their frequency step. The loop filter now forms one product a gain path (-e times Ki for the integral,
+       -e times Kp added to it for the code), the same integers as before: 6,757 generic cells against
+       12,348 in a yosys synth of the module alone, and in `signoff sim signoff/akeclk.toml flow` of this
+       tree 23,696 placed cells against 27,794 in the .ci/run of commit b4d1585, 94.4 CPU-minutes against
+       151, with no violation and slack +33.51 / +15.56 ps (hold; setup +170.11 / +655.12). The two flow
+       figures come from different runs and loads (ci-time, loop-decode-preset).

@@ -81,28 +81,23 @@ module loop_filter #(
     end
     assign acquire = updates != 6'(ACQUIRE_REFS);
 
-    logic [22:0] k_code;
     logic [19:0] k_int;
+    logic [15:0] k_prop;
     assign k_int  = acquire ? ki_acquire_eff : ki_track_eff;
-    assign k_code = {(acquire ? kp_acquire_eff : kp_track_eff), 7'd0} + 23'(k_int);
+    assign k_prop = acquire ? kp_acquire_eff : kp_track_eff;
 
-    // Error terms in Q.10 periods
-    logic signed [18:0] e_whole, e_frac, e_corr;
-    assign e_whole = 19'(phase_whole) <<< 4;
-    assign e_frac  = $signed({8'd0, phase_frac, 4'd0});
-    assign e_corr  = 19'(correction);
+    // The error's negative, -e = -phase_whole + phase_frac + correction, in Q.10 periods, so that both
+    // products add to the integral. |phase_whole| < 2^13 and |correction| < 2^17, so 21 bits hold it.
+    logic signed [20:0] e_sum;
+    assign e_sum = -(21'(phase_whole) <<< 4) + $signed({10'd0, phase_frac, 4'd0}) + 21'(correction);
 
-    // Sums in Q.26 fine LSBs. The three error terms are multiplied separately so that the phase's late
-    // whole part enters the adder tree last.
-    logic signed [44:0] code_sum, integral_sum;
-    assign code_sum = (45'(integral) <<< 10) + 45'sd33554432
-                      - 45'(e_whole) * $signed({1'b0, k_code})
-                      + 45'(e_frac) * $signed({1'b0, k_code})
-                      + 45'(e_corr) * $signed({1'b0, k_code});
-    assign integral_sum = (45'(integral) <<< 10)
-                          - 45'(e_whole) * $signed({1'b0, k_int})
-                          + 45'(e_frac) * $signed({1'b0, k_int})
-                          + 45'(e_corr) * $signed({1'b0, k_int});
+    // One product a gain path, in Q.26 fine LSBs: the code takes (Kp + Ki) e and the integral Ki e. The
+    // code path's Kp in Q7.9 is Kp * 2^7 in Q7.16, so Kp e is shifted up by 7 before it joins the
+    // integral's sum; the sums are the same integers as with the error terms multiplied one by one.
+    logic signed [44:0] prop_term, integral_sum, code_sum;
+    assign integral_sum = (45'(integral) <<< 10) + 45'(e_sum) * $signed({1'b0, k_int});
+    assign prop_term    = (45'(e_sum) * $signed({1'b0, k_prop})) <<< 7;
+    assign code_sum     = integral_sum + 45'sd33554432 + prop_term;
 
     logic signed [24:0] integral_next;
     logic [6:0]         code_next;

@@ -57,8 +57,8 @@ corner.
 | closed-loop bandwidth (MHz) | 7.89 | 7.90 | 7.85 | 6 to 10 | same model bench runs |
 | jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 2.47 / 0.58 / 1.90 | 2.48 / 0.79 / 2.26 | 2.46 / 0.45 / 1.70 | total at most 5 at ss | same model bench runs, reset configuration (dithered residue); no DCO noise term yet |
 | DCO power at 6.25 GHz (mW) | 0.73 | 0.45 | 1.20 | | dco bench, transistors |
-| logic after routing: worst slack slow / fast (ps) | 36.92 / 18.40 (hold; setup 201.76 / 695.51) | | | at least 0 | flow bench in the .ci/run of commit b4d1585: akeclk_top on SLVT cells, 27,794 cells, no routing violation; OpenROAD on the kit's slow and fast Liberty. The .ci/run of commit e3a5285 missed setup at the slow corner by 545.63 ps on the paths to the codes (note: Setup at the slow corner on the paths to the codes) |
-| logic: routing violations, cells, area, power | 0, 27,103, 3,045 um2, 3.04 mW | | | 0 | same flow bench run |
+| logic after routing: worst slack slow / fast (ps) | 33.51 / 15.56 (hold; setup 170.11 / 655.12) | | | at least 0 | flow bench, `signoff sim signoff/akeclk.toml flow` of this tree (the loop filter with one product a gain path): akeclk_top on SLVT cells, 23,696 cells, no routing violation; OpenROAD on the kit's slow and fast Liberty. The .ci/run of commit e3a5285 missed setup at the slow corner by 545.63 ps on the paths to the codes (note: Setup at the slow corner on the paths to the codes) |
+| logic: routing violations, cells, area, power | 0, 23,696, 2,688 um2, 2.83 mW | | | 0 | same flow bench run |
 | logic bench: cases failed of those run | 0 of 15, three listed model misses | | | 0 | logic bench (`signoff sim signoff/akeclk.toml logic`) on this tree, akeclk_top under cocotb around the model's blocks at the tt and ff fits with t0 kept signed, every start from FREQUENCY and START alone |
 | logic: unknown outputs after reset | 0 | | | 0 | logic bench, Icarus |
 

@@ -153,6 +153,32 @@ cell count even though the calibrator and estimator idle once the loop has locke
 The flow took 82 minutes of wall time and 156 CPU minutes. Detailed routing took 54 of those minutes
 (117 CPU minutes), global route with its repair 9.6 and placement 7.9.
 
+### The loop filter with one product a gain path
+
+The loop filter used to multiply each of its three error terms by each gain path, six wide products. It now
+sums the error first (-e = -phase_whole + phase_frac + correction, 21 bits) and forms two products, -e times
+Ki for the integral and -e times Kp, shifted into the code's format, added to the integral's sum for the
+code. The sums are the same integers, and the four traced loops of the RTL tests print the same codes. A
+`yosys synth -booth` of the module alone gives 6,757 generic cells against 12,348.
+
+`signoff sim signoff/akeclk.toml flow` of this tree, on four threads beside three loop settling runs on the
+same 8-core machine:
+
+| figure | one product a path | six products (.ci/run of commit b4d1585) |
+|---|---|---|
+| slack_slow_ps (setup, hold) | +33.51 (+170.11, +33.51) | +36.92 (+201.76, +36.92) |
+| slack_fast_ps (setup, hold) | +15.56 (+655.12, +15.56) | +18.40 (+695.51, +18.40) |
+| violations | 0 | 0 |
+| cells | 23,696 | 27,794 |
+| area_um2, die_area_um2, utilization_pct | 2,688, 6,184, 49 | |
+| power_logic_mw, leakage_logic_mw | 2.825, 0.145 | |
+| CPU (minutes) | 94.4 | 151 |
+
+The run took 34 minutes of wall time. Detailed routing took 17.0 of them (63.4 CPU-minutes, 2,640 violations
+at 80% of its first pass, none at its end) and global routing with its repair 5.0 (15.4 CPU-minutes). The
+CPU figures come from runs under different loads, so the saving is an estimate; the next .ci/run measures
+both benches under the same load.
+
 The picture below is of the first RVT run on akeclk_core.
 
 ![Routed akeclk_core: cell outlines and routing on M2 to M6](img/logic_layout.png)

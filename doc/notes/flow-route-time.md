@@ -13,3 +13,8 @@ started from 3,867 violations and reached 660 after the second pass, but each pa
 The time follows the cell count. In a plain hierarchical `yosys synth` of the same RTL the loop filter is
 12,066 of the 24,927 generic cells. It forms six wide products each reference (the three error terms times
 the proportional and the integral gain), so that module is where a shorter flow would come from.
+
+Later: the loop filter forms one product a gain path (the error summed first), 6,757 generic cells against
+12,348 for the module, and the routed block has 23,696 cells against 27,794. Its `signoff sim` flow run took
+94.4 CPU-minutes, 63.4 of them in detailed routing (the Logic flow document, The loop filter with one product
+a gain path).
