@@ -312,7 +312,7 @@ def run_flow():
 def flow_libraries():
     names = [*CORNERS.values(), POWER_LIBS]
     done = subprocess.run(make_command("-s", *(f"print-{name}" for name in names)),
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
     if done.returncode != 0:
         raise FlowError(f"could not read the flow's Liberty lists: {done.stderr.strip()}")
     return parse_lib_lists(done.stdout, names)

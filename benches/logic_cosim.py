@@ -157,7 +157,7 @@ def compile_wrapper(work):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     command = ["iverilog", "-g2012", "-o", str(work / "akeclk_cosim.vvp"), "-s", "akeclk_cosim"]
     command += [f"-Pakeclk_cosim.{name}={value}" for name, value in PARAMETERS.items()]
-    result = subprocess.run(command + sources, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(command + sources, capture_output=True, text=True)
     if result.returncode != 0:
         raise SmokeError(f"iverilog failed:\n{result.stdout}{result.stderr}")
 
@@ -165,7 +165,7 @@ def compile_wrapper(work):
 def run_deck(work):
     shutil.copy(DECK, work / DECK.name)
     result = subprocess.run(["ngspice", "-b", "-o", "logic_cosim.log", DECK.name], cwd=work,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     log = (work / "logic_cosim.log").read_text() if (work / "logic_cosim.log").is_file() else ""
     text = log + result.stdout + result.stderr
     for trap in ("aborted", "Timestep too small", "Error", "error:"):

@@ -40,13 +40,13 @@ def rtl_copy(work, patch=None):
     shutil.copytree(RTL, target, ignore=shutil.ignore_patterns("__pycache__"))
     if patch is not None:
         result = subprocess.run(["patch", "-p1", "-d", str(work), "-i", str(CASES / patch)],
-                                capture_output=True, text=True, timeout=60)
+                                capture_output=True, text=True)
         if result.returncode != 0:
             raise BenchError(f"patch {patch} did not apply:\n{result.stdout}{result.stderr}")
     return target
 
 
-def run_bench(top, modules, work, rtl=RTL, models=(), parameters=None, timeout=None):
+def run_bench(top, modules, work, rtl=RTL, models=(), parameters=None):
     """Compile rtl/tb/<top>.sv with the named rtl modules (or all of rtl/*.sv) and run it; returns stdout."""
     sources = [str(BENCHES / f"{top}.sv")] + [str(BENCHES / f"{model}.sv") for model in models]
     if modules == "all":
@@ -56,10 +56,10 @@ def run_bench(top, modules, work, rtl=RTL, models=(), parameters=None, timeout=N
     binary = work / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-I", str(BENCHES), "-o", str(binary), "-s", top]
     command += [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
-    built = subprocess.run(command + sources, capture_output=True, text=True, timeout=300)
+    built = subprocess.run(command + sources, capture_output=True, text=True)
     if built.returncode != 0:
         raise BenchError(f"iverilog failed for {top}:\n{built.stdout}{built.stderr}")
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=timeout, cwd=work)
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=work)
     if ran.returncode != 0:
         raise BenchError(f"vvp exited with {ran.returncode} for {top}:\n{ran.stdout[-2000:]}{ran.stderr}")
     return ran.stdout

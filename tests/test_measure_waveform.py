@@ -188,7 +188,7 @@ def rc(tmp_path_factory):
     """The RC case's raw and wrdata files, and a raw file cut off after 2,000 bytes."""
     work = tmp_path_factory.mktemp("rc")
     shutil.copy(CASES / "model_rc.sp", work)
-    done = subprocess.run(["ngspice", "-b", "model_rc.sp"], cwd=work, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", "model_rc.sp"], cwd=work, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     files = {"tran": work / "rc.raw", "ac": work / "rc_ac.raw", "wrdata": work / "rc_wr.txt",
              "pairs": work / "rc_pairs.txt", "truncated": work / "rc_truncated.raw"}

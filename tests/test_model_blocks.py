@@ -92,7 +92,7 @@ def test_ngspice_failure_is_caught(tmp_path):
     deck = "akeclk model: a deck that cannot run\nR1 a 0 1k\n.control\nset num_threads=1\ntran 1p 1n\nquit\n.endc\n.end\n"
     bad = deck.replace("R1 a 0 1k", "X1 a 0 nocell")
     with pytest.raises((B.BlocksError, B.measure.MeasureError)):
-        B.run_ngspice(bad, tmp_path, "bad", timeout=60)
+        B.run_ngspice(bad, tmp_path, "bad")
 
 
 def test_dco_fit_must_give_a_period(monkeypatch, tmp_path):

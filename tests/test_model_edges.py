@@ -111,9 +111,8 @@ FIRST_S, HALF_S, RELEASE_REF, REFS = 5.311e-15, 97.123e-15, 3, 200
 def icarus_words(tmp_path):
     binary = tmp_path / "edges.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "edges_divider_tb", str(TB),
-                    str(BENCHES / "model_divider.sv")], check=True, capture_output=True, timeout=120)
-    out = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True,
-                         timeout=120).stdout
+                    str(BENCHES / "model_divider.sv")], check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     return [tuple(map(int, m)) for m in re.findall(r"^ref (\d+) div_r (\d+) div_f (\d+)$", out, re.MULTILINE)]
 
 

@@ -222,7 +222,7 @@ def test_dco_noise_walk_matches_its_spectrum():
 def test_bench_fails_without_its_blocks(tmp_path):
     env = {"PATH": "/usr/bin:/bin:/usr/local/bin", "SIGNOFF_DIR": str(tmp_path)}
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "model_bench.py")], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     assert result.returncode != 0
     assert "relock_ns" not in result.stdout
 

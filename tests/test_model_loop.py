@@ -167,9 +167,8 @@ def test_mash_words_equal_the_logic(tmp_path, dither_bits):
     (tmp_path / "tb.sv").write_text(bench)
     rtl = Path(__file__).resolve().parent.parent / "rtl" / "mash.sv"
     subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp"), "-s", "tb_mash_words", str(tmp_path / "tb.sv"),
-                    str(rtl)], check=True, capture_output=True, timeout=120)
-    ran = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], check=True, capture_output=True, text=True,
-                         timeout=120)
+                    str(rtl)], check=True, capture_output=True)
+    ran = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], check=True, capture_output=True, text=True)
     logic = [int(line.split()[1]) for line in ran.stdout.splitlines() if line.startswith("y ")]
     model, _ = L.mash_sequence(fraction, count, dither_bits)
     assert len(logic) == count

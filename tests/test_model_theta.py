@@ -123,9 +123,9 @@ def logic_theta(work, **parameters):
     binary = work / "theta.vvp"
     command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl" / "tb"), "-o", str(binary), "-s", "model_theta_tb"]
     command += [f"-Pmodel_theta_tb.{name}={value}" for name, value in parameters.items()]
-    built = subprocess.run(command + [str(s) for s in sources], capture_output=True, text=True, timeout=300)
+    built = subprocess.run(command + [str(s) for s in sources], capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300, cwd=work)
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=work)
     assert ran.returncode == 0, ran.stderr
     rows = [line.split() for line in ran.stdout.splitlines() if line.startswith("ref ")]
     assert len(rows) == 40

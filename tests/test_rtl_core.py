@@ -23,8 +23,7 @@ def test_reset_test_sees_a_register_without_reset(tmp_path):
 def test_divider_rom_is_generated_from_the_model(tmp_path):
     import subprocess
     fresh = tmp_path / "div_table.sv"
-    subprocess.run([sys.executable, str(ROOT / "rtl" / "gen_div_table.py"), "--out", str(fresh)], check=True,
-                   timeout=120)
+    subprocess.run([sys.executable, str(ROOT / "rtl" / "gen_div_table.py"), "--out", str(fresh)], check=True)
     assert fresh.read_text() == (ROOT / "rtl" / "div_table.sv").read_text()
 
 

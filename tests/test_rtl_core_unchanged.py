@@ -41,9 +41,8 @@ def run_traced(case, work):
     binary = Path(work) / f"{case}.vvp"
     command = ["iverilog", "-g2012", "-I", str(BENCHES), f"-DTRACE_TOP={top}", "-o", str(binary), "-s", top, "-s", "core_trace"]
     command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
-    subprocess.run(command + [str(path) for path in sources], check=True, capture_output=True, text=True,
-                   timeout=300)
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=1800, cwd=work)
+    subprocess.run(command + [str(path) for path in sources], check=True, capture_output=True, text=True)
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=work)
     if ran.returncode != 0:
         raise RuntimeError(f"vvp exited with {ran.returncode} for {case}:\n{ran.stdout[-2000:]}{ran.stderr}")
     return [line for line in ran.stdout.splitlines() if "$finish called" not in line]

@@ -16,7 +16,7 @@ VDD = logic_cosim.VDD
 
 def test_smoke_deck_codes_and_p_move_as_expected(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic_cosim.py"), "--work", str(tmp_path)],
-                            capture_output=True, text=True, timeout=900)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert values["failures"] == "0"

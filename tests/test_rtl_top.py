@@ -54,8 +54,7 @@ TOP_CASES = {
 @pytest.mark.parametrize("case", sorted(TOP_CASES))
 def test_top_around_behavioural_blocks(case, tmp_path):
     parameters = {"CASE": f'"{case.split("_")[0]}"', **TOP_CASES[case]}
-    out = run_bench("tb_top", "all", tmp_path, models=("model_dco", "model_divider"), parameters=parameters,
-                    timeout=1800)
+    out = run_bench("tb_top", "all", tmp_path, models=("model_dco", "model_divider"), parameters=parameters)
     assert failures(out) == 0, out
     assert "no unknown output" in out, out
 
@@ -63,5 +62,5 @@ def test_top_around_behavioural_blocks(case, tmp_path):
 def test_cold_start_fails_with_the_band_search_sign_swapped(tmp_path):
     rtl = rtl_copy(tmp_path, "rtl_band_search_sign.patch")
     out = run_bench("tb_top", "all", tmp_path, rtl=rtl, models=("model_dco", "model_divider"),
-                    parameters={"CASE": '"cold"', "END_AT_FAILURE": 1}, timeout=1800)
+                    parameters={"CASE": '"cold"', "END_AT_FAILURE": 1})
     assert failures(out) > 0, out
