@@ -459,4 +459,5 @@ dithers and the model's start, and are not answered yet.
        12,348 in a yosys synth of the module alone, and in `signoff sim signoff/akeclk.toml flow` of this
        tree 23,696 placed cells against 27,794 in the .ci/run of commit b4d1585, 94.4 CPU-minutes against
        151, with no violation and slack +33.51 / +15.56 ps (hold; setup +170.11 / +655.12). The two flow
-       figures come from different runs and loads (ci-time, loop-decode-preset).
+       figures come from different runs and loads. The .ci/run of commit 0134028 took 5,020 s of wall time and
+       592 CPU-minutes, the flow 88.3 and the loop 339 of them, still over the aim (ci-time, loop-decode-preset).

@@ -43,11 +43,11 @@ corner.
 | TDC range (ps), -40 / 125 C | 385 / 459 | 510 / 612 | 297 / 353 | at least 260 | same tdc bench runs |
 | TDC worst DNL over 16 mismatch seeds (LSB) | 0.241 | 0.283 | 0.222 | at most 0.5 | tdc_mismatch bench in the .ci/run of commit fbcdcb7 (lines parked while REF is high), transistors with a sensitivity model of each flop's offset |
 | divider wrong counts, sampler word errors | 0, 0 | 0, 0 | 0, 0 | | div bench, transistors |
-| settling run: lock declared at reference (model for the same start), held to the run's end | 30 (24), held 4 | 30 (30), held 4 | 17 (16), held 4 | lock | loop bench settling run in the .ci/run of commit 9d9a5e5; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4 |
-| settling run: references run of the model's bound, CPU (min), REF edges on v(ref) / in the logic | 34 of 36, 36.9, 34 / 34 | 34 of 36, 34.6, 34 / 34 | 21 of 39, 26.2, 21 / 21 | every edge seen | same .ci/run; no time reversal and no dropped input in any run of the loop bench |
-| phase step from lock (75 ps at reference 5): lock error against the model's for the same start, twelve references (RMS of the difference over the model's RMS) | 9.3 % | 12.4 % | 6.8 % | at most 20 % | loop bench phase step run in the same .ci/run, against model/loop.py; blocks as in the settling run |
-| frequency step from lock (REF 0.5 % slower from reference 5): the same | 7.3 % | 15.7 % | 7.5 % | at most 20 % | loop bench frequency step run in the same .ci/run, against model/loop.py |
-| settling run against the model over the twelve references after its base word (not the row) | 8.9 % | 4.0 % | 9.9 % | | same settling runs against model/loop.py |
+| settling run: lock declared at reference (model for the same start), held to the run's end | 30 (24), held 4 | 30 (29), held 4 | 17 (15), held 4 | lock | loop bench settling run in the .ci/run of commit 0134028; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4 |
+| settling run: references run of the model's bound, CPU (min), REF edges on v(ref) / in the logic | 34 of 38, 44.8, 34 / 34 | 34 of 36, 42.5, 34 / 34 | 21 of 43, 31.2, 21 / 21 | every edge seen | same .ci/run; no time reversal and no dropped input in any run of the loop bench |
+| phase step from lock (75 ps at reference 5): lock error against the model's for the same start, twelve references (RMS of the difference over the model's RMS) | 6.49 % | 10.31 % | 7.03 % | at most 20 % | loop bench phase step run in the same .ci/run, against model/loop.py; blocks as in the settling run |
+| frequency step from lock (REF 0.5 % slower from reference 5): the same | 7.27 % | 11.23 % | 5.97 % | at most 20 % | loop bench frequency step run in the same .ci/run, against model/loop.py |
+| settling run against the model over the twelve references after its base word (not the row) | 16.13 % | 4.59 % | 10.97 % | | same settling runs against model/loop.py |
 | ten references on transistors: divider cycles counted right, start frequency error | 9 of 9, -0.032 % | 9 of 9, -0.026 % | 9 of 9, -0.022 % | all | loop bench transistor run in the same .ci/run, started from the loaded DCO's measured codes (the cycle the release starts is not counted) |
 | ten references on transistors: code move after a 60 ps REF step | +5 LSB (right sign) | +5 LSB (right sign) | +7 LSB (right sign) | positive | same |
 | phase sweep at 6.5 GHz: largest decoded jump less the REF step (TDC steps) | 0.893 | 0.884; 0.886 with mismatch seed 1 | 35.1 (no word placed) | at most 1 (design review R1) | `make phase-sweep` of commit 47a148f with the decode preset from the TDC fit, TDC, sampler and divider transistors, the logic's decode in Icarus; with DECODE at its reset value the sweep has not yet been decoded on transistors, and on ideal-block words in Icarus it reads 0.879, 0.881 and 1.024 (the Phase sweep document) |
@@ -62,23 +62,22 @@ corner.
 | logic bench: cases failed of those run | 0 of 15, three listed model misses | | | 0 | logic bench (`signoff sim signoff/akeclk.toml logic`) on this tree, akeclk_top under cocotb around the model's blocks at the tt and ff fits with t0 kept signed, every start from FREQUENCY and START alone |
 | logic: unknown outputs after reset | 0 | | | 0 | logic bench, Icarus |
 
-In the .ci/run of commit 9d9a5e5 the closed loop reached and held lock at every corner, and on transistors
+In the .ci/run of commit 0134028 the closed loop reached and held lock at every corner, and on transistors
 every corner counted each divider cycle right and corrected a late REF edge with the right sign. tt and ss
-locked at reference 30 (model 24 and 30) and ff at 17 (model 16). Every run of the loop bench counted the same
+locked at reference 30 (model 24 and 29) and ff at 17 (model 15). Every run of the loop bench counted the same
 REF edges on v(ref), on ngspice's event node and in the logic, with no time reversal in the engine and no
 dropped input, now that the co-simulation's output delay (4 ps) is longer than the largest time step (note: A
 REF edge lost in the co-simulation). The model's agreement is judged on two twins of the settling run that
 start in lock from its own start, one with a 75 ps REF phase step and one with REF 0.5% slower, and both agree
-within 16% at every corner; the settling run's own comparison reads 4.0% to 9.9%. The transistor run starts
+within 12% at every corner; the settling run's own comparison reads 4.6% to 16.1%. The transistor run starts
 from codes measured on the loaded DCO and holds its first references within 0.032% of the target. How the
 settling run is started, bounded, ended and compared with the model is in the Closed loop document.
 
 The block figures at -40 and 125 C come from `signoff sim signoff/akeclk.toml dco --corner C --at temp=T`
-runs; the loop, flow and logic figures from the .ci/run of commit 9d9a5e5 in a fresh clone with an empty HOME
-(4,432 s of wall time and 30,091 CPU-seconds on 8 cores, SIGNOFF OPEN with 22 of 26 items met, 3 of 3 faults
-caught and 500 tests passed). In a fresh clone of commit 06ab925 with an empty HOME, `make lock-typical` took
-47 minutes beside that .ci/run, printed each of the settling run's 34 references as it came, met all four of
-the loop's rows at tt and exited 0.
+runs; the loop figures from the .ci/run of commit 0134028 in a fresh clone with an empty HOME (5,020 s of
+wall time and 35,537 CPU-seconds on 8 cores, SIGNOFF OPEN with 22 of 26 items met and only the listed rows
+failing, 3 of 3 faults caught, 550 tests passed and one expected failure), and its flow bench gave the same
+slack, cells and violations as the flow row's run.
 The model rows are from `signoff sim signoff/akeclk.toml model --corner C` on this tree (7 to 8 CPU-minutes
 a corner on a loaded machine), in the reset configuration that the registers give: dither on at 18 bits,
 cancellation on and g_T from the estimator. The model's TDC now keeps t0 signed (about -10 ps) and samples tap

@@ -56,6 +56,44 @@ It built its environment, fitted the blocks and printed the model's start. Its s
 reference 9 before the bench's 115-minute limit, so it gave no row; that run says nothing of the loop, whose
 tt runs in the .ci/run met their rows.
 
+The project's CI run of commit 8a2ad52 (the code of b4d1585) did not finish within its 7,200 s. Its spec
+check took 6,689 s and failed logic_bench and logic_reset, because the logic bench had not finished after
+its 15-minute wall-clock limit: it runs at the default priority beside the loop and flow benches, which raise
+theirs, and it takes about 5 CPU-minutes. The fault reruns and the tests had not finished when the run was
+stopped.
+
+Two changes followed, and neither eases a row:
+- The loop filter forms one product a gain path instead of six (the Logic flow document, The loop filter
+  with one product a gain path): 23,696 routed cells against 27,794, and the flow bench's CPU fell from 151
+  to 88.3 minutes between the two .ci/runs.
+- The logic bench's wall-clock limit is 45 minutes, and the scripts' and tests' own time-outs in seconds are
+  gone, so that only signoff's minutes bound a run.
+
+A third was tried and not kept: a 6 ps largest step in the loop decks, which stops at the first REF edge
+(note: XSPICE devices tighten the loop decks' step control).
+
+The .ci/run of commit 0134028, in a fresh clone with an empty HOME on 8 cores, took 5,020 s of wall time and
+35,537 CPU-seconds (592 CPU-minutes). It ended SIGNOFF OPEN, with 22 of 26 spec items met (only the pending
+ref_spur, power, relock and jitter rows failed) and 3 of 3 faults caught, and 550 tests passed with one
+expected failure. Its spec check took 4,509 s and its fault reruns 444 s. The tests ran at low priority
+beside the sign-off for 4,057 s.
+
+| bench | .ci/run of commit b4d1585 (CPU-min) | .ci/run of commit 0134028 (CPU-min) |
+|---|---|---|
+| loop, ff / ss / tt | 137 / 138 / 143 | 112.2 / 110.3 / 116.8 |
+| flow | 151 | 88.3 |
+| div | 48 | 35.8 |
+| model | 22 | 18.4 |
+| dco, tdc, tdc_mismatch | 26, 17, 22 | 15.2, 11.9, 17.1 |
+| logic | 5 | 4.7 |
+| fault reruns | | 30.8 |
+| all benches | 750 | 561.5 |
+
+Only the flow's drop comes from a change in this tree. The other benches simulate the same circuits and logic behaviour, so their lower
+figures come from the machine: this run had nothing beside it, while a `make lock-typical` ran beside the
+earlier one. The loop's runs at tt were the settling run 44.8, the two step runs 25.4 and 25.3, the
+transistor run 20.3 and the loaded DCO's start 1.0 CPU-minutes.
+
 ## Tests
 
 Every test still runs in CI. The two tests that compare a behavioural block with its transistors used to

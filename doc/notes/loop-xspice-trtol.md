@@ -22,3 +22,9 @@ load (note: Loop runs stop where a sampler output crosses the logic's threshold)
 
 Measured on copies of the decks of one tt loop bench run, all runs on the same machine, two to four at a
 time. KLU in place of Sparse saved 5% and is not used.
+
+Tried again on the settling deck of this tree (sampler outputs loaded, nine references): a 6 ps maximum step
+with the engine's output delay raised to 7 ps, so that no step is longer than the delay, still stopped with
+'Timestep too small' at 2.09 ns at tt (the first REF edge) and at 14 ps at ff, and 10 ps stopped at 20 ps at
+tt. The lines are parked while REF is high, but the step limit is one number for the whole run, so the
+parked half of each reference still costs 3 ps steps.
