@@ -77,7 +77,10 @@ The block figures at -40 and 125 C come from `signoff sim signoff/akeclk.toml dc
 runs; the loop figures from the .ci/run of commit 0134028 in a fresh clone with an empty HOME (5,020 s of
 wall time and 35,537 CPU-seconds on 8 cores, SIGNOFF OPEN with 22 of 26 items met and only the listed rows
 failing, 3 of 3 faults caught, 550 tests passed and one expected failure), and its flow bench gave the same
-slack, cells and violations as the flow row's run.
+slack, cells and violations as the flow row's run. In a fresh clone of commit 0134028 with an empty HOME, on
+the machine with nothing beside it, `make lock-typical` built its environment, took 47.8 minutes of wall
+time and 119.5 CPU-minutes, printed each of the settling run's references as it came, met all four of the
+loop's rows at tt (phase step 6.49%, frequency step 7.27%) and exited 0.
 The model rows are from `signoff sim signoff/akeclk.toml model --corner C` on this tree (7 to 8 CPU-minutes
 a corner on a loaded machine), in the reset configuration that the registers give: dither on at 18 bits,
 cancellation on and g_T from the estimator. The model's TDC now keeps t0 signed (about -10 ps) and samples tap

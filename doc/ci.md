@@ -93,6 +93,8 @@ Only the flow's drop comes from a change in this tree. The other benches simulat
 figures come from the machine: this run had nothing beside it, while a `make lock-typical` ran beside the
 earlier one. The loop's runs at tt were the settling run 44.8, the two step runs 25.4 and 25.3, the
 transistor run 20.3 and the loaded DCO's start 1.0 CPU-minutes.
+After that run, alone on the machine, `make lock-typical` in another fresh clone of commit 0134028 with an
+empty HOME took 47.8 minutes of wall time and 119.5 CPU-minutes and met the loop's four rows at tt.
 
 ## Tests
 
