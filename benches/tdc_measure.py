@@ -41,7 +41,7 @@ def check_log(text, name="ngspice"):
             raise TdcError(f"{name}: the log reports '{pattern}'")
 
 
-def run_ngspice(deck, workdir, name, timeout=None):
+def run_ngspice(deck, workdir, name):
     """Run one deck in workdir; fail on a non-zero exit or any trap in the log."""
     workdir = Path(workdir)
     write_spiceinit(workdir)
@@ -49,7 +49,7 @@ def run_ngspice(deck, workdir, name, timeout=None):
     log = workdir / f"{name}.log"
     with open(log, "w") as out:
         code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=timeout).returncode
+                              stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
     check_log(text, log.name)
     if code != 0:

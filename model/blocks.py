@@ -60,11 +60,10 @@ class Blocks:
 
 # ngspice
 
-def run_ngspice(deck, workdir, name, timeout=None):
+def run_ngspice(deck, workdir, name):
     """Run one batch deck in workdir; fail on any sign of an aborted run.
 
-    No time-out by default: on a loaded machine a slow run is still a run, and signoff's minutes bound the
-    bench.
+    No time-out: on a loaded machine a slow run is still a run, and signoff's minutes bound the bench.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -78,7 +77,7 @@ def run_ngspice(deck, workdir, name, timeout=None):
     path.write_text(deck)
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+                                stderr=subprocess.STDOUT)
     measure.check_log(log)
     if result.returncode != 0:
         raise BlocksError(f"ngspice exited with {result.returncode} on {path}")

@@ -345,11 +345,10 @@ FAILURE = re.compile(r"aborted|timestep too small|simulation interrupted|fatal e
                      r"error on line|could not be simulated|op failed|cannot compute", re.IGNORECASE)
 
 
-def run_ngspice(text, work, name, osdi, timeout=None):
+def run_ngspice(text, work, name, osdi):
     """Run one batch deck in work; fail on any sign of a failed or aborted run.
 
-    No time-out by default: on a loaded machine a slow run is still a run, and signoff's minutes bound the
-    bench.
+    No time-out: on a loaded machine a slow run is still a run, and signoff's minutes bound the bench.
     """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -359,11 +358,8 @@ def run_ngspice(text, work, name, osdi, timeout=None):
     log = work / f"{name}.log"
     deck.write_text(text)
     with open(log, "w") as out:
-        try:
-            code = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=timeout).returncode
-        except subprocess.TimeoutExpired:
-            raise DcoFitError(f"ngspice timed out after {timeout} s on {deck}") from None
+        code = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out,
+                              stderr=subprocess.STDOUT).returncode
     found = FAILURE.search(log.read_text(errors="replace"))
     if found:
         kind = StepTooSmall if "too small" in found.group(0).lower() else DcoFitError

@@ -43,7 +43,7 @@ corner.
 | TDC range (ps), -40 / 125 C | 385 / 459 | 510 / 612 | 297 / 353 | at least 260 | same tdc bench runs |
 | TDC worst DNL over 16 mismatch seeds (LSB) | 0.241 | 0.283 | 0.222 | at most 0.5 | tdc_mismatch bench in the .ci/run of commit fbcdcb7 (lines parked while REF is high), transistors with a sensitivity model of each flop's offset |
 | divider wrong counts, sampler word errors | 0, 0 | 0, 0 | 0, 0 | | div bench, transistors |
-| settling run: lock declared at reference (model for the same start), held to the run's end | 30 (24), held 4 | 30 (29), held 4 | 17 (15), held 4 | lock | loop bench settling run in the .ci/run of commit 0134028; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4 |
+| settling run: lock declared at reference (model for the same start), held to the run's end | 30 (24), held 4 | 30 (29), held 4 | 17 (15), held 4 | lock | loop bench settling run in the .ci/run of commit 0134028; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4; started on akeclk_core from codes, period, sampler offset and restart lag computed from the corner's fits, not from FREQUENCY and START with DECODE at its reset value (pending loop-decode-preset) |
 | settling run: references run of the model's bound, CPU (min), REF edges on v(ref) / in the logic | 34 of 38, 44.8, 34 / 34 | 34 of 36, 42.5, 34 / 34 | 21 of 43, 31.2, 21 / 21 | every edge seen | same .ci/run; no time reversal and no dropped input in any run of the loop bench |
 | phase step from lock (75 ps at reference 5): lock error against the model's for the same start, twelve references (RMS of the difference over the model's RMS) | 6.49 % | 10.31 % | 7.03 % | at most 20 % | loop bench phase step run in the same .ci/run, against model/loop.py; blocks as in the settling run |
 | frequency step from lock (REF 0.5 % slower from reference 5): the same | 7.27 % | 11.23 % | 5.97 % | at most 20 % | loop bench frequency step run in the same .ci/run, against model/loop.py |
