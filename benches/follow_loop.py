@@ -9,8 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/akeclk.toml"
-RUNS = {"settle": "settling run", "phase_step": "phase step run", "frequency_step": "frequency step run",
-        "xtor": "transistor run"}
+RUNS = {"settle": "settling run", "xtor": "transistor run"}
 POLL_S = 2.0
 
 

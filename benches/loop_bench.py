@@ -2,7 +2,9 @@
 
 Settling run: the logic and a behavioural oscillator and divider, fitted at this corner to short transistor
 runs of the DCO and divider cells, close the loop around the TDC and sampler as transistors. The run starts
-in closed loop from preset codes and takes a REF phase step, and must reach and hold lock.
+in closed loop from preset codes with the phase error its base word leaves, takes a REF phase step and then a
+REF frequency step, and must reach and hold lock. Each step's response is compared with the model's for the
+same start over its own window.
 
 Transistor run: every analog block as transistors and the logic in the loop, started at the preset codes,
 for ten references after the divider restart with a REF phase step in the middle. It must count right and
@@ -16,7 +18,6 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -39,7 +40,8 @@ SETTLE_STEP_REF = 4
 SETTLE_STEP_S = 60e-12
 SETTLE_HOLD = 3
 SETTLE_MARGIN = 3
-SETTLE_LIMIT = 40
+# the model's lock follows the frequency step's window, about 40 to 52 references at tt
+SETTLE_LIMIT = 64
 # the remainder left at the base word is known only after the run, so the model runs over its whole range
 START_PHASES = np.linspace(-0.5, 0.5, 11)
 # the row of the base word, whose remainder is the model's start phase; the phase step is compared over the
@@ -47,19 +49,16 @@ START_PHASES = np.linspace(-0.5, 0.5, 11)
 BASE_ROW = 4
 PHASE_WINDOW = 12
 
-# step runs: twins of the settling run started in lock from its own start, one with a REF phase step and
-# one with a REF frequency step
-STEP_KINDS = ("phase", "frequency")
-STEP_CANCEL_REF = BASE_ROW - 1
-STEP_REF = 5
-# about 0.39 period at 5.15625 GHz, as large as the decode takes without doubt, so the response stands
-# well above the words' one-step quantization
-STEP_PHASE_S = 75e-12
-# REF 0.5% slower, about seven fine codes: the response peaks near eight TDC steps at tt, where the relock
-# row's 0.2% would leave three
+# The frequency step comes in the same run, REF 0.5% slower from the edge after the phase step's window, so
+# that its window (rows 17 to 28, the step first seen on row 18) lies inside the 32 references of acquisition
+# gains that follow the loop's closing: the tracking loop's answer is a slow rise that a response one
+# reference late matches within 20% (note: The frequency step in the settling run). 0.5% is about seven fine
+# codes; the response peaks near eight TDC steps at tt, where the relock row's 0.2% would leave three.
+FREQUENCY_STEP_REF = BASE_ROW + PHASE_WINDOW
 STEP_FREQUENCY = 5e-3
 STEP_WINDOW = 12
-STEP_REFS = STEP_REF + 1 + STEP_WINDOW
+# the last row that either comparison reads; the run does not end on lock before it
+LAST_COMPARED_ROW = FREQUENCY_STEP_REF + STEP_WINDOW
 
 # transistor run
 XTOR_REFS = 10
@@ -88,9 +87,6 @@ CHGTOL = 3e-16
 XTRTOL = 7
 
 PRIORITY = -5
-# The step runs are shorter than the settling run, so they take what CPU the settling and transistor runs
-# leave on a loaded machine.
-STEP_LOWER = 5
 
 # budget: CPU of one device at one time point, and time points a nanosecond, measured on the tt decks
 DEVICE_POINT_S = 50e-6
@@ -140,29 +136,23 @@ def ref_edge_times(references, shifts):
     return FIRST_REF_S + edges * REF_PERIOD + late
 
 
-def step_shifts(kind, remainder, period, references=STEP_REFS):
-    """A step run's REF: the settling run's remainder taken out after the base word, then the step.
-
-    A remainder (periods, positive when the DCO lags) is taken out by REF that much later."""
-    shifts = {STEP_CANCEL_REF: remainder * period}
-    if kind == "phase":
-        shifts[STEP_REF] = STEP_PHASE_S
-    elif kind == "frequency":
-        for edge in range(STEP_REF, references + 2):
-            shifts[edge] = STEP_FREQUENCY * REF_PERIOD
-    else:
-        raise LoopError(f"no step run of kind {kind!r}")
+def settle_shifts(references):
+    """The settling run's REF: 60 ps later from reference 4, and from FREQUENCY_STEP_REF each edge a further
+    0.5% of a period later than the last (a REF 0.5% slower)."""
+    shifts = {SETTLE_STEP_REF: SETTLE_STEP_S}
+    for edge in range(FREQUENCY_STEP_REF, references + 2):
+        shifts[edge] = shifts.get(edge, 0.0) + STEP_FREQUENCY * REF_PERIOD
     return shifts
 
 
 # runs
 
-def run_ngspice(deck_path, planned_stop=None, lower=0):
-    """Run a deck to its end or to its planned stop, lower steps below the bench's priority; its CPU seconds."""
+def run_ngspice(deck_path, planned_stop=None):
+    """Run a deck to its end or to its planned stop; its CPU seconds."""
     log = deck_path.with_suffix(".log")
     with open(log, "w") as out:
         run = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=out,
-                               stderr=subprocess.STDOUT, preexec_fn=(lambda: os.nice(lower)) if lower else None)
+                               stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(run.pid, 0)
     measure.check_log(log, interrupted_by=planned_stop)
     code = os.waitstatus_to_exitcode(status)
@@ -390,15 +380,16 @@ def held_lock(rows, hold=SETTLE_HOLD):
     return held_from([row.locked for row in rows], hold)
 
 
-def settle_length(lock_rows, hold=SETTLE_HOLD, margin=SETTLE_MARGIN, limit=SETTLE_LIMIT):
-    """References that the settling run may take: the model's latest lock over its starts, the hold and a margin.
+def settle_length(lock_rows, hold=SETTLE_HOLD, margin=SETTLE_MARGIN, limit=SETTLE_LIMIT, last_row=LAST_COMPARED_ROW):
+    """References that the settling run may take: the model's latest lock over its starts, or the last row
+    that the comparisons read if that is later, then the hold and a margin.
 
     A start from which the model holds no lock within limit references is left out of the bound and counted
     in the bench's output; a run that starts there ends unlocked at the bound and fails."""
     locking = [row for row in lock_rows if row is not None]
     if not locking:
         raise LoopError(f"the model holds no lock within {limit} references from any of {len(lock_rows)} starts")
-    return max(locking) + hold + margin
+    return max(max(locking), last_row) + hold + margin
 
 
 # decks
@@ -488,16 +479,15 @@ def settle_stop_when(vdd):
     return f"v(done) > {vdd / 2:g}"
 
 
-def settle_deck(header, netlist, vdd, vvp, dco_edge_s, references, shifts=None, name="settle"):
+def settle_deck(header, netlist, vdd, vvp, dco_edge_s, references):
     """Behavioural oscillator and divider in the logic's engine; TDC and sampler as transistors.
 
-    The settling run ends itself on held lock; the step run (other shifts) runs its whole length."""
+    The run ends itself on held lock once both steps' windows are logged, or at its bound."""
     outputs = ["dco", "c1", "c2", "g2", "g1", "g0", "tdc_en", "div_out", "done"]
     stop = settle_stop(references)
-    title = {"settle": "settling run", "phase_step": "phase step run", "frequency_step": "frequency step run"}[name]
     lines = [
-        f"akeclk closed-loop {title}: behavioural oscillator and divider, TDC and sampler as transistors",
-        *common_lines(header, netlist, vdd, references, shifts or {SETTLE_STEP_REF: SETTLE_STEP_S}),
+        "akeclk closed-loop settling run: behavioural oscillator and divider, TDC and sampler as transistors",
+        *common_lines(header, netlist, vdd, references, settle_shifts(references)),
         f".model dco_edge dac_bridge out_low=0 out_high={vdd:.4f} out_undef=0 t_rise={dco_edge_s:.3e} t_fall={dco_edge_s:.3e}",
         f".model loop_engine d_cosim simulation=\"ivlng\" sim_args=[\"./{vvp.name}\"] delay={ENGINE_DELAY_S:.1e}",
         f"ain [{' '.join(settle_inputs())}] [{' '.join('d_in_' + n for n in settle_inputs())}] to_logic",
@@ -509,8 +499,7 @@ def settle_deck(header, netlist, vdd, vvp, dco_edge_s, references, shifts=None, 
         "Cload clk_out 0 {20f*cscale}",
         "Cdiv dco 0 {0.5f*cscale}",
     ]
-    lines += control_lines(stop, f"{name}.txt", ["ref", "dco", "div_out"],
-                           settle_stop_when(vdd) if name == "settle" else None, "d_in_ref")
+    lines += control_lines(stop, "settle.txt", ["ref", "dco", "div_out"], settle_stop_when(vdd), "d_in_ref")
     return "\n".join(lines) + "\n"
 
 
@@ -621,7 +610,7 @@ REFERENCE_LOG = """
 """
 
 
-def settle_top(settings, dco_parameters, div_delays_fs, hold=SETTLE_HOLD, watch_fs=35000):
+def settle_top(settings, dco_parameters, div_delays_fs, hold=SETTLE_HOLD, watch_fs=35000, last_row=LAST_COMPARED_ROW):
     """The settling run's engine: logic, behavioural oscillator and behavioural divider."""
     dco_params = ", ".join(f".{name}({float(value):.9e})" for name, value in dco_parameters.items())
     div_params = ", ".join(f".{name}({int(round(value))})" for name, value in div_delays_fs.items())
@@ -640,17 +629,20 @@ module loop_settle ({INPUT_PORTS}{WATCH_PORT}
     );
     div_behav #({div_params}) divider (.din({{dco, div_rst_n, p}}), .dout({{div_out, c1, c2, g}}));
 
-    // the run ends once the lock flag has been logged high on more than hold references in a row
-    integer held;
+    // the run ends once the lock flag has been logged high on more than hold references in a row, and not
+    // before the last row that the comparisons with the model read
+    integer held, row;
     reg done;
     initial begin
         held = 0;
+        row = 0;
         done = 1'b0;
     end
     always @(posedge ref_clk) begin
         #300000;
         held = locked ? held + 1 : 0;
-        if (held > {hold}) done = 1'b1;
+        if (held > {hold} && row >= {last_row}) done = 1'b1;
+        row = row + 1;
     end
 
 {OUTPUT_WATCH.format(watch_fs=watch_fs)}
@@ -927,15 +919,13 @@ def dco_ramp(dco):
     return dco.rise / 0.8
 
 
-def model_settle(dco, tdc_step, tdc_offset, settings, start_phase, references=SETTLE_LIMIT, shifts=None):
-    """The model's reference log for the settling run's start and REF step, or for other REF shifts."""
+def model_settle(dco, tdc_step, tdc_offset, settings, start_phase, references=SETTLE_LIMIT):
+    """The model's reference log for the settling run's start and its two REF steps."""
     from model import blocks, loop
 
     ports = {key: value for key, value in settings.items() if key not in ("codes", "kdco")}
-    if shifts is None:
-        shifts = {SETTLE_STEP_REF: SETTLE_STEP_S}
     return loop.logic_response(blocks.Blocks.from_fit(dco, tdc_step, tdc_offset), ports, 0.0, SETTLE_STEP_REF,
-                               references, start_phase=start_phase, shifts=shifts)
+                               references, start_phase=start_phase, shifts=settle_shifts(references))
 
 
 # starts searched around a logged remainder: two words either side, a sixteenth of a word apart
@@ -980,69 +970,26 @@ def phase_step_error(rows, model_error):
     return response_error(rows, model_error, BASE_ROW + 1, PHASE_WINDOW)
 
 
-def step_error(rows, model_error, kind):
-    """A step run against the model over the window from the first word that sees the step."""
-    return response_error(rows, model_error, STEP_REF + 1, STEP_WINDOW, f"{kind} step run")
+def frequency_step_error(rows, model_error):
+    """The settling run against the model over the twelve references from the row before the frequency step
+    is first seen."""
+    return response_error(rows, model_error, FREQUENCY_STEP_REF + 1, STEP_WINDOW)
 
 
-POLL_S = 5
-
-
-def prepare_step_runs(folder, header, netlist, vdd, dco, tdc_step, tdc_offset, settings, behaviour, watch_fs,
-                      delays_fs, settle_run):
-    """The step runs' decks, once the settling run has logged its base word; none if it never does.
-
-    The model for the same start is run first, and its responses in TDC steps are printed beside the runs'
-    planned length."""
-    log = folder / "settle" / "reference.log"
-    while True:
-        ended = settle_run.done()
-        try:
-            remainder = read_reference_log(log, BASE_ROW + 1)[BASE_ROW].theta
-            break
-        except LoopError:
-            if ended:
-                print("the step runs are not made: the settling run ended before its base word", file=sys.stderr)
-                return {}
-        time.sleep(POLL_S)
-    period = 1 / (TARGET_N * REF_HZ)
-    print(f"step_remainder_taken_out = {remainder:.4f}")
-    top = settle_top(settings, dco_behav_parameters(dco), div_internal_delays(delays_fs, dco), watch_fs=watch_fs)
-    steps = {}
-    for kind in STEP_KINDS:
-        shifts = step_shifts(kind, remainder, period)
-        model = model_settle(dco, tdc_step, tdc_offset, settings, remainder, STEP_REFS, shifts).error
-        peak = np.max(np.abs(model[STEP_REF + 1:STEP_REF + 1 + STEP_WINDOW]))
-        print(f"model_{kind}_step_peak_steps = {peak * period / tdc_step:.1f}")
-        name = f"{kind}_step"
-        work = folder / name
-        work.mkdir(parents=True, exist_ok=True)
-        shutil.copy(Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit", work / ".spiceinit")
-        vvp = compile_logic(top, "loop_settle", work, behaviour)
-        deck = work / f"{name}.sp"
-        deck.write_text(settle_deck(header, netlist, vdd, vvp, dco_ramp(dco), STEP_REFS, shifts, name=name))
-        steps[kind] = {"deck": deck, "shifts": shifts}
-    return steps
-
-
-def step_figures(kind, log, dco, tdc_step, tdc_offset, settings, shifts, period):
-    """A step run against the model for its own start: the error left at the start, and the step's."""
-    rows = read_reference_log(log)
-    if len(rows) <= BASE_ROW:
-        raise LoopError(f"the {kind} step run ended at reference {len(rows)}, before its base word")
-    start = same_start(dco, tdc_step, tdc_offset, settings, rows[BASE_ROW].theta)
-    model = model_settle(dco, tdc_step, tdc_offset, settings, start, len(rows), shifts).error
-    figures = {f"{kind}_step_refs": len(rows), f"{kind}_step_model_start": round(start, 4),
-               f"{kind}_step_error_pct": round(step_error(rows, model, kind), 2),
-               f"{kind}_step_dropped_outputs": dropped_outputs(rows, f"{kind} step run")}
+def step_figures(rows, model, tdc_step, period):
+    """Both steps of the settling run against the model for the same start, with the error left before the
+    frequency step, the model's peak answer to it in TDC steps and the words coasted in its window."""
+    figures = {"phase_step_error_pct": round(phase_step_error(rows, model.error), 2),
+               "frequency_step_error_pct": round(frequency_step_error(rows, model.error), 2)}
+    window = slice(FREQUENCY_STEP_REF + 1, FREQUENCY_STEP_REF + 1 + STEP_WINDOW)
     try:
-        # the lock error of the last word before the step, and the words that coasted
-        before = rows[STEP_REF + 1].flags["error"] / 1024
-        coasted = sum(row.flags["word_miss"] for row in rows[BASE_ROW + 1:])
+        before = rows[FREQUENCY_STEP_REF + 1].flags["error"] / 1024
+        coasted = sum(row.flags["word_miss"] for row in rows[window])
     except KeyError:
-        raise LoopError(f"the {kind} step run's log has no lock error or coast flag") from None
-    figures[f"{kind}_step_start_error_steps"] = round(before * period / tdc_step, 2)
-    figures[f"{kind}_step_words_coasted"] = coasted
+        raise LoopError("the settling run's log has no lock error or coast flag") from None
+    figures["frequency_step_start_error_steps"] = round(before * period / tdc_step, 2)
+    figures["model_frequency_step_peak_steps"] = round(float(np.max(np.abs(model.error[window]))) * period / tdc_step, 1)
+    figures["frequency_step_words_coasted"] = coasted
     return figures
 
 
@@ -1051,12 +998,12 @@ def parse_args():
 
     parser = argparse.ArgumentParser(description="closed-loop bench of akeclk at one corner (run through signoff)")
     # while designing: some of the runs, and the settling run bounded by hand
-    parser.add_argument("--runs", default="settle,steps,xtor", help="comma-separated subset of settle, steps, xtor")
+    parser.add_argument("--runs", default="settle,xtor", help="comma-separated subset of settle, xtor")
     parser.add_argument("--settle-refs", type=int, help="references of the settling run, in place of the model's bound")
     args = parser.parse_args()
     args.runs = set(args.runs.split(","))
-    if not args.runs <= {"settle", "steps", "xtor"}:
-        parser.error(f"unknown runs {sorted(args.runs - {'settle', 'steps', 'xtor'})}")
+    if not args.runs <= {"settle", "xtor"}:
+        parser.error(f"unknown runs {sorted(args.runs - {'settle', 'xtor'})}")
     return args
 
 
@@ -1113,11 +1060,6 @@ def main():
     spans = {"xtor": xtor_stop()} if "xtor" in args.runs else {}
     if settle_refs is not None and "settle" in args.runs:
         spans["settle"] = settle_stop(settle_refs)
-        if "steps" in args.runs:
-            for kind in STEP_KINDS:
-                devices[f"{kind}_step"] = devices["settle"]
-                spans[f"{kind}_step"] = settle_stop(STEP_REFS)
-            print(f"step_refs_planned = {STEP_REFS}")
     for name in spans:
         print(f"{name}_devices = {devices[name]}")
         points = POINTS_PER_NS["xtor" if name == "xtor" else "settle"] * spans[name] * 1e9
@@ -1137,8 +1079,7 @@ def main():
         runs[name] = work / f"{name}.sp"
         return runs[name]
 
-    steps = {}
-    with concurrent.futures.ThreadPoolExecutor(2 + len(STEP_KINDS)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
         futures = {}
         if "settle" in spans:
             top = settle_top(settings, dco_behav_parameters(dco), div_internal_delays(delays_fs, dco), watch_fs=watch_fs)
@@ -1158,27 +1099,7 @@ def main():
             xtor_settings = loop_settings(dco, tdc_step, tdc_offset, SAMPLER_SKEW_S, RESTART_LAG_PERIODS, codes)
             deck = make_run("xtor", xtor_top(xtor_settings), lambda vvp: xtor_deck(header, netlist, vdd, vvp))
             futures["xtor"] = pool.submit(run_ngspice, deck)
-        if "settle" in futures and "steps" in args.runs:
-            # the step runs are the settling run's twins up to its base word, so they wait for its remainder
-            try:
-                steps = prepare_step_runs(folder, header, netlist, vdd, dco, tdc_step, tdc_offset, settings,
-                                          behaviour, watch_fs, delays_fs, futures["settle"])
-            except LoopError as error:
-                print(f"the step runs are not made: {error}", file=sys.stderr)
-            for kind, step in steps.items():
-                runs[f"{kind}_step"] = step["deck"]
-                futures[f"{kind}_step"] = pool.submit(run_ngspice, step["deck"], None, STEP_LOWER)
-        cpu = {}
-        for name, future in futures.items():
-            try:
-                cpu[name] = future.result()
-            except (LoopError, measure.MeasureError) as error:
-                if not name.endswith("_step"):
-                    raise
-                # the lock figures stand without the comparison
-                print(f"the {name.replace('_', ' ')} run failed: {error}", file=sys.stderr)
-                del runs[name]
-                del steps[name[:-len("_step")]]
+        cpu = {name: future.result() for name, future in futures.items()}
 
     edges_agree = {}
     for name in runs:
@@ -1190,13 +1111,7 @@ def main():
         print(f"{name}_engine_reversals = {count}")
         print(f"{name}_engine_reversal_max_ps = {largest * 1e12:.3f}")
         print(f"{name}_engine_inputs_dropped = {dropped_inputs(folder / name / f'{name}.log')}")
-        try:
-            edges_agree[name] = check_ref_edges(name, folder / name, vdd)
-        except (LoopError, measure.MeasureError) as error:
-            if not name.endswith("_step"):
-                raise
-            print(f"the {name.replace('_', ' ')} run's REF edges were not counted: {error}", file=sys.stderr)
-            edges_agree[name] = False
+        edges_agree[name] = check_ref_edges(name, folder / name, vdd)
 
     xtor = None
     if "xtor" in runs:
@@ -1217,17 +1132,6 @@ def main():
     settle = {"settle_locked": 0}
     if "settle" in runs:
         settle = settle_run_figures(folder, dco, tdc_step, tdc_offset, settings, period, edges_agree["settle"])
-    for kind, step in steps.items():
-        if not edges_agree[f"{kind}_step"]:
-            print(f"the {kind} step run was not compared with the model: its logic did not see every REF edge",
-                  file=sys.stderr)
-            continue
-        try:
-            for name, value in step_figures(kind, folder / f"{kind}_step" / "reference.log", dco, tdc_step,
-                                            tdc_offset, settings, step["shifts"], period).items():
-                print(f"{name} = {value}")
-        except (LoopError, measure.MeasureError) as error:
-            print(f"the {kind} step run was not compared with the model: {error}", file=sys.stderr)
     if xtor is None or "settle" not in runs:
         print("locked is not judged: some runs were left out", file=sys.stderr)
         return
@@ -1291,7 +1195,8 @@ def settle_run_figures(folder, dco, tdc_step, tdc_offset, settings, period, ever
         if not every_edge:
             raise LoopError("its logic did not see every REF edge")
         model = model_settle(dco, tdc_step, tdc_offset, settings, start, len(settle_rows))
-        print(f"settle_phase_step_error_pct = {phase_step_error(settle_rows, model.error):.2f}")
+        for name, value in step_figures(settle_rows, model, tdc_step, period).items():
+            print(f"{name} = {value}")
     except LoopError as error:  # the lock figures are printed whatever the comparison gives
         print(f"the settling run was not compared with the model: {error}", file=sys.stderr)
     return settle

@@ -116,13 +116,18 @@ def test_transistor_run_ignores_a_divider_pulse_before_the_first_ref_edge():
 
 
 def test_settling_run_is_the_latest_model_lock_plus_hold_and_margin():
-    assert lb.settle_length([14, 21, 17], hold=3, margin=3) == 27
+    assert lb.settle_length([14, 21, 17], hold=3, margin=3, last_row=0) == 27
     assert lb.settle_length([21, 14], hold=3, margin=3) == lb.settle_length([14, 21], hold=3, margin=3)
-    assert lb.settle_length([12], hold=0, margin=0) == 12
+    assert lb.settle_length([12], hold=0, margin=0, last_row=0) == 12
+
+
+def test_settling_run_reaches_past_the_last_compared_row():
+    assert lb.settle_length([14, 21, 17], hold=3, margin=3) == lb.LAST_COMPARED_ROW + 6
+    assert lb.settle_length([45], hold=3, margin=3) == 51
 
 
 def test_settling_run_leaves_out_starts_that_do_not_lock_and_needs_one_that_does():
-    assert lb.settle_length([14, None, 17], hold=3, margin=3) == 23
+    assert lb.settle_length([14, None, 17], hold=3, margin=3, last_row=0) == 23
     with pytest.raises(lb.LoopError):
         lb.settle_length([None, None])
     with pytest.raises(lb.LoopError):
@@ -174,46 +179,8 @@ def test_time_points_count_rows_and_a_missing_file_fails(tmp_path):
         lb.time_points(tmp_path / "none.txt")
 
 
-# Phase-step comparison: the model's own lock error for a tt-like start, and responses made from it
-
-def tt_like_lock_error(refs=24):
-    from model import loop as L
-    from model.blocks import Blocks
-
-    def period(coarse, fine):
-        return 1 / (5.15625e9 - (fine - 32) * 3.7e6)
-
-    ports = {"n_int": "5'd20", "frac": "24'd10485760", "dither": 0, "cancel": 1, "gt_code": "5'd16",
-             "coarse": "7'd64", "integral": f"13'd{32 * 64}", "fine_gain": "12'd541"}
-    for name, gain in (("kp_track", 0.12), ("ki_track", 0.12 / 32), ("kp_acq", 0.234), ("ki_acq", 0.234 / 8)):
-        mantissa, shift = lb.gain_code(gain)
-        ports[f"{name}_m"], ports[f"{name}_s"] = f"3'd{mantissa}", f"4'd{shift}"
-    blocks = Blocks("tt-like", period, 6e-12, 0.0)
-    return L.logic_response(blocks, ports, lb.SETTLE_STEP_S, lb.SETTLE_STEP_REF, refs, start_phase=0.22).error
-
-
-def logged(errors):
-    return [lb.Reference(k, k * 4e-9, 0.0, 32, 4, 0, 1, {"error": int(round(1024 * e))}) for k, e in enumerate(errors)]
-
-
-def test_phase_step_agrees_with_itself():
-    model = tt_like_lock_error()
-    assert np.max(np.abs(model[lb.BASE_ROW + 1:lb.BASE_ROW + 1 + lb.PHASE_WINDOW])) > 0.1
-    assert lb.phase_step_error(logged(model), model) < 1.0
-
-
-@pytest.mark.parametrize("name, change", [
-    ("twice", lambda e: 2 * e),
-    ("half", lambda e: 0.5 * e),
-    ("wrong sign", lambda e: -e),
-    ("a reference late", lambda e: np.concatenate([[0.0], e[:-1]])),
-])
-def test_phase_step_comparison_fails_a_wrong_response(name, change):
-    model = tt_like_lock_error()
-    assert lb.phase_step_error(logged(change(model)), model) > 20.0, name
-
-
-# Step runs: the settling run's remainder taken out after the base word, then a phase or a frequency step
+# The settling run's two steps against the model: the model's own lock error for tt-like starts, and
+# responses made from it
 
 PERIOD = 1 / 5.15625e9
 TT_STEP = 6e-12
@@ -228,67 +195,68 @@ def tt_like_ports():
     return ports
 
 
-def tt_like_step_error(kind, remainder=0.22):
-    return tt_like_step_response(kind, remainder).error
-
-
-def tt_like_step_response(kind, remainder=0.22):
-    from model import loop as L
-    from model.blocks import Blocks
-
+class TtLikeFit:
+    @staticmethod
     def period(coarse, fine):
         return 1 / (5.15625e9 - (fine - 32) * 3.7e6)
 
-    blocks = Blocks("tt-like", period, TT_STEP, 0.0)
-    shifts = lb.step_shifts(kind, remainder, PERIOD)
-    return L.logic_response(blocks, tt_like_ports(), 0.0, lb.SETTLE_STEP_REF, lb.STEP_REFS, start_phase=remainder,
-                            shifts=shifts)
+
+REFS = lb.LAST_COMPARED_ROW + 4
 
 
-def test_step_runs_take_out_the_remainder_then_step_phase_or_frequency():
-    plain = lb.ref_edge_times(lb.STEP_REFS, {})
-    for kind in lb.STEP_KINDS:
-        edges = lb.ref_edge_times(lb.STEP_REFS, lb.step_shifts(kind, 0.25, PERIOD))
-        late = edges - plain
-        assert late[:lb.STEP_CANCEL_REF] == pytest.approx(0.0)
-        assert late[lb.STEP_CANCEL_REF:lb.STEP_REF] == pytest.approx(0.25 * PERIOD)
-    phase = lb.ref_edge_times(lb.STEP_REFS, lb.step_shifts("phase", 0.25, PERIOD))
-    assert phase[lb.STEP_REF:] - plain[lb.STEP_REF:] == pytest.approx(0.25 * PERIOD + lb.STEP_PHASE_S)
-    frequency = lb.ref_edge_times(lb.STEP_REFS, lb.step_shifts("frequency", 0.25, PERIOD))
-    assert np.diff(frequency[lb.STEP_REF - 1:]) == pytest.approx(lb.REF_PERIOD * (1 + lb.STEP_FREQUENCY))
-    with pytest.raises(lb.LoopError):
-        lb.step_shifts("ramp", 0.25, PERIOD)
+def tt_like_response(start=0.22, refs=REFS):
+    return lb.model_settle(TtLikeFit, TT_STEP, 0.0, tt_like_ports(), start, refs)
 
 
-def test_step_runs_are_the_settling_runs_twins_up_to_its_base_word():
-    settle = lb.ref_edge_times(lb.STEP_REFS, {lb.SETTLE_STEP_REF: lb.SETTLE_STEP_S})
-    for kind in lb.STEP_KINDS:
-        step = lb.ref_edge_times(lb.STEP_REFS, lb.step_shifts(kind, -0.4, PERIOD))
-        assert np.array_equal(settle[:lb.STEP_CANCEL_REF], step[:lb.STEP_CANCEL_REF])
-    assert lb.STEP_CANCEL_REF == lb.BASE_ROW - 1 < lb.SETTLE_STEP_REF
+def tt_like_lock_error(start=0.22):
+    return tt_like_response(start).error
 
 
-@pytest.mark.parametrize("kind", lb.STEP_KINDS)
-@pytest.mark.parametrize("remainder", [-0.45, 0.0, 0.22, 0.45])
-def test_step_runs_start_in_lock_in_the_model(kind, remainder):
-    error = tt_like_step_error(kind, remainder)
-    assert error[lb.BASE_ROW] == pytest.approx(remainder, abs=TT_STEP / PERIOD)
-    assert np.max(np.abs(error[lb.BASE_ROW + 1:lb.STEP_REF + 2])) <= TT_STEP / PERIOD
+def logged(errors):
+    return [lb.Reference(k, k * 4e-9, 0.0, 32, 4, 0, 1, {"error": int(round(1024 * e))}) for k, e in enumerate(errors)]
 
 
-@pytest.mark.parametrize("kind, least_steps", [("phase", 10), ("frequency", 5)])
+COMPARISONS = {"phase": lb.phase_step_error, "frequency": lb.frequency_step_error}
+
+
+def test_settling_run_steps_phase_then_frequency():
+    plain = lb.ref_edge_times(REFS, {})
+    late = lb.ref_edge_times(REFS, lb.settle_shifts(REFS)) - plain
+    assert late[:lb.SETTLE_STEP_REF] == pytest.approx(0.0)
+    assert late[lb.SETTLE_STEP_REF:lb.FREQUENCY_STEP_REF] == pytest.approx(lb.SETTLE_STEP_S)
+    edges = lb.ref_edge_times(REFS, lb.settle_shifts(REFS))
+    assert np.diff(edges[lb.FREQUENCY_STEP_REF - 1:]) == pytest.approx(lb.REF_PERIOD * (1 + lb.STEP_FREQUENCY))
+    assert np.diff(edges[lb.SETTLE_STEP_REF:lb.FREQUENCY_STEP_REF]) == pytest.approx(lb.REF_PERIOD)
+
+
+def test_the_frequency_step_is_first_seen_after_the_phase_window():
+    with_step = tt_like_lock_error()
+    shifts = {lb.SETTLE_STEP_REF: lb.SETTLE_STEP_S}
+    from model import loop as L
+    from model.blocks import Blocks
+
+    blocks = Blocks.from_fit(TtLikeFit, TT_STEP, 0.0)
+    ports = tt_like_ports()
+    without = L.logic_response(blocks, ports, 0.0, lb.SETTLE_STEP_REF, REFS, start_phase=0.22, shifts=shifts).error
+    differs = np.nonzero(np.abs(np.asarray(with_step) - np.asarray(without)) > 1e-12)[0]
+    assert differs[0] > lb.BASE_ROW + lb.PHASE_WINDOW
+    assert differs[0] == lb.FREQUENCY_STEP_REF + 2
+
+
+@pytest.mark.parametrize("kind, least_steps", [("phase", 5), ("frequency", 5)])
 def test_step_responses_stand_well_above_a_tdc_step(kind, least_steps):
-    error = tt_like_step_error(kind)
-    assert np.max(np.abs(error[lb.STEP_REF + 1:lb.STEP_REF + 1 + lb.STEP_WINDOW])) > least_steps * TT_STEP / PERIOD
+    error = tt_like_lock_error()
+    first = lb.BASE_ROW + 1 if kind == "phase" else lb.FREQUENCY_STEP_REF + 1
+    assert np.max(np.abs(error[first:first + lb.STEP_WINDOW])) > least_steps * TT_STEP / PERIOD
 
 
-@pytest.mark.parametrize("kind", lb.STEP_KINDS)
-def test_step_run_agrees_with_itself(kind):
-    model = tt_like_step_error(kind)
-    assert lb.step_error(logged(model), model, kind) < 1.0
+@pytest.mark.parametrize("kind", COMPARISONS)
+def test_step_comparison_agrees_with_itself(kind):
+    model = tt_like_lock_error()
+    assert COMPARISONS[kind](logged(model), model) < 1.0
 
 
-@pytest.mark.parametrize("kind", lb.STEP_KINDS)
+@pytest.mark.parametrize("kind", COMPARISONS)
 @pytest.mark.parametrize("name, change", [
     ("twice", lambda e: 2 * e),
     ("half", lambda e: 0.5 * e),
@@ -296,15 +264,19 @@ def test_step_run_agrees_with_itself(kind):
     ("a reference late", lambda e: np.concatenate([[0.0], e[:-1]])),
 ])
 def test_step_comparison_fails_a_wrong_response(kind, name, change):
-    model = tt_like_step_error(kind)
-    assert lb.step_error(logged(change(model)), model, kind) > 20.0, name
+    model = tt_like_lock_error()
+    assert COMPARISONS[kind](logged(change(np.asarray(model))), model) > 20.0, name
 
 
-@pytest.mark.parametrize("kind", lb.STEP_KINDS)
-def test_step_comparison_needs_the_whole_window(kind):
-    model = tt_like_step_error(kind)
+@pytest.mark.parametrize("kind", COMPARISONS)
+def test_step_comparison_needs_the_whole_window_and_the_error_field(kind):
+    model = tt_like_lock_error()
+    last = lb.BASE_ROW + lb.PHASE_WINDOW if kind == "phase" else lb.LAST_COMPARED_ROW
     with pytest.raises(lb.LoopError):
-        lb.step_error(logged(model)[:lb.STEP_REFS - 1], model, kind)
+        COMPARISONS[kind](logged(model)[:last], model)
+    bare = [lb.Reference(k, k * 4e-9, 0.0, 32, 4, 0, 1) for k in range(len(model))]
+    with pytest.raises(lb.LoopError):
+        COMPARISONS[kind](bare, model)
 
 
 def test_reference_log_read_in_part_waits_for_whole_lines(tmp_path):
@@ -318,23 +290,17 @@ def test_reference_log_read_in_part_waits_for_whole_lines(tmp_path):
     assert len(lb.read_reference_log(path, 3)) == 3
 
 
-def test_step_decks_run_their_whole_length_and_the_settling_deck_ends_on_lock():
-    settle = lb.settle_deck("h.spice", "n.spice", 0.7, lb.Path("loop_settle.vvp"), 20e-12, 30)
-    assert "stop when" in settle
-    for kind in lb.STEP_KINDS:
-        step = lb.settle_deck("h.spice", "n.spice", 0.7, lb.Path("loop_settle.vvp"), 20e-12, lb.STEP_REFS,
-                              lb.step_shifts(kind, 0.1, PERIOD), name=f"{kind}_step")
-        assert "stop when" not in step
-        assert f"wrdata {kind}_step.txt" in step
+def test_settling_deck_ends_on_lock_and_carries_both_steps():
+    deck = lb.settle_deck("h.spice", "n.spice", 0.7, lb.Path("loop_settle.vvp"), 20e-12, 40)
+    assert "stop when" in deck
+    assert "wrdata settle.txt" in deck
+    ref_line = next(line for line in deck.splitlines() if line.startswith("Vref "))
+    assert ref_line == lb.ref_source("ref", "ref", 0.7, 40, lb.settle_shifts(40)).splitlines()[0]
 
 
-def test_phase_step_comparison_needs_the_whole_window_and_the_error_field():
-    model = tt_like_lock_error()
-    with pytest.raises(lb.LoopError):
-        lb.phase_step_error(logged(model)[:lb.BASE_ROW + lb.PHASE_WINDOW], model)
-    bare = [lb.Reference(k, k * 4e-9, 0.0, 32, 4, 0, 1) for k in range(len(model))]
-    with pytest.raises(lb.LoopError):
-        lb.phase_step_error(bare, model)
+def test_settling_engine_ends_the_run_no_earlier_than_the_last_compared_row():
+    top = lb.settle_top(ENGINE_SETTINGS, {"T0": 113e-12}, {"R_OUT": 58000})
+    assert f"held > {lb.SETTLE_HOLD} && row >= {lb.LAST_COMPARED_ROW}" in top
 
 
 # The engines of both runs compile against rtl/ and log every field that the bench reads
@@ -369,50 +335,44 @@ def test_engine_compiles_and_logs_the_read_fields(run, tmp_path):
         assert field in lb.REFERENCE_LOG
 
 
-def step_log(path, response, sign=1, coasted_rows=(), with_coast=True):
+def settle_log(path, response, sign=1, coasted_rows=(), with_coast=True):
     lines = []
-    for k, (theta, error) in enumerate(zip(response.theta, sign * response.error)):
+    for k, (theta, error) in enumerate(zip(response.theta, sign * np.asarray(response.error))):
         coast = f" word_miss={int(k in coasted_rows)}" if with_coast else ""
         lines.append(f"ref {k} {2_300_000 + 4_000_000 * k} {int(round(64 * theta))} 32 4 0 1 rail=0 no_pair=0 "
                      f"word_error=0 slip=0 miss=0 lost=0 error={int(round(1024 * error))}{coast} dropped=0")
     path.write_text("\n".join(lines) + "\n")
 
 
-class TtLikeFit:
-    @staticmethod
-    def period(coarse, fine):
-        return 1 / (5.15625e9 - (fine - 32) * 3.7e6)
-
-
-@pytest.mark.parametrize("kind", lb.STEP_KINDS)
-def test_step_figures_read_the_run_against_the_model_and_count_coasted_words(kind, tmp_path):
-    logged = 15 / 64
-    remainder = lb.same_start(TtLikeFit, TT_STEP, 0.0, tt_like_ports(), logged)
-    shifts = lb.step_shifts(kind, remainder, PERIOD)
-    model = tt_like_step_response(kind, remainder)
-    assert model.theta[lb.BASE_ROW] == logged
+def test_step_figures_read_the_run_against_the_model_and_count_coasted_words(tmp_path):
+    logged_word = 15 / 64
+    start = lb.same_start(TtLikeFit, TT_STEP, 0.0, tt_like_ports(), logged_word)
+    model = tt_like_response(start)
+    assert model.theta[lb.BASE_ROW] == logged_word
     log = tmp_path / "reference.log"
-    step_log(log, model, coasted_rows=(5,))
-    figures = lb.step_figures(kind, log, TtLikeFit, TT_STEP, 0.0, tt_like_ports(), shifts, PERIOD)
-    assert figures[f"{kind}_step_error_pct"] < 1.0
-    assert figures[f"{kind}_step_words_coasted"] == 1
-    assert abs(figures[f"{kind}_step_start_error_steps"]) <= 1.0
-    step_log(log, model, sign=-1)
-    assert lb.step_figures(kind, log, TtLikeFit, TT_STEP, 0.0, tt_like_ports(), shifts, PERIOD)[
-        f"{kind}_step_error_pct"] > 20.0
-    step_log(log, model, with_coast=False)
+    settle_log(log, model, coasted_rows=(lb.FREQUENCY_STEP_REF + 3,))
+    figures = lb.step_figures(lb.read_reference_log(log), model, TT_STEP, PERIOD)
+    assert figures["phase_step_error_pct"] < 1.0
+    assert figures["frequency_step_error_pct"] < 1.0
+    assert figures["frequency_step_words_coasted"] == 1
+    assert abs(figures["frequency_step_start_error_steps"]) <= 1.0
+    assert figures["model_frequency_step_peak_steps"] > 5
+    settle_log(log, model, sign=-1)
+    wrong = lb.step_figures(lb.read_reference_log(log), model, TT_STEP, PERIOD)
+    assert wrong["phase_step_error_pct"] > 20.0 and wrong["frequency_step_error_pct"] > 20.0
+    settle_log(log, model, with_coast=False)
     with pytest.raises(lb.LoopError):
-        lb.step_figures(kind, log, TtLikeFit, TT_STEP, 0.0, tt_like_ports(), shifts, PERIOD)
+        lb.step_figures(lb.read_reference_log(log), model, TT_STEP, PERIOD)
 
 
 @pytest.mark.parametrize("start", [-0.45, -0.2, 0.0, 0.13, 0.219, 0.4])
 def test_same_start_is_one_the_model_reads_back_as_the_logged_word(start):
-    logged = tt_like_step_response("phase", start).theta[lb.BASE_ROW]
-    found = lb.same_start(TtLikeFit, TT_STEP, 0.0, tt_like_ports(), logged)
+    logged_word = tt_like_response(start).theta[lb.BASE_ROW]
+    found = lb.same_start(TtLikeFit, TT_STEP, 0.0, tt_like_ports(), logged_word)
     assert found == pytest.approx(start, abs=1 / 64)
-    assert tt_like_step_response("phase", found).theta[lb.BASE_ROW] == logged
+    assert tt_like_response(found).theta[lb.BASE_ROW] == logged_word
     # the logged word itself is read back a word higher, which the search takes out
-    assert tt_like_step_response("phase", logged).theta[lb.BASE_ROW] != logged
+    assert tt_like_response(logged_word).theta[lb.BASE_ROW] != logged_word
 
 
 # REF edges on both sides of the co-simulation
