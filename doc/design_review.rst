@@ -435,11 +435,12 @@ dithers and the model's start, and are not answered yet.
      - rtl/tb/tb_phase_decode.sv (the old decode fails three of its four new starts); t0 at 5.15625 and
        6.5 GHz in tests/test_model_blocks.py, test_model_edges.py and test_model_loop.py; the phase sweep
        with DECODE at its reset value; the loop bench through akeclk_top
-     - Partly met. The unit cases pass, and on ideal-block words in Icarus with DECODE at its reset value
-       the phase sweep places every word from the first at every corner (tt 0.879, ss 0.881 TDC steps; ff
-       1.024, one sixty-fourth over, from the period estimate's refresh). With t0 signed the logic bench's
-       offset finder reads 0 to 2 taps at every word (1 at 6.5 GHz at tt). The transistor sweep and the
-       loop bench through akeclk_top were not finished (phase-sweep, loop-decode-preset).
+     - Partly met. The unit cases pass. On transistors with DECODE at its reset value (`signoff sim
+       sweeps/phase_sweep.toml` in a fresh clone of commit 97867ee) the phase sweep places every word from
+       the first with no slip and meets one TDC step at tt 0.893, ss 0.884 and ff 0.669, and at tt with
+       mismatch seed 1 0.891; on ideal-block words in Icarus ff read 1.024. With t0 signed the logic bench's
+       offset finder reads 0 to 2 taps at every word (1 at 6.5 GHz at tt). The loop bench through
+       akeclk_top is not in this tree (loop-decode-preset).
    * - X8
      - The .ci/run of commit 9d9a5e5 took 4,432 s of wall time and 502 CPU-minutes, against the
        specification's aim of 30 minutes and 240 CPU-minutes; the loop bench took 276, the flow 82 and the div

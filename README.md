@@ -43,14 +43,13 @@ corner.
 | TDC range (ps), -40 / 125 C | 385 / 459 | 510 / 612 | 297 / 353 | at least 260 | same tdc bench runs |
 | TDC worst DNL over 16 mismatch seeds (LSB) | 0.241 | 0.283 | 0.222 | at most 0.5 | tdc_mismatch bench in the .ci/run of commit fbcdcb7 (lines parked while REF is high), transistors with a sensitivity model of each flop's offset |
 | divider wrong counts, sampler word errors | 0, 0 | 0, 0 | 0, 0 | | div bench, transistors |
-| settling run: lock declared at reference (model for the same start), held to the run's end | 30 (24), held 4 | 30 (29), held 4 | 17 (15), held 4 | lock | loop bench settling run in the .ci/run of commit 0134028; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4; started on akeclk_core from codes, period, sampler offset and restart lag computed from the corner's fits, not from FREQUENCY and START with DECODE at its reset value (pending loop-decode-preset) |
-| settling run: references run of the model's bound, CPU (min), REF edges on v(ref) / in the logic | 34 of 38, 44.8, 34 / 34 | 34 of 36, 42.5, 34 / 34 | 21 of 43, 31.2, 21 / 21 | every edge seen | same .ci/run; no time reversal and no dropped input in any run of the loop bench |
-| phase step from lock (75 ps at reference 5): lock error against the model's for the same start, twelve references (RMS of the difference over the model's RMS) | 6.49 % | 10.31 % | 7.03 % | at most 20 % | loop bench phase step run in the same .ci/run, against model/loop.py; blocks as in the settling run |
-| frequency step from lock (REF 0.5 % slower from reference 5): the same | 7.27 % | 11.23 % | 5.97 % | at most 20 % | loop bench frequency step run in the same .ci/run, against model/loop.py |
-| settling run against the model over the twelve references after its base word (not the row) | 16.13 % | 4.59 % | 10.97 % | | same settling runs against model/loop.py |
-| ten references on transistors: divider cycles counted right, start frequency error | 9 of 9, -0.032 % | 9 of 9, -0.026 % | 9 of 9, -0.022 % | all | loop bench transistor run in the same .ci/run, started from the loaded DCO's measured codes (the cycle the release starts is not counted) |
+| settling run: lock declared at reference (model for the same start), held to the run's end | 41 (40), held 4 | not run on this tree | not run on this tree | lock | `make lock-typical` in a fresh clone of commit 97867ee; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4 and REF 0.5 % slower from reference 16; started on akeclk_core from codes, period, sampler offset and restart lag computed from the corner's fits, not from FREQUENCY and START with DECODE at its reset value (pending loop-decode-preset) |
+| settling run: references run of the model's bound, CPU (min), REF edges on v(ref) / in the logic | 45 of 48, 52.3, 45 / 45 | | | every edge seen | same run; no time reversal and no dropped input |
+| phase step: lock error against the model's for the same start over rows 5 to 16 (the base word's remainder and the 60 ps step; RMS of the difference over the model's RMS) | 16.13 % | | | at most 20 % | same settling run, against model/loop.py |
+| frequency step (REF 0.5 % slower from reference 16): the same over rows 17 to 28 | 7.31 % | | | at most 20 % | same settling run, against model/loop.py |
+| ten references on transistors: divider cycles counted right, start frequency error | 9 of 9, -0.032 % | 9 of 9, -0.026 % | 9 of 9, -0.022 % | all | loop bench transistor run in the .ci/run of commit 0134028 (tt the same in the make lock-typical above), started from the loaded DCO's measured codes (the cycle the release starts is not counted) |
 | ten references on transistors: code move after a 60 ps REF step | +5 LSB (right sign) | +5 LSB (right sign) | +7 LSB (right sign) | positive | same |
-| phase sweep at 6.5 GHz: largest decoded jump less the REF step (TDC steps) | 0.893 | 0.884; 0.886 with mismatch seed 1 | 35.1 (no word placed) | at most 1 (design review R1) | `make phase-sweep` of commit 47a148f with the decode preset from the TDC fit, TDC, sampler and divider transistors, the logic's decode in Icarus; with DECODE at its reset value the sweep has not yet been decoded on transistors, and on ideal-block words in Icarus it reads 0.879, 0.881 and 1.024 (the Phase sweep document) |
+| phase sweep at 6.5 GHz: largest decoded jump less the REF step (TDC steps), DECODE at its reset value | 0.893; 0.891 with mismatch seed 1 | 0.884 | 0.669 | at most 1 (design review R1) | `signoff sim sweeps/phase_sweep.toml` (make phase-sweep) in a fresh clone of commit 97867ee, TDC, sampler and divider transistors, the logic's decode in Icarus with its own period and offset finder; every word placed from the first, no slip; ff with mismatch not finished when this table was written (the Phase sweep document) |
 | relock after standby, to the locked pin (ns) | 180 (N = 25.3) | 180 (N = 25.3) | 364 (N = 18 + 2^-10, missed) | at most 300 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on this tree, model in the reset configuration (18-bit dither) with DCO and TDC from transistors; five words from 18 + 2^-10 to 26, both drift signs |
 | cold lock, START write to the later of the locked pin and the g_T estimate (us) | 3.98 | 3.72 | 4.11 | at most 10 | model bench runs of this tree as above; the model replays the logic's start from its counts, and 12 of the logic bench's 15 cold starts lie within 5% of it (cold_18.3 at -6.2%, start_tt_25.95 at -9.6% and start_ff_25.95 at -5.8% are listed) |
 | modulator noise at f_ref/2, cancellation on against off (dB), mean over 32 starts | 15.0 | 14.5 | 15.9 | at least 12 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on this tree's model (t0 kept signed, each level the mean over 32 starts that move the DCO start and the dither's phase), DCO and TDC from transistors |
@@ -116,8 +115,8 @@ Both set up build/venv from requirements.txt on first use and put it first on PA
 clone. `make lock-typical` runs the loop bench under `signoff sim` at tt and shows its progress as it goes:
 the bench's own lines (the block fits, the model's lock for the same start, each run's CPU budget), a line
 when each run starts, and one line a reference of the settling run with its phase error in DCO periods and
-its lock state. The fits take about 8 minutes, and then the settling run, the two step runs and the
-transistor run go in parallel. It ends with signoff's rows, each with whether it was met, and last the
+its lock state. The fits take about 8 minutes, and then the settling run, which carries the phase step and
+the frequency step, and the transistor run go in parallel. It ends with signoff's rows, each with whether it was met, and last the
 bench's plain verdict: whether the loop locked, and where its figures are
 (build/signoff/akeclk.sim.loop/spec/loop/tt/command.log).
 

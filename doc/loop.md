@@ -1,18 +1,18 @@
 # Closed loop
 
 The closed loop is checked in ngspice at every corner by the loop bench (benches/loop_bench.py). A whole
-loop of transistors would take several CPU-hours a corner, so the bench makes four runs in parallel. The
+loop of transistors would take several CPU-hours a corner, so the bench makes two runs in parallel. The
 settling run closes the logic around the TDC, the sampler and the output buffer as transistors, with the
-oscillator and the divider behavioural and fitted to short transistor runs of their cells at that corner.
-The two step runs are its twins, started in lock, and the transistor run has every analog block as
-transistors with the logic in the loop, for ten references. All run at 5.15625 GHz (N = 20.625) with the
+oscillator and the divider behavioural and fitted to short transistor runs of their cells at that corner,
+and carries a REF phase step and a REF frequency step. The transistor run has every analog block as
+transistors with the logic in the loop, for ten references. Both run at 5.15625 GHz (N = 20.625) with the
 FIR-embedded cancellation on and g_T at its nominal code.
 
 | run | what it shows | judged by |
 |---|---|---|
-| settling | the loop reaches lock from preset codes and a phase error, and holds it | the logic's own lock flag, high to the end of the run on at least three references after a 60 ps REF step at reference 4 |
-| phase step | the response to a REF phase step follows the model's | the lock error against the model's for the same start, 75 ps step (below) |
-| frequency step | the response to a REF frequency step follows the model's | the same, REF 0.5% slower (below) |
+| settling | the loop reaches lock from preset codes, a phase error and two REF steps, and holds it | the logic's own lock flag, high to the end of the run on at least three references after a 60 ps REF step at reference 4, the run ending no earlier than row 28 |
+| settling, rows 5 to 16 | the response to a REF phase step follows the model's | the lock error against the model's for the same start: the base word's remainder and the 60 ps step (below) |
+| settling, rows 17 to 28 | the response to a REF frequency step follows the model's | the same, REF 0.5% slower from reference 16 (below) |
 | transistor | the divider counts right and the loop corrects with the right sign | every divider cycle holds 16 + p DCO periods, and the fine code moves up after a 60 ps late REF step at reference 5 |
 
 loop.locked is 1 only when the settling and transistor runs both hold and the logic saw every REF edge in
@@ -26,19 +26,23 @@ The run starts from the coarse and fine codes that the DCO fit gives for the tar
 period estimate preset from the TDC fit, and closes the loop on the acquisition gains. Every closing of the
 loop in the logic starts on those gains, after a wake as after a start, so the run exercises the sequence
 the logic really has. The phase error is the remainder that the base word leaves (up to half a period)
-plus the REF step.
+plus the REF step at reference 4. From reference 16 REF runs 0.5% slower, each edge 20 ps later than the
+last, which the loop must follow before it locks.
 
 The remainder is known only once the run has made its base word, so before the run the bench gives the
 model the same fits, presets, gains and step for eleven start phases from -0.5 to +0.5 period, and prints
-the reference at which the model declares lock from each. The run is bounded at the latest of these plus
-the three references of held lock that the bench judges and three more. The deck then ends itself once the
-logic's flag has been logged high on four references in a row (a `stop when` on a node driven by the
-engine), so a run costs what its own start needs. After the run the bench prints the reference at which
-the logic declared lock next to the model's for the remainder that the run actually had.
+the reference at which the model declares lock from each. The run is bounded at the latest of these (or
+row 28, the last row that the comparisons read, if that is later) plus the three references of held lock
+that the bench judges and three more. The deck then ends itself once the logic's flag has been logged high
+on four references in a row and row 28 has been logged (a `stop when` on a node driven by the engine), so a
+run costs what its own start needs. After the run the bench prints the reference at which the logic
+declared lock next to the model's for the remainder that the run actually had.
 
-A start from which the model holds no lock within 40 references is left out of the bound and counted in
-`model_starts_unlocked`. At tt the model holds no lock from +-0.5 period within 40 references, and at ff
-neither (note: The model does not lock from a half-period start at tt and ff).
+A start from which the model holds no lock within 64 references is left out of the bound and counted in
+`model_starts_unlocked`. Before the frequency step was added, the model held no lock from +-0.5 period within
+40 references at tt and ff (note: The model does not lock from a half-period start at tt and ff); with it,
+at tt it declares lock at references 40 to 42 from all eleven starts (`make lock-typical` of commit
+97867ee), so the bound there is 48.
 
 ## Start of the transistor run
 
@@ -62,80 +66,50 @@ settling run. At tt (the same kind of run, with the 4 ps d_cosim delay) the fit'
 -0.034% loaded, again under half a fine step, and the run held -0.032% on references 1 to 4, with a median
 of -0.048% over the run. These are transistor figures from runs outside signoff; ss has not been run.
 
-## Step runs against the model
+## The two steps against the model
 
-The model is compared with the transistors on two runs that start in lock, so that each response is the
-loop's answer to one step and nothing else. A step run is the settling run's deck with other REF edges, so
-up to its base word it is the same run and leaves the same remainder. The bench waits for the settling run
-to log that remainder (row 4 of its reference log), then starts both step runs with every REF edge from
-reference 3 on delayed by the remainder, which takes it out before the loop sees its first word. The loop
-then sits within one TDC step of its lock point (0.52 step at tt, 0.70 at ss, 0.72 at ff in the .ci/run of
-commit 47a148f), and at reference 5 the step arrives:
+The settling run carries both steps that the model is compared on, each over its own window of twelve
+references:
 
-| run | step at reference 5 | size at 5.15625 GHz | model's peak response at tt |
-|---|---|---|---|
-| phase step | every REF edge 75 ps later | 0.39 period | 11.9 TDC steps |
-| frequency step | REF 0.5% slower, each edge 20 ps later than the last | 0.10 period a reference | 9.3 TDC steps |
+| step | REF from | size at 5.15625 GHz | window (rows of the reference log) | model's peak response at tt |
+|---|---|---|---|---|
+| phase | reference 4, every edge 60 ps later, on top of the base word's remainder | 0.31 period | 5 to 16 | the remainder and the step |
+| frequency | reference 16, REF 0.5% slower, each edge 20 ps later than the last | 0.10 period a reference | 17 to 28 (the step is first seen on row 18) | about 12 TDC steps |
 
-75 ps is about as large as a phase step can be before the decode doubts the word that shows it. The
-frequency step moves the fine code by about seven codes at tt; the relock row's 0.2% drift gives a peak of
-only three TDC steps, too close to the words' one-step quantization. Both runs keep the acquisition gains of
-the settling run, which the logic runs for 32 references after every closing of the loop. Their response
-rings, so a late or slowed response shows plainly in the comparison; the tracking loop's frequency-step
-response is a slow rise, against which a response one reference late read only 17.5% over the same window.
+Both windows lie inside the 32 references of acquisition gains that the logic runs after every closing of
+the loop. Their responses ring, so a late or slowed response shows plainly in the comparison; the tracking
+loop's answer to a frequency step is a slow rise, against which a response one reference late reads only
+13.6 to 17.9% (note: The frequency step in the settling run). The frequency step moves the fine code by about
+seven codes at tt; the relock row's 0.2% drift would give a peak of only three TDC steps, too close to the
+words' one-step quantization.
 
-Before starting them the bench runs the model for the same start and prints its peak response in TDC steps
-beside the runs' length (18 references). After the runs it compares the lock detector's error, theta less
-g_T P, which the logic logs every reference (`error`, in 1/1024 period), with the model's for the step run's
-own start. That start is the logged remainder read back through the model's TDC: the bench searches the
-starts within two words of it and takes the middle of those that the model logs as the same word, since the
-logged word is the start seen through a TDC and can sit a word off it (note: Step runs: gains, step size and
-the model's start). The modulator's pattern is gone from this error, so what is left is the loop's
-own phase error. The window is the twelve references from the first word that sees the step (rows 6 to 17),
-and the figure is the RMS difference over the RMS of the model's error there:
+After the run the bench compares the lock detector's error, theta less g_T P, which the logic logs every
+reference (`error`, in 1/1024 period), with the model's for the run's own start. That start is the logged
+remainder of the base word (row 4) read back through the model's TDC: the bench searches the starts within two
+words of it and takes the middle of those that the model logs as the same word, since the logged word is the
+start seen through a TDC and can sit a word off it (note: Step runs: gains, step size and the model's start).
+The modulator's pattern is gone from this error, so what is left is the loop's own phase error. The figure
+is the RMS difference over the RMS of the model's error in the window:
 
-    loop.phase_step_error_pct = 100 * rms(e_logic - e_model) / rms(e_model)
+    loop.phase_step_error_pct = 100 * rms(e_logic - e_model) / rms(e_model)    rows 5 to 16
 
-and likewise loop.frequency_step_error_pct. A response twice the model's reads 100%, half of it 50% and of
-the wrong sign 200%, and one reference late reads over 20% for both steps (tests/test_loop_bench.py, on the
-model's own responses with tt-like fits), so each fails the specification's 20%.
+and likewise loop.frequency_step_error_pct over rows 17 to 28. A response twice the model's reads 100%, half
+of it 50% and of the wrong sign 200%, and one reference late reads over 20% for both steps
+(tests/test_loop_bench.py, on the model's own responses with tt-like fits), so each fails the specification's
+20%. Beside them the bench prints the lock error on row 17 in TDC steps, the model's peak answer to the
+frequency step in TDC steps and the words coasted in its window.
 
-| corner | remainder taken out (period) | model's start (period) | phase step | frequency step | words coasted (phase, frequency) |
-|---|---|---|---|---|---|
-| tt | +0.219 | +0.215 | 12.1 % | 10.7 % | 0, 1 |
-| ss | -0.453 | -0.477 | 13.8 % | 15.7 % | 1, 1 |
-| ff | +0.438 | +0.418 | 11.6 % | 8.1 % | 0, 0 |
+The phase window's floor is set by the words' quantization: the error words are in 1/64 period, the model's
+TDC and the transistor TDC place a word a step apart now and then, and the model's error has an RMS of about
+0.1 period over the window, so a floor of about 0.7 TDC step of RMS difference reads about 21% at tt. The
+figure read 23.7% at tt in the .ci/runs of commits 5cc04cd, fbcdcb7 and c2a91f3, 8.9%, 4.0% and 9.9% at tt,
+ss and ff once the co-simulation's output delay was raised to 4 ps (commit 9d9a5e5), and 16.13%, 4.59% and
+10.97% in the .ci/run of commit 0134028.
 
-These come from the loop bench in the .ci/run of commit 47a148f. At tt the phase step run logged -400, -352,
--272, -128, -16 and +96 (1/1024 period) on rows 7 to 12, where the model for tt-like fits gives -384, -352,
--272, -160, -16 and +96. At ss the remainder is near half a period, so the first word after it is taken out
-needs its count moved, and the decode doubts it and coasts (the loop makes no update on it); the next word
-is placed before the step arrives. Started half a TDC step apart, two runs of the model itself differ by 7
-to 12% over the window, which is the floor that the words' quantization sets here. With the model started at
-the logged remainder instead (`signoff sim` runs of the loop bench at each corner, the tree before the
-search), the figures were 9.1 and 10.6% at tt, 10.5 and 17.4% at ss and 7.8 and 5.2% at ff.
-
-### The settling run against the model
-
-The settling run's phase error after the loop closes is the response to two phase steps: the remainder that
-the base word leaves and the 60 ps REF step at reference 4. The bench still compares it with the model
-started from the same remainder over the twelve references after the base word, and prints the figure as
-`settle_phase_step_error_pct`. It was the agreement figure until the step runs were built. At tt it read
-23.7% in the .ci/runs of commits 5cc04cd, fbcdcb7 and c2a91f3 and 22.3% in that of commit 47a148f, whose
-model starts where its TDC reads the logged remainder back (11.4% at ss and at ff), and it was listed in
-signoff/pending as a miss. With the co-simulation's output delay at 4 ps, so that no REF edge or input is
-lost, the .ci/run of commit 9d9a5e5 read 8.9%, 4.0% and 9.9% at tt, ss and ff, and the row was taken out.
-
-In the run of commit c2a91f3, with the model rerun on the same tt fits (TDC step 0.0303 period) from the
-logged start of +0.219 period, the difference on each of the twelve references was 0, 1/64 or 2/64 period,
-at most 1.03 TDC steps: the error words are in 1/64 period, and the model's TDC and the transistor TDC place
-a word a step apart now and then. The model's error has an RMS of 0.099 period over the window, so a floor of
-about 0.7 TDC step of RMS difference reads about 21%. A larger REF step in the settling run would lift the
-response over that floor, but in the model on the same fits it makes the lock later (60 ps locks at
-references 15 to 30 over the eleven starts with one start unlocked, 80 ps at 13 to 37 with two unlocked),
-and the settling run's bound and CPU grow with the latest. The step runs lift the response instead: started
-in lock, the 75 ps step alone has an RMS of about 0.21 period over its window in the model with tt-like fits,
-about twice the settling run's.
+Until commit 97867ee the steps ran in two more runs a corner, twins of the settling run started in lock with
+a 75 ps phase step or the 0.5% frequency step at reference 5, 18 references each. In the .ci/run of commit
+0134028 they read 6.49 and 7.27% at tt, 10.31 and 11.23% at ss and 7.03 and 5.97% at ff, and took about 25
+CPU-minutes each, 150 of that run's 592.
 
 ## Simulator settings
 
@@ -184,8 +158,7 @@ line's time. Edges within 50 ps of the end of a run are left out. The bench prin
 | NAME_engine_inputs_dropped | input changes that d_cosim refused as older than the engine's time |
 
 and names the time of any analog edge with no engine edge within 20 ps. If any count differs, the settling
-run's lock is not taken (`settle_locked = 0`) and it is not compared with the model, a step run gets no
-error figure, and loop.locked is 0. The reversals are printed and not judged: a reversal moves an input
+run's lock is not taken (`settle_locked = 0`) and it is not compared with the model, and loop.locked is 0. The reversals are printed and not judged: a reversal moves an input
 by under 2 ps at most, which the counts would show if it ever lost an edge.
 
 The tt settling run bounded to 30 references, on this tree before the d_cosim delay was raised, counted 31,
@@ -228,8 +201,10 @@ commit c2a91f3 but with twelve loop runs sharing its 8 cores with the flow, the 
 | frequency step | tt, ss, ff | 1,816 | 18 | 34,561 to 36,292 | 24.4, 23.7, 27.2 | 22.7 to 24.8 | 46.2 |
 | transistor | tt, ss, ff | 2,267 | 10 | 16,633 to 17,678 | 17.0, 16.3, 20.2 | 25.9 to 30.2 | 28.9 |
 
-The six step runs add about 150 CPU-minutes to a sign-off. They run below the settling runs' priority, so on
-a loaded machine they finish after them, and the loop benches' wall time is then set by the step runs.
+The six step runs added about 150 CPU-minutes to a sign-off. They ran below the settling runs' priority, so on
+a loaded machine they finished after them, and the loop benches' wall time was then set by the step runs.
+Since commit 97867ee the settling run carries both steps and the step runs are gone (The two steps against
+the model, above).
 
 The tt settling run raised the logic's lock flag at reference 25 (the model for the same start, a remainder
 of 0.22 period, gave 24) and ss at 26 (model 30). The model for the grid of starts gave 13 to 37 at tt, so

@@ -125,13 +125,27 @@ slip or unplaced word after the base. The jump itself is the sweep's row.
 
 ### With DECODE at its reset value
 
-No corner of the transistor sweep has been decoded yet with DECODE at its reset value. The runs of
-`signoff sim sweeps/phase_sweep.toml phase_sweep --corner C -j 1` (PHASE_SWEEP_JOBS=1) at tt, ss and ff
-shared a machine with about 15 runnable processes, where a run's cost a device and time point doubled to
-34 CPU-microseconds. The sampler runs finished at tt and ss (32.5 and 31.6 CPU-minutes), and their TDC runs
-were not made. At ff, signoff stopped the bench at its 120-minute limit with the sampler run at about 50
-CPU-minutes, and the two TDC runs, made beside it with the bench's own deck and run functions, were not
-finished.
+Each row below is one run of `signoff sim sweeps/phase_sweep.toml BENCH --corner C -j 1 --out
+build/phase_sweep/BENCH-C` in a fresh clone of commit 97867ee,
+with three ngspice runs a corner at a time and at most eight ngspice processes on the
+machine's eight cores. TDC, sampler and divider are transistors (the schematics) at 6.5 GHz, and the words
+are decoded by akeclk_core in Icarus with DECODE at its reset value: the period measured by the logic, the
+sampler offset from its own finder over the same words, restart lag 38/64.
+
+| corner | jump (steps) | jump at reference | base word | unplaced after base | slips | TDC step, t0 (ps) | finder offset (taps) | fit offset (taps) | finder wrong of 64 | period (taps), at start and over the decode | fit period (taps) | offset margin earlier / later (taps) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.893 | 85 | 1 | 0 | 0 | 5.93, -11.3 | -3 | -0.21 | 2 | 26.00, 26.00 to 26.00 | 25.97 | 5 / 7 | 44.0 |
+| ss | 0.884 | 39 | 1 | 0 | 0 | 8.65, -13.9 | -2 | -0.45 | 2 | 17.81, 17.75 to 17.88 | 17.79 | 4 / 3 | 47.6 |
+| ff | 0.669 | 40 | 1 | 0 | 0 | 4.30, -9.8 | -3 | +0.05 | 4 | 35.81, 35.75 to 35.88 | 35.79 | 8 / 8 | 64.1 |
+| tt, mismatch seed 1 | 0.891 | 85 | 1 | 0 | 0 | 5.94, -11.9 | -2 | -0.32 | 4 | 26.06, 25.88 to 26.06 | 25.92 | 6 / 5 | 51.8 |
+| ff, mismatch seed 1 | not finished when this table was written | | | | | | | | | | | | |
+
+Every corner places every word from the first decoded reference on, with no miss, no slip, no period error
+and no unstable word, and meets the bound of one TDC step. The largest jump is the quantization described
+above. At ff the period estimate's refresh, which put the ideal-block words 0.024 steps over the bound
+(below), did not land against REF's step on the transistor words. The decode at tap 0, where a start with
+calibrate clear leaves the offset, gives the same largest jump at every corner with every word placed
+(offset_zero_jump_steps, offset_zero_unplaced_after_base).
 
 The bench's testbench, with the RTL of commit 73fea6e, was also run in Icarus on the words from ideal blocks
 that tests/test_phase_sweep.py generates: REF swept as on transistors, a TDC of each corner's
@@ -200,9 +214,8 @@ transistor decks afresh.
 
 ## Not run
 
-- The transistor sweep with DECODE at its reset value at tt and ss (TDC runs), and the decode of the ff runs.
-- Mismatch with DECODE at its reset value, mismatch at tt and ff at all, and seeds other than 1, because
-  every run costs 47 to 63 CPU-minutes on a quiet machine.
+- Mismatch at ss with DECODE at its reset value, and seeds other than 1, because every run costs 44 to 64
+  CPU-minutes on a quiet machine.
 - The temperature ends, fractional words and the modulator's dither. With frac 0 and the dither off, p stays
   at 2 and P at 0, so the prediction is the last phase.
 - 4.5 GHz and the middle of the range, where the quarter period is longer.
