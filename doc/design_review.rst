@@ -437,8 +437,8 @@ dithers and the model's start, and are not answered yet.
        with DECODE at its reset value; the loop bench through akeclk_top
      - Partly met. The unit cases pass. On transistors with DECODE at its reset value (`signoff sim
        sweeps/phase_sweep.toml` in a fresh clone of commit 97867ee) the phase sweep places every word from
-       the first with no slip and meets one TDC step at tt 0.893, ss 0.884 and ff 0.669, and at tt with
-       mismatch seed 1 0.891; on ideal-block words in Icarus ff read 1.024. With t0 signed the logic bench's
+       the first with no slip and meets one TDC step at tt 0.893, ss 0.884 and ff 0.669, and with mismatch
+       seed 1 at tt 0.891 and ff 0.671; on ideal-block words in Icarus ff read 1.024. With t0 signed the logic bench's
        offset finder reads 0 to 2 taps at every word (1 at 6.5 GHz at tt). The loop bench through
        akeclk_top is not in this tree (loop-decode-preset).
    * - X8
@@ -461,4 +461,10 @@ dithers and the model's start, and are not answered yet.
        tree 23,696 placed cells against 27,794 in the .ci/run of commit b4d1585, 94.4 CPU-minutes against
        151, with no violation and slack +33.51 / +15.56 ps (hold; setup +170.11 / +655.12). The two flow
        figures come from different runs and loads. The .ci/run of commit 0134028 took 5,020 s of wall time and
-       592 CPU-minutes, the flow 88.3 and the loop 339 of them, still over the aim (ci-time, loop-decode-preset).
+       592 CPU-minutes, the flow 88.3 and the loop 339 of them. Since commit 97867ee one settling run a
+       corner carries the phase step and the frequency step (at reference 16, inside the acquisition gains,
+       where a late response still reads over 20%), and the step runs are gone: the .ci/run of commit
+       e431907 took 557 CPU-minutes, the loop 283 of them, with both comparisons met at every corner (phase
+       16.13, 4.59 and 10.97%, frequency 7.31, 11.15 and 5.40% at tt, ss and ff). Its wall time rose to
+       6,257 s, since the ff settling run (55 references, 87 minutes) is now the longest job. Still over
+       the aim; the transistor run is not yet at N = 25 (ci-time, loop-decode-preset).

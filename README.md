@@ -43,13 +43,13 @@ corner.
 | TDC range (ps), -40 / 125 C | 385 / 459 | 510 / 612 | 297 / 353 | at least 260 | same tdc bench runs |
 | TDC worst DNL over 16 mismatch seeds (LSB) | 0.241 | 0.283 | 0.222 | at most 0.5 | tdc_mismatch bench in the .ci/run of commit fbcdcb7 (lines parked while REF is high), transistors with a sensitivity model of each flop's offset |
 | divider wrong counts, sampler word errors | 0, 0 | 0, 0 | 0, 0 | | div bench, transistors |
-| settling run: lock declared at reference (model for the same start), held to the run's end | 41 (40), held 4 | not run on this tree | not run on this tree | lock | `make lock-typical` in a fresh clone of commit 97867ee; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4 and REF 0.5 % slower from reference 16; started on akeclk_core from codes, period, sampler offset and restart lag computed from the corner's fits, not from FREQUENCY and START with DECODE at its reset value (pending loop-decode-preset) |
-| settling run: references run of the model's bound, CPU (min), REF edges on v(ref) / in the logic | 45 of 48, 52.3, 45 / 45 | | | every edge seen | same run; no time reversal and no dropped input |
-| phase step: lock error against the model's for the same start over rows 5 to 16 (the base word's remainder and the 60 ps step; RMS of the difference over the model's RMS) | 16.13 % | | | at most 20 % | same settling run, against model/loop.py |
-| frequency step (REF 0.5 % slower from reference 16): the same over rows 17 to 28 | 7.31 % | | | at most 20 % | same settling run, against model/loop.py |
-| ten references on transistors: divider cycles counted right, start frequency error | 9 of 9, -0.032 % | 9 of 9, -0.026 % | 9 of 9, -0.022 % | all | loop bench transistor run in the .ci/run of commit 0134028 (tt the same in the make lock-typical above), started from the loaded DCO's measured codes (the cycle the release starts is not counted) |
+| settling run: lock declared at reference (model for the same start), held to the run's end | 41 (40), held 4 | 44 (41), held 4 | 51 (45), held 4 | lock | loop bench settling run in the .ci/run of commit e431907; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4 and REF 0.5 % slower from reference 16; started on akeclk_core from codes, period, sampler offset and restart lag computed from the corner's fits, not from FREQUENCY and START with DECODE at its reset value (pending loop-decode-preset) |
+| settling run: references run of the model's bound, CPU (min), REF edges on v(ref) / in the logic | 45 of 48, 64.9, 45 / 45 | 48, at its bound of 47, 64.9, 48 / 48 | 55 of 57, 82.4, 55 / 55 | every edge seen | same .ci/run; no time reversal and no dropped input in any run of the loop bench |
+| phase step: lock error against the model's for the same start over rows 5 to 16 (the base word's remainder and the 60 ps step; RMS of the difference over the model's RMS) | 16.13 % | 4.59 % | 10.97 % | at most 20 % | same settling runs, against model/loop.py |
+| frequency step (REF 0.5 % slower from reference 16): the same over rows 17 to 28 | 7.31 % | 11.15 % | 5.40 % | at most 20 % | same settling runs, against model/loop.py |
+| ten references on transistors: divider cycles counted right, start frequency error | 9 of 9, -0.032 % | 9 of 9, -0.026 % | 9 of 9, -0.022 % | all | loop bench transistor run in the same .ci/run, started from the loaded DCO's measured codes (the cycle the release starts is not counted) |
 | ten references on transistors: code move after a 60 ps REF step | +5 LSB (right sign) | +5 LSB (right sign) | +7 LSB (right sign) | positive | same |
-| phase sweep at 6.5 GHz: largest decoded jump less the REF step (TDC steps), DECODE at its reset value | 0.893; 0.891 with mismatch seed 1 | 0.884 | 0.669 | at most 1 (design review R1) | `signoff sim sweeps/phase_sweep.toml` (make phase-sweep) in a fresh clone of commit 97867ee, TDC, sampler and divider transistors, the logic's decode in Icarus with its own period and offset finder; every word placed from the first, no slip; ff with mismatch not finished when this table was written (the Phase sweep document) |
+| phase sweep at 6.5 GHz: largest decoded jump less the REF step (TDC steps), DECODE at its reset value | 0.893; 0.891 with mismatch seed 1 | 0.884 | 0.669; 0.671 with mismatch seed 1 | at most 1 (design review R1) | `signoff sim sweeps/phase_sweep.toml` (make phase-sweep) in a fresh clone of commit 97867ee, TDC, sampler and divider transistors, the logic's decode in Icarus with its own period and offset finder; every word placed from the first, no slip (the Phase sweep document) |
 | relock after standby, to the locked pin (ns) | 180 (N = 25.3) | 180 (N = 25.3) | 364 (N = 18 + 2^-10, missed) | at most 300 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on this tree, model in the reset configuration (18-bit dither) with DCO and TDC from transistors; five words from 18 + 2^-10 to 26, both drift signs |
 | cold lock, START write to the later of the locked pin and the g_T estimate (us) | 3.98 | 3.72 | 4.11 | at most 10 | model bench runs of this tree as above; the model replays the logic's start from its counts, and 12 of the logic bench's 15 cold starts lie within 5% of it (cold_18.3 at -6.2%, start_tt_25.95 at -9.6% and start_ff_25.95 at -5.8% are listed) |
 | modulator noise at f_ref/2, cancellation on against off (dB), mean over 32 starts | 15.0 | 14.5 | 15.9 | at least 12 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on this tree's model (t0 kept signed, each level the mean over 32 starts that move the DCO start and the dither's phase), DCO and TDC from transistors |
@@ -61,25 +61,25 @@ corner.
 | logic bench: cases failed of those run | 0 of 15, three listed model misses | | | 0 | logic bench (`signoff sim signoff/akeclk.toml logic`) on this tree, akeclk_top under cocotb around the model's blocks at the tt and ff fits with t0 kept signed, every start from FREQUENCY and START alone |
 | logic: unknown outputs after reset | 0 | | | 0 | logic bench, Icarus |
 
-In the .ci/run of commit 0134028 the closed loop reached and held lock at every corner, and on transistors
-every corner counted each divider cycle right and corrected a late REF edge with the right sign. tt and ss
-locked at reference 30 (model 24 and 29) and ff at 17 (model 15). Every run of the loop bench counted the same
-REF edges on v(ref), on ngspice's event node and in the logic, with no time reversal in the engine and no
-dropped input, now that the co-simulation's output delay (4 ps) is longer than the largest time step (note: A
-REF edge lost in the co-simulation). The model's agreement is judged on two twins of the settling run that
-start in lock from its own start, one with a 75 ps REF phase step and one with REF 0.5% slower, and both agree
-within 12% at every corner; the settling run's own comparison reads 4.6% to 16.1%. The transistor run starts
-from codes measured on the loaded DCO and holds its first references within 0.032% of the target. How the
-settling run is started, bounded, ended and compared with the model is in the Closed loop document.
+In the .ci/run of commit e431907 the closed loop reached and held lock at every corner after both REF steps,
+and on transistors every corner counted each divider cycle right and corrected a late REF edge with the
+right sign. tt locked at reference 41 (model 40), ss at 44 (model 41) and ff at 51 (model 45). Every run
+of the loop bench counted the same REF edges on v(ref), on ngspice's event node and in the logic, with no
+time reversal in the engine and no dropped input, now that the co-simulation's output delay (4 ps) is
+longer than the largest time step (note: A REF edge lost in the co-simulation). The model's agreement is
+judged on the settling run itself, each step over its own window: the phase step within 16.13% and the
+frequency step within 11.15% at every corner. The transistor run starts from codes measured on the loaded
+DCO and holds its first references within 0.032% of the target. How the settling run is started, bounded,
+ended and compared with the model is in the Closed loop document.
 
 The block figures at -40 and 125 C come from `signoff sim signoff/akeclk.toml dco --corner C --at temp=T`
-runs; the loop figures from the .ci/run of commit 0134028 in a fresh clone with an empty HOME (5,020 s of
-wall time and 35,537 CPU-seconds on 8 cores, SIGNOFF OPEN with 22 of 26 items met and only the listed rows
-failing, 3 of 3 faults caught, 550 tests passed and one expected failure), and its flow bench gave the same
-slack, cells and violations as the flow row's run. In a fresh clone of commit 0134028 with an empty HOME, on
-the machine with nothing beside it, `make lock-typical` built its environment, took 47.8 minutes of wall
-time and 119.5 CPU-minutes, printed each of the settling run's references as it came, met all four of the
-loop's rows at tt (phase step 6.49%, frequency step 7.27%) and exited 0.
+runs; the loop figures from the .ci/run of commit e431907 in a fresh clone with an empty HOME (6,257 s of
+wall time and 33,397 CPU-seconds on 8 cores, SIGNOFF OPEN with 22 of 26 items met and only the listed rows
+failing, 3 of 3 faults caught, 537 tests passed and one expected failure), and its flow bench gave the same
+slack, cells and violations as the flow row's run. In a fresh clone of commit 97867ee with an empty HOME,
+beside the phase sweep's runs (eight ngspice processes on the 8 cores), `make lock-typical` built its
+environment, took 55.6 minutes of wall time, printed each of the settling run's references as it came, met
+all four of the loop's rows at tt (phase step 16.13%, frequency step 7.31%) and exited 0.
 The model rows are from `signoff sim signoff/akeclk.toml model --corner C` on this tree (7 to 8 CPU-minutes
 a corner on a loaded machine), in the reset configuration that the registers give: dither on at 18 bits,
 cancellation on and g_T from the estimator. The model's TDC now keeps t0 signed (about -10 ps) and samples tap
@@ -130,7 +130,7 @@ time of all its processes. Each bench prints its own CPU beside its share of CI'
 Continuous integration document, CI budget).
 
 `make phase-sweep` runs the phase sweep of the Phase sweep document at tt, ss and ff, nominal and with one
-mismatch seed (PHASE_SWEEP_CORNERS and PHASE_SWEEP_BENCHES narrow it). It takes 47 to 63 CPU-minutes a run,
+mismatch seed (PHASE_SWEEP_CORNERS and PHASE_SWEEP_BENCHES narrow it). It takes 44 to 75 CPU-minutes a run,
 so it stays out of CI, and its figures are recorded in that document.
 
 ## Tools

@@ -17,7 +17,7 @@ reruns a bench at every corner for each of its planted faults, so the runs colum
 | tests | 1 | 8 | 8 | 7.4 | 7.4 |
 | flow | 1 | 25 | 25 | 156 | 156 |
 | logic, and its fault | 2 | 3 | 6 | 1.6 | 3.2 |
-| loop | 3 | 25 | 75 | 106 | 318 |
+| loop | 3 | 25 | 75 | 86 to 109 | 283 |
 | div | 3 | 7 | 21 | 11.9 | 36 |
 | dco | 6 | 2 | 12 | 2.1 to 2.2 | 13 |
 | tdc, and its fault | 12 | 1.5 | 18 | 1.4 to 1.5 | 17 |
@@ -25,15 +25,15 @@ reruns a bench at every corner for each of its planted faults, so the runs colum
 | model, and its fault | 6 | 2.5 | 15 | 4.4 | 26 |
 | outbuf | 3 | 0.2 | 0.6 | | |
 | spur (not built) | | | 15 | | |
-| frequency step (not built) | | | 10 | | |
-| phase sweep (out of CI) | | | 10 | 47 to 63 | |
+| frequency step (in the loop's settling run since commit 97867ee) | | | 10 | | |
+| phase sweep (out of CI) | | | 10 | 44 to 75 | |
 | jitter (not built) | | | 10 | | |
-| total | | | 240 | | about 590 |
+| total | | | 240 | | about 555 |
 
 The measured column is from `signoff sim signoff/akeclk.toml BENCH --corner tt` of this tree on the
 schematic, one bench or two at a time on a shared 8-core machine, for dco, div, tdc, tdc_mismatch, model and
-logic, multiplied by the runs in CI. The loop's figure is a corner's settling, two step and transistor runs
-in the .ci/run of commit 47a148f (the Closed loop document, Cost), and the flow's is from the Logic flow
+logic, multiplied by the runs in CI. The loop's figure is a corner's settling and transistor runs
+in the .ci/run of commit e431907 (below), and the flow's is from the Logic flow
 document. The phase sweep's is one run of `make phase-sweep` (the Phase sweep document, CPU). The tests'
 figures are `python3 -m pytest -q --durations=25 tests`, before on an idle machine and after beside
 two benches. outbuf was not timed.
@@ -78,16 +78,16 @@ ref_spur, power, relock and jitter rows failed) and 3 of 3 faults caught, and 55
 expected failure. Its spec check took 4,509 s and its fault reruns 444 s. The tests ran at low priority
 beside the sign-off for 4,057 s.
 
-| bench | .ci/run of commit b4d1585 (CPU-min) | .ci/run of commit 0134028 (CPU-min) |
-|---|---|---|
-| loop, ff / ss / tt | 137 / 138 / 143 | 112.2 / 110.3 / 116.8 |
-| flow | 151 | 88.3 |
-| div | 48 | 35.8 |
-| model | 22 | 18.4 |
-| dco, tdc, tdc_mismatch | 26, 17, 22 | 15.2, 11.9, 17.1 |
-| logic | 5 | 4.7 |
-| fault reruns | | 30.8 |
-| all benches | 750 | 561.5 |
+| bench | .ci/run of commit b4d1585 (CPU-min) | .ci/run of commit 0134028 (CPU-min) | .ci/run of commit e431907 (CPU-min) |
+|---|---|---|---|
+| loop, ff / ss / tt | 137 / 138 / 143 | 112.2 / 110.3 / 116.8 | 109.4 / 86.1 / 87.3 |
+| flow | 151 | 88.3 | 99.2 |
+| div | 48 | 35.8 | 42.9 |
+| model | 22 | 18.4 | 17.7 |
+| dco, tdc, tdc_mismatch | 26, 17, 22 | 15.2, 11.9, 17.1 | 17.3, 13.2, 16.7 |
+| logic | 5 | 4.7 | 5.1 |
+| fault reruns | | 30.8 | 28.6 |
+| all benches | 750 | 561.5 | 523.5 |
 
 Only the flow's drop comes from a change in this tree. The other benches simulate the same circuits and logic behaviour, so their lower
 figures come from the machine: this run had nothing beside it, while a `make lock-typical` ran beside the
@@ -95,6 +95,20 @@ earlier one. The loop's runs at tt were the settling run 44.8, the two step runs
 transistor run 20.3 and the loaded DCO's start 1.0 CPU-minutes.
 After that run, alone on the machine, `make lock-typical` in another fresh clone of commit 0134028 with an
 empty HOME took 47.8 minutes of wall time and 119.5 CPU-minutes and met the loop's four rows at tt.
+
+Commit 97867ee made one settling run a corner carry both steps that the model is compared on, and removed
+the two step runs (the Closed loop document, The two steps against the model). The .ci/run of commit
+e431907, in a fresh clone with an empty HOME on 8 cores with nothing beside it, took 6,257 s of wall time
+and 33,397 CPU-seconds (557 CPU-minutes). It ended SIGNOFF OPEN with 22 of 26 spec items met (only the
+pending ref_spur, power, relock and jitter rows failed) and 3 of 3 faults caught, and 537 tests passed with
+one expected failure. The spec check took 5,748 s, the fault reruns 405 s and the tests, beside them at low
+priority, 3,017 s. The loop's CPU fell from 339 to 283 minutes: each corner's settling run took 64.9 (tt and
+ss) and 82.4 (ff) CPU-minutes over 45, 48 and 55 references, against about 95 for the settling and two step
+runs before. The wall time rose by 1,237 s, because one run now carries all the references of a corner: the
+ff settling run, 55 references to a lock held at reference 51 after the frequency step, was the sign-off's
+longest job, and the loop bench at ff took 91 minutes of its 115 (the settling run 87). The flow and div benches read higher
+than in the run of commit 0134028 with the same circuits and logic; they shared the machine with the loop
+runs for longer.
 
 ## Tests
 

@@ -99,6 +99,20 @@ of it 50% and of the wrong sign 200%, and one reference late reads over 20% for 
 20%. Beside them the bench prints the lock error on row 17 in TDC steps, the model's peak answer to the
 frequency step in TDC steps and the words coasted in its window.
 
+| corner | base word's remainder as the model's start (period) | lock at reference (model, same start) | phase step | frequency step | lock error on row 17 (TDC steps) | model's peak answer to the frequency step (TDC steps) | words coasted in the frequency window |
+|---|---|---|---|---|---|---|---|
+| tt | +0.204 | 41 (40) | 16.13 % | 7.31 % | +2.06 | 13.4 | 0 |
+| ss | -0.451 | 44 (41) | 4.59 % | 11.15 % | +6.36 | 8.1 | 0 |
+| ff | +0.438 | 51 (45) | 10.97 % | 5.40 % | -2.15 | 19.4 | 0 |
+
+These come from the loop bench in the .ci/run of commit e431907 (transistors for the TDC, sampler and output
+buffer; DCO and divider behavioural), and the tt row matches `make lock-typical` of commit 97867ee to the
+figure. The ss run's logic held lock from reference 44, three references after the model for its start, so
+its lock had been held for four references exactly when the run reached its bound of 47, with none of the
+bound's margin of three left. At ff the lock error sat at 0 to 48 (1/1024 period) for references 36 to 50
+while REF stayed 0.5% slower, up to 2.15 of ff's TDC steps (4.23 ps), so the eight words in a row inside +-2
+steps that the lock flag needs came only at reference 51.
+
 The phase window's floor is set by the words' quantization: the error words are in 1/64 period, the model's
 TDC and the transistor TDC place a word a step apart now and then, and the model's error has an RMS of about
 0.1 period over the window, so a floor of about 0.7 TDC step of RMS difference reads about 21% at tt. The
@@ -205,6 +219,21 @@ The six step runs added about 150 CPU-minutes to a sign-off. They ran below the 
 a loaded machine they finished after them, and the loop benches' wall time was then set by the step runs.
 Since commit 97867ee the settling run carries both steps and the step runs are gone (The two steps against
 the model, above).
+
+In the .ci/run of commit e431907, with one settling run and one transistor run a corner on the same 8-core
+machine with nothing beside the sign-off:
+
+| run | corner | devices | references | time points | CPU (min) | CPU a device and point (us) | budget before the run (min) |
+|---|---|---|---|---|---|---|---|
+| settling | tt | 1,816 | 45 of 48 | 78,661 | 64.9 | 27.2 | 118.9 for all 48 |
+| settling | ss | 1,816 | 48, at its bound of 47 | 82,370 | 64.9 | 26.0 | 116.5 for all 47 |
+| settling | ff | 1,816 | 55 of 57 | 99,062 | 82.4 | 27.5 | 140.7 for all 57 |
+| transistor | tt, ss, ff | 2,267 | 10 | 16,617 to 17,672 | 21.4, 20.1, 25.6 | 32.0 to 38.3 | 28.9 |
+
+The loop benches took 283 CPU-minutes against 339 for the settling, step and transistor runs of the .ci/run of
+commit 0134028, and the ff settling run, 87 minutes of wall time from its start, was the longest job of the
+sign-off. Under `make lock-typical` of commit 97867ee, beside the phase sweep's runs, the tt settling run took
+52.3 CPU-minutes over the same 45 references (22.0 us a device and point).
 
 The tt settling run raised the logic's lock flag at reference 25 (the model for the same start, a remainder
 of 0.22 period, gave 24) and ss at 26 (model 30). The model for the grid of starts gave 13 to 37 at tt, so

@@ -138,7 +138,7 @@ sampler offset from its own finder over the same words, restart lag 38/64.
 | ss | 0.884 | 39 | 1 | 0 | 0 | 8.65, -13.9 | -2 | -0.45 | 2 | 17.81, 17.75 to 17.88 | 17.79 | 4 / 3 | 47.6 |
 | ff | 0.669 | 40 | 1 | 0 | 0 | 4.30, -9.8 | -3 | +0.05 | 4 | 35.81, 35.75 to 35.88 | 35.79 | 8 / 8 | 64.1 |
 | tt, mismatch seed 1 | 0.891 | 85 | 1 | 0 | 0 | 5.94, -11.9 | -2 | -0.32 | 4 | 26.06, 25.88 to 26.06 | 25.92 | 6 / 5 | 51.8 |
-| ff, mismatch seed 1 | not finished when this table was written | | | | | | | | | | | | |
+| ff, mismatch seed 1 | 0.671 | 40 | 1 | 0 | 0 | 4.30, -10.1 | -3 | -0.03 | 4 | 35.75, 35.69 to 35.81 | 35.77 | 8 / 8 | 74.9 |
 
 Every corner places every word from the first decoded reference on, with no miss, no slip, no period error
 and no unstable word, and meets the bound of one TDC step. The largest jump is the quantization described

@@ -22,3 +22,11 @@ lock flag has been held and row 28 is logged, and the model then holds lock from
 its starts (bound 58), against 24 to 32 before. The phase-step figure is the settling run's own comparison
 over rows 5 to 16 (the remainder of its base word and the 60 ps step at reference 4), which read 16.13,
 4.59 and 10.97% at tt, ss and ff in the .ci/run of commit 0134028.
+
+Result: in the .ci/run of commit e431907 the settling runs locked at references 41, 44 and 51 at tt, ss and ff
+(the model for the same start 40, 41 and 45) and read 16.13, 4.59 and 10.97% for the phase step and 7.31,
+11.15 and 5.40% for the frequency step. The loop's CPU fell from 339 to 283 minutes, but the ff run, 55
+references, became the sign-off's longest job (87 minutes) and CI's wall time rose from 5,020 to 6,257 s.
+With REF kept 0.5% slower the tracking loop leaves a lock error of one to two TDC steps for many references
+at ff, which is what delays its lock flag. In the model with tt-like fits, returning REF to its frequency
+after row 28 held no lock within 64 references from any start, so that was not taken further.
