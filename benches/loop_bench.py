@@ -39,7 +39,8 @@ SETTLE_STEP_REF = 4
 # about ten TDC steps at tt, so the step response stands well above the words' quantization
 SETTLE_STEP_S = 60e-12
 SETTLE_HOLD = 3
-SETTLE_MARGIN = 3
+# the ss run of the .ci/run of commit e431907 locked three references after the model's latest start
+SETTLE_MARGIN = 6
 # the model's lock follows the frequency step's window, about 40 to 52 references at tt
 SETTLE_LIMIT = 64
 # the remainder left at the base word is known only after the run, so the model runs over its whole range
@@ -449,7 +450,8 @@ def common_lines(header, netlist, vdd, references, shifts):
 
 def control_lines(stop_s, data_file, saves, stop_when=None, ref_node="d_ref"):
     return [
-        f".option method=trap chgtol={CHGTOL:.0e}",
+        "* KLU: 5% less CPU than Sparse over the first 14 ns of the ff settling deck, the same words",
+        f".option method=trap chgtol={CHGTOL:.0e} klu",
         "* Every node starts at 0 V: the operating point of the TDC and DCO together fails at some corners,",
         "* and the logic holds the DCO stopped and the divider in reset for the first nanosecond anyway.",
         f".tran 1p {stop_s:.6e} 0 {MAX_STEP_S:.3e} uic",

@@ -130,6 +130,7 @@ CPU-minutes each, 150 of that run's 592.
 | setting | value | reason |
 |---|---|---|
 | method | trap | |
+| matrix solver | KLU (`.option klu`) | 382 against 404 CPU-seconds with Sparse over the first 14 ns of the ff settling deck of the .ci/run of commit e2da85b, run side by side, with the same reference log and 6,113 time points in both |
 | maximum step | 3 ps | 65 steps a DCO period; at 6 ps the settling deck stopped at the first REF edge |
 | chgtol | 3e-16 C | the default, 1e-14 C, is a hundred times the charge on a 0.15 fF net |
 | sampler output loads | 1 fF each | the logic's input pins and wires, as in the div bench; bare, these nets stopped both ff runs at the adc_bridge (note: Loop runs stop where a sampler output crosses the logic's threshold) |

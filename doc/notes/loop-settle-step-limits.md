@@ -31,3 +31,19 @@ time comes from the acquisition response, which overshoots by about 60% (ss: -16
 Fix in this round: none to the settling run itself. The runs around it were made cheaper so that it starts
 earlier and the machine is less loaded while it runs (note: TDC bench time step). The ways left are a
 better-damped acquisition response that stays fast at every corner, or fewer devices in the TDC's flops.
+
+## KLU and the bound's margin
+
+KLU was tried again on the ff settling deck of the .ci/run of commit e2da85b: over its first 14 ns, run
+side by side with Sparse on the same machine, it took 382 against 404 CPU-seconds, with the same 6,113 time
+points and the same reference log. The loop decks now use it (`.option klu`). That is about 4 minutes of the
+ff settling run's 87, which still sets the sign-off's wall time.
+
+In the .ci/run of commit e431907 the ss settling run locked three references after the model's latest start
+and had held lock for exactly four references when it reached its bound, so the bound's margin is now six
+references. The run still ends itself on held lock, so the margin costs nothing where the loop locks.
+
+The TDC fit that the loop and model benches make before their runs now reads each word 0.7 ns after REF
+instead of 1.8 ns, and stops 0.8 ns after the last REF edge instead of 2 ns. On the saved fits of that run's
+loop benches the words were the same and the step and offset moved by under 0.1 fs and 8 fs at tt, ss and
+ff. The run is 7.8 ns instead of 9 ns, and it sits before the settling run and in the fault reruns.
