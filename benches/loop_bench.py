@@ -41,17 +41,20 @@ SETTLE_STEP_S = 60e-12
 SETTLE_HOLD = 3
 # the ss run of the .ci/run of commit e431907 locked three references after the model's latest start
 SETTLE_MARGIN = 6
-# the model's lock follows the frequency step's window, about 40 to 52 references at tt
+# the model's lock follows the frequency step's window, about 37 to 45 references
 SETTLE_LIMIT = 64
 # the remainder left at the base word is known only after the run, so the model runs over its whole range
 START_PHASES = np.linspace(-0.5, 0.5, 11)
 # the row of the base word, whose remainder is the model's start phase; the phase step is compared over the
 # lock detector's error (theta less g_T P) on the rows after it
 BASE_ROW = 4
-PHASE_WINDOW = 12
+# Nine rows hold the phase step's peak and first zero crossing. With the frequency step right after them, a
+# response one reference late reads at least 39% and 23% against the model in the two windows from each of
+# the eleven starts at every corner, where twelve rows gave 35% and 18% (note: Settling run length at ff).
+PHASE_WINDOW = 9
 
 # The frequency step comes in the same run, REF 0.5% slower from the edge after the phase step's window, so
-# that its window (rows 17 to 28, the step first seen on row 18) lies inside the 32 references of acquisition
+# that its window (rows 14 to 25, the step first seen on row 15) lies inside the 32 references of acquisition
 # gains that follow the loop's closing: the tracking loop's answer is a slow rise that a response one
 # reference late matches within 20% (note: The frequency step in the settling run). 0.5% is about seven fine
 # codes; the response peaks near eight TDC steps at tt, where the relock row's 0.2% would leave three.

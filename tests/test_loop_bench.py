@@ -355,7 +355,9 @@ def test_step_figures_read_the_run_against_the_model_and_count_coasted_words(tmp
     assert figures["phase_step_error_pct"] < 1.0
     assert figures["frequency_step_error_pct"] < 1.0
     assert figures["frequency_step_words_coasted"] == 1
-    assert abs(figures["frequency_step_start_error_steps"]) <= 1.0
+    left = round(1024 * model.error[lb.FREQUENCY_STEP_REF + 1]) / 1024
+    assert figures["frequency_step_start_error_steps"] == round(left * PERIOD / TT_STEP, 2)
+    assert left != 0
     assert figures["model_frequency_step_peak_steps"] > 5
     settle_log(log, model, sign=-1)
     wrong = lb.step_figures(lb.read_reference_log(log), model, TT_STEP, PERIOD)

@@ -10,9 +10,9 @@ FIR-embedded cancellation on and g_T at its nominal code.
 
 | run | what it shows | judged by |
 |---|---|---|
-| settling | the loop reaches lock from preset codes, a phase error and two REF steps, and holds it | the logic's own lock flag, high to the end of the run on at least three references after a 60 ps REF step at reference 4, the run ending no earlier than row 28 |
-| settling, rows 5 to 16 | the response to a REF phase step follows the model's | the lock error against the model's for the same start: the base word's remainder and the 60 ps step (below) |
-| settling, rows 17 to 28 | the response to a REF frequency step follows the model's | the same, REF 0.5% slower from reference 16 (below) |
+| settling | the loop reaches lock from preset codes, a phase error and two REF steps, and holds it | the logic's own lock flag, high to the end of the run on at least three references after a 60 ps REF step at reference 4, the run ending no earlier than row 25 |
+| settling, rows 5 to 13 | the response to a REF phase step follows the model's | the lock error against the model's for the same start: the base word's remainder and the 60 ps step (below) |
+| settling, rows 14 to 25 | the response to a REF frequency step follows the model's | the same, REF 0.5% slower from reference 13 (below) |
 | transistor | the divider counts right and the loop corrects with the right sign | every divider cycle holds 16 + p DCO periods, and the fine code moves up after a 60 ps late REF step at reference 5 |
 
 loop.locked is 1 only when the settling and transistor runs both hold and the logic saw every REF edge in
@@ -26,15 +26,15 @@ The run starts from the coarse and fine codes that the DCO fit gives for the tar
 period estimate preset from the TDC fit, and closes the loop on the acquisition gains. Every closing of the
 loop in the logic starts on those gains, after a wake as after a start, so the run exercises the sequence
 the logic really has. The phase error is the remainder that the base word leaves (up to half a period)
-plus the REF step at reference 4. From reference 16 REF runs 0.5% slower, each edge 20 ps later than the
+plus the REF step at reference 4. From reference 13 REF runs 0.5% slower, each edge 20 ps later than the
 last, which the loop must follow before it locks.
 
 The remainder is known only once the run has made its base word, so before the run the bench gives the
 model the same fits, presets, gains and step for eleven start phases from -0.5 to +0.5 period, and prints
 the reference at which the model declares lock from each. The run is bounded at the latest of these (or
-row 28, the last row that the comparisons read, if that is later) plus the three references of held lock
-that the bench judges and three more. The deck then ends itself once the logic's flag has been logged high
-on four references in a row and row 28 has been logged (a `stop when` on a node driven by the engine), so a
+row 25, the last row that the comparisons read, if that is later) plus the three references of held lock
+that the bench judges and six more. The deck then ends itself once the logic's flag has been logged high
+on four references in a row and row 25 has been logged (a `stop when` on a node driven by the engine), so a
 run costs what its own start needs. After the run the bench prints the reference at which the logic
 declared lock next to the model's for the remainder that the run actually had.
 
@@ -68,13 +68,13 @@ of -0.048% over the run. These are transistor figures from runs outside signoff;
 
 ## The two steps against the model
 
-The settling run carries both steps that the model is compared on, each over its own window of twelve
-references:
+The settling run carries both steps that the model is compared on, each over its own window, nine references
+for the phase step and twelve for the frequency step (note: Settling run length at ff):
 
 | step | REF from | size at 5.15625 GHz | window (rows of the reference log) | model's peak response at tt |
 |---|---|---|---|---|
-| phase | reference 4, every edge 60 ps later, on top of the base word's remainder | 0.31 period | 5 to 16 | the remainder and the step |
-| frequency | reference 16, REF 0.5% slower, each edge 20 ps later than the last | 0.10 period a reference | 17 to 28 (the step is first seen on row 18) | about 12 TDC steps |
+| phase | reference 4, every edge 60 ps later, on top of the base word's remainder | 0.31 period | 5 to 13 | the remainder and the step |
+| frequency | reference 13, REF 0.5% slower, each edge 20 ps later than the last | 0.10 period a reference | 14 to 25 (the step is first seen on row 15) | about 12 TDC steps |
 
 Both windows lie inside the 32 references of acquisition gains that the logic runs after every closing of
 the loop. Their responses ring, so a late or slowed response shows plainly in the comparison; the tracking
@@ -91,12 +91,12 @@ start seen through a TDC and can sit a word off it (note: Step runs: gains, step
 The modulator's pattern is gone from this error, so what is left is the loop's own phase error. The figure
 is the RMS difference over the RMS of the model's error in the window:
 
-    loop.phase_step_error_pct = 100 * rms(e_logic - e_model) / rms(e_model)    rows 5 to 16
+    loop.phase_step_error_pct = 100 * rms(e_logic - e_model) / rms(e_model)    rows 5 to 13
 
-and likewise loop.frequency_step_error_pct over rows 17 to 28. A response twice the model's reads 100%, half
+and likewise loop.frequency_step_error_pct over rows 14 to 25. A response twice the model's reads 100%, half
 of it 50% and of the wrong sign 200%, and one reference late reads over 20% for both steps
 (tests/test_loop_bench.py, on the model's own responses with tt-like fits), so each fails the specification's
-20%. Beside them the bench prints the lock error on row 17 in TDC steps, the model's peak answer to the
+20%. Beside them the bench prints the lock error on row 14 in TDC steps, the model's peak answer to the
 frequency step in TDC steps and the words coasted in its window.
 
 | corner | base word's remainder as the model's start (period) | lock at reference (model, same start) | phase step | frequency step | lock error on row 17 (TDC steps) | model's peak answer to the frequency step (TDC steps) | words coasted in the frequency window |
