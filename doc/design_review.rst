@@ -467,4 +467,7 @@ dithers and the model's start, and are not answered yet.
        e431907 took 557 CPU-minutes, the loop 283 of them, with both comparisons met at every corner (phase
        16.13, 4.59 and 10.97%, frequency 7.31, 11.15 and 5.40% at tt, ss and ff). Its wall time rose to
        6,257 s, since the ff settling run (55 references, 87 minutes) is now the longest job. Still over
-       the aim; the transistor run is not yet at N = 25 (ci-time, loop-decode-preset).
+       the aim; the transistor run is not yet at N = 25 (ci-time, loop-decode-preset). With KLU, the
+       frequency step at reference 13 (both comparisons now read a late response over 23%) and a shorter
+       TDC fit, the .ci/run of commit a25a0a0 took 4,614 s and 487 CPU-minutes; the settling runs locked at
+       42, 37 and 38 at tt, ss and ff (phase 17.23, 4.66 and 9.51%, frequency 8.64, 13.79 and 7.79%).

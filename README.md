@@ -43,14 +43,14 @@ corner.
 | TDC range (ps), -40 / 125 C | 385 / 459 | 510 / 612 | 297 / 353 | at least 260 | same tdc bench runs |
 | TDC worst DNL over 16 mismatch seeds (LSB) | 0.241 | 0.283 | 0.222 | at most 0.5 | tdc_mismatch bench in the .ci/run of commit fbcdcb7 (lines parked while REF is high), transistors with a sensitivity model of each flop's offset |
 | divider wrong counts, sampler word errors | 0, 0 | 0, 0 | 0, 0 | | div bench, transistors |
-| settling run: lock declared at reference (model for the same start), held to the run's end | 41 (40), held 4 | 44 (41), held 4 | 51 (45), held 4 | lock | loop bench settling run in the .ci/run of commit e431907; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4 and REF 0.5 % slower from reference 16; started on akeclk_core from codes, period, sampler offset and restart lag computed from the corner's fits, not from FREQUENCY and START with DECODE at its reset value (pending loop-decode-preset) |
-| settling run: references run of the model's bound, CPU (min), REF edges on v(ref) / in the logic | 45 of 48, 64.9, 45 / 45 | 48, at its bound of 47, 64.9, 48 / 48 | 55 of 57, 82.4, 55 / 55 | every edge seen | same .ci/run; no time reversal and no dropped input in any run of the loop bench |
-| phase step: lock error against the model's for the same start over rows 5 to 16 (the base word's remainder and the 60 ps step; RMS of the difference over the model's RMS) | 16.13 % | 4.59 % | 10.97 % | at most 20 % | same settling runs, against model/loop.py |
-| frequency step (REF 0.5 % slower from reference 16): the same over rows 17 to 28 | 7.31 % | 11.15 % | 5.40 % | at most 20 % | same settling runs, against model/loop.py |
+| settling run: lock declared at reference (model for the same start), held to the run's end | 42 (45), held 4 | 37 (37), held 4 | 38 (45), held 4 | lock | loop bench settling run in the .ci/run of commit a25a0a0; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4 and REF 0.5 % slower from reference 13; started on akeclk_core from codes, period, sampler offset and restart lag computed from the corner's fits, not from FREQUENCY and START with DECODE at its reset value (pending loop-decode-preset) |
+| settling run: references run of the model's bound, CPU (min), REF edges on v(ref) / in the logic | 46 of 54, 58.1, 46 / 46 | 41 of 46, 49.3, 41 / 41 | 42 of 54, 57.7, 42 / 42 | every edge seen | same .ci/run; no time reversal and no dropped input in any run of the loop bench |
+| phase step: lock error against the model's for the same start over rows 5 to 13 (the base word's remainder and the 60 ps step; RMS of the difference over the model's RMS) | 17.23 % | 4.66 % | 9.51 % | at most 20 % | same settling runs, against model/loop.py |
+| frequency step (REF 0.5 % slower from reference 13): the same over rows 14 to 25 | 8.64 % | 13.79 % | 7.79 % | at most 20 % | same settling runs, against model/loop.py |
 | ten references on transistors: divider cycles counted right, start frequency error | 9 of 9, -0.032 % | 9 of 9, -0.026 % | 9 of 9, -0.022 % | all | loop bench transistor run in the same .ci/run, started from the loaded DCO's measured codes (the cycle the release starts is not counted) |
 | ten references on transistors: code move after a 60 ps REF step | +5 LSB (right sign) | +5 LSB (right sign) | +7 LSB (right sign) | positive | same |
 | phase sweep at 6.5 GHz: largest decoded jump less the REF step (TDC steps), DECODE at its reset value | 0.893; 0.891 with mismatch seed 1 | 0.884 | 0.669; 0.671 with mismatch seed 1 | at most 1 (design review R1) | `signoff sim sweeps/phase_sweep.toml` (make phase-sweep) in a fresh clone of commit 97867ee, TDC, sampler and divider transistors, the logic's decode in Icarus with its own period and offset finder; every word placed from the first, no slip (the Phase sweep document) |
-| relock after standby, to the locked pin (ns) | 180 (N = 25.3) | 180 (N = 25.3) | 364 (N = 18 + 2^-10, missed) | at most 300 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on this tree, model in the reset configuration (18-bit dither) with DCO and TDC from transistors; five words from 18 + 2^-10 to 26, both drift signs |
+| relock after standby, to the locked pin (ns) | 188 (N = 25.3) | 156 (N = 25.3) | 224 (N = 25.9) | at most 300 | model bench in the .ci/run of commit a25a0a0 (at ff 364 ns at N = 18 + 2^-10 with the TDC fit read 1.8 ns after REF, a step 0.03 fs longer: pending relock-range-ends), model in the reset configuration (18-bit dither) with DCO and TDC from transistors; five words from 18 + 2^-10 to 26, both drift signs |
 | cold lock, START write to the later of the locked pin and the g_T estimate (us) | 3.98 | 3.72 | 4.11 | at most 10 | model bench runs of this tree as above; the model replays the logic's start from its counts, and 12 of the logic bench's 15 cold starts lie within 5% of it (cold_18.3 at -6.2%, start_tt_25.95 at -9.6% and start_ff_25.95 at -5.8% are listed) |
 | modulator noise at f_ref/2, cancellation on against off (dB), mean over 32 starts | 15.0 | 14.5 | 15.9 | at least 12 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on this tree's model (t0 kept signed, each level the mean over 32 starts that move the DCO start and the dither's phase), DCO and TDC from transistors |
 | closed-loop bandwidth (MHz) | 7.89 | 7.90 | 7.85 | 6 to 10 | same model bench runs |

@@ -128,3 +128,13 @@ The four traced loops of test_rtl_core_unchanged.py (29 to 51 s each) and the co
 (6 to 44 s each) are now the slowest. They are RTL runs that no bench makes, and each compares every
 reference, so they were left as they are. test_rtl_core.py still runs tb_core_reset as the logic bench
 does (3.4 s).
+
+The .ci/run of commit a25a0a0, in a fresh clone with an empty HOME on 8 cores, took 4,614 s of wall time and
+29,195 CPU-seconds (487 CPU-minutes). Its spec check took 4,202 s and its fault reruns 332 s, and the tests
+(537 passed, one expected failure) ran beside the sign-off for 2,809 s. Its table of bench runs gave the loop
+227 CPU-minutes (settling runs 58.1, 49.3 and 57.7 at tt, ss and ff), the flow 92.8, the div bench 37.9,
+the dco, tdc and tdc_mismatch benches 18.6, 14.2 and 17.7, the model 16.7, the logic 4.9 and the fault reruns
+25.1. The ff settling run started 10 minutes into the run and locked at reference 38 against 51 before (note:
+Settling run length at ff). Its verdict was SIGNOFF FAIL for one reason only: the relock row, pending until
+then, was met at every corner, so its pending row had to go. The other failures were the pending ref_spur,
+power and jitter rows.

@@ -99,19 +99,17 @@ of it 50% and of the wrong sign 200%, and one reference late reads over 20% for 
 20%. Beside them the bench prints the lock error on row 14 in TDC steps, the model's peak answer to the
 frequency step in TDC steps and the words coasted in its window.
 
-| corner | base word's remainder as the model's start (period) | lock at reference (model, same start) | phase step | frequency step | lock error on row 17 (TDC steps) | model's peak answer to the frequency step (TDC steps) | words coasted in the frequency window |
+| corner | base word's remainder as the model's start (period) | lock at reference (model, same start) | phase step | frequency step | lock error on row 14 (TDC steps) | model's peak answer to the frequency step (TDC steps) | words coasted in the frequency window |
 |---|---|---|---|---|---|---|---|
-| tt | +0.204 | 41 (40) | 16.13 % | 7.31 % | +2.06 | 13.4 | 0 |
-| ss | -0.451 | 44 (41) | 4.59 % | 11.15 % | +6.36 | 8.1 | 0 |
-| ff | +0.438 | 51 (45) | 10.97 % | 5.40 % | -2.15 | 19.4 | 0 |
+| tt | +0.204 | 42 (45) | 17.23 % | 8.64 % | +3.09 | 11.8 | 0 |
+| ss | -0.451 | 37 (37) | 4.66 % | 13.79 % | +9.18 | 9.9 | 0 |
+| ff | +0.438 | 38 (45) | 9.51 % | 7.79 % | +0.72 | 20.1 | 0 |
 
-These come from the loop bench in the .ci/run of commit e431907 (transistors for the TDC, sampler and output
-buffer; DCO and divider behavioural), and the tt row matches `make lock-typical` of commit 97867ee to the
-figure. The ss run's logic held lock from reference 44, three references after the model for its start, so
-its lock had been held for four references exactly when the run reached its bound of 47, with none of the
-bound's margin of three left. At ff the lock error sat at 0 to 48 (1/1024 period) for references 36 to 50
-while REF stayed 0.5% slower, up to 2.15 of ff's TDC steps (4.23 ps), so the eight words in a row inside +-2
-steps that the lock flag needs came only at reference 51.
+These come from the loop bench in the .ci/run of commit a25a0a0 (transistors for the TDC, sampler and output
+buffer; DCO and divider behavioural). The runs ended themselves at references 46, 41 and 42 of bounds of 54,
+46 and 54, and took 58.1, 49.3 and 57.7 CPU-minutes. With the frequency step at reference 16, in the .ci/run
+of commit e431907, they had locked at 41, 44 and 51, and the ff run of 55 references set the sign-off's wall
+time (note: Settling run length at ff).
 
 The phase window's floor is set by the words' quantization: the error words are in 1/64 period, the model's
 TDC and the transistor TDC place a word a step apart now and then, and the model's error has an RMS of about

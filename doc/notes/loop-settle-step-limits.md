@@ -47,3 +47,9 @@ The TDC fit that the loop and model benches make before their runs now reads eac
 instead of 1.8 ns, and stops 0.8 ns after the last REF edge instead of 2 ns. On the saved fits of that run's
 loop benches the words were the same and the step and offset moved by under 0.1 fs and 8 fs at tt, ss and
 ff. The run is 7.8 ns instead of 9 ns, and it sits before the settling run and in the fault reruns.
+
+Tried on the same ff deck and not kept: a 4 ps largest step (with the engine's delay at 5 ps) stopped with
+'Timestep too small' at 2.115 ns, just after the first REF edge, as 4.5 ps had. trtol raised from 7 to 10 and
+to 14 saved 12% over the first 14 ns, but over 84 ns (21 references, the three runs side by side with KLU)
+they took 1,907 and 1,892 CPU-seconds against 1,976 at 7, 3.5 and 4.2%, which does not pay for looser step
+control than the block benches have.
