@@ -92,6 +92,8 @@ TDC_CAPTURES = 4
 TDC_SETTLE = 1e-9
 # read 0.7 ns after REF: the same words as 1.8 ns after it in the loop fits at tt, ss and ff
 TDC_READ_AFTER = 0.7e-9
+# the last REF edge reaches the flops up to about 50 ps after its source edge at ss
+TDC_READ_SPARE = 0.1e-9
 # The clock starts this many periods before the first REF edge. The line must reach half a period past
 # that edge, where a running clock would be high, which holds down to ff and -40 C (a 4.15 ps step).
 TDC_DCO_LEAD = 0.6
@@ -110,7 +112,7 @@ def tdc_deck(header, netlist, raw_name):
     """
     period = 1 / TDC_DCO_HZ
     ref_period = 1 / TDC_REF_HZ
-    stop = TDC_SETTLE + (TDC_CAPTURES - 1) * ref_period + TDC_READ_AFTER + 0.1e-9
+    stop = TDC_SETTLE + (TDC_CAPTURES - 1) * ref_period + TDC_READ_AFTER + TDC_READ_SPARE
     q = " ".join(f"q{i}" for i in range(TDC_TAPS))
     loads = "\n".join(
         f"Nlp{i} qb{i} q{i} vdd vdd pmos_rvt l=20n nfin=2\n"
