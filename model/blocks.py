@@ -92,7 +92,7 @@ TDC_CAPTURES = 4
 TDC_SETTLE = 1e-9
 # read 0.7 ns after REF: the same words as 1.8 ns after it in the loop fits at tt, ss and ff
 TDC_READ_AFTER = 0.7e-9
-# the last REF edge reaches the flops up to about 50 ps after its source edge at ss
+# with 20 ps to spare the ss fit ended before its last word could be read; 0.1 ns did at tt, ss and ff
 TDC_READ_SPARE = 0.1e-9
 # The clock starts this many periods before the first REF edge. The line must reach half a period past
 # that edge, where a running clock would be high, which holds down to ff and -40 C (a 4.15 ps step).
