@@ -25,3 +25,13 @@ the logic bench's wake case runs dithered. With the dither on, the model on the 
 N = 20.625 (200 ns undithered), 240 ns at 25.3 and 252 ns at 25.9, and on the tt fits in 196, 196 and 232 ns
 (50 seeds each). The model refuses the 20-bit dither at N = 18 + 2^-10 and 26, where rtl/mash.sv turns it off,
 so those words were not run dithered. The relock row is therefore not yet measured in the reset configuration.
+
+## The ff figure moves with a femtosecond
+
+In the .ci/run of commit a25a0a0 the relock row read 224 ns at ff (N = 25.9), and 196 ns at 18 + 2^-10. The
+only change that reaches the model bench is the TDC fit, which now reads its words 0.7 ns after REF instead
+of 1.8 ns. The words are the same, and the fitted step moved from 4.22518 to 4.22515 ps. `signoff sim
+signoff/akeclk.toml model --corner ff` on the tree with and without that change gave 196 and 364 ns at
+18 + 2^-10. So the limit cycle near an integer word decides the ff figure, and a change far below any
+physical meaning can move it across the 300 ns limit. The row is met, so it left signoff/pending, and the
+sensitivity stays listed under relock-range-ends until the fine code is dithered in the logic.
