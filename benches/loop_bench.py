@@ -1,14 +1,20 @@
 """Closed-loop bench of akeclk at one corner, in the two-run form.
 
-Settling run: the logic and a behavioural oscillator and divider, fitted at this corner to short transistor
-runs of the DCO and divider cells, close the loop around the TDC and sampler as transistors. The run starts
-in closed loop from preset codes with the phase error its base word leaves, takes a REF phase step and then a
-REF frequency step, and must reach and hold lock. Each step's response is compared with the model's for the
-same start over its own window.
+Both runs start as the product starts: the logic is akeclk_top, and software writes FREQUENCY, CODES and
+CANCEL and then CONTROL with START and calibrate clear, leaving DECODE at its reset value. The logic then
+measures the DCO's period at the preset codes, takes the sampler offset at its reset value and releases the
+divider on a REF edge with restart_lag at its reset value.
 
-Transistor run: every analog block as transistors and the logic in the loop, started at the preset codes,
-for ten references after the divider restart with a REF phase step in the middle. It must count right and
-correct with the right sign.
+Settling run: the logic and a behavioural oscillator and divider, fitted at this corner to short transistor
+runs of the DCO and divider cells, close the loop around the TDC and sampler as transistors. The loop closes
+with the phase error its base word leaves, takes a REF phase step and then a REF frequency step, and must
+reach and hold lock. Each step's response is compared with the model's for the same start over its own
+window.
+
+Transistor run: every analog block as transistors and the logic in the loop at 6.25 GHz (N = 25), preset at
+the loaded DCO's codes for that frequency so that the loop starts in lock, for ten references after its base
+word and then a REF phase step. It must count right and correct the step with the right sign; the largest lock
+error over the references in lock is printed.
 """
 
 import concurrent.futures
@@ -34,45 +40,52 @@ TARGET_N = 20.625
 FRAC_BITS = 24
 TAPS = 72
 
+# The product's start, one register write a reference from the first REF falling edge (FREQUENCY, CODES,
+# CANCEL, then CONTROL with START). The logic loads the codes, drops the period samples of three references
+# while they reach the DCO, makes its first estimate from four like pairs and releases the divider on the
+# tenth REF rising edge after the CONTROL write (note: Period estimate at a start on preset codes). The runs'
+# REF steps are placed from this edge, and a run whose logic releases on another edge fails.
+START_WRITES = 4
+RELEASE_REF = START_WRITES - 1 + 10
+
 # settling run, sized from the model for the same start
-SETTLE_STEP_REF = 4
+# the row of the base word, whose remainder is the model's start phase; the phase step is compared over the
+# lock detector's error (theta less g_T P) on the rows after it
+BASE_ROW = RELEASE_REF + 3
+SETTLE_STEP_REF = BASE_ROW
 # about ten TDC steps at tt, so the step response stands well above the words' quantization
 SETTLE_STEP_S = 60e-12
 SETTLE_HOLD = 3
 # the ss run of the .ci/run of commit e431907 locked three references after the model's latest start
 SETTLE_MARGIN = 6
-# the model's lock follows the frequency step's window, about 37 to 45 references
-SETTLE_LIMIT = 64
+# the model's lock follows the frequency step's window, about 37 to 45 references after the divider's release
+SETTLE_LIMIT = RELEASE_REF + 63
 # the remainder left at the base word is known only after the run, so the model runs over its whole range
 START_PHASES = np.linspace(-0.5, 0.5, 11)
-# the row of the base word, whose remainder is the model's start phase; the phase step is compared over the
-# lock detector's error (theta less g_T P) on the rows after it
-BASE_ROW = 4
 # Nine rows hold the phase step's peak and first zero crossing. With the frequency step right after them, a
 # response one reference late reads at least 39% and 23% against the model in the two windows from each of
 # the eleven starts at every corner, where twelve rows gave 35% and 18% (note: Settling run length at ff).
 PHASE_WINDOW = 9
 
 # The frequency step comes in the same run, REF 0.5% slower from the edge after the phase step's window, so
-# that its window (rows 14 to 25, the step first seen on row 15) lies inside the 32 references of acquisition
-# gains that follow the loop's closing: the tracking loop's answer is a slow rise that a response one
-# reference late matches within 20% (note: The frequency step in the settling run). 0.5% is about seven fine
-# codes; the response peaks near eight TDC steps at tt, where the relock row's 0.2% would leave three.
+# that its window (nine to twenty rows after the base word, the step first seen on the second of them) lies
+# inside the 32 references of acquisition gains that follow the loop's closing: the tracking loop's answer is
+# a slow rise that a response one reference late matches within 20% (note: The frequency step in the
+# settling run). 0.5% is about seven fine codes; the response peaks near eight TDC steps at tt, where the
+# relock row's 0.2% would leave three.
 FREQUENCY_STEP_REF = BASE_ROW + PHASE_WINDOW
 STEP_FREQUENCY = 5e-3
 STEP_WINDOW = 12
 # the last row that either comparison reads; the run does not end on lock before it
 LAST_COMPARED_ROW = FREQUENCY_STEP_REF + STEP_WINDOW
 
-# transistor run
-XTOR_REFS = 10
-XTOR_STEP_REF = 5
+# transistor run at the reference spur's word, in lock for XTOR_LOCK_REFS references after its base word,
+# then a REF phase step whose correction shows the sign
+XTOR_N = 25
+XTOR_LOCK_REFS = 10
+XTOR_STEP_REF = RELEASE_REF + 3 + XTOR_LOCK_REFS
 XTOR_STEP_S = 60e-12
-
-# the sampler's first flops decide about this long after REF reaches the TDC's flops (sampler input buffers)
-SAMPLER_SKEW_S = 10e-12
-# from the REF edge that releases the divider to the start of its cycle 0, in DCO periods
-RESTART_LAG_PERIODS = 1.6
+XTOR_REFS = XTOR_STEP_REF + 3
 
 REF_EDGE_S = 20e-12
 # time points every picosecond while the TDC's flops decide after each REF rising edge
@@ -510,18 +523,10 @@ def settle_deck(header, netlist, vdd, vvp, dco_edge_s, references):
 
 # the logic's engine
 
-CORE_PORTS = """
-        .ref_clk, .rst_n, .tdc_q, .div_r, .div_f, .start, .standby(1'b0),
-        .n_int({n_int}), .frac({frac}), .dither_en(1'b{dither}), .coarse_preset({coarse}),
-        .integral_preset({integral}), .period_preset({period}), .restart_lag({restart_lag}),
-        .sample_offset({sample_offset}),
-        .kp_track_mantissa({kp_track_m}), .kp_track_shift({kp_track_s}),
-        .ki_track_mantissa({ki_track_m}), .ki_track_shift({ki_track_s}),
-        .kp_acquire_mantissa({kp_acq_m}), .kp_acquire_shift({kp_acq_s}),
-        .ki_acquire_mantissa({ki_acq_m}), .ki_acquire_shift({ki_acq_s}),
-        .fine_gain({fine_gain}), .gt_code({gt_code}), .cancel_en(1'b{cancel}),
-        .coarse, .fine, .p, .div_rst_n, .dco_en, .tdc_en, .locked, .loop_closed, .lock_lost, .fine_rail,
-        .no_pair, .word_error, .count_slip, .count_miss, .fine_code, .theta"""
+TOP_PORTS = """
+        .ref_clk, .rst_n, .reg_addr, .reg_wdata, .reg_write, .reg_rdata(), .tdc_q, .div_r, .div_f,
+        .coarse, .fine, .p, .div_rst_n, .dco_en, .tdc_en, .locked, .busy(), .cal_failed(), .lock_lost(),
+        .refused"""
 
 # Icarus under d_cosim maps a port wider than 32 bits wrongly, so the words come in 32-bit pieces.
 INPUT_PORTS = """
@@ -564,27 +569,64 @@ OUTPUT_WATCH = """
     end
 """
 
-CORE_WIRES = """
+TOP_WIRES = """
     wire [71:0] tdc_q = {{q_high, q_middle, q_low}};
 
-    // assigned in an initial block so the logic sees the reset edge
-    // start comes after the first REF falling edge out of reset, which loads the presets
-    reg rst_n, start;
+    // released in an initial block so that the logic sees the reset edge, before REF first rises
+    reg rst_n;
     initial begin
         rst_n = 1'b0;
-        start = 1'b0;
         #({reset_fs}) rst_n = 1'b1;
-        #({start_fs}) start = 1'b1;
+    end
+
+    // The product's start: one register write a reference, put on the port 1 ps after REF rises and taken
+    // on the falling edge after it. DECODE is not written.
+    reg  [3:0]  reg_addr;
+    reg  [31:0] reg_wdata;
+    reg         reg_write;
+    integer     write_index;
+    initial begin
+        reg_addr = 4'd0;
+        reg_wdata = 32'd0;
+        reg_write = 1'b0;
+        write_index = 0;
+    end
+    always @(posedge ref_clk) begin
+        #1000;
+        reg_write = 1'b0;
+        case (write_index)
+{write_cases}
+            default: ;
+        endcase
+        write_index = write_index + 1;
     end
 
     wire [6:0]  coarse;
     wire [63:0] fine;
     wire [3:0]  p;
-    wire        div_rst_n, dco_en, tdc_en, locked, loop_closed, lock_lost, fine_rail, no_pair;
-    wire        word_error, count_slip, count_miss;
-    wire [6:0]  fine_code;
-    wire signed [13:0] theta;
+    wire        div_rst_n, dco_en, tdc_en, locked, refused;
+    // the loop core's state, for the reference log
+    wire        loop_closed = logic_top.core.loop_closed;
+    wire        lock_lost   = logic_top.core.lock_lost;
+    wire        fine_rail   = logic_top.core.fine_rail;
+    wire        no_pair     = logic_top.core.no_pair;
+    wire        word_error  = logic_top.core.word_error;
+    wire        count_slip  = logic_top.core.count_slip;
+    wire        count_miss  = logic_top.core.count_miss;
+    wire [6:0]  fine_code   = logic_top.core.fine_code;
+    wire signed [13:0] theta = logic_top.core.theta;
 """
+
+
+def write_cases(settings):
+    """The Verilog case items of the start's register writes, one a REF rising edge from the first."""
+    return "\n".join(f"            {k}: begin reg_addr = 4'd{address}; reg_wdata = 32'd{data}; reg_write = 1'b1; end"
+                     for k, (address, data) in enumerate(register_writes(settings)))
+
+
+def engine_wires(settings):
+    return TOP_WIRES.format(reset_fs=int(FIRST_REF_S * 1e15 / 2), write_cases=write_cases(settings))
+
 
 # one line a reference, 300 ps after REF rises, when theta holds the word read two REF edges before
 REFERENCE_LOG = """
@@ -605,10 +647,10 @@ REFERENCE_LOG = """
 
     always @(posedge ref_clk) begin
         #300000;
-        $fdisplay(log_file, "ref %0d %0d %0d %0d %0d %0d %0d rail=%0d no_pair=%0d word_error=%0d slip=%0d miss=%0d lost=%0d error=%0d word_slip=%0d word_miss=%0d edges=%0d{extra_format}",
+        $fdisplay(log_file, "ref %0d %0d %0d %0d %0d %0d %0d rail=%0d no_pair=%0d word_error=%0d slip=%0d miss=%0d lost=%0d error=%0d word_slip=%0d word_miss=%0d edges=%0d period=%0d refused=%0d{extra_format}",
                   ref_count, $time, theta, fine_code, p, locked, loop_closed,
-                  fine_rail, no_pair, word_error, count_slip, count_miss, lock_lost, core.error_full, core.slip,
-                  core.miss, ref_edges{extra_values});
+                  fine_rail, no_pair, word_error, count_slip, count_miss, lock_lost, logic_top.core.error_full,
+                  logic_top.core.slip, logic_top.core.miss, ref_edges, logic_top.core.period, refused{extra_values});
         $fflush(log_file);
         ref_count = ref_count + 1;
     end
@@ -623,8 +665,8 @@ def settle_top(settings, dco_parameters, div_delays_fs, hold=SETTLE_HOLD, watch_
 module loop_settle ({INPUT_PORTS}{WATCH_PORT}
     output wire [8:0]  out_bus
 );
-{CORE_WIRES.format(**settings)}
-    akeclk_core core ({CORE_PORTS.format(**settings)}
+{engine_wires(settings)}
+    akeclk_top logic_top ({TOP_PORTS}
     );
 
     wire dco, div_out, c1, c2;
@@ -667,8 +709,8 @@ module loop_xtor ({INPUT_PORTS}
     output wire [31:0] fine_low,
     output wire [5:0]  control_out
 );
-{CORE_WIRES.format(**settings)}
-    akeclk_core core ({CORE_PORTS.format(**settings)}
+{engine_wires(settings)}
+    akeclk_top logic_top ({TOP_PORTS}
     );
 
     assign dco_en_out  = dco_en;
@@ -709,9 +751,9 @@ START_CYCLES = 8
 START_ENABLE_S = 40e-12
 
 
-def start_deck(header, netlist, vdd, codes, stop_s, data_file):
+def start_deck(header, netlist, vdd, codes, stop_s, data_file, n=XTOR_N):
     """The DCO at fixed codes with the transistor run's load on its node: TDC, sampler, divider and output
-    buffer, enabled, REF held low. Same step control as the transistor run."""
+    buffer, enabled, REF held low, the divider's p at n. Same step control as the transistor run."""
     coarse, fine = codes
     lines = [
         f"akeclk loaded DCO at coarse {coarse} fine {fine}, as the transistor run starts",
@@ -726,7 +768,7 @@ def start_deck(header, netlist, vdd, codes, stop_s, data_file):
         "Vref ref 0 0",
         "Vtdc tdc_en 0 {vdd}",
         "Vrst div_rst_n 0 {vdd}",
-        *[f"Vp{k} p{k} 0 {'{vdd}' if (int(TARGET_N) - 16) >> k & 1 else 0}" for k in range(4)],
+        *[f"Vp{k} p{k} 0 {'{vdd}' if (int(n) - 16) >> k & 1 else 0}" for k in range(4)],
         f"Xtdc vdd 0 tdc_en dco ref {' '.join(bus('q', TAPS, False))} tdc",
         f"Xsmp vdd 0 ref dco c1 c2 g0 g1 g2 {' '.join(bus('div_r', 5, False))} {' '.join(bus('div_f', 5, False))} sampler",
         *[f"Cl{kind}{i} div_{kind}{i} 0 {SAMPLER_LOAD}" for kind in "rf" for i in range(5)],
@@ -762,7 +804,7 @@ def start_codes(folder, header, netlist, vdd, codes, kdco):
     """Codes that start the transistor run in lock: the fit's, corrected once from the loaded DCO at them.
 
     Returns the codes, the frequency errors (parts) before and after the correction, and the CPU seconds."""
-    target = TARGET_N * REF_HZ
+    target = XTOR_N * REF_HZ
     before, cpu = measure_start(folder, header, netlist, vdd, codes, 1 / target)
     # a fine bit set slows the DCO
     fine = min(max(codes[1] + int(round((before - target) / kdco)), 0), 64)
@@ -782,48 +824,53 @@ def gain_code(value):
     return best
 
 
-def loop_settings(dco, tdc_step, tdc_offset, sampler_skew, restart_lag_periods, codes=None):
-    """Configuration of the logic for a run at 5.15625 GHz from the fits at this corner, preset at codes
-    or at the fit's own codes for that frequency."""
-    period = 1 / (TARGET_N * REF_HZ)
-    coarse, fine = codes or dco.model.codes_for(TARGET_N * REF_HZ)
+def loop_settings(dco, tdc_step, n=TARGET_N, codes=None):
+    """What software writes for a run at n times REF from the fits at this corner, preset at codes or at the
+    fit's own codes for that frequency, and the period that the model takes for the logic's measured one."""
+    frequency = n * REF_HZ
+    coarse, fine = codes or dco.model.codes_for(frequency)
     kdco = abs(dco.model.fine_gain(coarse, fine))
     fine_gain = int(round(8 * REF_HZ / kdco))
     if not 1 <= fine_gain < 4096:
         raise LoopError(f"fine gain {kdco / 1e6:.3f} MHz/LSB is outside the logic's fine_gain range")
     # 8 MHz at the logic's 1.5 references of code latency; the acquisition pair is the one the model's
-    # relock figure uses (note "Model brought to the logic's timing")
+    # relock figure uses (note "Model brought to the logic's timing"). Both are GAINS' reset values.
     kp_track = gain_code(0.12)
     ki_track = gain_code(0.12 / 32)
     kp_acq = gain_code(0.234)
     ki_acq = gain_code(0.234 / 8)
-    frac = int(round((TARGET_N - int(TARGET_N)) * (1 << FRAC_BITS)))
-    # The logic takes the sampler's decision time within +-32 taps of tap 0. One whole period more or less
-    # moves every decoded phase by one period, which the first word's base takes up, so fold it into range
-    # and move the first-word prediction with it.
-    period_taps = period / tdc_step
-    offset = (tdc_offset + sampler_skew) / tdc_step
-    while offset > 31:
-        offset -= period_taps
-        restart_lag_periods -= 1
-    while offset < -32:
-        offset += period_taps
-        restart_lag_periods += 1
-    # the logic holds the lag as a fraction of a period; a whole period more is taken up by the base too
-    restart_lag_periods %= 1
+    frac = int(round((n - int(n)) * (1 << FRAC_BITS)))
     return {
-        "n_int": f"5'd{int(TARGET_N)}", "frac": f"24'd{frac}", "dither": 0, "cancel": 1, "gt_code": "5'd16",
-        "coarse": f"7'd{coarse}", "integral": f"13'd{fine * 64}",
-        "period": f"11'd{int(round(16 * period / tdc_step))}",
-        "restart_lag": f"6'd{int(round(64 * restart_lag_periods))}",
-        "sample_offset": f"-6'sd{-int(round(offset))}" if offset < 0 else f"6'sd{int(round(offset))}",
-        "kp_track_m": f"3'd{kp_track[0]}", "kp_track_s": f"4'd{kp_track[1]}",
-        "ki_track_m": f"3'd{ki_track[0]}", "ki_track_s": f"4'd{ki_track[1]}",
-        "kp_acq_m": f"3'd{kp_acq[0]}", "kp_acq_s": f"4'd{kp_acq[1]}",
-        "ki_acq_m": f"3'd{ki_acq[0]}", "ki_acq_s": f"4'd{ki_acq[1]}",
-        "fine_gain": f"12'd{fine_gain}", "reset_fs": int(FIRST_REF_S * 1e15 / 2), "start_fs": int((FIRST_REF_S / 2 + 0.75 * REF_PERIOD) * 1e15),
+        "n_int": int(n), "frac": frac, "dither": 0, "cancel": 1, "gt_code": 16,
+        "coarse": coarse, "integral": fine * 64,
+        "period": int(round(16 / (frequency * tdc_step))),
+        "kp_track_m": kp_track[0], "kp_track_s": kp_track[1],
+        "ki_track_m": ki_track[0], "ki_track_s": ki_track[1],
+        "kp_acq_m": kp_acq[0], "kp_acq_s": kp_acq[1],
+        "ki_acq_m": ki_acq[0], "ki_acq_s": ki_acq[1],
+        "fine_gain": fine_gain,
         "codes": (coarse, fine), "kdco": kdco,
     }
+
+
+def register_writes(settings):
+    """The product's start as (address, data) register writes, in order: FREQUENCY, CODES, CANCEL, then
+    CONTROL with START, dither and g_T estimation as the settings give them, calibrate clear. DECODE and the
+    GAINS registers keep their reset values, which the settings' gains must equal."""
+    reset_gains = {"kp_track_m": 7, "kp_track_s": 4, "ki_track_m": 7, "ki_track_s": 9,
+                   "kp_acq_m": 7, "kp_acq_s": 3, "ki_acq_m": 7, "ki_acq_s": 6}
+    changed = [name for name, value in reset_gains.items() if settings[name] != value]
+    if changed:
+        raise LoopError(f"the gains {', '.join(changed)} differ from GAINS' reset values, which the start leaves")
+    writes = [
+        (1, settings["n_int"] << 24 | settings["frac"]),
+        (2, settings["integral"] << 8 | settings["coarse"]),
+        (6, settings["gt_code"] << 16 | settings["fine_gain"]),
+        (0, 1 | settings["dither"] << 2 | settings["cancel"] << 3),
+    ]
+    if len(writes) != START_WRITES:
+        raise LoopError(f"{len(writes)} start writes, the runs' REF steps are placed for {START_WRITES}")
+    return writes
 
 
 # judging the runs
@@ -864,7 +911,11 @@ def xtor_figures(rows, t, waves, vdd):
     boundaries = boundaries[boundaries > ref_rise[0]]
     if boundaries.size < 4:
         raise LoopError(f"the transistor run shows {boundaries.size} divider cycles after the first REF edge")
-    period = float(np.median(np.diff(dco_rise)))
+    # the DCO's period once the divider runs, at the preset codes and after
+    after_release = dco_rise[dco_rise > boundaries[0]]
+    if after_release.size < 100:
+        raise LoopError(f"the transistor run shows {after_release.size} DCO edges after the divider's release")
+    period = float(np.median(np.diff(after_release)))
     by_ref = {row.index: row for row in rows}
     wrong, counted = 0, 0
     for start, stop in zip(boundaries[:-1], boundaries[1:]):
@@ -885,6 +936,27 @@ def xtor_figures(rows, t, waves, vdd):
             "xtor_code_move": after.fine_code - before.fine_code,
             "xtor_frequency_ghz": 1e-9 / period,
             "xtor_codes_seen": len(set(codes))}
+
+
+def check_start(rows, run):
+    """The run started as the bench placed its REF steps: no register write refused, and the divider released
+    on RELEASE_REF."""
+    if "refused" not in rows[-1].flags or "period" not in rows[-1].flags:
+        raise LoopError(f"the {run}'s log has no refusal flag or period")
+    if any(row.flags["refused"] for row in rows):
+        raise LoopError(f"the logic refused a register write of the {run}'s start")
+    release = next((row.index for row in rows if row.closed), None)
+    if release != RELEASE_REF:
+        raise LoopError(f"the {run}'s logic released the divider on REF edge {release}, where the bench placed its "
+                        f"REF steps for {RELEASE_REF}")
+    return rows[release].flags["period"]
+
+
+def lock_error_steps(rows, first, last, tdc_step, period):
+    """The largest lock error (theta less g_T P) over rows first to last, in TDC steps."""
+    if len(rows) <= last:
+        raise LoopError(f"the run has {len(rows)} references, row {last} is read")
+    return max(abs(rows[k].flags["error"]) for k in range(first, last + 1)) / 1024 * period / tdc_step
 
 
 def start_frequency(rows, dco_rise, preset_fine):
@@ -930,7 +1002,8 @@ def model_settle(dco, tdc_step, tdc_offset, settings, start_phase, references=SE
 
     ports = {key: value for key, value in settings.items() if key not in ("codes", "kdco")}
     return loop.logic_response(blocks.Blocks.from_fit(dco, tdc_step, tdc_offset), ports, 0.0, SETTLE_STEP_REF,
-                               references, start_phase=start_phase, shifts=settle_shifts(references))
+                               references, release_ref=RELEASE_REF, start_phase=start_phase,
+                               shifts=settle_shifts(references))
 
 
 # starts searched around a logged remainder: two words either side, a sixteenth of a word apart
@@ -1035,7 +1108,7 @@ def main():
     print(f"fit_dco_fit_error_pct = {100 * max(abs(e) for e in dco.errors.values()):.3f}")
     print(f"fit_tdc_step_ps = {tdc_step * 1e12:.3f}")
 
-    settings = loop_settings(dco, tdc_step, tdc_offset, SAMPLER_SKEW_S, RESTART_LAG_PERIODS)
+    settings = loop_settings(dco, tdc_step)
     print(f"preset_coarse = {settings['codes'][0]}")
     print(f"preset_fine = {settings['codes'][1]}")
     print(f"fit_kdco_mhz_per_lsb = {settings['kdco'] / 1e6:.4f}")
@@ -1092,16 +1165,19 @@ def main():
             futures["settle"] = pool.submit(run_ngspice, deck, settle_stop_when(vdd))
         if "xtor" in spans:
             # the loaded DCO at the fit's codes, corrected once, so that the transistor run starts in lock
-            start_budget = budget_cpu_min(devices["xtor"], POINTS_PER_NS["xtor"] * start_stop(1 / (TARGET_N * REF_HZ)) * 1e9)
+            start_budget = budget_cpu_min(devices["xtor"], POINTS_PER_NS["xtor"] * start_stop(1 / (XTOR_N * REF_HZ)) * 1e9)
             print(f"xtor_start_budget_cpu_min = {2 * start_budget:.1f}")
-            codes, before, after, start_cpu = start_codes(folder / "start", header, netlist, vdd, settings["codes"],
-                                                          settings["kdco"])
+            fit_xtor = loop_settings(dco, tdc_step, XTOR_N)
+            print(f"xtor_fit_coarse = {fit_xtor['codes'][0]}")
+            print(f"xtor_fit_fine = {fit_xtor['codes'][1]}")
+            codes, before, after, start_cpu = start_codes(folder / "start", header, netlist, vdd, fit_xtor["codes"],
+                                                          fit_xtor["kdco"])
             print(f"xtor_start_cpu_min = {start_cpu / 60:.1f}")
             print(f"xtor_fit_start_error_pct = {100 * before:.3f}")
             print(f"xtor_preset_coarse = {codes[0]}")
             print(f"xtor_preset_fine = {codes[1]}")
             print(f"xtor_start_error_pct = {100 * after:.3f}")
-            xtor_settings = loop_settings(dco, tdc_step, tdc_offset, SAMPLER_SKEW_S, RESTART_LAG_PERIODS, codes)
+            xtor_settings = loop_settings(dco, tdc_step, XTOR_N, codes)
             deck = make_run("xtor", xtor_top(xtor_settings), lambda vvp: xtor_deck(header, netlist, vdd, vvp))
             futures["xtor"] = pool.submit(run_ngspice, deck)
         cpu = {name: future.result() for name, future in futures.items()}
@@ -1121,11 +1197,15 @@ def main():
     xtor = None
     if "xtor" in runs:
         rows = read_reference_log(folder / "xtor" / "reference.log")
+        print(f"xtor_measured_period_taps = {check_start(rows, 'transistor run') / 16:.4f}")
         data = measure.read_wrdata(folder / "xtor" / "xtor.txt", ["v(ref)", "v(dco)", "v(div_out)", "v(clk_out)"])
         xtor = xtor_figures(rows, data["scale"], data, vdd)
         for name, value in xtor.items():
             print(f"{name} = {value}")
-        target = TARGET_N * REF_HZ
+        target = XTOR_N * REF_HZ
+        # the references in lock: from the base word's remainder to the word before the REF step
+        print(f"xtor_lock_error_max_steps = "
+              f"{lock_error_steps(rows, BASE_ROW + 1, XTOR_STEP_REF + 1, tdc_step, 1 / target):.2f}")
         print(f"xtor_frequency_error_pct = {100 * (xtor['xtor_frequency_ghz'] * 1e9 / target - 1):.3f}")
         dco_rise = measure.crossings(data["scale"], data["v(dco)"], vdd / 2, "rising")
         held = start_frequency(rows, dco_rise, xtor_settings["codes"][1])
@@ -1178,6 +1258,11 @@ def check_ref_edges(name, work, vdd):
 def settle_run_figures(folder, dco, tdc_step, tdc_offset, settings, period, every_edge):
     """The settling run's lock and its comparison with the model, neither passed if an edge was lost."""
     settle_rows = read_reference_log(folder / "settle" / "reference.log")
+    # the model takes the period that the logic measured at its start, in place of the fit's
+    measured = check_start(settle_rows, "settling run")
+    print(f"settle_measured_period_taps = {measured / 16:.4f}")
+    print(f"settle_fit_period_taps = {settings['period'] / 16:.4f}")
+    settings = dict(settings, period=measured)
     settle = settle_figures(settle_rows, tdc_step, period)
     if not every_edge:
         print("the settling run's lock is not taken: its logic did not see every REF edge", file=sys.stderr)

@@ -84,7 +84,7 @@ def waveforms(ratio, cycles, period=1 / 5.15e9, dt=2e-12):
 
 def test_transistor_run_counts_right_and_sees_the_code_move():
     t, waves = waveforms(20, 10)
-    codes = [32] * 6 + [34] * 6
+    codes = [32] * (lb.XTOR_STEP_REF + 1) + [34] * 6
     found = lb.xtor_figures([lb.Reference(k, 0, 0, code, 4, 0, 1) for k, code in enumerate(codes)], t, waves, 0.7)
     assert found["xtor_wrong_counts"] == 0
     assert found["xtor_cycles"] >= 9
@@ -94,7 +94,7 @@ def test_transistor_run_counts_right_and_sees_the_code_move():
 
 def test_transistor_run_flags_a_wrong_count_and_a_wrong_sign():
     t, waves = waveforms(21, 10)
-    codes = [34] * 6 + [32] * 6
+    codes = [34] * (lb.XTOR_STEP_REF + 1) + [32] * 6
     found = lb.xtor_figures([lb.Reference(k, 0, 0, code, 4, 0, 1) for k, code in enumerate(codes)], t, waves, 0.7)
     assert found["xtor_wrong_counts"] == found["xtor_cycles"] > 0
     assert found["xtor_code_move"] == -2
@@ -110,7 +110,7 @@ def test_transistor_run_without_divider_edges_fails():
 def test_transistor_run_ignores_a_divider_pulse_before_the_first_ref_edge():
     t, waves = waveforms(20, 10)
     waves["v(div_out)"][(t > 0.02e-9) & (t < 0.05e-9)] = 0.7
-    codes = [32] * 6 + [34] * 6
+    codes = [32] * (lb.XTOR_STEP_REF + 1) + [34] * 6
     found = lb.xtor_figures([lb.Reference(k, 0, 0, code, 4, 0, 1) for k, code in enumerate(codes)], t, waves, 0.7)
     assert found["xtor_wrong_counts"] == 0
 
@@ -237,7 +237,8 @@ def test_the_frequency_step_is_first_seen_after_the_phase_window():
 
     blocks = Blocks.from_fit(TtLikeFit, TT_STEP, 0.0)
     ports = tt_like_ports()
-    without = L.logic_response(blocks, ports, 0.0, lb.SETTLE_STEP_REF, REFS, start_phase=0.22, shifts=shifts).error
+    without = L.logic_response(blocks, ports, 0.0, lb.SETTLE_STEP_REF, REFS, release_ref=lb.RELEASE_REF,
+                               start_phase=0.22, shifts=shifts).error
     differs = np.nonzero(np.abs(np.asarray(with_step) - np.asarray(without)) > 1e-12)[0]
     assert differs[0] > lb.BASE_ROW + lb.PHASE_WINDOW
     assert differs[0] == lb.FREQUENCY_STEP_REF + 2
@@ -306,11 +307,9 @@ def test_settling_engine_ends_the_run_no_earlier_than_the_last_compared_row():
 # The engines of both runs compile against rtl/ and log every field that the bench reads
 
 ENGINE_SETTINGS = {
-    "n_int": "5'd20", "frac": "24'd10485760", "dither": 0, "cancel": 1, "gt_code": "5'd16", "coarse": "7'd38",
-    "integral": "13'd2304", "period": "11'd561", "restart_lag": "6'd38", "sample_offset": "6'sd3",
-    "kp_track_m": "3'd4", "kp_track_s": "4'd5", "ki_track_m": "3'd4", "ki_track_s": "4'd10",
-    "kp_acq_m": "3'd7", "kp_acq_s": "4'd5", "ki_acq_m": "3'd7", "ki_acq_s": "4'd8", "fine_gain": "12'd544",
-    "reset_fs": 1_000_000, "start_fs": 4_000_000,
+    "n_int": 20, "frac": 10485760, "dither": 0, "cancel": 1, "gt_code": 16, "coarse": 38, "integral": 2304,
+    "period": 561, "kp_track_m": 7, "kp_track_s": 4, "ki_track_m": 7, "ki_track_s": 9,
+    "kp_acq_m": 7, "kp_acq_s": 3, "ki_acq_m": 7, "ki_acq_s": 6, "fine_gain": 544,
 }
 
 
@@ -458,3 +457,82 @@ def test_start_frequency_is_taken_while_the_preset_code_holds():
     assert lb.start_frequency(rows, edges, 35) == pytest.approx(5.155e9, rel=1e-6)
     with pytest.raises(lb.LoopError):
         lb.start_frequency(rows, edges, 36)
+
+
+# The product's start as register writes
+
+def test_start_writes_frequency_codes_cancel_then_control_with_start():
+    writes = lb.register_writes(ENGINE_SETTINGS)
+    assert [address for address, _ in writes] == [1, 2, 6, 0]
+    assert writes[0][1] == 20 << 24 | 10485760
+    assert writes[1][1] == 2304 << 8 | 38
+    assert writes[2][1] == 16 << 16 | 544
+    # START, cancellation on, dither, calibrate and g_T estimation clear, no STOP
+    assert writes[3][1] == 0b1001
+
+
+def test_start_refuses_gains_other_than_the_reset_values():
+    with pytest.raises(lb.LoopError):
+        lb.register_writes(dict(ENGINE_SETTINGS, kp_track_s=5))
+
+
+WRITE_BENCH = """`timescale 1fs/1fs
+module start_tb;
+    reg ref_clk = 1'b0;
+    always #2000000 ref_clk = !ref_clk;
+    wire out;
+    loop_xtor engine (.ref_clk, .q_high(32'd0), .q_middle(32'd0), .q_low(8'd0), .div_r(5'd0), .div_f(5'd0),
+                      .dco_en_out(out), .coarse_out(), .fine_high(), .fine_low(), .control_out());
+    initial begin
+        #30000000;
+        $display("regs %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                 engine.logic_top.registers.n_int, engine.logic_top.registers.frac,
+                 engine.logic_top.registers.coarse_preset, engine.logic_top.registers.integral_preset,
+                 engine.logic_top.registers.fine_gain, engine.logic_top.registers.gt_code,
+                 engine.logic_top.registers.period_preset, engine.logic_top.registers.restart_lag,
+                 engine.logic_top.registers.sample_offset, engine.logic_top.registers.calibrate,
+                 engine.logic_top.registers.estimate_gt, engine.logic_top.registers.dither_en,
+                 engine.logic_top.refused, engine.logic_top.busy);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_engine_start_leaves_decode_at_reset_and_starts(tmp_path):
+    """The engine's writes, run in Icarus for seven references: every field as written, DECODE at its reset
+    value, nothing refused and the start-up busy."""
+    import subprocess
+
+    top = lb.xtor_top(ENGINE_SETTINGS)
+    bench = tmp_path / "start_tb.v"
+    bench.write_text(WRITE_BENCH)
+    (tmp_path / "loop_xtor.v").write_text(top)
+    vvp = tmp_path / "start_tb.vvp"
+    rtl = sorted((lb.ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "start_tb", str(bench), str(tmp_path / "loop_xtor.v"),
+                    *map(str, rtl)], check=True)
+    shown = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, check=True).stdout
+    fields = next(line.split()[1:] for line in shown.splitlines() if line.startswith("regs "))
+    assert [int(value) for value in fields] == [20, 10485760, 38, 2304, 544, 16, 0, 38, 0, 0, 0, 0, 0, 1]
+
+
+def test_start_check_needs_the_release_edge_and_no_refusal():
+    def log(release, refused=0):
+        return [lb.Reference(k, 0, 0.0, 32, 4, 0, int(k >= release), {"refused": refused, "period": 517})
+                for k in range(lb.RELEASE_REF + 6)]
+
+    assert lb.check_start(log(lb.RELEASE_REF), "run") == 517
+    for wrong in (log(lb.RELEASE_REF + 1), log(lb.RELEASE_REF - 1), log(lb.RELEASE_REF, refused=1)):
+        with pytest.raises(lb.LoopError):
+            lb.check_start(wrong, "run")
+    bare = [lb.Reference(k, 0, 0.0, 32, 4, 0, 1) for k in range(20)]
+    with pytest.raises(lb.LoopError):
+        lb.check_start(bare, "run")
+
+
+def test_lock_error_is_the_largest_over_the_rows_in_tdc_steps():
+    rows = [lb.Reference(k, 0, 0.0, 32, 4, 0, 1, {"error": e}) for k, e in enumerate([500, 10, -30, 20, 900])]
+    assert lb.lock_error_steps(rows, 1, 3, 2e-12, 200e-12) == pytest.approx(30 / 1024 * 100)
+    with pytest.raises(lb.LoopError):
+        lb.lock_error_steps(rows, 1, 5, 2e-12, 200e-12)

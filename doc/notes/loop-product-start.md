@@ -1,0 +1,32 @@
+# The loop runs started as the product starts
+
+Seen: the loop bench drove akeclk_core with period_preset, sample_offset and restart_lag computed from the
+corner's TDC fit, so no closed-loop run on transistors or in co-simulation had started as the product starts
+(design review X2), and its transistor run was at N = 20.625 with a REF step in its middle rather than at
+N = 25 started in lock, where the reference spur and the analog power are to be read (design review X8).
+
+Cause: the first closed loops were built on the core alone, before the register block and the start-up
+control existed, and their presets were never replaced. A start from FREQUENCY and START with calibrate set
+runs the band search and gain calibration, about 800 references, which no transistor run can afford.
+
+Fix: both runs' engines are akeclk_top. From the first REF falling edge the engine writes FREQUENCY, CODES
+(the fit's codes for the run's frequency, or the loaded DCO's for the transistor run), CANCEL (the fit's
+fine gain, g_T 16) and then CONTROL with START, calibrate and g_T estimation clear, one write a reference.
+DECODE and the GAINS registers are not written; the bench refuses settings whose gains differ from GAINS'
+reset values. With DECODE at its reset value the logic drops the period samples of three references while
+the codes reach the DCO, makes its first estimate from four like pairs, takes the sampler offset and
+restart_lag at their reset values and releases the divider on the tenth REF rising edge after the CONTROL
+write, reference 13. The REF steps are placed from that edge (the settling run's phase step at 16 and its
+frequency step from 25; the transistor run's step at 26, after ten references in lock from its base word at
+16). After the run the bench reads the edge on which the logic released the divider and fails the run if it
+is not 13, or if any write was refused. The model for the same start takes the period that the logic
+measured (logged on every reference) in place of the fit's. The transistor run is at 6.25 GHz, N = 25, its
+codes from the fit corrected once from the loaded DCO, and it prints the largest lock error over its ten
+references in lock.
+
+Result: in `signoff sim signoff/akeclk.toml loop --corner tt` of this tree the settling run's logic released
+the divider on reference 13 with a measured period of 520/16 taps against the fit's 527.3/16 (5.885 ps
+step), the four samples' own quantization; the transistor run's fit codes for 6.25 GHz, (23, 28), read
+-0.088% loaded and the corrected (23, 27) +0.001%. The cost is twelve more references a run: the settling
+run's bound at tt is 66 references against 54, and the transistor run has 29 references of every block on
+transistors against 11, a budget of 78.5 CPU-minutes against 28.9.
