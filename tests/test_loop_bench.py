@@ -512,7 +512,8 @@ def test_engine_start_leaves_decode_at_reset_and_starts(tmp_path):
     rtl = sorted((lb.ROOT / "rtl").glob("*.sv"))
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "start_tb", str(bench), str(tmp_path / "loop_xtor.v"),
                     *map(str, rtl)], check=True)
-    shown = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, check=True).stdout
+    # the engine writes its logs into the folder it runs in
+    shown = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, check=True, cwd=tmp_path).stdout
     fields = next(line.split()[1:] for line in shown.splitlines() if line.startswith("regs "))
     assert [int(value) for value in fields] == [20, 10485760, 38, 2304, 544, 16, 0, 38, 0, 0, 0, 0, 0, 1]
 
