@@ -12,9 +12,9 @@ reach and hold lock. Each step's response is compared with the model's for the s
 window.
 
 Transistor run: every analog block as transistors and the logic in the loop at 6.25 GHz (N = 25), preset at
-the loaded DCO's codes for that frequency so that the loop starts in lock, for ten references after its base
-word and then a REF phase step. It must count right and correct the step with the right sign; the largest lock
-error over the references in lock is printed.
+the loaded DCO's codes for that frequency so that the loop starts in lock in frequency, for ten references
+after its base word and then a REF phase step. It must count right and correct the step with the right sign;
+the largest lock error over the ten references after the base word, where its remainder decays, is printed.
 """
 
 import concurrent.futures
@@ -79,8 +79,8 @@ STEP_WINDOW = 12
 # the last row that either comparison reads; the run does not end on lock before it
 LAST_COMPARED_ROW = FREQUENCY_STEP_REF + STEP_WINDOW
 
-# transistor run at the reference spur's word, in lock for XTOR_LOCK_REFS references after its base word,
-# then a REF phase step whose correction shows the sign
+# transistor run at the reference spur's word, in lock in frequency, XTOR_LOCK_REFS references after its base
+# word, then a REF phase step whose correction shows the sign
 XTOR_N = 25
 XTOR_LOCK_REFS = 10
 XTOR_STEP_REF = RELEASE_REF + 3 + XTOR_LOCK_REFS
@@ -154,7 +154,7 @@ def ref_edge_times(references, shifts):
 
 
 def settle_shifts(references):
-    """The settling run's REF: 60 ps later from reference 4, and from FREQUENCY_STEP_REF each edge a further
+    """The settling run's REF: 60 ps later from SETTLE_STEP_REF, and from FREQUENCY_STEP_REF each edge a further
     0.5% of a period later than the last (a REF 0.5% slower)."""
     shifts = {SETTLE_STEP_REF: SETTLE_STEP_S}
     for edge in range(FREQUENCY_STEP_REF, references + 2):
@@ -728,7 +728,7 @@ def xtor_deck(header, netlist, vdd, vvp):
     outputs = ["dco_en", *bus("coarse", 7), *bus("fine", 64), *bus("p", 4), "div_rst_n", "tdc_en"]
     stop = xtor_stop()
     lines = [
-        "akeclk ten references on transistors: DCO, divider, TDC, sampler and output buffer, logic in the loop",
+        "akeclk at N = 25 on transistors: DCO, divider, TDC, sampler and output buffer, logic in the loop",
         *common_lines(header, netlist, vdd, XTOR_REFS + 1, {XTOR_STEP_REF: XTOR_STEP_S}),
         f".model loop_engine d_cosim simulation=\"ivlng\" sim_args=[\"./{vvp.name}\"] delay={ENGINE_DELAY_S:.1e}",
         f"ain [{' '.join(logic_inputs())}] [{' '.join('d_' + n for n in logic_inputs())}] to_logic",
@@ -801,7 +801,7 @@ def measure_start(folder, header, netlist, vdd, codes, period):
 
 
 def start_codes(folder, header, netlist, vdd, codes, kdco):
-    """Codes that start the transistor run in lock: the fit's, corrected once from the loaded DCO at them.
+    """Codes that start the transistor run in lock in frequency: the fit's, corrected once from the loaded DCO at them.
 
     Returns the codes, the frequency errors (parts) before and after the correction, and the CPU seconds."""
     target = XTOR_N * REF_HZ
@@ -1164,7 +1164,7 @@ def main():
             deck = make_run("settle", top, lambda vvp: settle_deck(header, netlist, vdd, vvp, dco_ramp(dco), settle_refs))
             futures["settle"] = pool.submit(run_ngspice, deck, settle_stop_when(vdd))
         if "xtor" in spans:
-            # the loaded DCO at the fit's codes, corrected once, so that the transistor run starts in lock
+            # the loaded DCO at the fit's codes, corrected once, so that the transistor run starts in lock in frequency
             start_budget = budget_cpu_min(devices["xtor"], POINTS_PER_NS["xtor"] * start_stop(1 / (XTOR_N * REF_HZ)) * 1e9)
             print(f"xtor_start_budget_cpu_min = {2 * start_budget:.1f}")
             fit_xtor = loop_settings(dco, tdc_step, XTOR_N)
@@ -1203,7 +1203,7 @@ def main():
         for name, value in xtor.items():
             print(f"{name} = {value}")
         target = XTOR_N * REF_HZ
-        # the references in lock: from the base word's remainder to the word before the REF step
+        # the references after the base word, in lock in frequency: from its remainder to the word before the REF step
         print(f"xtor_lock_error_max_steps = "
               f"{lock_error_steps(rows, BASE_ROW + 1, XTOR_STEP_REF + 1, tdc_step, 1 / target):.2f}")
         print(f"xtor_frequency_error_pct = {100 * (xtor['xtor_frequency_ghz'] * 1e9 / target - 1):.3f}")

@@ -355,8 +355,9 @@ merge (commits f6ca5b7 to bb4b701), and the .ci/run of commit 9d9a5e5 in a fresh
        decode that can't place its words ends with cause 4.
      - logic bench, every case started from FREQUENCY and START alone, with starts near 18 and 26 on the tt
        and ff fits; tb_offset_finder; tb_top with a sampler that tells nothing
-     - Met in the logic bench, 15 cases with no failure. The loop and phase-sweep benches still preset the
-       decode words on akeclk_core (loop-decode-preset).
+     - Met in the logic bench, 15 cases with no failure. The phase sweep decodes with DECODE at its reset
+       value since commit 97867ee, and the loop bench's runs start through akeclk_top with DECODE at its
+       reset value since commit 276ac88 (note: The loop runs started as the product starts).
    * - W6
      - The tt settling run lost the REF edge at 114.07 ns, with 583 time reversals in the Icarus shim.
      - a figure could come from a run whose logic missed a clock
@@ -435,12 +436,20 @@ dithers and the model's start, and are not answered yet.
      - rtl/tb/tb_phase_decode.sv (the old decode fails three of its four new starts); t0 at 5.15625 and
        6.5 GHz in tests/test_model_blocks.py, test_model_edges.py and test_model_loop.py; the phase sweep
        with DECODE at its reset value; the loop bench through akeclk_top
-     - Partly met. The unit cases pass. On transistors with DECODE at its reset value (`signoff sim
+     - Met. The unit cases pass. On transistors with DECODE at its reset value (`signoff sim
        sweeps/phase_sweep.toml` in a fresh clone of commit 97867ee) the phase sweep places every word from
        the first with no slip and meets one TDC step at tt 0.893, ss 0.884 and ff 0.669, and with mismatch
        seed 1 at tt 0.891 and ff 0.671; on ideal-block words in Icarus ff read 1.024. With t0 signed the logic bench's
-       offset finder reads 0 to 2 taps at every word (1 at 6.5 GHz at tt). The loop bench through
-       akeclk_top is not in this tree (loop-decode-preset).
+       offset finder reads 0 to 2 taps at every word (1 at 6.5 GHz at tt). Since commit 276ac88 both runs
+       of the loop bench start through akeclk_top: FREQUENCY, CODES, CANCEL and CONTROL with START are
+       written and DECODE keeps its reset value, and the logic measures the period and releases the
+       divider on reference 13, which the bench checks. In `signoff sim signoff/akeclk.toml loop --corner
+       tt` of that commit the settling run locked at reference 54 (model 49) with the phase step at 3.3%
+       and the frequency step at 5.58% against the model, and the transistor run at N = 25 counted 16 of
+       16 cycles right and moved the code up by 5 (note: The loop runs started as the product starts). In
+       the .ci/run of commit e6a6952 every corner released on reference 13 and locked, at 54, 50 and 50 at
+       tt, ss and ff (model 49, 49 and 57), with the phase step at 3.3, 14.6 and 5.97% and the frequency
+       step at 5.58, 12.74 and 9.38%, and every transistor run counted 16 of 16 cycles right.
    * - X8
      - The .ci/run of commit 9d9a5e5 took 4,432 s of wall time and 502 CPU-minutes, against the
        specification's aim of 30 minutes and 240 CPU-minutes; the loop bench took 276, the flow 82 and the div
@@ -470,4 +479,10 @@ dithers and the model's start, and are not answered yet.
        the aim; the transistor run is not yet at N = 25 (ci-time, loop-decode-preset). With KLU, the
        frequency step at reference 13 (both comparisons now read a late response over 23%) and a shorter
        TDC fit, the .ci/run of commit a25a0a0 took 4,614 s and 487 CPU-minutes; the settling runs locked at
-       42, 37 and 38 at tt, ss and ff (phase 17.23, 4.66 and 9.51%, frequency 8.64, 13.79 and 7.79%).
+       42, 37 and 38 at tt, ss and ff (phase 17.23, 4.66 and 9.51%, frequency 8.64, 13.79 and 7.79%). Since
+       commit 276ac88 the transistor run is at 6.25 GHz, N = 25, in lock in frequency, ten references after its base
+       word and then a REF step, and both runs start through the registers with DECODE at its reset value,
+       which adds twelve references to each: at tt the transistor run took 43.0 CPU-minutes against 21.4 in the
+       .ci/run of commit e431907, and the settling run 67.3 over 58 references (`signoff sim` of that
+       commit beside a .ci/run). The .ci/run of commit e6a6952 took 5,990 s and 584 CPU-minutes, the loop
+       345.5 of them (ci-time).

@@ -43,12 +43,12 @@ corner.
 | TDC range (ps), -40 / 125 C | 385 / 459 | 510 / 612 | 297 / 353 | at least 260 | same tdc bench runs |
 | TDC worst DNL over 16 mismatch seeds (LSB) | 0.241 | 0.283 | 0.222 | at most 0.5 | tdc_mismatch bench in the .ci/run of commit fbcdcb7 (lines parked while REF is high), transistors with a sensitivity model of each flop's offset |
 | divider wrong counts, sampler word errors | 0, 0 | 0, 0 | 0, 0 | | div bench, transistors |
-| settling run: lock declared at reference (model for the same start), held to the run's end | 42 (45), held 4 | 37 (37), held 4 | 38 (45), held 4 | lock | loop bench settling run in the .ci/run of commit a25a0a0; TDC, sampler and output buffer transistors, DCO and divider behavioural; 60 ps REF step at reference 4 and REF 0.5 % slower from reference 13; started on akeclk_core from codes, period, sampler offset and restart lag computed from the corner's fits, not from FREQUENCY and START with DECODE at its reset value (pending loop-decode-preset) |
-| settling run: references run of the model's bound, CPU (min), REF edges on v(ref) / in the logic | 46 of 54, 58.1, 46 / 46 | 41 of 46, 49.3, 41 / 41 | 42 of 54, 57.7, 42 / 42 | every edge seen | same .ci/run; no time reversal and no dropped input in any run of the loop bench |
-| phase step: lock error against the model's for the same start over rows 5 to 13 (the base word's remainder and the 60 ps step; RMS of the difference over the model's RMS) | 17.23 % | 4.66 % | 9.51 % | at most 20 % | same settling runs, against model/loop.py |
-| frequency step (REF 0.5 % slower from reference 13): the same over rows 14 to 25 | 8.64 % | 13.79 % | 7.79 % | at most 20 % | same settling runs, against model/loop.py |
-| ten references on transistors: divider cycles counted right, start frequency error | 9 of 9, -0.032 % | 9 of 9, -0.026 % | 9 of 9, -0.022 % | all | loop bench transistor run in the same .ci/run, started from the loaded DCO's measured codes (the cycle the release starts is not counted) |
-| ten references on transistors: code move after a 60 ps REF step | +5 LSB (right sign) | +5 LSB (right sign) | +7 LSB (right sign) | positive | same |
+| settling run: lock declared at reference (model for the same start), held to the run's end | 54 (49), held 4 | 50 (49), held 4 | 50 (57), held 4 | lock | loop bench settling run in the .ci/run of commit e6a6952; TDC, sampler and output buffer transistors, DCO and divider behavioural; started through akeclk_top from FREQUENCY, CODES, CANCEL and START with DECODE at its reset value, the divider released on reference 13 once the logic had measured the period; 60 ps REF step at reference 16 and REF 0.5 % slower from reference 25 |
+| settling run: references run of the model's bound, CPU (min), REF edges on v(ref) / in the logic | 58 of 66, 68.4, 58 / 58 | 54 of 58, 59.9, 54 / 54 | 54 of 66, 71.6, 54 / 54 | every edge seen | same .ci/run; no time reversal and no dropped input in any run of the loop bench |
+| phase step: lock error against the model's for the same start over rows 17 to 25 (the base word's remainder and the 60 ps step; RMS of the difference over the model's RMS) | 3.3 % | 14.6 % | 5.97 % | at most 20 % | same settling runs, against model/loop.py with the period the logic measured |
+| frequency step (REF 0.5 % slower from reference 25): the same over rows 26 to 37 | 5.58 % | 12.74 % | 9.38 % | at most 20 % | same settling runs, against model/loop.py |
+| transistor run at 6.25 GHz (N = 25): divider cycles counted right, start frequency error, largest lock error over the ten references after the base word (TDC steps) | 16 of 16, +0.002 %, 2.12 | 16 of 16, -0.003 %, 6.99 | 16 of 16, +0.018 %, 9.47 | every cycle | loop bench transistor run in the same .ci/run, every block transistors, started through akeclk_top like the settling run on the loaded DCO's measured codes; in lock in frequency from the start, the lock error being the base word's remainder as it decays (pending ref_spur) |
+| transistor run: code move after a 60 ps REF step at reference 26 | +5 LSB (right sign) | +5 LSB (right sign) | +5 LSB (right sign) | positive | same |
 | phase sweep at 6.5 GHz: largest decoded jump less the REF step (TDC steps), DECODE at its reset value | 0.893; 0.891 with mismatch seed 1 | 0.884 | 0.669; 0.671 with mismatch seed 1 | at most 1 (design review R1) | `signoff sim sweeps/phase_sweep.toml` (make phase-sweep) in a fresh clone of commit 97867ee, TDC, sampler and divider transistors, the logic's decode in Icarus with its own period and offset finder; every word placed from the first, no slip (the Phase sweep document) |
 | relock after standby, to the locked pin (ns) | 188 (N = 25.3) | 156 (N = 25.3) | 224 (N = 25.9) | at most 300 | model bench in the .ci/run of commit a25a0a0 (at ff 364 ns at N = 18 + 2^-10 with the TDC fit read 1.8 ns after REF, a step 0.03 fs longer: pending relock-range-ends), model in the reset configuration (18-bit dither) with DCO and TDC from transistors; five words from 18 + 2^-10 to 26, both drift signs |
 | cold lock, START write to the later of the locked pin and the g_T estimate (us) | 3.98 | 3.72 | 4.11 | at most 10 | model bench runs of this tree as above; the model replays the logic's start from its counts, and 12 of the logic bench's 15 cold starts lie within 5% of it (cold_18.3 at -6.2%, start_tt_25.95 at -9.6% and start_ff_25.95 at -5.8% are listed) |
@@ -61,21 +61,23 @@ corner.
 | logic bench: cases failed of those run | 0 of 15, three listed model misses | | | 0 | logic bench (`signoff sim signoff/akeclk.toml logic`) on this tree, akeclk_top under cocotb around the model's blocks at the tt and ff fits with t0 kept signed, every start from FREQUENCY and START alone |
 | logic: unknown outputs after reset | 0 | | | 0 | logic bench, Icarus |
 
-In the .ci/run of commit e431907 the closed loop reached and held lock at every corner after both REF steps,
-and on transistors every corner counted each divider cycle right and corrected a late REF edge with the
-right sign. tt locked at reference 41 (model 40), ss at 44 (model 41) and ff at 51 (model 45). Every run
-of the loop bench counted the same REF edges on v(ref), on ngspice's event node and in the logic, with no
-time reversal in the engine and no dropped input, now that the co-simulation's output delay (4 ps) is
-longer than the largest time step (note: A REF edge lost in the co-simulation). The model's agreement is
-judged on the settling run itself, each step over its own window: the phase step within 16.13% and the
-frequency step within 11.15% at every corner. The transistor run starts from codes measured on the loaded
-DCO and holds its first references within 0.032% of the target. How the settling run is started, bounded,
-ended and compared with the model is in the Closed loop document.
+In the .ci/run of commit e6a6952 both loop runs started as the product starts, through akeclk_top from
+FREQUENCY, CODES, CANCEL and START with DECODE at its reset value, and the logic released the divider on
+reference 13 after measuring the period at every corner. The closed loop reached and held lock at every
+corner after both REF steps: tt at reference 54 (model 49), ss at 50 (model 49) and ff at 50 (model 57).
+The model's agreement is judged on the settling run itself, each step over its own window: the phase step
+within 14.6% and the frequency step within 12.74% at every corner. On transistors at 6.25 GHz (N = 25)
+every corner counted all 16 divider cycles right and corrected a late REF edge with the right sign; the run
+starts within 0.018% of the target frequency, but its base word leaves up to half a period of phase, so its
+ten references are a phase transient and not yet steady lock (pending ref_spur). Every run of the loop bench
+counted the same REF edges on v(ref), on ngspice's event node and in the logic, with no time reversal in the
+engine and no dropped input. How the runs are started, bounded, ended and compared with the model is in the
+Closed loop document.
 
 The block figures at -40 and 125 C come from `signoff sim signoff/akeclk.toml dco --corner C --at temp=T`
-runs; the loop figures from the .ci/run of commit e431907 in a fresh clone with an empty HOME (6,257 s of
-wall time and 33,397 CPU-seconds on 8 cores, SIGNOFF OPEN with 22 of 26 items met and only the listed rows
-failing, 3 of 3 faults caught, 537 tests passed and one expected failure), and its flow bench gave the same
+runs; the loop figures from the .ci/run of commit e6a6952 in a fresh clone with an empty HOME (5,990 s of
+wall time and 35,060 CPU-seconds on 8 cores, SIGNOFF OPEN with 23 of 26 items met and only the listed rows
+failing, 3 of 3 faults caught, 542 tests passed and one expected failure), and its flow bench gave the same
 slack, cells and violations as the flow row's run. In a fresh clone of commit 97867ee with an empty HOME,
 beside the phase sweep's runs (eight ngspice processes on the 8 cores), `make lock-typical` built its
 environment, took 55.6 minutes of wall time, printed each of the settling run's references as it came, met

@@ -17,7 +17,7 @@ reruns a bench at every corner for each of its planted faults, so the runs colum
 | tests | 1 | 8 | 8 | 7.4 | 7.4 |
 | flow | 1 | 25 | 25 | 156 | 156 |
 | logic, and its fault | 2 | 3 | 6 | 1.6 | 3.2 |
-| loop | 3 | 25 | 75 | 86 to 109 | 283 |
+| loop | 3 | 25 | 75 | 102 to 129 | 346 |
 | div | 3 | 7 | 21 | 11.9 | 36 |
 | dco | 6 | 2 | 12 | 2.1 to 2.2 | 13 |
 | tdc, and its fault | 12 | 1.5 | 18 | 1.4 to 1.5 | 17 |
@@ -28,12 +28,12 @@ reruns a bench at every corner for each of its planted faults, so the runs colum
 | frequency step (in the loop's settling run since commit 97867ee) | | | 10 | | |
 | phase sweep (out of CI) | | | 10 | 44 to 75 | |
 | jitter (not built) | | | 10 | | |
-| total | | | 240 | | about 555 |
+| total | | | 240 | | about 600 |
 
 The measured column is from `signoff sim signoff/akeclk.toml BENCH --corner tt` of this tree on the
 schematic, one bench or two at a time on a shared 8-core machine, for dco, div, tdc, tdc_mismatch, model and
 logic, multiplied by the runs in CI. The loop's figure is a corner's settling and transistor runs
-in the .ci/run of commit e431907 (below), and the flow's is from the Logic flow
+in the .ci/run of commit e6a6952 (below), and the flow's is from the Logic flow
 document. The phase sweep's is one run of `make phase-sweep` (the Phase sweep document, CPU). The tests'
 figures are `python3 -m pytest -q --durations=25 tests`, before on an idle machine and after beside
 two benches. outbuf was not timed.
@@ -138,3 +138,29 @@ the dco, tdc and tdc_mismatch benches 18.6, 14.2 and 17.7, the model 16.7, the l
 Settling run length at ff). Its verdict was SIGNOFF FAIL for one reason only: the relock row, pending until
 then, was met at every corner, so its pending row had to go. The other failures were the pending ref_spur,
 power and jitter rows.
+
+The .ci/run of commit e6a6952, in a fresh clone with an empty HOME on 8 cores, took 5,990 s of wall time and
+35,060 CPU-seconds (584 CPU-minutes), and ended SIGNOFF OPEN with 23 of 26 spec items met (only the pending
+ref_spur, power and jitter rows failed) and 3 of 3 faults caught; 542 tests passed with one expected failure.
+A `signoff sim` of the loop bench at tt shared the machine for its first 50 minutes. Its spec check took
+5,519 s and its fault reruns 400 s, and the tests ran beside the sign-off for 4,072 s. It is the first with
+both loop runs started through the registers with DECODE at its reset value and the transistor run at
+N = 25 (note: The loop runs started as the product starts). Its table of bench runs:
+
+| bench | CPU-minutes | against the .ci/run of commit a25a0a0 |
+|---|---|---|
+| loop | 345.5: ff 129.1, ss 102.4, tt 114.0 | 226.8 |
+| loop settling runs | 71.6, 59.9 and 68.4 at ff, ss and tt over 54, 54 and 58 references | 57.7, 49.3 and 58.1 over 42, 41 and 46 |
+| loop transistor runs | 55.2, 41.8 and 44.1 over 30 references | 18 to 22 over 11 |
+| flow | 82.9 | 92.8 |
+| div | 34.1 | 37.9 |
+| dco, tdc, tdc_mismatch | 16.2, 12.6, 16.9 | 18.6, 14.2, 17.7 |
+| model | 15.4 | 16.7 |
+| logic | 3.5 | 4.9 |
+| fault reruns | 29.5 | 25.1 |
+| all benches | 556.6 | 454.7 |
+
+The product's start adds the twelve references before the divider's release to every loop run, and the
+transistor run at N = 25 carries ten references after its base word and three for its REF step; the
+transistor runs went from about 60 to 141 CPU-minutes and the settling runs from 165 to 200. The ff settling
+run was again the longest job. The budget of 240 CPU-minutes is missed by more than before (ci-time).

@@ -4,67 +4,85 @@ The closed loop is checked in ngspice at every corner by the loop bench (benches
 loop of transistors would take several CPU-hours a corner, so the bench makes two runs in parallel. The
 settling run closes the logic around the TDC, the sampler and the output buffer as transistors, with the
 oscillator and the divider behavioural and fitted to short transistor runs of their cells at that corner,
-and carries a REF phase step and a REF frequency step. The transistor run has every analog block as
-transistors with the logic in the loop, for ten references. Both run at 5.15625 GHz (N = 20.625) with the
-FIR-embedded cancellation on and g_T at its nominal code.
+and carries a REF phase step and a REF frequency step at 5.15625 GHz (N = 20.625). The transistor run has
+every analog block as transistors with the logic in the loop at 6.25 GHz (N = 25), the reference spur's
+word, started in lock in frequency, for ten references after its base word and then a REF phase step.
+Both run with the FIR-embedded cancellation on and g_T at its nominal code.
+
+Both runs start as the product starts (note: The loop runs started as the product starts). The logic is
+akeclk_top, and from the first REF falling edge the engine writes, one register a reference, FREQUENCY,
+CODES (the run's preset codes), CANCEL (the fit's fine gain and g_T 16) and CONTROL with START and
+calibrate and g_T estimation clear. DECODE and the GAINS registers keep their reset values, so the logic
+measures the DCO's period at the preset codes, takes the sampler offset and restart_lag at their reset
+values, and releases the divider on reference 13. The bench fails a run whose logic refused a write or
+released the divider on another edge, since its REF steps are placed from that edge.
 
 | run | what it shows | judged by |
 |---|---|---|
-| settling | the loop reaches lock from preset codes, a phase error and two REF steps, and holds it | the logic's own lock flag, high to the end of the run on at least three references after a 60 ps REF step at reference 4, the run ending no earlier than row 25 |
-| settling, rows 5 to 13 | the response to a REF phase step follows the model's | the lock error against the model's for the same start: the base word's remainder and the 60 ps step (below) |
-| settling, rows 14 to 25 | the response to a REF frequency step follows the model's | the same, REF 0.5% slower from reference 13 (below) |
-| transistor | the divider counts right and the loop corrects with the right sign | every divider cycle holds 16 + p DCO periods, and the fine code moves up after a 60 ps late REF step at reference 5 |
+| settling | the loop reaches lock from the product's start on preset codes, a phase error and two REF steps, and holds it | the logic's own lock flag, high to the end of the run on at least three references after a 60 ps REF step at reference 16, the run ending no earlier than row 37 |
+| settling, rows 17 to 25 | the response to a REF phase step follows the model's | the lock error against the model's for the same start: the base word's remainder and the 60 ps step (below) |
+| settling, rows 26 to 37 | the response to a REF frequency step follows the model's | the same, REF 0.5% slower from reference 25 (below) |
+| transistor | the divider counts right and the loop corrects with the right sign | every divider cycle holds 16 + p DCO periods, and the fine code moves up after a 60 ps late REF step at reference 26; the largest lock error over rows 17 to 27, the references after the base word, is printed |
 
 loop.locked is 1 only when the settling and transistor runs both hold and the logic saw every REF edge in
 both (Every REF edge seen, below). The logic reaches the engine through d_cosim (Icarus), and each
-reference it logs its phase, fine code, p, lock flag, decode flags and its count of REF edges 300 ps after
-REF rises.
+reference it logs its phase, fine code, p, lock flag, decode flags, its period estimate, the register
+block's refusal flag and its count of REF edges 300 ps after REF rises.
 
 ## Start and length of the settling run
 
-The run starts from the coarse and fine codes that the DCO fit gives for the target frequency, with the
-period estimate preset from the TDC fit, and closes the loop on the acquisition gains. Every closing of the
-loop in the logic starts on those gains, after a wake as after a start, so the run exercises the sequence
-the logic really has. The phase error is the remainder that the base word leaves (up to half a period)
-plus the REF step at reference 4. From reference 13 REF runs 0.5% slower, each edge 20 ps later than the
-last, which the loop must follow before it locks.
+The run starts from the coarse and fine codes that the DCO fit gives for the target frequency, written to
+CODES, and the logic measures the period at them before it releases the divider and closes the loop on the
+acquisition gains. Every closing of the loop in the logic starts on those gains, after a wake as after a
+start, so the run exercises the sequence the logic really has. The phase error is the remainder that the
+base word (row 16) leaves, up to half a period, plus the REF step at reference 16. From reference 25 REF
+runs 0.5% slower, each edge 20 ps later than the last, which the loop must follow before it locks.
 
 The remainder is known only once the run has made its base word, so before the run the bench gives the
-model the same fits, presets, gains and step for eleven start phases from -0.5 to +0.5 period, and prints
-the reference at which the model declares lock from each. The run is bounded at the latest of these (or
-row 25, the last row that the comparisons read, if that is later) plus the three references of held lock
-that the bench judges and six more. The deck then ends itself once the logic's flag has been logged high
-on four references in a row and row 25 has been logged (a `stop when` on a node driven by the engine), so a
-run costs what its own start needs. After the run the bench prints the reference at which the logic
-declared lock next to the model's for the remainder that the run actually had.
+model the same fits, presets, gains, release edge and steps for eleven start phases from -0.5 to +0.5
+period, and prints the reference at which the model declares lock from each. Before the run the model takes
+the fit's period; after it, for the run's own start, the period that the logic measured and logged. The run
+is bounded at the latest of these (or row 37, the last row that the comparisons read, if that is later) plus
+the three references of held lock that the bench judges and six more. The deck then ends itself once the
+logic's flag has been logged high on four references in a row and row 37 has been logged (a `stop when` on
+a node driven by the engine), so a run costs what its own start needs. After the run the bench prints the
+reference at which the logic declared lock next to the model's for the remainder that the run actually had.
 
-A start from which the model holds no lock within 64 references is left out of the bound and counted in
+A start from which the model holds no lock within 76 references is left out of the bound and counted in
 `model_starts_unlocked`. Before the frequency step was added, the model held no lock from +-0.5 period within
-40 references at tt and ff (note: The model does not lock from a half-period start at tt and ff); with it,
-at tt it declares lock at references 40 to 42 from all eleven starts (`make lock-typical` of commit
-97867ee), so the bound there is 48.
+40 references at tt and ff (note: The model does not lock from a half-period start at tt and ff). In
+`signoff sim signoff/akeclk.toml loop --corner tt` of commit 276ac88 the model declared lock at references 49
+to 57 from the eleven starts, so the bound there is 66.
 
 ## Start of the transistor run
 
-The transistor run starts from the fit's codes for the target frequency, checked on transistors first. Before
-the run the bench simulates the DCO at those codes with the run's own load on its node (TDC and sampler
-enabled with REF held low, the divider counting, the output buffer and its 20 fF) and the run's step
-control, and averages eight cycles after three for start-up. If the DCO is off by half a fine step or more, the
-fine code is corrected once by the fit's gain and the corrected codes are measured again. The bench prints
-`xtor_fit_start_error_pct` (the fit's codes), `xtor_preset_fine` and `xtor_start_error_pct` (the codes the
-run starts from). After the run it prints `xtor_run_start_frequency_error_pct`, the DCO's mean frequency
-over the references logged at the preset fine code, and `xtor_frequency_error_pct` for the median over the
-whole run. The two short runs cost about a minute of CPU each at ff.
+The transistor run starts from codes for 6.25 GHz checked on transistors first. Before the run the bench
+simulates the DCO at the fit's codes for that frequency with the run's own load on its node (TDC and sampler
+enabled with REF held low, the divider counting at p = 9, the output buffer and its 20 fF) and the run's step
+control, and averages eight cycles after three for start-up. If the DCO is off by half a fine step or more,
+the fine code is corrected once by the fit's gain and the corrected codes are measured again. The bench
+prints `xtor_fit_coarse` and `xtor_fit_fine`, `xtor_fit_start_error_pct` (the fit's codes), `xtor_preset_fine`
+and `xtor_start_error_pct` (the codes written to CODES). After the run it prints
+`xtor_run_start_frequency_error_pct`, the DCO's mean frequency over the references logged at the preset fine
+code, `xtor_frequency_error_pct` for the median from the divider's release on, `xtor_measured_period_taps`
+for the logic's period estimate at the release, and `xtor_lock_error_max_steps`.
 
-At ff (a run of the loop bench outside signoff, transistor run alone) the fit's codes (91, 35) gave
--0.017% with the load, so no correction was made, and the run itself held 5.15509 GHz (-0.023%) on
-references 1 to 4. The 5.127 GHz (-0.57%) that the run's median shows is the loop at work: the base word
-left half a period of phase (theta -32/64 at reference 4), and with the 60 ps step at reference 5 the loop
-moved the fine code from 35 to 54, down to 5.093 GHz on its slowest reference. So the transistor run starts
-in lock in frequency but not in phase. Its phase start is the remainder of its base word, as in the
-settling run. At tt (the same kind of run, with the 4 ps d_cosim delay) the fit's codes (38, 36) read
--0.034% loaded, again under half a fine step, and the run held -0.032% on references 1 to 4, with a median
-of -0.048% over the run. These are transistor figures from runs outside signoff; ss has not been run.
+The run starts in lock in frequency, and in phase within the remainder of its base word. In `signoff sim
+signoff/akeclk.toml loop --corner tt` of commit 276ac88 (transistors for every block) the fit's codes (23, 28)
+read -0.088% loaded and the corrected codes (23, 27) +0.001%; the logic measured 27.0 taps a period (the fit's
+step gives 27.19) and released the divider on reference 13. The base word left 5/64 period, 2.12 TDC steps,
+and from reference 20 on the lock error was at most 1/32 period (0.85 step); the lock flag rose on reference 28, after eight
+references within +-2 steps. The 60 ps step moved the fine code from 27 to 32. All 16 divider cycles held
+16 + p DCO periods, and the analog, event and engine counts of REF edges were 30 each.
+
+In the .ci/run of commit e6a6952 the transistor runs at ss and ff started within -0.003% and +0.018% of
+6.25 GHz, counted 16 of 16 cycles right and moved the fine code up by 5 after the step, as at tt. Their base
+words left 24/64 and 16/64 period (6.99 and 9.47 TDC steps, the runs' largest lock errors), which the loop
+turned within six references into an overshoot of -10/64 and -9/64 period (2.9 and 3.5 steps) that was
+still there on reference 27, and their lock flags did not rise. So the run starts in lock in frequency but
+not in phase: the base word takes whole periods and leaves the fraction to the loop, and the ten references
+after it are a phase transient, not steady lock. A reference spur read from them would carry that
+transient; the spur bench is not built (pending ref_spur).
 
 ## The two steps against the model
 
@@ -73,8 +91,8 @@ for the phase step and twelve for the frequency step (note: Settling run length 
 
 | step | REF from | size at 5.15625 GHz | window (rows of the reference log) | model's peak response at tt |
 |---|---|---|---|---|
-| phase | reference 4, every edge 60 ps later, on top of the base word's remainder | 0.31 period | 5 to 13 | the remainder and the step |
-| frequency | reference 13, REF 0.5% slower, each edge 20 ps later than the last | 0.10 period a reference | 14 to 25 (the step is first seen on row 15) | about 12 TDC steps |
+| phase | reference 16, every edge 60 ps later, on top of the base word's remainder | 0.31 period | 17 to 25 | the remainder and the step |
+| frequency | reference 25, REF 0.5% slower, each edge 20 ps later than the last | 0.10 period a reference | 26 to 37 (the step is first seen on row 27) | about 12 TDC steps |
 
 Both windows lie inside the 32 references of acquisition gains that the logic runs after every closing of
 the loop. Their responses ring, so a late or slowed response shows plainly in the comparison; the tracking
@@ -85,31 +103,37 @@ words' one-step quantization.
 
 After the run the bench compares the lock detector's error, theta less g_T P, which the logic logs every
 reference (`error`, in 1/1024 period), with the model's for the run's own start. That start is the logged
-remainder of the base word (row 4) read back through the model's TDC: the bench searches the starts within two
+remainder of the base word (row 16) read back through the model's TDC: the bench searches the starts within two
 words of it and takes the middle of those that the model logs as the same word, since the logged word is the
 start seen through a TDC and can sit a word off it (note: Step runs: gains, step size and the model's start).
 The modulator's pattern is gone from this error, so what is left is the loop's own phase error. The figure
 is the RMS difference over the RMS of the model's error in the window:
 
-    loop.phase_step_error_pct = 100 * rms(e_logic - e_model) / rms(e_model)    rows 5 to 13
+    loop.phase_step_error_pct = 100 * rms(e_logic - e_model) / rms(e_model)    rows 17 to 25
 
-and likewise loop.frequency_step_error_pct over rows 14 to 25. A response twice the model's reads 100%, half
+and likewise loop.frequency_step_error_pct over rows 26 to 37. A response twice the model's reads 100%, half
 of it 50% and of the wrong sign 200%, and one reference late reads over 20% for both steps
 (tests/test_loop_bench.py, on the model's own responses with tt-like fits), so each fails the specification's
-20%. Beside them the bench prints the lock error on row 14 in TDC steps, the model's peak answer to the
+20%. Beside them the bench prints the lock error on row 26 in TDC steps, the model's peak answer to the
 frequency step in TDC steps and the words coasted in its window.
 
-| corner | base word's remainder as the model's start (period) | lock at reference (model, same start) | phase step | frequency step | lock error on row 14 (TDC steps) | model's peak answer to the frequency step (TDC steps) | words coasted in the frequency window |
+| corner | base word's remainder as the model's start (period) | lock at reference (model, same start) | phase step | frequency step | lock error on row 26 (TDC steps) | model's peak answer to the frequency step (TDC steps) | words coasted in the frequency window |
 |---|---|---|---|---|---|---|---|
-| tt | +0.204 | 42 (45) | 17.23 % | 8.64 % | +3.09 | 11.8 | 0 |
-| ss | -0.451 | 37 (37) | 4.66 % | 13.79 % | +9.18 | 9.9 | 0 |
-| ff | +0.438 | 38 (45) | 9.51 % | 7.79 % | +0.72 | 20.1 | 0 |
+| tt | -0.299 | 54 (49) | 3.3 % | 5.58 % | +11.84 | 11.8 | 0 |
+| ss | -0.101 | 50 (49) | 14.6 % | 12.74 % | +6.0 | 7.1 | 0 |
+| ff | -0.280 | 50 (57) | 5.97 % | 9.38 % | +16.5 | 15.8 | 0 |
 
-These come from the loop bench in the .ci/run of commit a25a0a0 (transistors for the TDC, sampler and output
-buffer; DCO and divider behavioural). The runs ended themselves at references 46, 41 and 42 of bounds of 54,
-46 and 54, and took 58.1, 49.3 and 57.7 CPU-minutes. With the frequency step at reference 16, in the .ci/run
-of commit e431907, they had locked at 41, 44 and 51, and the ff run of 55 references set the sign-off's wall
-time (note: Settling run length at ff).
+These come from the loop bench in the .ci/run of commit e6a6952 (transistors for the TDC, sampler and output
+buffer; DCO and divider behavioural), the first with both runs started through the registers with DECODE at
+its reset value. The runs ended themselves at references 58, 54 and 54 of bounds of 66, 58 and 66, and took
+68.4, 59.9 and 71.6 CPU-minutes. The logic measured 32.5, 22.5 and 45.0 taps a period at the release where
+the fits' steps give 32.94, 22.63 and 45.88 (four samples' quantization), and the model for the same start
+took the logic's figure. In the .ci/run of commit a25a0a0 the runs started akeclk_core from a period, sampler offset and
+restart lag computed from the fits and released the divider on reference 1 (tt, ss and ff locked at 42,
+37 and 38, phase 17.23, 4.66 and 9.51%, frequency 8.64, 13.79 and 7.79%, lock error on its row 14 +3.09,
++9.18 and +0.72 steps). With the frequency step at reference 16 of that start, in the .ci/run of commit
+e431907, they had locked at 41, 44 and 51, and the ff run of 55 references set the sign-off's wall time
+(note: Settling run length at ff).
 
 The phase window's floor is set by the words' quantization: the error words are in 1/64 period, the model's
 TDC and the transistor TDC place a word a step apart now and then, and the model's error has an RMS of about

@@ -17,16 +17,25 @@ reset values. With DECODE at its reset value the logic drops the period samples 
 the codes reach the DCO, makes its first estimate from four like pairs, takes the sampler offset and
 restart_lag at their reset values and releases the divider on the tenth REF rising edge after the CONTROL
 write, reference 13. The REF steps are placed from that edge (the settling run's phase step at 16 and its
-frequency step from 25; the transistor run's step at 26, after ten references in lock from its base word at
+frequency step from 25; the transistor run's step at 26, after ten references from its base word at
 16). After the run the bench reads the edge on which the logic released the divider and fails the run if it
 is not 13, or if any write was refused. The model for the same start takes the period that the logic
 measured (logged on every reference) in place of the fit's. The transistor run is at 6.25 GHz, N = 25, its
 codes from the fit corrected once from the loaded DCO, and it prints the largest lock error over its ten
-references in lock.
+references after the base word.
 
-Result: in `signoff sim signoff/akeclk.toml loop --corner tt` of this tree the settling run's logic released
+Result: in `signoff sim signoff/akeclk.toml loop --corner tt` of commit 276ac88 the settling run's logic released
 the divider on reference 13 with a measured period of 520/16 taps against the fit's 527.3/16 (5.885 ps
 step), the four samples' own quantization; the transistor run's fit codes for 6.25 GHz, (23, 28), read
 -0.088% loaded and the corrected (23, 27) +0.001%. The cost is twelve more references a run: the settling
 run's bound at tt is 66 references against 54, and the transistor run has 29 references of every block on
 transistors against 11, a budget of 78.5 CPU-minutes against 28.9.
+
+In the same run the settling run locked at reference 54 (the model for the same start, -0.299 period, at 49,
+and at 49 to 57 over the eleven starts), held lock to its end at reference 58 of a bound of 66, and read
+3.3% against the model for the phase step and 5.58% for the frequency step; it took 67.3 CPU-minutes over
+100,041 time points on a machine shared with a .ci/run. The transistor run counted all 16 divider cycles
+right, moved the fine code up by 5 after the REF step, held a largest lock error of 2.12 TDC steps over its
+ten references after the base word (the base word's remainder of 5/64 period, taken to 1/32 period or less from
+reference 20) and took 43.0 CPU-minutes over 45,596 time points. The settling and transistor runs counted 58 and 30 REF edges on
+every side, with no time reversal and no dropped input.
