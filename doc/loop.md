@@ -269,6 +269,17 @@ breakpoints after each REF edge, the settling run raised the lock flag at refere
 itself at reference 20 after 38,974 time points and 58.6 CPU-minutes, with a phase step comparison of 17.0%.
 The ff transistor run counted right and moved the code up by 8, in 19,276 time points and 34.3 CPU-minutes.
 
+In the .ci/run of commit e6a6952, the first with both runs started through the registers (twelve
+references before the divider's release) and the transistor run at N = 25, on the same 8-core machine with a
+`signoff sim` of the loop bench at tt beside it for its first 50 minutes:
+
+| run | corner | devices | references | time points | CPU (min) | CPU a device and point (us) | budget before the run (min) |
+|---|---|---|---|---|---|---|---|
+| settling | tt | 1,816 | 58 of 66 | 100,041 | 68.4 | 22.6 | 162.5 for all 66 |
+| settling | ss | 1,816 | 54 of 58 | 90,815 | 59.9 | 21.8 | 143.1 for all 58 |
+| settling | ff | 1,816 | 54 of 66 | 95,987 | 71.6 | 24.6 | 162.5 for all 66 |
+| transistor | tt, ss, ff | 2,267 | 30 | 45,596, 44,971, 48,398 | 44.1, 41.8, 55.2 | 25.6, 24.6, 30.2 | 78.5 |
+
 The settling run is the longest job of a sign-off run, so the bench raises its own priority and that of its
 ngspice runs where it may (nice -5), and so does the flow bench. In the .ci/run above the tt loop bench took
 80 minutes from its start to its figures, the spec check 87 minutes and the fault reruns 10 more, of 98 in all. Its processes used
