@@ -39,3 +39,7 @@ right, moved the fine code up by 5 after the REF step, held a largest lock error
 ten references after the base word (the base word's remainder of 5/64 period, taken to 1/32 period or less from
 reference 20) and took 43.0 CPU-minutes over 45,596 time points. The settling and transistor runs counted 58 and 30 REF edges on
 every side, with no time reversal and no dropped input.
+
+Not yet: the start writes CODES and CANCEL's fine gain from the corner's fits with calibrate clear, which
+firmware could do only with figures it does not have; a start from FREQUENCY and START alone runs the
+calibration first, about 800 references, and no loop run makes it yet (pending loop-start-from-fits).
