@@ -27,10 +27,16 @@ GT_TOLERANCE = 3
 PERIOD_TOLERANCE = 0.01
 # the model replays the logic's start from the same counts, so its lock reference must agree this closely
 MODEL_LOCK_TOLERANCE = 0.05
+# after a REF pulse lost or added in lock, or the divider's count slipped
+LOSS_REFS = 8
+HOLD_REFS = 256
+LOCKED_STATE, RELOCK_STATE = 6, 7
 
 CASES = ("cold_20.625", "cold_18.3", "cold_25.7", "near_integer", "start_tt_18.05", "start_tt_25.95",
          "start_ff_18.05", "start_ff_25.95", "standby_wake", "reset_in_search", "random_phase", "r3_ff_18.3",
-         "out_of_range", "reset_outputs")
+         "saved_codes_tt", "saved_codes_ff",
+         "out_of_range", "reset_outputs", "lost_20.625", "lost_2_20.625", "lost_3_20.625", "extra_20.625",
+         "lost_25.7", "lost_ff_18.3", "slip_20.625")
 
 
 class CaseFailure(Exception):
@@ -45,7 +51,7 @@ class ModelMismatch(CaseFailure):
 # signoff/pending. Such a case is printed as MISS and counted apart from the failures; its own checks still
 # count as failures.
 LISTED_MODEL_MISSES = {"start_ff_25.95": "model-start-counts", "cold_18.3": "model-start-counts",
-                       "start_tt_25.95": "model-start-counts"}
+                       "start_tt_25.95": "model-start-counts", "r3_ff_18.3": "model-start-counts"}
 
 
 def need(figures, *names):
@@ -138,6 +144,26 @@ def judge_reset_outputs(figures):
     return f"no unknown output in {samples} samples"
 
 
+def judge_saved_codes(figures):
+    saving, calibrated = need(figures, "saving_lock_refs", "calibrated_lock_refs")
+    check(saving is not None, "no lock on the calibrated start that gives the saved codes")
+    check(calibrated is not None, "no lock on the calibrated start at 18.05")
+    found, decode, lock_refs = need(figures, "found_offset", "decode_offset", "lock_refs")
+    at_lock = figures.get("offset_at_lock")
+    slips = ", ".join(f"{name} {figures.get(name)}" for name in ("word_error", "count_slip", "count_miss"))
+    check(decode == found and at_lock in (None, found),
+          f"decode offset {at_lock} taps at lock and {decode} after, against the calibration's {found} ({slips})")
+    check(lock_refs is not None, f"no lock on the saved codes within {COLD_LOCK_REFS} references ({slips})")
+    check(lock_refs <= COLD_LOCK_REFS, f"lock on the saved codes after {lock_refs * REF_NS / 1000:.2f} us")
+    held, = need(figures, "held")
+    check(held is True, f"lock on the saved codes at reference {lock_refs} not held")
+    cal_failed, lock_lost, refused = need(figures, "cal_failed", "lock_lost", "refused")
+    check(not cal_failed and not lock_lost and not refused,
+          f"flags cal_failed {cal_failed}, lock_lost {lock_lost}, refused {refused}")
+    return (f"lock on the saved codes at reference {lock_refs}, decode offset {decode} taps as the calibration "
+            f"found ({slips})")
+
+
 def judge_out_of_range(figures):
     done, cal_failed, locked, later, dco_en, coarse, best, still = need(
         figures, "done_refs", "cal_failed", "locked", "locked_later", "dco_en", "coarse", "best_coarse",
@@ -151,12 +177,31 @@ def judge_out_of_range(figures):
     return f"flagged after {done} references at coarse {coarse}"
 
 
+def judge_fault_in_lock(figures):
+    lock_refs, = need(figures, "lock_refs")
+    check(lock_refs is not None and figures.get("held") is True, f"no held cold lock (lock at reference {lock_refs})")
+    lost, relock, states, held = need(figures, "lock_lost_refs", "relock_refs", "states", "relock_held")
+    check(lost is not None, f"no lock_lost in {figures['references']} references, locked pin {figures.get('locked_pin')}, "
+                            f"DCO at N = {figures.get('dco_n', float('nan')):.4f}")
+    check(lost <= LOSS_REFS, f"lock_lost {lost} references after the fault")
+    check(relock is not None, f"no relock after lock_lost at {lost} references, start-up states {states}")
+    # the start-up's state follows the locked pin a reference later
+    check(states[:2] == [LOCKED_STATE, RELOCK_STATE] and set(states) <= {LOCKED_STATE, RELOCK_STATE},
+          f"relock through start-up states {states}")
+    check(held is True, f"relock at {relock} references not held")
+    return (f"locked low after {figures.get('unlock_refs')} references, lock_lost after {lost}, relock through "
+            f"RELOCK after {relock}, held {HOLD_REFS}, count_slip {figures.get('count_slip')}")
+
+
 RULES = {
     "cold_20.625": judge_cold, "cold_18.3": judge_cold, "cold_25.7": judge_cold, "near_integer": judge_cold,
     "start_tt_18.05": judge_cold, "start_tt_25.95": judge_cold, "start_ff_18.05": judge_cold,
-    "start_ff_25.95": judge_cold,
+    "start_ff_25.95": judge_cold, "saved_codes_tt": judge_saved_codes, "saved_codes_ff": judge_saved_codes,
     "standby_wake": judge_standby, "reset_in_search": judge_reset, "random_phase": judge_phase,
     "r3_ff_18.3": judge_like_pairs, "out_of_range": judge_out_of_range, "reset_outputs": judge_reset_outputs,
+    "lost_20.625": judge_fault_in_lock, "lost_2_20.625": judge_fault_in_lock, "lost_3_20.625": judge_fault_in_lock,
+    "extra_20.625": judge_fault_in_lock, "lost_25.7": judge_fault_in_lock, "lost_ff_18.3": judge_fault_in_lock,
+    "slip_20.625": judge_fault_in_lock,
 }
 
 

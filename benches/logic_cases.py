@@ -18,11 +18,17 @@ from model.dco_fit import PeriodModel  # noqa: E402
 from model.figures import relock_phase_errors  # noqa: E402
 from model.loop import Settings, cold_lock, relock  # noqa: E402
 from model.edges import AnalogSide, fine_count  # noqa: E402
+from model.divider import GRAY  # noqa: E402
 
 REF_PS = 4000
 FIRST_REF_PS = 10_000
 # words are driven inside their stable window, late enough for the sampler's third edge at 2.5 GHz
 WORDS_AFTER_PS = 1500
+# an extra REF pulse, after the normal pulse's fall; its words come once the sampler's third edge at
+# 4.5 GHz has passed
+EXTRA_RISE_PS = 2500
+EXTRA_WORDS_PS = 800
+EXTRA_HIGH_PS = 1000
 FRAC_BITS = 24
 
 # the sampler decides this long after REF reaches the TDC's flops, and CKR resolves an edge late within
@@ -272,6 +278,41 @@ class Bench:
                 return False
         return True
 
+    # faults in lock
+
+    def lose_pulse(self):
+        """A REF pulse that never comes: the logic sees no edge while the DCO and the divider run on."""
+        self.refs += 1
+
+    async def extra_pulse(self):
+        """A second REF pulse late in the last period, its words driven as for a normal one."""
+        dut, analog = self.dut, self.analog
+        rise = FIRST_REF_PS + (self.refs - 1) * REF_PS + EXTRA_RISE_PS
+        await self.until(rise)
+        analog.ref_edge(rise * 1e-12)
+        dut.ref_clk.value = 1
+        await self.until(rise + 1)
+        self.outputs()
+
+        await self.until(rise + EXTRA_WORDS_PS)
+        analog.run_until(self.now_ps * 1e-12)
+        q, div_r, div_f = analog.words()
+        dut.tdc_q.value = q
+        dut.div_r.value = div_r
+        dut.div_f.value = div_f
+
+        fall = rise + EXTRA_HIGH_PS
+        await self.until(fall)
+        analog.run_until(fall * 1e-12)
+        dut.ref_clk.value = 0
+        await self.until(fall + 1)
+        self.outputs()
+
+    def slip_count(self):
+        """The divider's count steps once between two boundaries, its phase untouched."""
+        divider = self.analog.divider
+        divider.g = GRAY[(GRAY.index(divider.g) + 1) % len(GRAY)]
+
 
 # Cases. Each stores its figures; benches/logic_bench.py judges them.
 
@@ -490,6 +531,73 @@ async def random_phase(bench):
     return figures
 
 
+# A start on saved codes at another frequency. A calibrated start at the target leaves the codes that firmware
+# saves, a calibrated start at 18.05 finds the sampler offset, and the start on the saved codes with calibrate
+# clear must decode with that offset, signed, whatever the period at the target.
+CALIBRATED_N = 18.05
+STOP_REFS = 4
+
+
+def decode_offset(bench):
+    return bench.dut.core.sample_offset.value.to_signed()
+
+
+async def saved_codes(bench):
+    await bench.reset()
+    figures = {}
+
+    # codes and cancellation words at the target
+    control = await bench.configure(bench.n)
+    await bench.start(control)
+    figures["saving_lock_refs"] = await bench.wait_for("locked", COLD_LIMIT)
+    if figures["saving_lock_refs"] is None:
+        return figures
+    result = await bench.read_register(RESULT)
+    integral = await bench.read_register(RESULT2) & 8191
+    codes = result & 127 | integral << 8
+    cancel = result >> 8 & 4095 | (result >> 24 & 31) << 16
+    await bench.write_register(CONTROL, control | STOP)
+    await bench.run(STOP_REFS)
+
+    # the calibration whose offset the next start keeps
+    control = await bench.configure(CALIBRATED_N)
+    await bench.start(control)
+    figures["calibrated_lock_refs"] = await bench.wait_for("locked", COLD_LIMIT)
+    if figures["calibrated_lock_refs"] is None:
+        return figures
+    figures["found_offset"] = decode_offset(bench)
+    await bench.write_register(CONTROL, control | STOP)
+    await bench.run(STOP_REFS)
+
+    # FREQUENCY, CODES, CANCEL, then START with calibrate and estimate_gt clear
+    integer, fraction = frequency_word(bench.n)
+    await bench.write_register(FREQUENCY, integer << 24 | fraction)
+    await bench.write_register(CODES, codes)
+    await bench.write_register(CANCEL, cancel)
+    await bench.write_register(CONTROL, CANCEL_EN | DITHER | START)
+    figures["lock_refs"] = await bench.wait_for("locked", COLD_LIMIT)
+    if figures["lock_refs"] is not None:
+        figures["offset_at_lock"] = decode_offset(bench)
+        figures["held"] = await bench.held("locked", HOLD_REFS)
+    figures["decode_offset"] = decode_offset(bench)
+    pins = bench.pins()
+    status = await bench.read_register(STATUS)
+    figures.update(cal_failed=pins["cal_failed"], lock_lost=pins["lock_lost"], refused=pins["refused"],
+                   word_error=status >> 19 & 1, count_slip=status >> 20 & 1, count_miss=status >> 21 & 1,
+                   fits_offset=decode_words(bench.n, bench.step, bench.offset)[2])
+    return figures
+
+
+@case("saved_codes_tt", 26.0, seed=31)
+async def saved_codes_tt(bench):
+    return await saved_codes(bench)
+
+
+@case("saved_codes_ff", 26.0, seed=32, fits="logic_fits_ff.toml")
+async def saved_codes_ff(bench):
+    return await saved_codes(bench)
+
+
 PERIOD_REFS = 16
 PERIOD_WATCH = 64
 # the start-up controller's state once the loop closes after the calibration
@@ -545,6 +653,80 @@ async def out_of_range(bench):
                    codes_still=codes == (value(bench.dut.coarse), value(bench.dut.fine)),
                    locked_later=value(bench.dut.locked))
     return figures
+
+
+# Faults in lock: REF pulses lost or added, or the divider's count slipped. The references are counted from
+# the last pulse lost or added, which the logic can't see before. The start-up states are those of rtl/startup.sv.
+LOCKED_STATE = 6
+
+
+async def fault_in_lock(bench, fault):
+    await bench.reset()
+    figures = await cold_start(bench, bench.n)
+    if not figures.get("held"):
+        return figures
+    await fault(bench)
+    states, unlocked, lost, relocked = [LOCKED_STATE], None, None, None
+    for k in range(1, RELOCK_LIMIT + 1):
+        await bench.reference()
+        state = value(bench.dut.control.state)
+        if state != states[-1]:
+            states.append(state)
+        if unlocked is None and not value(bench.dut.locked):
+            unlocked = k
+        if lost is None and value(bench.dut.lock_lost):
+            lost = k
+        if lost is not None and value(bench.dut.locked):
+            relocked = k
+            break
+    figures.update(unlock_refs=unlocked, lock_lost_refs=lost, relock_refs=relocked, states=states, locked_pin=value(bench.dut.locked),
+                   dco_n=REF_PS * 1e-12 / bench.analog.oscillator.period(), count_slip=value(bench.dut.core.count_slip))
+    figures["relock_held"] = relocked is not None and await bench.held("locked", HOLD_REFS)
+    return figures
+
+
+async def lose_pulses(bench, count):
+    for _ in range(count):
+        bench.lose_pulse()
+
+
+@case("lost_20.625", 20.625, seed=21)
+async def lost_pulse(bench):
+    return await fault_in_lock(bench, lambda bench: lose_pulses(bench, 1))
+
+
+@case("lost_2_20.625", 20.625, seed=22)
+async def lost_two_pulses(bench):
+    return await fault_in_lock(bench, lambda bench: lose_pulses(bench, 2))
+
+
+@case("lost_3_20.625", 20.625, seed=23)
+async def lost_three_pulses(bench):
+    return await fault_in_lock(bench, lambda bench: lose_pulses(bench, 3))
+
+
+@case("extra_20.625", 20.625, seed=24)
+async def extra_pulse(bench):
+    return await fault_in_lock(bench, lambda bench: bench.extra_pulse())
+
+
+@case("lost_25.7", 25.7, seed=25)
+async def lost_pulse_high(bench):
+    return await fault_in_lock(bench, lambda bench: lose_pulses(bench, 1))
+
+
+@case("lost_ff_18.3", 18.3, seed=26, fits="logic_fits_ff.toml")
+async def lost_pulse_ff(bench):
+    return await fault_in_lock(bench, lambda bench: lose_pulses(bench, 1))
+
+
+async def slip_count(bench):
+    bench.slip_count()
+
+
+@case("slip_20.625", 20.625, seed=27)
+async def count_slip(bench):
+    return await fault_in_lock(bench, slip_count)
 
 
 @cocotb.test()

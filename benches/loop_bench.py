@@ -95,6 +95,8 @@ PACE_STEP_S = 1e-12
 SAMPLER_LOAD = "1f"
 REF_SOURCE_OHM = 200
 FIRST_REF_S = 2e-9
+# The settling run at a 6 ps step with gear from an operating point stopped with the step collapsed at ff
+# wherever its breakpoints did not reach (note: The settling run's step and integration method)
 MAX_STEP_S = 3e-12
 # ngspice's default chgtol (1e-14 C) is about a hundred times the charge on a 0.15 fF net at 0.7 V, which
 # leaves those nets out of its step control
@@ -512,9 +514,8 @@ def settle_deck(header, netlist, vdd, vvp, dco_edge_s, references):
         f"aengine [{' '.join('d_in_' + n for n in settle_inputs())}] [{' '.join('d_' + n for n in outputs)}] loop_engine",
         "adco [d_dco] [dco] dco_edge",
         f"aout [{' '.join('d_' + n for n in outputs[1:])}] [{' '.join(outputs[1:])}] from_logic",
-        "* the divider's first cell and the output buffer load the DCO node as in the transistor loop",
-        "Xob vdd 0 vdd dco clk_out outbuf",
-        "Cload clk_out 0 {20f*cscale}",
+        "* The dac_bridge drives the DCO node, so its loads do not shape the edges. The output buffer is outside",
+        "* the loop and stays out (note: The settling run's step and integration method).",
         "Cdiv dco 0 {0.5f*cscale}",
     ]
     lines += control_lines(stop, "settle.txt", ["ref", "dco", "div_out"], settle_stop_when(vdd), "d_in_ref")
@@ -1133,7 +1134,7 @@ def main():
         settle_refs, unsized = None, error
         print(f"the settling run is not made: {error}", file=sys.stderr)
 
-    devices = {"settle": sum(device_count(netlist, cell) for cell in ("tdc", "sampler", "outbuf")),
+    devices = {"settle": sum(device_count(netlist, cell) for cell in ("tdc", "sampler")),
                "xtor": sum(device_count(netlist, cell) for cell in ("tdc", "sampler", "outbuf", "dco", "div"))}
     spans = {"xtor": xtor_stop()} if "xtor" in args.runs else {}
     if settle_refs is not None and "settle" in args.runs:

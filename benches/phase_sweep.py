@@ -345,6 +345,7 @@ module phase_sweep_tb;
     // edge, which decodes the word of the reference before. REF rises 0.5 ns into the cycle, so that measure
     // and start, set between cycles, stand before the edge that releases the divider.
     integer records, summary, words, code, count, k, last, tap, fall, decoding;
+    reg         decoded = 1'b0;
     integer period_start, period_low, period_high;
     reg [71:0] q_mem [0:1023];
     reg [4:0]  r_mem [0:1023];
@@ -362,10 +363,16 @@ module phase_sweep_tb;
             fall = core.decode.used_fall;
             decoding = core.decode.decode;
             ref_clk = 1'b0;
-            #10 if (decoding_pass && last >= 0 && decoding)
+            // A reference in which the core restarts the divider after repeated slips is recorded as a word
+            // not placed, so the records stay one a reference
+            #10 if (decoding_pass && last >= 0 && decoding) begin
+                decoded = 1'b1;
                 $fdisplay(records, "ref %0d theta %0d used %0d miss %0d slip %0d bad %0d fall %0d tap %0d",
                           last, theta, core.decode.word_used, core.decode.miss, core.decode.slip,
                           core.decode.bad_word, fall, tap);
+            end else if (decoding_pass && last >= 0 && decoded) begin
+                $fdisplay(records, "ref %0d theta %0d used 0 miss 1 slip 0 bad 0 fall %0d tap %0d", last, theta, fall, tap);
+            end
             if (decoding_pass && period < period_low) period_low = period;
             if (decoding_pass && period > period_high) period_high = period;
             #1490;

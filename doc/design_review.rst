@@ -486,3 +486,76 @@ dithers and the model's start, and are not answered yet.
        .ci/run of commit e431907, and the settling run 67.3 over 58 references (`signoff sim` of that
        commit beside a .ci/run). The .ci/run of commit e6a6952 took 5,990 s and 584 CPU-minutes, the loop
        345.5 of them (ci-time).
+
+Review of the fifth landing
+---------------------------
+
+The landings of the decode and the product's start in the loop runs were reviewed by reading the logic, the
+model, the benches and their documents, by model runs on the frozen fits over words the benches do not run,
+by logic bench cases written for the review, and by one whole .ci/run in a fresh clone. X1 and X3 to X7 stay
+with the fourth review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - Y1
+     - The locked pin can't fall while the decode places no word. After one REF pulse lost in lock the
+       divider's count runs a cycle ahead of the decode's, no word can be placed, the filter holds its codes
+       and the lock detector, which only looked at placed words, keeps the pin high.
+     - an SoC takes a drifting clock as locked
+     - A word that can't be placed counts against lock as one outside the wide window, and a word that moves
+       the count of whole periods drops lock at once. After three words that can't be placed the decode
+       realigns its count from the sampled one, places a new base and checks the three words after it;
+       after three realignments with no lock between them the core restarts the divider. model/loop.py
+       follows the same lock rules and takes up the count after the same three words.
+     - logic bench cases lost_20.625, lost_2_20.625, lost_3_20.625, extra_20.625, lost_25.7, lost_ff_18.3
+       and slip_20.625; tests/test_rtl_core.py (the lock detector on missed words and slips);
+       tests/test_model_loop.py (the model's pin falls and the loop locks again)
+     - Met in the logic bench. On the logic of commit a7ac201 all seven cases failed: two lost pulses, three
+       lost pulses and one lost at N = 25.7 left the pin high for about 1,500 references with the DCO up to
+       0.13% off its word, and the others raised `lock_lost` 15 to 299 references after the fault. On this
+       tree every case drops the pin within 3 to 6 references, raises `lock_lost` within 5 to 8 and locks
+       again through RELOCK within 21 to 59, held for 256 (note: Lock kept after a lost REF pulse). The
+       divider restart after three realignments is reached by no case that was checked for it, and no
+       transistor run drops a pulse.
+   * - Y2
+     - A start on saved codes at another frequency decodes with a folded offset. The finder kept its
+       estimate modulo the live period and refolded it every reference, so -3 taps found at N = 18.05 read
+       +9 at N = 26 on the tt fits and +15 against -2 on the ff fits. The bench's fits put the sampler 0 to 2
+       taps after tap 0, where a fold changes nothing.
+     - the decode slips or jumps half a period at some REF phases
+     - The finder latches its folded offset as a signed tap count one reference after tracking ends, and the
+       decode keeps it until a calibration tracks again. The bench's fits place the sampler 3 taps before
+       tap 0, where the logic's finder placed the transistor sampler at tt and ff.
+     - logic bench cases saved_codes_tt and saved_codes_ff (calibrated start at 26 for the saved codes,
+       calibrated start at 18.05, then a start on the saved codes at 26 with calibrate clear)
+     - Met in the logic bench: both cases failed on the logic of commit a7ac201 and pass on this tree,
+       decoding with -3 and -2 taps and locking 21 references after START (note: The sampler offset kept
+       signed after the calibration). A later calibration starts its tracking from the latched offset
+       refolded at its own period, and the offset can't be read back through the registers.
+       rtl/tb/tb_offset_finder.sv now checks that the offset found at the ff period is kept at the tt
+       period once tracking ends; the finder before the fix fails that check.
+   * - Y3
+     - CI can time out. The .ci/run of commit e6a6952 took 5,990 s of its 7,200 s and 584 CPU-minutes, the
+       loop bench 346 of them, and the run of commit 8a2ad52 did not finish. The 3 ps largest step sets most
+       of the settling run's time points, and a larger step stopped the run.
+     - one more bench stops every landing
+     - Find why the step collapses and let it grow away from REF, park the TDC lines away from REF, leave
+       the output buffer out of the settling run, and route the logic in fewer passes.
+     - the CPU table by part of the reference and each lever's points and CPU on the same references (the
+       Continuous integration document, Where the loop runs' CPU goes); .ci/run's printed wall and CPU
+     - Not met. Gear from an operating point passes the start that stopped trap, but at 6 ps every pattern
+       of breakpoints only moved the stop, at tt once and at ff every time, and at 3 ps gear was no cheaper
+       than trap at ff (note: The settling run's step and integration method). The output buffer is out
+       of the settling run, 1.9% fewer points. At a 3 ps step the step alone sets 83% of the points, so
+       the settling run stays near its old cost a reference until the collapse is understood; the TDC
+       window before REF is not built. A global-route layer adjustment of 0.5 saved 18% of the flow's
+       detailed routing with the same rows, applied at global routing only, and waits for a whole flow run
+       before it is kept (note: Detailed routing passes). CI stays over 3,600 s (ci-time).

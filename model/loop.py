@@ -50,6 +50,7 @@ LOGIC_COUNTS = {
     ("gt_estimator", "CORRELATE_WORDS"): 32,
     ("lock_detect", "LOCK_COUNT"): 8,
     ("lock_detect", "UNLOCK_COUNT"): 4,
+    ("phase_decode", "STRAY_WORDS"): 3,
     ("sequencer", "WAKE_REFS"): 1,
 }
 
@@ -465,6 +466,18 @@ class LockDetector:
                 self.lost = True
         return self.locked
 
+    def miss(self):
+        """A word the decode could not place, counted as outside the wide window."""
+        return self.update(False, False)
+
+    def slip(self):
+        """A word that moved the decode's count of whole periods, which drops lock at once."""
+        self.good = 0
+        if self.locked:
+            self.locked = False
+            self.lost = True
+        return self.locked
+
 
 # Loop
 
@@ -530,6 +543,11 @@ class Loop:
         self.stage = "open"
         self.base = 0
         self.theta = 0
+        # divider cycles ahead of the decode's count (mod 6), whole periods moved with the count in step, and
+        # words in a row that the decode couldn't place
+        self.count_error = 0
+        self.jumped = False
+        self.strays = 0
 
         # filter
         self.closed = False
@@ -644,15 +662,25 @@ class Loop:
             measured = math.floor(PHASE_STEPS * (self.error + self.frac - fraction - wraps) + 0.5)
 
         # the release word shows the held divider; the next one sets the whole-period base
-        used = False
+        used = missed = slipped = False
         if self.stage == "release":
             self.stage = "base"
         elif self.stage == "base":
             self.base = math.floor((measured + PHASE_STEPS // 2) / PHASE_STEPS) * PHASE_STEPS
             self.theta = measured - self.base
             self.stage = "run"
+        elif self.jumped and self.strays > 0:
+            # the second word far from the prediction places a new base
+            self.base = math.floor((measured + PHASE_STEPS // 2) / PHASE_STEPS) * PHASE_STEPS
+            self.theta = measured - self.base
+            self.jumped = False
+            self.strays = 0
+            slipped = True
+        elif self.count_error or self.jumped:
+            missed, slipped = self.stray_word()
         else:
             self.theta = measured - self.base
+            self.strays = 0
             used = True
         theta = self.theta
 
@@ -666,6 +694,10 @@ class Loop:
             scaled = lock_error if self.ideal else round(lock_error)
             self.detector.update(abs(scaled) <= window,
                                  abs(scaled) <= window * s.unlock_window_steps // s.lock_window_steps)
+        elif slipped and self.closed:
+            self.detector.slip()
+        elif missed and self.closed:
+            self.detector.miss()
         if used and self.estimating:
             self.estimator_step(theta)
         if used:
@@ -684,6 +716,63 @@ class Loop:
         r.used.append(used and self.closed)
         r.locked.append(self.detector.locked)
         return theta
+
+    # REF pulses lost or added, and divider slips
+
+    def stray_word(self):
+        """A word that the decode can't place with its count off the divider's, or far from its prediction.
+
+        Returns (missed, slipped). The logic coasts on its prediction. A count off the divider's is taken up on
+        the word after STRAY_WORDS such words, which moves the count and drops lock, and the next word places a
+        new base. Here the count is always read on the right side of the boundary, which the logic reaches
+        through its checks, or through a divider restart when the boundary has left the ROM's offsets; the
+        model follows neither.
+        """
+        if self.count_error and self.strays == logic_count("phase_decode", "STRAY_WORDS"):
+            self.count_error = 0
+            self.strays = 0
+            self.stage = "base"
+            return False, True
+        self.strays += 1
+        return True, False
+
+    def lose_references(self, count=1):
+        """REF pulses that never reach the logic: the DCO and the divider run on, the divider on the last p."""
+        for _ in range(count):
+            self.reference += 1
+            advance = self.advance()
+            self.error += self.word.integer + self.y_history[-DIVIDER_LAG] - advance
+            self.frac = (self.frac + advance) % 1.0
+            self.y_history.append(self.y_history[-1])
+        self.move_count(count)
+
+    def extra_reference(self):
+        """A second REF pulse within a period: the logic takes a step and writes p, the divider takes no cycle.
+
+        The divider's next cycle takes the later of the two p written, and the word of the extra pulse, read
+        away from any boundary, can't be placed.
+        """
+        y = self.modulator.step() if self.modulating else 0
+        self.y_history[-1] = y
+        self.ys.append(y)
+        self.p_history.append(self.modulator.error_units)
+        self.move_count(-1)
+        missed, slipped = self.stray_word()
+        if slipped and self.closed:
+            self.detector.slip()
+        elif missed and self.closed:
+            self.detector.miss()
+
+    def slip_count(self, cycles=1):
+        """The divider's count steps on without a boundary, its phase untouched."""
+        self.move_count(cycles, phase_moved=False)
+
+    def move_count(self, cycles, phase_moved=True):
+        """A count back in step after pulses lost or added leaves the boundary whole periods away from the
+        prediction, which the logic places as a new base after two far words. A jump of four edges on one side
+        of the boundary shows the same divider state and the logic reads no jump at all; the model rebases."""
+        self.count_error = (self.count_error + cycles) % 6
+        self.jumped = phase_moved and self.count_error == 0
 
     def gt_value(self):
         return self.gt_scale if self.gt_scale is not None else self.gt_code / 16

@@ -82,11 +82,12 @@ module akeclk_core #(
         end
     end
 
-    // Sequencing
+    // Sequencing. The divider's reset also restarts it in closed loop (restarting, below).
     logic [2:0] state;
+    logic       sequenced_div_rst_n, restarting;
     logic       idle, load_presets, closed, average, acquire, update;
     sequencer #(.WAKE_REFS(WAKE_REFS)) control (
-        .ref_clk, .rst_n, .start, .standby, .measure, .state, .dco_en, .tdc_en, .div_rst_n,
+        .ref_clk, .rst_n, .start, .standby, .measure, .state, .dco_en, .tdc_en, .div_rst_n(sequenced_div_rst_n),
         .idle, .load_presets, .closed, .average
     );
     assign loop_closed = closed;
@@ -144,15 +145,50 @@ module akeclk_core #(
         else if (load_presets) coarse <= coarse_preset;
     end
 
-    // Lock, on the word registered at the last falling edge
-    logic updated;
+    // Lock, on the word registered at the last falling edge. A word that the decode could not place while the
+    // loop was closed counts against lock, and one that moved its count of whole periods drops it.
+    logic updated, closed_before;
     always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n) updated <= 1'b0;
-        else        updated <= update;
+        if (!rst_n) begin
+            updated       <= 1'b0;
+            closed_before <= 1'b0;
+        end else begin
+            updated       <= update;
+            closed_before <= closed;
+        end
     end
     lock_detect lock (
-        .ref_clk, .rst_n, .clear(!closed), .valid(updated), .error_full, .recip, .locked, .lock_lost
+        .ref_clk, .rst_n, .clear(!closed), .valid(updated), .missed(miss && closed_before),
+        .slipped(slip && closed_before), .error_full, .recip, .locked, .lock_lost
     );
+
+    // Divider restart in closed loop after RESTART_SLIPS slips of the decode's count with no lock between
+    // them. After several REF pulses lost the boundary can sit beyond the offsets that the divider ROM lists,
+    // where the decode places no word whichever cycle it counts; a restart brings it back near REF. The
+    // divider is held for one reference and released on a REF rising edge, as the sequencer releases it, and
+    // the modulator, P and the decode restart with it while the loop holds its integral.
+    localparam int RESTART_SLIPS = 3;
+    logic [1:0] slips;
+    logic       restart_divider;
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            slips           <= '0;
+            restart_divider <= 1'b0;
+        end else begin
+            restart_divider <= 1'b0;
+            if (!closed || locked || !div_rst_n) begin
+                slips <= '0;
+            end else if (slip) begin
+                slips           <= (slips == 2'(RESTART_SLIPS - 1)) ? 2'd0 : slips + 2'd1;
+                restart_divider <= slips == 2'(RESTART_SLIPS - 1);
+            end
+        end
+    end
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) restarting <= 1'b0;
+        else        restarting <= restart_divider;
+    end
+    assign div_rst_n = sequenced_div_rst_n && !restarting;
 
     // Word strobe and its step of P for the calibration, on the word registered at the last falling edge
     always_ff @(negedge ref_clk or negedge rst_n) begin

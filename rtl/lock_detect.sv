@@ -1,10 +1,15 @@
 // Lock detector on the fully cancelled phase error, with its window in TDC steps.
-// Lock is declared after eight references in a row in_window +-2 steps, and dropped after four in a row outside.
+// Lock is declared after eight references in a row in_window +-2 steps, and dropped after four in a row outside
+// the wide window. A word the decode could not place (missed) counts as outside it, so a loop that coasts on its
+// prediction loses lock. A word that moved the decode's count of whole periods (slipped) drops lock at once,
+// since the output has then moved whole periods against REF even when the phase error that follows is small.
 module lock_detect (
     input  logic               ref_clk,
     input  logic               rst_n,
     input  logic               clear,
     input  logic               valid,
+    input  logic               missed = 1'b0,
+    input  logic               slipped = 1'b0,
     input  logic signed [17:0] error_full,
     input  logic [13:0]        recip,
     output logic               locked,
@@ -37,14 +42,18 @@ module lock_detect (
             bad       <= '0;
             locked    <= 1'b0;
             lock_lost <= 1'b0;
-        end else if (valid) begin
-            if (in_window) begin
+        end else if (slipped) begin
+            good   <= '0;
+            locked <= 1'b0;
+            if (locked) lock_lost <= 1'b1;
+        end else if (valid || missed) begin
+            if (valid && in_window) begin
                 if (good != 4'(LOCK_COUNT)) good <= good + 4'd1;
                 if (good == 4'(LOCK_COUNT - 1)) locked <= 1'b1;
             end else begin
                 good <= '0;
             end
-            if (in_wide_window) begin
+            if (valid && in_wide_window) begin
                 bad <= '0;
             end else begin
                 if (bad != 4'(UNLOCK_COUNT)) bad <= bad + 4'd1;

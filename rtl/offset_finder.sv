@@ -3,9 +3,10 @@
 // falling-edge word is taken a rising edge earlier than the rising-edge word and differs from it. From the TDC
 // word we know where the last rising and falling edges sit, so each reference tells us on which side of those
 // edges the decision lies. We keep an estimate of the offset (taps after tap 0, modulo the period) and step it
-// a tap towards the nearer edge whenever the level it predicts is wrong. The offset goes out folded into half a
-// period either side of tap 0. After a clear, every CHECK_REFS usable references leave their count of wrong
-// predictions for the calibration to judge.
+// a tap towards the nearer edge whenever the level it predicts is wrong. While tracking, the offset goes out
+// folded into half a period either side of tap 0; when tracking ends it is latched as a signed tap count, which
+// the decode keeps at any later period. After a clear, every CHECK_REFS usable references leave their count of
+// wrong predictions for the calibration to judge.
 module offset_finder #(
     parameter int SETTLE_REFS = 2,
     parameter int CHECK_REFS = 64
@@ -110,10 +111,27 @@ module offset_finder #(
     // Folded to (-P/2, P/2] in whole taps and held to the decode's range
     logic [7:0]        whole, whole_span;
     logic signed [8:0] folded;
+    logic signed [5:0] live;
     assign whole      = 8'((estimate + 12'd8) >> 4);
     assign whole_span = 8'((span + 12'd8) >> 4);
     assign folded     = (9'(whole) * 9'd2 > 9'(whole_span)) ? $signed(9'(whole)) - $signed(9'(whole_span))
                                                             : $signed(9'(whole));
-    assign offset     = (folded > 9'sd31) ? 6'sd31 : (folded < -9'sd32) ? -6'sd32 : 6'(folded);
+    assign live       = (folded > 9'sd31) ? 6'sd31 : (folded < -9'sd32) ? -6'sd32 : 6'(folded);
+
+    // The estimate is only a phase of the live period, so a start at another period would fold it afresh (P - 3
+    // taps found at 37 taps reads +8 at 26). The last folded value is latched one reference after tracking
+    // ends, once the final step has landed, and goes out until tracking starts again.
+    logic              tracked;
+    logic signed [5:0] latched;
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tracked <= 1'b0;
+            latched <= '0;
+        end else begin
+            tracked <= track;
+            if (track || tracked) latched <= live;
+        end
+    end
+    assign offset = (track || tracked) ? live : latched;
 
 endmodule

@@ -7,8 +7,10 @@
 // closed loop a move right after a placed word is doubted and coasts. After a divider restart the first word
 // that can be placed at all sets the whole-period base from its nearest offset, so the loop never slews
 // through the periods a restart leaves and the restart lag only picks between candidates; that word is not
-// passed on. Two words in a row that show no offset near the prediction place a new base. The phase goes out
-// as a whole part and the TDC fraction, to be subtracted downstream.
+// passed on. Two words in a row that show no offset near the prediction place a new base. When the divider's
+// count stops following the references (a REF pulse lost or added, or a slip in the divider), few words can be
+// placed; after a few that can't, the decode takes up the sampled count, places a new base and checks the words
+// after it. The phase goes out as a whole part and the TDC fraction, to be subtracted downstream.
 module phase_decode (
     input  logic               ref_clk,
     input  logic               rst_n,
@@ -37,19 +39,25 @@ module phase_decode (
     // Cycle count expected at this reference: 0 for the word read at the release edge, 1 for the next.
     // The release is retimed to the falling edge so that the rising-edge sequencer stays off the
     // decode-to-code path.
-    logic [2:0] cycle_index, cycle_before;
-    logic       running;
+    logic [2:0] cycle_index, cycle_before, taken_index;
+    logic       running, take_up, realign, reread_old;
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             running     <= 1'b0;
             cycle_index <= '0;
         end else begin
             running <= divider_running;
-            if (!running) cycle_index <= '0;
-            else          cycle_index <= (cycle_index == 3'd5) ? 3'd0 : cycle_index + 3'd1;
+            if (!running)     cycle_index <= '0;
+            else if (take_up) cycle_index <= taken_index;
+            else if (realign) cycle_index <= reread_old ? next_cycle(next_cycle(cycle_index)) : cycle_index;
+            else              cycle_index <= next_cycle(cycle_index);
         end
     end
     assign cycle_before = (cycle_index == 3'd0) ? 3'd5 : cycle_index - 3'd1;
+
+    function automatic logic [2:0] next_cycle(input logic [2:0] index);
+        return (index == 3'd5) ? 3'd0 : index + 3'd1;
+    endfunction
 
     // Thresholds from the period and the sampler offset, registered so that no divide, multiply or offset
     // add sits after the TDC word: quarter periods for the rising edge seen from the sampler (s = rise +
@@ -126,6 +134,25 @@ module phase_decode (
         endcase
     endfunction
 
+    // Count shown by the word, as a cycle index
+    logic [2:0] shown_index;
+    logic       shown_valid;
+    always_comb begin
+        shown_valid = 1'b1;
+        case (word[4:2])
+            3'b000:  shown_index = 3'd0;
+            3'b001:  shown_index = 3'd1;
+            3'b011:  shown_index = 3'd2;
+            3'b111:  shown_index = 3'd3;
+            3'b110:  shown_index = 3'd4;
+            3'b100:  shown_index = 3'd5;
+            default: begin
+                shown_index = 3'd0;
+                shown_valid = 1'b0;
+            end
+        endcase
+    end
+
     // Words since the restart: the one read at the release edge shows the held divider and is skipped
     logic seen_first, based, decode;
     assign decode = running && (seen_first || cycle_index == 3'd1);
@@ -192,6 +219,26 @@ module phase_decode (
         end
     end
 
+    // Realignment of the count. A REF pulse lost or added, or a slip in the divider, leaves the decode's cycle
+    // off the divider's. Its words then can't be placed, or are placed one side of the boundary wrong and
+    // coast every other reference, since the offsets of the wrong side don't follow the prediction. strays
+    // counts the good TDC words that couldn't be placed since the last two placed in a row, and the next such
+    // word after STRAY_WORDS of them realigns the count:
+    //   - a count that shows neither cycle is taken up, one or two cycles on as the new count and three or
+    //     four on as the old one, which is right for a single pulse lost or added (take_up)
+    //   - a count that shows one of them is read on the other side of the boundary (slid)
+    // The next word that can be placed sets a new base, and the CHECK_WORDS words after it must be placed
+    // where predicted. The first that isn't reads the count on the other side again (recount). Each of these
+    // raises slip. The readings keep the count as it is, because the calibration reads its slips.
+    localparam int STRAY_WORDS = 3;
+    localparam int CHECK_WORDS = 3;
+    logic [1:0] strays, checks;
+    logic       count_ahead, stray, slid, recount, read_old, check_next;
+    assign stray       = decode && !track_drift && strays == 2'(STRAY_WORDS);
+    assign count_ahead = shown_index == next_cycle(cycle_index) || shown_index == next_cycle(next_cycle(cycle_index));
+    assign take_up     = stray && shown_valid && !new_count && !old_count;
+    assign taken_index = count_ahead ? next_cycle(shown_index) : next_cycle(next_cycle(shown_index));
+
     // A new base: none yet since the restart, or the last word and this one both far from the prediction
     logic far, far_before, rebase, basing;
     assign far    = decode && word_ok && any_offset && !has_centre && !has_below && !has_above;
@@ -239,6 +286,11 @@ module phase_decode (
     assign doubted       = moved && placed_before && !track_drift && !basing;
     assign placed        = decode && word_ok && found && !doubted;
 
+    assign slid       = stray && word_ok && !placed && (new_count || old_count);
+    assign recount    = decode && checks != 2'd0 && word_ok && !(tracked_found && !tracked_moved);
+    assign realign    = take_up || slid || recount;
+    assign reread_old = recount ? !read_old : new_count;
+
     // The same on the tracking choice alone. A word that sets a base is never passed on, so whenever
     // word_used is high these equal the above, and the base search stays off the path to the codes.
     logic signed [13:0] tracked_whole;
@@ -277,6 +329,10 @@ module phase_decode (
             seen_first <= 1'b0;
             based      <= 1'b0;
             far_before <= 1'b0;
+            strays     <= '0;
+            checks     <= '0;
+            check_next <= 1'b0;
+            read_old   <= 1'b0;
             theta_abs  <= '0;
             anchor     <= '0;
             drift      <= '0;
@@ -290,6 +346,10 @@ module phase_decode (
             seen_first <= running && seen_first;
             based      <= running && based;
             far_before <= 1'b0;
+            strays     <= '0;
+            checks     <= '0;
+            check_next <= 1'b0;
+            read_old   <= 1'b0;
             drift      <= '0;
             placed_before <= 1'b0;
             slip       <= 1'b0;
@@ -306,9 +366,22 @@ module phase_decode (
             anchor     <= (placed ? measured : predicted) + 14'(drift_next);
             drift      <= drift_next;
             placed_before <= placed;
-            if (placed && basing) begin
-                based <= 1'b1;
-                base  <= rounded;
+            if (placed && placed_before) strays <= '0;
+            else if (word_ok && !placed && strays != 2'(STRAY_WORDS)) strays <= strays + 2'd1;
+            if (realign) begin
+                based      <= 1'b0;
+                slip       <= 1'b1;
+                strays     <= '0;
+                checks     <= '0;
+                check_next <= 1'b1;
+                read_old   <= take_up ? !count_ahead : reread_old;
+            end else if (placed && basing) begin
+                based      <= 1'b1;
+                base       <= rounded;
+                checks     <= check_next ? 2'(CHECK_WORDS) : 2'd0;
+                check_next <= 1'b0;
+            end else if (checks != 2'd0) begin
+                checks <= checks - 2'd1;
             end
         end
     end

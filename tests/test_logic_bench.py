@@ -1,10 +1,12 @@
 """The logic bench's reading and judging of its cases."""
 
 import json
+import tomllib
 
 import pytest
 
 import logic_bench
+import logic_cases
 from logic_bench import judge, summary
 
 COLD = {"lock_refs": 700, "held": True, "cal_failed": 0, "lock_lost": 0, "refused": 0, "coarse": 38,
@@ -14,6 +16,11 @@ COLD = {"lock_refs": 700, "held": True, "cal_failed": 0, "lock_lost": 0, "refuse
 
 def record(name, figures):
     return json.dumps({"case": name, "figures": figures})
+
+
+def fit_t0(path):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)["tdc"]["t0_fit_s"]
 
 
 def test_cold_start_known_answer():
@@ -159,8 +166,10 @@ def test_frozen_tt_fits_give_the_loop_bench_figures():
     assert corner == "tt"
     assert step * 1e12 == pytest.approx(5.878, abs=0.001)
     assert model.codes_for(20.625 * 250e6) == (38, 36)
-    # t0 signed, a little below zero on transistors
-    assert -20e-12 < offset < 0
+    # the TDC fit's t0 signed, a little below zero on transistors, and the bench's sampler at -3 taps as the
+    # offset finder placed it on transistors at tt
+    assert -20e-12 < fit_t0(logic_bench.FITS) < 0
+    assert round((offset + logic_cases.SAMPLER_SKEW_S) / step) == -3
 
 
 def test_reset_outputs_count():
@@ -182,5 +191,5 @@ def test_reset_outputs_count():
 @pytest.mark.parametrize("name", ["logic_fits_tt.toml", "logic_fits_ff.toml"])
 def test_frozen_fits_keep_t0_signed(name):
     from logic_cases import load_fits
-    _, step, offset, _ = load_fits(logic_bench.FITS.parent / name)
-    assert -3 * step < offset < 0
+    _, step, _, _ = load_fits(logic_bench.FITS.parent / name)
+    assert -3 * step < fit_t0(logic_bench.FITS.parent / name) < 0

@@ -431,11 +431,26 @@ def test_reference_log_without_an_edge_count_fails():
         lb.count_ref_edges(rises, rises, rises, rows, 12e-9)
 
 
+def deck_figure(deck, marker, key):
+    (line,) = [line for line in deck.splitlines() if marker in line]
+    return line.split(key)[1].split()[0]
+
+
 def test_engine_output_delay_is_longer_than_the_largest_time_step(tmp_path):
-    deck = lb.xtor_deck("header.spice", "cells.spice", 0.7, tmp_path / "loop_xtor.vvp")
-    (line,) = [line for line in deck.splitlines() if " d_cosim " in line]
-    delay = float(line.split("delay=")[1].split()[0])
-    assert delay > lb.MAX_STEP_S
+    xtor = lb.xtor_deck("header.spice", "cells.spice", 0.7, tmp_path / "loop_xtor.vvp")
+    settle = lb.settle_deck("header.spice", "cells.spice", 0.7, tmp_path / "loop_settle.vvp", 19.5e-12, 20)
+    for deck in (xtor, settle):
+        delay = float(deck_figure(deck, " d_cosim ", "delay="))
+        (tran,) = [line for line in deck.splitlines() if line.startswith(".tran ")]
+        largest = float(tran.split()[4])
+        assert delay > largest
+
+
+def test_settling_run_leaves_the_output_buffer_out(tmp_path):
+    settle = lb.settle_deck("header.spice", "cells.spice", 0.7, tmp_path / "loop_settle.vvp", 19.5e-12, 20)
+    xtor = lb.xtor_deck("header.spice", "cells.spice", 0.7, tmp_path / "loop_xtor.vvp")
+    assert "outbuf" not in settle and "Vpace" in settle
+    assert " outbuf" in xtor
 
 
 def test_recorded_settling_run_that_lost_a_ref_edge_fails(capsys):

@@ -1,3 +1,4 @@
+import copy
 import importlib.util
 import math
 import re
@@ -471,6 +472,29 @@ def test_lock_drops_after_four_outside_the_wide_window():
     assert detector.lost
 
 
+def test_a_word_that_cannot_be_placed_counts_outside_the_wide_window():
+    detector = L.LockDetector()
+    for _ in range(8):
+        detector.update(True, True)
+    for _ in range(3):
+        assert detector.miss()
+    assert detector.update(False, True)
+    for _ in range(3):
+        assert detector.miss()
+    assert not detector.miss()
+    assert detector.lost
+
+
+def test_a_slip_drops_lock_at_once():
+    detector = L.LockDetector()
+    for _ in range(8):
+        detector.update(True, True)
+    assert not detector.slip()
+    assert detector.lost
+    assert not any(detector.update(True, True) for _ in range(7))
+    assert detector.update(True, True)
+
+
 def test_lock_follows_the_detector_in_the_loop(blocks, settings):
     cold = L.cold_lock(blocks, settings, 25.0, seed=0)
     record = cold.loop.record
@@ -501,6 +525,59 @@ def test_relock_beyond_the_fine_range_never_locks(blocks, settings):
     result = L.relock(cold.loop, 0.0, 0.05, seed=1, limit_refs=120)
     assert result.lock_reference is None
     assert max(result.record.fine) == L.FINE_MAX
+
+
+# REF pulses lost or added, and divider slips, in lock. The pin must fall within LOSS_REFS references of the
+# fault and the loop must lock again within the start-up's RELOCK_REFS and hold to their end.
+
+LOSS_REFS = 8
+FAULTS = {
+    "one_lost": lambda loop: loop.lose_references(1),
+    "two_lost": lambda loop: loop.lose_references(2),
+    "three_lost": lambda loop: loop.lose_references(3),
+    "six_lost": lambda loop: loop.lose_references(6),
+    "extra": lambda loop: loop.extra_reference(),
+    "count_slip": lambda loop: loop.slip_count(),
+}
+
+
+@pytest.fixture(scope="module")
+def locked_loops(blocks, settings):
+    loops = {}
+    for word in (20.625, 25.7):
+        cold = L.cold_lock(blocks, settings, word, seed=0)
+        assert cold.locked
+        cold.loop.run_for(200)
+        loops[word] = cold.loop
+    return loops
+
+
+@pytest.mark.parametrize("word", (20.625, 25.7))
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+def test_a_fault_in_lock_drops_the_pin_and_the_loop_locks_again(locked_loops, word, fault):
+    loop = copy.deepcopy(locked_loops[word])
+    assert loop.detector.locked
+    FAULTS[fault](loop)
+    start = len(loop.record.locked)
+    loop.run_for(L.logic_count("startup", "RELOCK_REFS"))
+    flags = loop.record.locked[start:]
+    assert False in flags, "lock never dropped"
+    dropped = flags.index(False)
+    assert dropped + 1 + L.PIN_LAG_REFS <= LOSS_REFS
+    assert loop.detector.lost
+    assert True in flags[dropped:], "no relock"
+    relocked = flags.index(True, dropped)
+    assert all(flags[relocked:]), f"relock at word {relocked} not held"
+
+
+def test_a_count_off_the_divider_leaves_the_filter_alone_until_taken_up(locked_loops):
+    loop = copy.deepcopy(locked_loops[20.625])
+    integral = loop.integral
+    loop.lose_references(1)
+    loop.run_for(L.logic_count("phase_decode", "STRAY_WORDS") + 1)
+    assert loop.integral == integral
+    assert not any(loop.record.used[-L.logic_count("phase_decode", "STRAY_WORDS") - 1:])
+    assert loop.stage == "base" and loop.count_error == 0
 
 
 # the model's TDC with t0 kept signed, against the interface word at 5.15625 and 6.5 GHz

@@ -1,5 +1,5 @@
-// Sampler offset finder: convergence on a sweeping DCO phase at the tt and ff periods, and a sampler whose
-// words tell nothing.
+// Sampler offset finder: convergence on a sweeping DCO phase at the tt and ff periods, the offset kept once
+// tracking ends, and a sampler whose words tell nothing.
 `timescale 1ps/1ps
 module tb_offset_finder;
 
@@ -11,6 +11,7 @@ module tb_offset_finder;
     logic [10:0]       period = 11'd424;
     logic signed [5:0] offset;
     logic [6:0]        checked, wrong;
+    logic signed [5:0] kept;
 
     offset_finder dut (
         .ref_clk, .rst_n, .track, .clear, .divider_running, .word_ok, .rise_tap, .fall_tap, .div_r, .div_f,
@@ -71,6 +72,16 @@ module tb_offset_finder;
         period = 11'd835;
         run(46 * 16 + 8, 200, 1'b0);
         check("ff 18.3: offset within a tap of -6", offset >= -6'sd7 && offset <= -6'sd5);
+
+        // tracking ends, then a start at the tt period, where -6 refolded would read +19
+        @(posedge ref_clk) track = 1'b0;
+        run(46 * 16 + 8, 2, 1'b0);
+        kept = offset;
+        period = 11'd424;
+        run(46 * 16 + 8, 8, 1'b0);
+        check("after tracking: the offset kept signed at another period", offset == kept);
+        @(posedge ref_clk) track = 1'b1;
+        period = 11'd835;
 
         // a sampler that tells nothing leaves half its levels wrong
         @(negedge ref_clk) clear = 1'b1;

@@ -1,5 +1,7 @@
 # Made by benches/freeze_fits.py from the fits of an ff loop bench run (signoff sim signoff/akeclk.toml loop --corner ff) on a copy of the tree at commit bbe29eb.
 # offset_s is signed: the freeze wrote t0 reduced into one period (1.8470854276354783e-10 s), and one period of the fit's 5.15625 GHz clock (1/5.15625e9 s) was subtracted, the whole period that the model bench's TDC fit reads at ff from a word with the clock's first edge (-10.0 ps on commit 37bd2da).
+# Re-frozen by benches/freeze_fits.py --fits tests/cases/logic_fits_ff.toml, which keeps its fits and the lines above, which call the TDC fit's t0 offset_s.
+# offset_s is not the TDC fit's t0, which is kept as t0_fit_s. It puts the bench's sampler, 10 ps after REF, at -3 taps from tap 0, where the logic's offset finder placed the sampler on transistors at ff.
 corner = "ff"
 vdd = 0.735
 
@@ -32,4 +34,5 @@ table = [
 
 [tdc]
 step_s = 4.1870577690156795e-12
-offset_s = -9.230851175846097e-12
+offset_s = -2.2561173307047036e-11
+t0_fit_s = -9.230851175846097e-12

@@ -1,5 +1,7 @@
 # Made by benches/freeze_fits.py from the fits of the tt loop bench run (signoff sim signoff/akeclk.toml loop --corner tt), build/signoff/akeclk.sim.loop/spec/loop/tt/fits.
 # offset_s is signed: the freeze wrote t0 reduced into one period (1.825601313199428e-10 s), and one period of the fit's 5.15625 GHz clock (1/5.15625e9 s) was subtracted, the whole period that the model bench's TDC fit reads at tt from a word with the clock's first edge (-11.8 ps on commit 37bd2da).
+# Re-frozen by benches/freeze_fits.py --fits tests/cases/logic_fits_tt.toml, which keeps its fits and the lines above, which call the TDC fit's t0 offset_s.
+# offset_s is not the TDC fit's t0, which is kept as t0_fit_s. It puts the bench's sampler, 10 ps after REF, at -3 taps from tap 0, where the logic's offset finder placed the sampler on transistors at tt.
 corner = "tt"
 vdd = 0.7
 
@@ -32,4 +34,5 @@ table = [
 
 [tdc]
 step_s = 5.877549757482731e-12
-offset_s = -1.1379262619451124e-11
+offset_s = -2.763264927244819e-11
+t0_fit_s = -1.1379262619451124e-11

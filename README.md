@@ -51,14 +51,14 @@ corner.
 | transistor run: code move after a 60 ps REF step at reference 26 | +5 LSB (right sign) | +5 LSB (right sign) | +5 LSB (right sign) | positive | same |
 | phase sweep at 6.5 GHz: largest decoded jump less the REF step (TDC steps), DECODE at its reset value | 0.893; 0.891 with mismatch seed 1 | 0.884 | 0.669; 0.671 with mismatch seed 1 | at most 1 (design review R1) | `signoff sim sweeps/phase_sweep.toml` (make phase-sweep) in a fresh clone of commit 97867ee, TDC, sampler and divider transistors, the logic's decode in Icarus with its own period and offset finder; every word placed from the first, no slip (the Phase sweep document) |
 | relock after standby, to the locked pin (ns) | 188 (N = 25.3) | 156 (N = 25.3) | 224 (N = 25.9) | at most 300 | model bench in the .ci/run of commit a25a0a0 (at ff 364 ns at N = 18 + 2^-10 with the TDC fit read 1.8 ns after REF, a step 0.03 fs longer: pending relock-range-ends), model in the reset configuration (18-bit dither) with DCO and TDC from transistors; five words from 18 + 2^-10 to 26, both drift signs |
-| cold lock, START write to the later of the locked pin and the g_T estimate (us) | 3.98 | 3.72 | 4.11 | at most 10 | model bench runs of this tree as above; the model replays the logic's start from its counts, and 12 of the logic bench's 15 cold starts lie within 5% of it (cold_18.3 at -6.2%, start_tt_25.95 at -9.6% and start_ff_25.95 at -5.8% are listed) |
+| cold lock, START write to the later of the locked pin and the g_T estimate (us) | 3.98 | 3.72 | 4.11 | at most 10 | model bench runs of this tree as above; the model replays the logic's start from its counts, and of the logic bench's cold starts on this tree all but three lie within 5% of it (start_tt_25.95 at -9.8%, start_ff_25.95 at -7.0% and r3_ff_18.3 at -7.2% are listed) |
 | modulator noise at f_ref/2, cancellation on against off (dB), mean over 32 starts | 15.0 | 14.5 | 15.9 | at least 12 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on this tree's model (t0 kept signed, each level the mean over 32 starts that move the DCO start and the dither's phase), DCO and TDC from transistors |
 | closed-loop bandwidth (MHz) | 7.89 | 7.90 | 7.85 | 6 to 10 | same model bench runs |
 | jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 2.47 / 0.58 / 1.90 | 2.48 / 0.79 / 2.26 | 2.46 / 0.45 / 1.70 | total at most 5 at ss | same model bench runs, reset configuration (dithered residue); no DCO noise term yet |
 | DCO power at 6.25 GHz (mW) | 0.73 | 0.45 | 1.20 | | dco bench, transistors |
 | logic after routing: worst slack slow / fast (ps) | 33.51 / 15.56 (hold; setup 170.11 / 655.12) | | | at least 0 | flow bench, `signoff sim signoff/akeclk.toml flow` of this tree (the loop filter with one product a gain path): akeclk_top on SLVT cells, 23,696 cells, no routing violation; OpenROAD on the kit's slow and fast Liberty. The .ci/run of commit e3a5285 missed setup at the slow corner by 545.63 ps on the paths to the codes (note: Setup at the slow corner on the paths to the codes) |
 | logic: routing violations, cells, area, power | 0, 23,696, 2,688 um2, 2.83 mW | | | 0 | same flow bench run |
-| logic bench: cases failed of those run | 0 of 15, three listed model misses | | | 0 | logic bench (`signoff sim signoff/akeclk.toml logic`) on this tree, akeclk_top under cocotb around the model's blocks at the tt and ff fits with t0 kept signed, every start from FREQUENCY and START alone |
+| logic bench: cases failed of those run | 0 of 24, three listed model misses | | | 0 | logic bench (`signoff sim signoff/akeclk.toml logic`) on this tree, akeclk_top under cocotb around the model's blocks at the tt and ff fits with the sampler 3 taps before tap 0 as on transistors: cold starts from FREQUENCY and START alone, a start on saved codes at another frequency, and REF pulses lost or added and a divider slip in lock, each dropping the locked pin within 6 references and locking again |
 | logic: unknown outputs after reset | 0 | | | 0 | logic bench, Icarus |
 
 In the .ci/run of commit e6a6952 both loop runs started as the product starts, through akeclk_top from

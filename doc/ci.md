@@ -16,7 +16,7 @@ reruns a bench at every corner for each of its planted faults, so the runs colum
 | build (venv, RTL, synthesis) | 1 | 2 | 2 | 0.5 without the venv | 0.5 |
 | tests | 1 | 8 | 8 | 7.4 | 7.4 |
 | flow | 1 | 25 | 25 | 156 | 156 |
-| logic, and its fault | 2 | 3 | 6 | 1.6 | 3.2 |
+| logic, and its fault | 2 | 6 | 12 | 5.7 | 11.4 |
 | loop | 3 | 25 | 75 | 102 to 129 | 346 |
 | div | 3 | 7 | 21 | 11.9 | 36 |
 | dco | 6 | 2 | 12 | 2.1 to 2.2 | 13 |
@@ -25,7 +25,7 @@ reruns a bench at every corner for each of its planted faults, so the runs colum
 | model, and its fault | 6 | 2.5 | 15 | 4.4 | 26 |
 | outbuf | 3 | 0.2 | 0.6 | | |
 | spur (not built) | | | 15 | | |
-| frequency step (in the loop's settling run since commit 97867ee) | | | 10 | | |
+| frequency step (in the loop's settling run since commit 97867ee) | | | 4 | | |
 | phase sweep (out of CI) | | | 10 | 44 to 75 | |
 | jitter (not built) | | | 10 | | |
 | total | | | 240 | | about 600 |
@@ -109,6 +109,56 @@ ff settling run, 55 references to a lock held at reference 51 after the frequenc
 longest job, and the loop bench at ff took 91 minutes of its 115 (the settling run 87). The flow and div benches read higher
 than in the run of commit 0134028 with the same circuits and logic; they shared the machine with the loop
 runs for longer.
+
+## Where the loop runs' CPU goes
+
+The tt settling deck that the loop bench of commit 850c825 writes (`--runs settle --settle-refs 16`, alone on
+an 8-core machine) took 17 references in 18.1 CPU-minutes over 28,411 time points, about 1,670 points a
+reference and 21 us a device and point over 1,816 devices. A profile put 85% of its CPU in the BSIM-CMG
+model's evaluation, every device at every point. The 3 ps largest step alone forces 333 points a
+nanosecond.
+
+We split each reference at its REF rising edge r into the edge (r - 0.25 ns to r + 0.35 ns), REF high (to
+r + 2 ns, the lines parked) and REF low (to r + 3.75 ns, the lines running), and measured points and CPU over
+references 3 to 5 of the tt settling deck (13.75 to 25.75 ns, before the divider's release) and 14 to 16 of
+the tt transistor deck (the same parts from 57.75 ns), with `rusage` at each boundary on copies of the decks.
+
+| deck, references 3 to 5 or 14 to 16 | edge | REF high | REF low | total | a reference |
+|---|---|---|---|---|---|
+| settling, commit a7ac201: points | 1,128 | 1,826 | 1,949 | 4,903 | 1,634 |
+| settling, commit a7ac201: CPU (s) | 47.3 | 85.8 | 120.8 | 253.9 | 84.6 |
+| transistor, commit a7ac201: points | 1,075 | 1,683 | 1,806 | 4,564 | 1,521 |
+| transistor, commit a7ac201: CPU (s) | 72.4 | 99.7 | 94.6 | 266.7 | 88.9 |
+| settling, this tree (output buffer out): points | 1,115 | 1,787 | 1,908 | 4,810 | 1,603 |
+
+The lead before the settling stretch (0 to 13.75 ns) took 244 CPU-seconds over 5,553 points, and the
+transistor deck's lead 1,085 over 21,800. The CPU figures of the first four rows come from runs beside a few
+others, and the last row's CPU is left out because it ran with the machine loaded twice over.
+
+Each lever, measured on the same references of the tt settling deck (points, then CPU where the machine
+allowed it):
+
+| lever | points | CPU (s) | kept |
+|---|---|---|---|
+| none (commit a7ac201) | 4,903 | 253.9 | |
+| gear from an operating point, 3 ps | 5,204 | 181.9 | no: at ff it took 2% more points and 7% more CPU than trap, side by side |
+| gear, 6 ps | 3,848 | 162.7 | no: stops at ff |
+| gear, 6 ps, no pace, no output buffer | 2,624 | 120.6 | no: its whole runs stopped at tt (70.1 ns) and ff (6.1 ns) |
+| gear, 6 ps, pace and breakpoints after each REF fall, no output buffer | 3,289 | 176.3 | no: stops at ff (17.1 ns) |
+| gear, 10 ps, breakpoints every 5 ps after each fall | 3,959 | 172 | no: stops at ff |
+| the TDC's en tied low (both lines parked), 3 ps | | 56 against 75 a reference, on the deck of commit 850c825 | not built: at 6 ps with gear it stopped 63 ps in; a window before REF is a product change |
+| output buffer out, trap, 3 ps | 4,810 | | yes, 1.9% |
+
+The note "The settling run's step and integration method" gives every stop and why none of the larger steps
+was kept. At a 3 ps step the step alone sets 83% of the kept deck's points, so no lever at that step can
+bring the settling run to a third of its CPU a reference.
+
+The flow's detailed routing took 58.2 of the flow's 84 CPU-minutes in an ORFS run of this tree on 3 threads
+(note: Detailed routing passes). Its first three passes reroute the whole block whatever the count, and the
+block is clean after five, so only fewer violations per pass can save. A global-route layer adjustment of 0.5
+on the signal layers, applied at global routing from the same CTS result, left 4,220 violations after the
+first pass against 4,850 and saved 10.3 CPU-minutes (18%) with the same rows, but it is not kept until the
+whole flow has run with it from the floorplan.
 
 ## Tests
 

@@ -129,10 +129,15 @@ was also run once by hand for each of its cases: cold, cold_n18.3_ff (4 ps step)
 cold_n25.7_fine7, outside, notune, integer and lose. All passed their checks, the cold starts locking after 941
 to 975 references. Of these only measure_n18.3_ff is in the tests, to keep their time down.
 
-The estimate comes out folded to within half a period of tap 0. It sits about a tap later than the offset the
-benches compute from the TDC offset and the sampler skew (for example 7 against 6 taps at tt and 25.7, model
-blocks), because a DCO edge within the sampler's late window (8 ps) is taken one edge later. That is where the
-sampler really decides, so the decode uses the measured value.
+While it tracks, the estimate comes out folded to within half a period of tap 0. It sits about a tap later
+than the offset the benches compute from the TDC offset and the sampler skew, because a DCO edge within the
+sampler's late window (8 ps) is taken one edge later. That is where the sampler really decides, so the decode
+uses the measured value. One reference after tracking ends, the folded value is latched as a signed tap count,
+and the decode keeps it at any later period until a calibration tracks again. The estimate itself is only a
+phase of the live period, so refolding it at another period reads a different offset (the -3 taps found at
+N = 18.05, a 37.7-tap period at tt, read +9 at the 26.2-tap period of N = 26; note: The sampler offset kept
+signed after the calibration). A reset clears the latch to 0. The latched offset can't be read back through
+the register port.
 
 The first word after a divider restart has no history. It is predicted from the restart: cycle 0 divides by
 N_int from about `restart_lag` after REF, so the first word reads 1.5 - alpha + restart_lag periods, and the
@@ -166,7 +171,22 @@ closes, at start or wake, use the acquisition gains.
 
 Lock is eight references in a row within +-2 TDC steps of the fully cancelled error (the window is
 `2 / period` periods, from the period estimate). Lock is dropped after four references in a row outside
-+-8 steps, and `lock_lost` stays set until the loop reopens.
++-8 steps, and `lock_lost` stays set until the loop reopens. A word that the decode can't place counts as a
+reference outside both windows, so a loop that coasts on its prediction loses lock within four references. A
+word that moves the decode's count of whole periods (`count_slip` in closed loop) drops lock at once, because
+the output has then moved whole periods against REF even when the error that follows is small.
+
+A lost or extra REF pulse leaves the divider's count one cycle off the decode's. Its words then show a count
+that is neither this cycle's nor the last one's, or sit on the wrong side of the boundary, and can't be
+placed. After three such words (STRAY_WORDS) the next one realigns the decode's count. A count that shows
+neither cycle is taken up as the sampled one, and a count that shows one of them is read on the other side of
+the boundary. The next word that can be placed sets a new base, and the three words after it must land where
+predicted, or the count is read on the other side again. Each realignment raises `count_slip`. When the
+boundary has moved beyond the offsets that the divider ROM lists (several pulses lost), no word can be
+placed whichever cycle is counted, so after three slips with no lock between them the core restarts the
+divider for one reference, as the sequencer releases it, while the loop holds its integral. The loop then
+locks again by itself through RELOCK. model/loop.py counts misses and slips against lock the same way, and
+takes up a count that is off after the same three words.
 
 ## Sequencer
 

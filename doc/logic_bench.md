@@ -20,16 +20,21 @@ the DCO or TDC, run the loop bench at tt and then
 
     build/venv/bin/python3 benches/freeze_fits.py
 
-The TDC's t0 is kept signed in both files (-11.4 ps at tt, -9.2 ps at ff), and model/edges.py applies it as
-a delay, so tap 0 samples the DCO that long after REF at every frequency. The freeze wrote it reduced into one
-period of the TDC deck's 5.15625 GHz clock (182.6 and 184.7 ps), and each file now holds that value less one
-period, a rule its second line states. A reduced t0 is a literal delay a period off at any other frequency, and
-at 6.5 GHz it put the sampler's decision 7 taps after tap 0 at tt where transistors put it near 0.
+The TDC's offset (offset_s) is the delay after REF at which model/edges.py samples the DCO with tap 0. It is
+not the TDC fit's own t0, which each file keeps as t0_fit_s (-11.4 ps at tt, -9.2 ps at ff). The freeze sets
+offset_s so that the bench's sampler, which decides 10 ps after REF, lands where the logic's offset finder
+placed the transistor sampler in the Phase sweep document: 3 taps before tap 0 at tt and at ff (2 at ss, which
+has no file). That gives -27.6 ps at tt and -22.6 ps at ff. With the TDC fit's t0 the bench's sampler sat 0 to
+2 taps after tap 0, and an offset that small reads the same at every period, so no case could show a decode
+that refolds it (note: The sampler offset kept signed after the calibration). To make a file again from its
+own fits with the present rule, run
+
+    build/venv/bin/python3 benches/freeze_fits.py --fits tests/cases/logic_fits_tt.toml
 
 The sampler decides 10 ps after REF reaches the TDC's flops, and CKR resolves one edge late when the DCO edge
-falls within 8 ps of that time. These are the loop bench's and the Verilog models' values. The bench no longer
-writes the decode words. It still computes the sampler offset from the fits as the loop bench does (t0 plus the
-skew, in taps, which now needs no fold) and prints it beside the offset the logic found, without judging it.
+falls within 8 ps of that time. These are the loop bench's and the Verilog models' values. The bench does not
+write the decode words. It computes the sampler offset from the fits as the loop bench does and prints it
+beside the offset the logic found, without judging it, except in the saved-codes cases below.
 
 ## How a reference is stepped
 
@@ -62,6 +67,11 @@ not judge it.
 | random_phase | after a cold start, six stops and restarts from the calibrated codes, each after a random wait and with the DCO shifted by a random part of a period | the first lock within 5% of the model's and every restart locked within 150 references |
 | r3_ff_18.3 | cold start at N = 18.3 on the ff fits (4.19 ps step, a 301 ps line against a 219 ps period), where few references show a like pair | the logic's period estimate within 1% of the DCO's period 16 references after the loop closes and for 64 references after, and the cold start passes as cold_20.625 against the model on the same fits |
 | reset_outputs | reset asserted 100 ps after the start, then a cold start at 20.625 for 1,000 references while every register is read in turn | no output of akeclk_top holds x or z at any REF edge from 1 ps after the reset |
+| saved_codes_tt, saved_codes_ff | N = 26: a calibrated start gives the codes that firmware saves, STOP, a calibrated start at N = 18.05 finds the sampler offset, STOP, then FREQUENCY, CODES, CANCEL and START with calibrate and estimate_gt clear; on the tt and the ff fits | the start on saved codes locked within 2,500 references and held for 256, no failure, lost-lock or refused-write flag, and the decode's offset at lock and after equal to the one the 18.05 calibration found |
+| lost_20.625, lost_2_20.625, lost_3_20.625 | cold start at 20.625 held for 256 references, then one, two or three REF pulses lost (the DCO and divider run on, the logic sees no edge) | locked pin low and `lock_lost` within 8 references of the fault, lock again through the start-up's RELOCK state only, held for 256 |
+| extra_20.625 | the same with one REF pulse added 2.5 ns into a period, its words driven as for a normal pulse | as lost_20.625 |
+| lost_25.7, lost_ff_18.3 | one pulse lost at N = 25.7, and at N = 18.3 on the ff fits | as lost_20.625 |
+| slip_20.625 | the divider's count stepped once between two boundaries, its phase untouched | as lost_20.625 |
 | out_of_range | every DCO frequency scaled by 0.6 (top near 5.6 GHz), target N = 26 | calibration ends within 2,500 references with `cal_failed` set 8 references later, no lock, the DCO running at its fastest band (the best code) and the codes still for 100 references (loop open) |
 
 The bench prints one line a case with its name, `pass` or `FAIL` and the figure it judged, then `cases`,
@@ -75,40 +85,50 @@ start-up state, the phase and the DCO's frequency word.
 
 ## Results
 
-`signoff sim signoff/akeclk.toml logic` on the tree of commit 37bd2da with t0 kept signed (model/ and both fits
-files as described above) took 5.8 CPU-minutes and printed `failures = 2` of 15 cases, `listed_model_misses = 1`
-and `unknown_outputs = 0`. Both failures were locks further from the model's than 5%. With the two cases listed
-beside start_ff_25.95 (see below) the same bench printed the same figures in 6.2 CPU-minutes, with
-`failures = 0` and `listed_model_misses = 3`. The figures are the logic in Icarus around the model's blocks at the tt
-fits, or the ff fits where the case says. The same bench on commit 37bd2da as it stands, with t0 reduced,
-printed `failures = 0`, and its figures are given beside each case where they differ.
+`signoff sim signoff/akeclk.toml logic` on this tree took 5.7 CPU-minutes and printed `failures = 0` of 24
+cases, `listed_model_misses = 3` and `unknown_outputs = 0`. The figures are the logic in Icarus around the
+model's blocks at the tt fits, or the ff fits where the case says. The last column is the same bench with
+the logic of commit a7ac201 (rtl/ of that commit, the benches, model and fits of this tree), which took 6.1
+CPU-minutes and printed `failures = 9`.
 
-| case | result | figure | with t0 reduced |
+| case | result | figure | logic of commit a7ac201 |
 |---|---|---|---|
-| cold_20.625 | pass | lock 3.46 µs (reference 865, model 870, -0.6%), coarse 38, fine gain 544, sampler offset 1 tap | model 879, fine gain 539, offset 0 |
-| cold_18.3 | MISS | lock at reference 829 against the model's 884 (-6.2%), coarse 48, sampler offset 0 taps | pass: 882 against 883, offset -3 |
-| cold_25.7 | pass | lock 3.38 µs (reference 844, model 876, -3.7%), coarse 21, fine gain 359, sampler offset 1 tap | 833 against 867, offset 7 |
-| near_integer | pass | lock 3.38 µs (reference 846, model 850, -0.5%), coarse 23, fine gain 376, sampler offset 1 tap | 830 against 849, offset 7 |
-| start_tt_18.05 | pass | lock 3.53 µs (reference 883, model 884, -0.1%), coarse 51, fine gain 697, sampler offset 0 taps | 874 against 884, offset -5 |
-| start_tt_25.95 | MISS | lock at reference 785 against the model's 868 (-9.6%), sampler offset 1 tap | pass: 825 against 868 (-5.0%), offset 8 |
-| start_ff_18.05 | pass | lock 3.61 µs (reference 903, model 908, -0.6%), coarse 115, fine gain 799, sampler offset 2 taps | 904 against 908, offset -4 |
-| start_ff_25.95 | MISS | lock at reference 863 against the model's 916 (-5.8%) | 851 against 915 (-7.0%) |
-| standby_wake | pass | relock 152 ns (model 80 to 152 ns) after a lock at 3.51 µs | model 76 to 156 ns |
-| reset_in_search | pass | lock 3.50 µs after the reset, coarse 38 | |
-| random_phase | pass | worst of six closes locked after 39 references, first lock at reference 868 (model 870) | 40, model 879 |
-| r3_ff_18.3 | pass | period within 0.39%, lock 3.54 µs (reference 884, model 920, -3.9%), coarse 112, sampler offset 2 taps | 0.53%, 889 against 921, offset -3 |
-| out_of_range | pass | flagged after 233 references at coarse 0 | |
-| reset_outputs | pass | no unknown output in 2,011 samples | |
-| reset_test | pass | no failed check after reset of akeclk_core | |
+| cold_20.625 | pass | lock 3.46 µs (reference 866, model 880, -1.6%), coarse 38, fine gain 539, sampler offset -3 taps | same |
+| cold_18.3 | pass | lock 3.53 µs (reference 883, model 882, +0.1%), coarse 49, fine gain 679, sampler offset -2 taps | same |
+| cold_25.7 | pass | lock 3.37 µs (reference 843, model 866, -2.7%), coarse 21, fine gain 357, sampler offset -2 taps | same |
+| near_integer | pass | lock 3.38 µs (reference 846, model 851, -0.6%), coarse 23, fine gain 377, sampler offset -1 tap | same |
+| start_tt_18.05 | pass | lock 3.52 µs (reference 881, model 883, -0.2%), coarse 51, fine gain 705, sampler offset -3 taps | same |
+| start_tt_25.95 | MISS | lock at reference 790 against the model's 876 (-9.8%) | same |
+| start_ff_18.05 | pass | lock 3.62 µs (reference 904, model 908, -0.4%), coarse 115, fine gain 794, sampler offset -1 tap | same |
+| start_ff_25.95 | MISS | lock at reference 852 against the model's 916 (-7.0%) | same |
+| standby_wake | pass | relock 152 ns (model 76 to 156 ns) after a lock at 3.47 µs | same |
+| reset_in_search | pass | lock 3.50 µs after the reset, coarse 38 | same |
+| random_phase | pass | worst of six closes locked after 46 references, first lock at reference 865 (model 880) | same |
+| r3_ff_18.3 | MISS | lock at reference 859 against the model's 926 (-7.2%) | same |
+| saved_codes_tt | pass | lock on the saved codes 21 references after START, decode offset -3 taps as found | FAIL, decode offset +9 against -3 |
+| saved_codes_ff | pass | the same, decode offset -2 taps as found | FAIL, decode offset +15 against -2 |
+| lost_20.625 | pass | locked low after 6 references, `lock_lost` after 8, relock after 26 | FAIL, `lock_lost` after 299 |
+| lost_2_20.625 | pass | the same | FAIL, locked pin high for 1,529 references with the DCO at N = 20.6070 |
+| lost_3_20.625 | pass | the same | FAIL, locked pin high for 1,533 references with the DCO at N = 20.6217 |
+| extra_20.625 | pass | locked low after 3, `lock_lost` after 5, relock after 35 | FAIL, `lock_lost` after 15 |
+| lost_25.7 | pass | locked low after 6, `lock_lost` after 8, relock after 27 | FAIL, locked pin high for 1,490 references with the DCO at N = 25.7341 |
+| lost_ff_18.3 | pass | locked low after 6, `lock_lost` after 8, relock after 59 | FAIL, `lock_lost` after 160 |
+| slip_20.625 | pass | locked low after 6, `lock_lost` after 8, relock after 21 | FAIL, `lock_lost` after 46 |
+| out_of_range | pass | flagged after 233 references at coarse 0 | same |
+| reset_outputs | pass | no unknown output in 2,011 samples | same |
+| reset_test | pass | no failed check after reset of akeclk_core | same |
 
-The sampler offset the logic finds now sits 0 to 2 taps after tap 0 at every word and at both corners, as the
-transistor TDC and the 10 ps skew put it, where the reduced t0 gave 7 and 8 taps at 25.7 and 25.95 and -3 to -5
-at the low end. The offset computed from the fits is 0 at every word.
+The notes "Lock kept after a lost REF pulse" and "The sampler offset kept signed after the calibration" give
+the causes and fixes of the nine failures. The sampler offset the logic finds sits 1 to 3 taps before tap 0 at
+every word on both fits, as the freeze placed the bench's sampler.
 
 g_T settles at code 16 in every cold start. A case whose own checks pass but whose lock lies more than 5% from
 the model's is printed as MISS when it is listed in LISTED_MODEL_MISSES with its row in signoff/pending, and FAIL
-otherwise; its own checks count as failures either way. start_ff_25.95, cold_18.3 and start_tt_25.95 are such
-cases, all three with the logic earlier than the model. In a traced run of start_tt_25.95 the logic's band search
+otherwise; its own checks count as failures either way. start_ff_25.95, start_tt_25.95 and r3_ff_18.3 are such
+cases, all three with the logic earlier than the model. On the earlier fits, whose sampler sat 0 to 2 taps
+after tap 0, cold_18.3 was listed (-6.2%) and r3_ff_18.3 passed; on these fits cold_18.3 lies within 0.1% and
+r3_ff_18.3 keeps band 113 where the model keeps 112. The traces below were taken on the earlier fits. In a
+traced run of start_tt_25.95 the logic's band search
 took a different path once the decision moved near tap 0: from coarse 20 it went to 22, 21, 20, 21 and back to
 20, where with t0 reduced it went to 18, 19 and 20. Its search ended 26 references sooner and the locked pin rose
 40 references sooner. The model, which has no sampler and replays the logic's counts, locked at reference 868

@@ -2,7 +2,7 @@
 
 The closed loop is checked in ngspice at every corner by the loop bench (benches/loop_bench.py). A whole
 loop of transistors would take several CPU-hours a corner, so the bench makes two runs in parallel. The
-settling run closes the logic around the TDC, the sampler and the output buffer as transistors, with the
+settling run closes the logic around the TDC and the sampler as transistors, with the
 oscillator and the divider behavioural and fitted to short transistor runs of their cells at that corner,
 and carries a REF phase step and a REF frequency step at 5.15625 GHz (N = 20.625). The transistor run has
 every analog block as transistors with the logic in the loop at 6.25 GHz (N = 25), the reference spur's
@@ -153,7 +153,7 @@ CPU-minutes each, 150 of that run's 592.
 |---|---|---|
 | method | trap | |
 | matrix solver | KLU (`.option klu`) | 382 against 404 CPU-seconds with Sparse over the first 14 ns of the ff settling deck of the .ci/run of commit e2da85b, run side by side, with the same reference log and 6,113 time points in both |
-| maximum step | 3 ps | 65 steps a DCO period; at 6 ps the settling deck stopped at the first REF edge |
+| maximum step | 3 ps | 65 steps a DCO period; larger steps stop with the step collapsed, also with gear from an operating point (note: The settling run's step and integration method) |
 | chgtol | 3e-16 C | the default, 1e-14 C, is a hundred times the charge on a 0.15 fF net |
 | sampler output loads | 1 fF each | the logic's input pins and wires, as in the div bench; bare, these nets stopped both ff runs at the adc_bridge (note: Loop runs stop where a sampler output crosses the logic's threshold) |
 | trtol | 7 (`set xtrtol=7`) | ngspice drops it to 1 with XSPICE devices; the block benches run at 7 (note: XSPICE devices tighten the loop decks' step control) |

@@ -60,7 +60,9 @@ it needs to decode the TDC and sampler words: the period estimate follows the DC
 sampler's decision offset is found from the calibration's own words (the Loop logic document, Sampler offset).
 A period preset written between 128 and 2047 overrides both, together with sample_offset, and is loaded
 whenever the start-up is idle. The override is meant for benches that drive a known corner. A start with
-calibrate clear measures no offset and keeps the one found by the last calibration (0 after reset).
+calibrate clear measures no offset and keeps the one found by the last calibration (0 after reset). That
+offset is held as a signed count of taps from the end of the calibration, so a start on saved codes at
+another frequency decodes with the same offset. The offset is not readable, and a reset clears it.
 restart_lag holds the fraction of the divider's restart, 1.6 DCO periods after the REF edge. It only picks
 between the candidates of the first word that sets the phase base, so a lag that is wrong at a corner or a
 frequency costs no lock (the Loop logic document, Phase decode).
