@@ -516,7 +516,7 @@ with the fourth review.
        after three realignments with no lock between them the core restarts the divider. model/loop.py
        follows the same lock rules and takes up the count after the same three words.
      - logic bench cases lost_20.625, lost_2_20.625, lost_3_20.625, extra_20.625, lost_25.7, lost_ff_18.3
-       and slip_20.625; tests/test_rtl_core.py (the lock detector on missed words and slips);
+       and slip_20.625; rtl/tb/tb_lock_detect.sv (missed words and slips);
        tests/test_model_loop.py (the model's pin falls and the loop locks again)
      - Met in the logic bench. On the logic of commit a7ac201 all seven cases failed: two lost pulses, three
        lost pulses and one lost at N = 25.7 left the pin high for about 1,500 references with the DCO up to

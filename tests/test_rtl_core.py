@@ -1,5 +1,4 @@
-"""akeclk_core under Icarus: the reset test, the divider ROM and the lock detector on missed words (the closed loops
-are in test_rtl_core_unchanged.py)."""
+"""akeclk_core under Icarus: the reset test and the divider ROM (the closed loops are in test_rtl_core_unchanged.py)."""
 
 import subprocess
 import sys
@@ -58,63 +57,3 @@ def test_divider_rom_agrees_with_simulated_divider_states():
                     if mask >> bit & 1:
                         assert states[bit - divider.WINDOW] == (c1, c2, -1 if old else 0), (p, bit)
 
-
-LOCK_BENCH = """
-`timescale 1ps/1ps
-module tb_lock_missed;
-
-    logic        ref_clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic        clear = 1'b0;
-    logic        valid = 1'b0;
-    logic        missed = 1'b0;
-    logic        slipped = 1'b0;
-    logic signed [17:0] error_full = '0;
-    logic [13:0] recip = 14'd2048;
-    logic        locked, lock_lost;
-
-    lock_detect dut (.*);
-
-    always #2000 ref_clk = ~ref_clk;
-
-    // one reference: a placed word with this error, a missed word (m) or a slip (s)
-    task automatic feed(input string kind);
-        @(posedge ref_clk);
-        valid   = kind == "w";
-        missed  = kind == "m";
-        slipped = kind == "s";
-        @(negedge ref_clk);
-        #1 {valid, missed, slipped} = '0;
-        $display("%s %0d %0d", kind, locked, lock_lost);
-    endtask
-
-    initial begin
-        #5000 rst_n = 1'b1;
-        repeat (8) feed("w");
-        repeat (3) feed("m");
-        feed("w");
-        repeat (4) feed("m");
-        repeat (8) feed("w");
-        feed("s");
-        repeat (8) feed("w");
-        $finish;
-    end
-
-endmodule
-"""
-
-
-def test_lock_detect_counts_missed_words_and_drops_on_a_slip(tmp_path):
-    bench = tmp_path / "tb_lock_missed.sv"
-    bench.write_text(LOCK_BENCH)
-    binary = tmp_path / "tb_lock_missed.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "tb_lock_missed", str(bench),
-                    str(ROOT / "rtl" / "lock_detect.sv")], check=True, capture_output=True, text=True)
-    ran = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
-    rows = [line.split() for line in ran.stdout.splitlines() if line[:2] in ("w ", "m ", "s ")]
-    locked = "".join(row[1] for row in rows)
-    lost = "".join(row[2] for row in rows)
-    # lock on the eighth word; three missed words keep it and a placed one in the window clears them; the
-    # fourth missed word in a row drops it; a slip drops it at once
-    assert locked == "00000001" + "111" + "1" + "1110" + "00000001" + "0" + "00000001"
-    assert lost == "00000000" + "000" + "0" + "0001" + "11111111" + "1" + "11111111"

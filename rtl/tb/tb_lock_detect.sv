@@ -1,4 +1,5 @@
-// Lock detector: eight in a row within +-2 TDC steps, window edges, both signs, hysteresis, period scaling.
+// Lock detector: eight in a row within +-2 TDC steps, window edges, both signs, hysteresis, period scaling,
+// missed words and slips.
 `timescale 1ps/1ps
 module tb_lock_detect;
 
@@ -6,6 +7,8 @@ module tb_lock_detect;
     logic        rst_n = 1'b0;
     logic        clear = 1'b0;
     logic        valid = 1'b0;
+    logic        missed = 1'b0;
+    logic        slipped = 1'b0;
     logic signed [17:0] error_full = '0;
     logic [13:0] recip = 14'd2048;
     logic        locked, lock_lost;
@@ -31,6 +34,21 @@ module tb_lock_detect;
         valid = 1'b1;
         @(negedge ref_clk);
         #1 valid = 1'b0;
+    endtask
+
+    // One reference with a word the decode could not place, or one that moved its count
+    task automatic miss();
+        @(posedge ref_clk);
+        missed = 1'b1;
+        @(negedge ref_clk);
+        #1 missed = 1'b0;
+    endtask
+
+    task automatic slip();
+        @(posedge ref_clk);
+        slipped = 1'b1;
+        @(negedge ref_clk);
+        #1 slipped = 1'b0;
     endtask
 
     initial begin
@@ -65,6 +83,32 @@ module tb_lock_detect;
         recip = 14'd4096;
         repeat (8) feed(-128);
         check("window follows the period", locked);
+
+        // A missed word counts as one beyond +-8 steps, a placed word in the window clears the count, and a
+        // slip drops lock at once
+        clear = 1'b1;
+        @(negedge ref_clk);
+        #1 clear = 1'b0;
+        recip = 14'd2048;
+        repeat (8) feed(0);
+        check("locked again after clear", locked && !lock_lost);
+        repeat (3) miss();
+        check("three missed words keep lock", locked);
+        feed(0);
+        repeat (3) miss();
+        check("a placed word restarts the missed count", locked);
+        miss();
+        check("the fourth missed word in a row drops lock and sets the flag", !locked && lock_lost);
+        repeat (7) feed(0);
+        check("a missed word restarts the count to lock", !locked);
+        feed(0);
+        check("eight placed words lock again", locked);
+        slip();
+        check("a slip drops lock at once", !locked);
+        repeat (7) feed(0);
+        check("seven placed words after a slip are not lock", !locked);
+        feed(0);
+        check("the eighth after a slip locks", locked);
 
         $display("failures = %0d", failures);
         $finish;

@@ -286,7 +286,7 @@ operating point. It must hold `rst_n` low for a few REF periods, then raise `sta
 | rtl/tb/tb_noise_filter.sv | the correction and lock error against a known P sequence, the two-reference lag (a planted lag of one fails it) |
 | rtl/tb/tb_loop_filter.sv | a known error step in both signs, the 32 acquisition updates, clamps, rails and presets |
 | rtl/tb/tb_tdc_decode.sv | edge taps in both polarities, period average, the four-sample estimate after a restart, normalisation, bubbles, damaged words, the no-pair flag |
-| rtl/tb/tb_lock_detect.sv | the eight-reference rule at the window edges, hysteresis, window scaling |
+| rtl/tb/tb_lock_detect.sv | the eight-reference rule at the window edges, hysteresis, window scaling, missed words counted as outside the wide window and a slip dropping lock at once |
 | rtl/tb/tb_phase_decode.sv | the words of an ss settling run: every word placed with the true divider words, and the three refusals and one slip that a dropped g0 gave (always using div_r fails it); the words of a tt settling run: the one stale word refused and the next placed with no move, and a move seen on two words in a row taken on the second (the decode before the doubt fails the three); the ss words from a first prediction one period and 1.75 periods off, with the first word refused, and with a first base two periods off, which a new base must correct (the decode that predicted its base from the restart lag alone fails the last three) |
 | rtl/tb/tb_core_reset.sv | no unknown output from reset through run, standby and wake (a planted register without reset fails it) |
 | rtl/tb/tb_core_loop.sv | closed loop around behavioural DCO, TDC, divider and sampler (edge for edge after model/divider.py) on the gain registers' reset values and akeclk_top's dither width, with the sampler deciding 50 ps after or 40 ps before the TDC's tap 0, and at the slow and fast corners' TDC steps |
