@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all build venv rtl test test-slow signoff lock-typical lock pending phase-sweep clean
+.PHONY: all build venv rtl test test-slow signoff lock-typical lock pending phase-sweep start-sweep clean
 
 all: build
 
@@ -61,6 +61,13 @@ phase-sweep: venv
 	@status=0; for corner in $(PHASE_SWEEP_CORNERS); do for bench in $(PHASE_SWEEP_BENCHES); do \
 	  signoff sim sweeps/phase_sweep.toml $$bench --corner $$corner -j 1 --out build/phase_sweep/$$bench-$$corner \
 	  || status=1; done; done; exit $$status
+
+# Cold starts of akeclk_top through the logic bench at every word from 18 to 26 in steps of 0.05 on the tt, ss
+# and ff fits, each from FREQUENCY and START alone. About 90 CPU-minutes, so it stays out of CI; its result is
+# recorded in the Logic bench document. The exit status is non-zero while any start misses.
+START_SWEEP_JOBS ?= 4
+start-sweep: venv
+	python3 benches/start_sweep.py --jobs $(START_SWEEP_JOBS)
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ BUDGET_CPU_MIN = {
     "tdc": 1.5,
     "tdc_mismatch": 4.0,
     "model": 2.5,
-    "logic": 6.0,
+    "logic": 7.0,
     "flow": 25.0,
 }
 

@@ -33,7 +33,8 @@ HOLD_REFS = 256
 LOCKED_STATE, RELOCK_STATE = 6, 7
 
 CASES = ("cold_20.625", "cold_18.3", "cold_25.7", "near_integer", "start_tt_18.05", "start_tt_25.95",
-         "start_ff_18.05", "start_ff_25.95", "standby_wake", "reset_in_search", "random_phase", "r3_ff_18.3",
+         "start_ff_18.05", "start_ff_25.95", "start_ss_25", "start_ss_25.6", "start_ss_25.7", "start_tt_24.75",
+         "standby_wake", "reset_in_search", "random_phase", "r3_ff_18.3",
          "saved_codes_tt", "saved_codes_ff",
          "out_of_range", "reset_outputs", "lost_20.625", "lost_2_20.625", "lost_3_20.625", "extra_20.625",
          "lost_25.7", "lost_ff_18.3", "slip_20.625")
@@ -50,8 +51,7 @@ class ModelMismatch(CaseFailure):
 # Cases whose lock still differs from the model's by more than the tolerance, each with its row in
 # signoff/pending. Such a case is printed as MISS and counted apart from the failures; its own checks still
 # count as failures.
-LISTED_MODEL_MISSES = {"start_ff_25.95": "model-start-counts", "cold_18.3": "model-start-counts",
-                       "start_tt_25.95": "model-start-counts", "r3_ff_18.3": "model-start-counts"}
+LISTED_MODEL_MISSES = {"start_ff_25.95": "model-start-counts", "start_tt_25.95": "model-start-counts"}
 
 
 def need(figures, *names):
@@ -196,7 +196,8 @@ def judge_fault_in_lock(figures):
 RULES = {
     "cold_20.625": judge_cold, "cold_18.3": judge_cold, "cold_25.7": judge_cold, "near_integer": judge_cold,
     "start_tt_18.05": judge_cold, "start_tt_25.95": judge_cold, "start_ff_18.05": judge_cold,
-    "start_ff_25.95": judge_cold, "saved_codes_tt": judge_saved_codes, "saved_codes_ff": judge_saved_codes,
+    "start_ff_25.95": judge_cold, "start_ss_25": judge_cold, "start_ss_25.6": judge_cold,
+    "start_ss_25.7": judge_cold, "start_tt_24.75": judge_cold, "saved_codes_tt": judge_saved_codes, "saved_codes_ff": judge_saved_codes,
     "standby_wake": judge_standby, "reset_in_search": judge_reset, "random_phase": judge_phase,
     "r3_ff_18.3": judge_like_pairs, "out_of_range": judge_out_of_range, "reset_outputs": judge_reset_outputs,
     "lost_20.625": judge_fault_in_lock, "lost_2_20.625": judge_fault_in_lock, "lost_3_20.625": judge_fault_in_lock,

@@ -316,6 +316,9 @@ class Bench:
 
 # Cases. Each stores its figures; benches/logic_bench.py judges them.
 
+# a seed at which the reading at fine 16 of band 23 ended broken at the tt fits, before the readings were centred
+SEED_TT_24_75 = 1
+
 COLD_LIMIT = 2500
 HOLD_REFS = 256
 COLD_WATCH_REFS = 1000
@@ -354,6 +357,10 @@ async def cold_start(bench, n, started=None):
 async def case_cold(bench, n):
     await bench.reset()
     return await cold_start(bench, n)
+
+
+async def case_cold_bench(bench):
+    return await case_cold(bench, bench.n)
 
 
 CASES = {}
@@ -406,6 +413,15 @@ async def start_ff_low(bench):
 @case("start_ff_25.95", 25.95, seed=14, fits="logic_fits_ff.toml")
 async def start_ff_high(bench):
     return await case_cold(bench, bench.n)
+
+
+# The gain readings near the top of the range at the ss and tt fits, where fine 16 and 48 of the kept band
+# lay 0.5 period a reference or more from the target
+for name, n, seed, fits in (("start_ss_25", 25.0, 41, "logic_fits_ss.toml"),
+                            ("start_ss_25.6", 25.6, 42, "logic_fits_ss.toml"),
+                            ("start_ss_25.7", 25.7, 43, "logic_fits_ss.toml"),
+                            ("start_tt_24.75", 24.75, SEED_TT_24_75, None)):
+    case(name, n, seed=seed, **({"fits": fits} if fits else {}))(case_cold_bench)
 
 
 STANDBY_REFS = 250
@@ -729,10 +745,18 @@ async def count_slip(bench):
     return await fault_in_lock(bench, slip_count)
 
 
+# One cold start of a sweep, at the word and seed given, on the fits of LOGIC_FITS
+SWEEP_CASE = "sweep"
+
+
 @cocotb.test()
 async def run_case(dut):
     name = os.environ["LOGIC_CASE"]
-    function, n, seed, options = CASES[name]
+    if name == SWEEP_CASE:
+        function, options = case_cold_bench, {}
+        n, seed = float(os.environ["LOGIC_WORD"]), int(os.environ["LOGIC_SEED"])
+    else:
+        function, n, seed, options = CASES[name]
     bench = Bench(dut, seed, n, **options)
     try:
         figures = await function(bench)

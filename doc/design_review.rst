@@ -559,3 +559,23 @@ with the fourth review.
        window before REF is not built. A global-route layer adjustment of 0.5 saved 18% of the flow's
        detailed routing with the same rows, applied at global routing only, and waits for a whole flow run
        before it is kept (note: Detailed routing passes). CI stays over 3,600 s (ci-time).
+
+After the fifth review
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - Z1
+     - At ss near 6.3 GHz, fine 16 or 48 read over 0.5 period a reference; starts failed.
+     - no lock
+     - Readings 16 codes apart, centred from the kept band's reading.
+     - start cases; make start-sweep
+     - Met (note: Gain readings centred on the target).

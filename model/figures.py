@@ -25,7 +25,7 @@ FLOOR_MARGIN_DB = 15.0
 # The floor near f_ref/2 is the fine code's quantization, made of lines that depend on where the loop locks
 # against the TDC's taps. It moves by up to 5 dB from start to start but stays put along one record, so each
 # level is the mean band power over a fixed set of starts, and a record need not be long.
-CANCELLATION_SEEDS = range(32)
+CANCELLATION_SEEDS = range(128)
 SPECTRUM_REFS = 4096
 SEGMENT = 1024
 MIN_RECORD = 4 * SEGMENT

@@ -37,10 +37,12 @@ LOGIC_COUNTS = {
     ("calibrator", "NEAR_LIMIT"): 4915,
     ("calibrator", "COUNT_NEAR"): 3,
     ("calibrator", "FIND_REFS"): 96,
-    # the restoring division's quotient bits, one a reference, and the fine codes of the gain readings
+    # the restoring division's quotient bits, one a reference
     ("calibrator", "DIVIDE_STEPS"): 23,
-    ("calibrator", "GAIN_FINE_FAST"): 16,
-    ("calibrator", "GAIN_FINE_SLOW"): 48,
+    # the gain readings: fine codes apart, and where their centre goes from the band's mid-fine reading
+    ("calibrator", "GAIN_SPAN"): 16,
+    ("calibrator", "GAIN_CENTRE_SHIFT"): 8,
+    ("calibrator", "GAIN_CENTRE_LIMIT"): 20,
     ("startup", "RESTART_REFS"): 2,
     ("startup", "ACQUIRE_REFS"): 36,
     ("startup", "LOCK_REFS"): 512,
@@ -86,7 +88,11 @@ class LoopError(RuntimeError):
 
 
 class CalibrationError(LoopError):
-    """Band search or gain calibration could not finish."""
+    """Band search or gain calibration could not finish; coarse is the band it ends on, where known."""
+
+    def __init__(self, message, coarse=None):
+        super().__init__(message)
+        self.coarse = coarse
 
 
 # Gains
@@ -938,8 +944,32 @@ def resolve_gt(sum_c, sum_q):
 
 # Sequences
 
+@dataclass
+class Reading:
+    """One open-loop reading and the calibrator's verdict on it.
+
+    word is the DCO's frequency word from the words the reading has. near is the verdict that lets a reading
+    stand: every word of the slope placed and the slope under the near limit. fast is the sign the search
+    takes. broken is a reading whose count stayed with the target but whose words were not all placed.
+    delta is the logic's slope word, 8192 times the drift in periods a reference, positive when slow.
+    """
+
+    word: float
+    near: bool
+    fast: bool
+    broken: bool
+    delta: int
+
+
+# The decode predicts the first word after the base with no drift, and a word more than half a period from
+# its prediction is placed with a move, which ends the reading's slope.
+PLACE_LIMIT = 0.5
+# the logic's slope word: the fully cancelled phase in 1/1024 period over SPANS words
+DELTA_STEPS = ERROR_STEPS * logic_count("calibrator", "SPANS")
+
+
 def read_frequency(loop, coarse, fine):
-    """Frequency word of the open loop at the given codes, read as the calibrator reads it.
+    """Reading of the open loop at the given codes, with the verdict the calibrator gives it.
 
     The divider is held for the setup references and then counts for a whole window, unless its cycle count
     runs two cycles from the reference count first and does not follow a near slope. Such a far reading
@@ -955,6 +985,7 @@ def read_frequency(loop, coarse, fine):
     words = []
     periods = 0.0
     first_cycles = 0
+    slip = 0
     slope = None
     end = READING_FULL_REFS
     for k in range(READING_FULL_REFS):
@@ -964,7 +995,8 @@ def read_frequency(loop, coarse, fine):
         periods += loop.last_advance
         cycles = math.floor(periods / target)
         if len(words) == FIRST_WORD + spans + 1:
-            slope = words[-1] - words[FIRST_WORD]
+            # the words hold the modulator's whole steps, which the logic's slope has cancelled
+            slope = words[-1] - words[FIRST_WORD] + PHASE_STEPS * spans * (target - loop.word.integer)
         if k == gray_start:
             first_cycles = cycles
         elif k > gray_start:
@@ -978,9 +1010,16 @@ def read_frequency(loop, coarse, fine):
     if not 0 < reading < 8 * loop.word.integer:
         raise CalibrationError(f"frequency word {reading:.2f} can't be told from the divider's Gray count")
     # the DCO's own frequency, since a far reading's word comes from a few words only
+    dco_word = loop.drift / loop.period(coarse, fine) / loop.settings.reference_hz
     loop.visited.append(loop.drift / loop.period(coarse, fine))
     loop.reading_refs.append(len(words))
-    return reading
+
+    delta = round(DELTA_STEPS * (target - reading))
+    if end < READING_FULL_REFS:
+        return Reading(reading, near=False, fast=slip > 0, broken=False, delta=delta)
+    placed = slope is not None and abs(dco_word - target) < PLACE_LIMIT
+    near = placed and abs(slope) < near_limit
+    return Reading(reading, near=near, fast=reading > target, broken=not placed, delta=delta)
 
 
 def free_run(loop, coarse):
@@ -991,32 +1030,57 @@ def free_run(loop, coarse):
 
 def band_search(loop):
     """Binary search of the coarse code at mid fine, a free run at the searched band, then the last code and
-    the next read again, the nearer kept."""
-    target = loop.word.value
-    readings = {}
+    the next read again, the nearer near one kept. Returns the band and its mid-fine reading."""
     code = 0
     for bit in (64, 32, 16, 8, 4, 2, 1):
         trial = code | bit
-        if read_frequency(loop, trial, FINE_MAX // 2) > target:
+        if read_frequency(loop, trial, FINE_MAX // 2).fast:
             code = trial
     free_run(loop, code)
-    for c in (code, code + 1):
-        if c <= COARSE_MAX:
-            readings[c] = read_frequency(loop, c, FINE_MAX // 2)
-    chosen = min(readings, key=lambda c: abs(readings[c] - target))
-    return chosen, readings
+    last = read_frequency(loop, code, FINE_MAX // 2)
+    if code == COARSE_MAX:
+        if not last.near:
+            raise CalibrationError(f"band {code} at mid fine reads {last.word:.3f}: the target is out of range",
+                                   coarse=code)
+        return code, last
+    following = read_frequency(loop, code + 1, FINE_MAX // 2)
+    if last.near and (not following.near or abs(last.delta) <= abs(following.delta)):
+        return code, last
+    if following.near:
+        return code + 1, following
+    cause = "its words can't be placed" if last.broken or following.broken else "the target is out of range"
+    raise CalibrationError(f"neither band {code} nor {code + 1} reads near at mid fine: {cause}", coarse=code)
 
 
-def calibrate_gain(loop, coarse):
-    """Fine-code gain (periods a reference per code) from two readings about mid fine."""
-    fast_fine = logic_count("calibrator", "GAIN_FINE_FAST")
-    slow_fine = logic_count("calibrator", "GAIN_FINE_SLOW")
+def gain_codes(mid):
+    """Fine codes of the two gain readings, centred where the band's mid-fine reading puts the target.
+
+    The centre moves a code for every 1/32 period a reference of the mid reading's drift, more than the
+    largest fine step at any corner, so it never passes the target.
+    """
+    span = logic_count("calibrator", "GAIN_SPAN")
+    shift = logic_count("calibrator", "GAIN_CENTRE_SHIFT")
+    limit = logic_count("calibrator", "GAIN_CENTRE_LIMIT")
+    centre = min(max((2 ** (shift - 1) - mid.delta) >> shift, -limit), limit)
+    return FINE_MAX // 2 + centre - span // 2, FINE_MAX // 2 + centre + span // 2
+
+
+def calibrate_gain(loop, coarse, mid):
+    """Fine-code gain (periods a reference per code) from two readings either side of the target."""
+    fast_fine, slow_fine = gain_codes(mid)
     fast = read_frequency(loop, coarse, fast_fine)
+    if not fast.near:
+        cause = "its words can't be placed" if fast.broken else "it is not near"
+        raise CalibrationError(f"gain reading at fine {fast_fine} reads {fast.word:.3f}: {cause}", coarse=coarse)
     slow = read_frequency(loop, coarse, slow_fine)
-    gain = (fast - slow) / (slow_fine - fast_fine)
-    if not gain > 0:
-        raise CalibrationError(f"fine-code gain reads {gain:.3g}: the fine bank does not tune")
-    return gain
+    if not slow.near:
+        cause = "its words can't be placed" if slow.broken else "it is not near"
+        raise CalibrationError(f"gain reading at fine {slow_fine} reads {slow.word:.3f}: {cause}", coarse=coarse)
+    # the logic's divisor must be at least 512
+    if slow.delta - fast.delta < 512:
+        raise CalibrationError(f"fine-code gain reads {(fast.word - slow.word) / (slow_fine - fast_fine):.3g}: "
+                               f"the fine bank does not tune", coarse=coarse)
+    return (fast.word - slow.word) / (slow_fine - fast_fine)
 
 
 def held_lock(record, start=0, confirm=0):
@@ -1092,18 +1156,22 @@ def cold_lock(blocks, settings, word, seed=0, limit_refs=COLD_LIMIT_REFS, coarse
     loop.reading_refs = []
     rng = np.random.default_rng(seed + 104729)
     loop.run_for(START_REFS)
-    if coarse is None:
-        coarse, readings = band_search(loop)
-    else:
-        readings = {coarse: read_frequency(loop, coarse, FINE_MAX // 2)}
     try:
-        fine_gain = calibrate_gain(loop, coarse)
+        if coarse is None:
+            coarse, mid = band_search(loop)
+        else:
+            mid = read_frequency(loop, coarse, FINE_MAX // 2)
+        readings = {coarse: mid.word}
+        fine_gain = calibrate_gain(loop, coarse, mid)
         gains = settings.gains_for(fine_gain)
+        integral = FINE_MAX / 2 + (mid.word - loop.word.value) / fine_gain
+        if not 0 <= integral <= FINE_MAX:
+            raise CalibrationError(f"the preset integral {integral:.1f} lies off the fine bank", coarse=coarse)
     except CalibrationError as error:
+        coarse = coarse if error.coarse is None else error.coarse
         loop.set_codes(coarse, FINE_MAX // 2)
-        return ColdLock(coarse, readings, None, None, None, None, loop.gt_code, None, 0, None, loop,
-                        flag=f"gain calibration failed: {error}")
-    integral = min(max(FINE_MAX / 2 + (readings[coarse] - loop.word.value) / fine_gain, 0.0), float(FINE_MAX))
+        return ColdLock(coarse, {}, None, None, None, None, loop.gt_code, None, 0, None, loop,
+                        flag=f"calibration failed: {error}")
     loop.run_for(DIVIDE_REFS)
     read_frequency(loop, coarse, math.floor(integral + 0.5))
     loop.run_for(CLOSE_REFS)

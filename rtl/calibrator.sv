@@ -4,7 +4,8 @@
 // WINDOW_REFS references. The decoder only tracks a phase within about a period of its prediction, so the
 // slope counts only when it is under 0.6 period a reference and the count agrees with it, and a count that
 // disagrees gives the sign alone. The coarse code is searched bit by bit at mid fine, the nearer of the
-// last code and the next is kept, and readings at fine 16 and 48 give the fine-gain word round(8 / gain).
+// last code and the next is kept. Two readings GAIN_SPAN fine codes apart, centred where the kept band's
+// mid-fine reading puts the target, give the fine-gain word round(8 / gain).
 // Between the search and those readings the DCO runs free at the searched band for FIND_REFS references, so
 // that the sampler offset and the period estimate are measured near the target before words must be placed.
 // A last reading at the calibrated codes leaves the period estimate measured there for the loop to close on.
@@ -24,7 +25,13 @@ module calibrator #(
     // Free run at the searched band for the sampler offset, and the wrong level predictions it may leave in
     // the finder's last check window (a quarter: a sampler that tells nothing gets half wrong)
     parameter int FIND_REFS = 96,
-    parameter int WRONG_LIMIT = 16
+    parameter int WRONG_LIMIT = 16,
+    // Gain readings. Their centre moves a fine code for each 1/32 period a reference that the mid-fine
+    // reading drifts, more than the largest fine step at any corner, so it stops short of the target and
+    // neither reading lands more than about 0.3 period a reference from it.
+    parameter int GAIN_SPAN = 16,
+    parameter int GAIN_CENTRE_SHIFT = 8,
+    parameter int GAIN_CENTRE_LIMIT = 20
 ) (
     input  logic               ref_clk,
     input  logic               rst_n,
@@ -258,6 +265,21 @@ module calibrator #(
         return value[18] ? 19'(-value) : 19'(value);
     endfunction
 
+    // Fine code of the fast gain reading from the kept band's mid-fine slope
+    function automatic logic [6:0] gain_fine_fast(input logic signed [18:0] mid);
+        logic signed [19:0] centre;
+        centre = (20'sd1 <<< (GAIN_CENTRE_SHIFT - 1)) - 20'(mid);
+        centre = centre >>> GAIN_CENTRE_SHIFT;
+        if (centre > 20'(GAIN_CENTRE_LIMIT))       centre = 20'(GAIN_CENTRE_LIMIT);
+        else if (centre < -20'(GAIN_CENTRE_LIMIT)) centre = -20'(GAIN_CENTRE_LIMIT);
+        return 7'(20'sd32 + centre - 20'(GAIN_SPAN / 2));
+    endfunction
+
+    logic               keep_a;
+    logic signed [18:0] kept_delta;
+    assign keep_a     = near_a && (!read_near || magnitude(delta_a) <= magnitude(read_delta));
+    assign kept_delta = keep_a ? delta_a : read_delta;
+
     // Preset integral in UQ7.6 fine codes: 2048 - delta_mid * fine_gain / 1024
     logic signed [32:0] correction_product;
     logic signed [32:0] integral_wide;
@@ -362,7 +384,7 @@ module calibrator #(
                         s_next  <= S_FINAL_B;
                     end else if (read_near) begin
                         delta_mid <= read_delta;
-                        fine      <= 7'd16;
+                        fine      <= gain_fine_fast(read_delta);
                         read_go   <= 1'b1;
                         s_state   <= S_LAUNCH;
                         s_next    <= S_GAIN_FAST;
@@ -372,17 +394,11 @@ module calibrator #(
                 end
 
                 S_FINAL_B: if (read_done) begin
-                    if (near_a && (!read_near || magnitude(delta_a) <= magnitude(read_delta))) begin
-                        chosen    <= code;
-                        coarse    <= code;
-                        delta_mid <= delta_a;
-                    end else begin
-                        chosen    <= code + 7'd1;
-                        coarse    <= code + 7'd1;
-                        delta_mid <= read_delta;
-                    end
+                    chosen    <= keep_a ? code : code + 7'd1;
+                    coarse    <= keep_a ? code : code + 7'd1;
+                    delta_mid <= kept_delta;
                     if (near_a || read_near) begin
-                        fine    <= 7'd16;
+                        fine    <= gain_fine_fast(kept_delta);
                         read_go <= 1'b1;
                         s_state <= S_LAUNCH;
                         s_next  <= S_GAIN_FAST;
@@ -394,7 +410,7 @@ module calibrator #(
                 S_GAIN_FAST: if (read_done) begin
                     delta_fast <= read_delta;
                     if (read_near) begin
-                        fine    <= 7'd48;
+                        fine    <= fine + 7'(GAIN_SPAN);
                         read_go <= 1'b1;
                         s_state <= S_LAUNCH;
                         s_next  <= S_GAIN_SLOW;
@@ -403,7 +419,7 @@ module calibrator #(
                     end
                 end
 
-                // The divisor must be at least 512 (a word of at most 4096)
+                // The divisor must be at least 512 (a word of at most 2048)
                 S_GAIN_SLOW: if (read_done) begin
                     logic signed [19:0] difference;
                     difference = 20'(read_delta) - 20'(delta_fast);
@@ -413,7 +429,7 @@ module calibrator #(
                         fail(NO_TUNING, chosen, 13'd2048);
                     end else begin
                         divisor   <= 19'(difference);
-                        dividend  <= 23'(1 << 21) + 23'(difference >>> 1);
+                        dividend  <= 23'(8 * 8192 * GAIN_SPAN) + 23'(difference >>> 1);
                         remainder <= '0;
                         quotient  <= '0;
                         step      <= '0;
@@ -454,8 +470,8 @@ module calibrator #(
                 end
 
                 // The period estimate is a block mean of like pairs, and after the gain readings it holds the
-                // DCO at fine 48, over a percent from the target at ff. This reading refills it at the codes
-                // that the loop closes on. Its verdict is not used.
+                // DCO at the slow reading's code, up to a percent from the target. This reading refills it at
+                // the codes that the loop closes on. Its verdict is not used.
                 S_PERIOD: if (read_done) begin
                     done    <= 1'b1;
                     s_state <= S_IDLE;

@@ -1,5 +1,6 @@
 """The logic bench's reading and judging of its cases."""
 
+import functools
 import json
 import tomllib
 
@@ -188,8 +189,51 @@ def test_reset_outputs_count():
         assert logic_bench.top_unknown(text) is None
 
 
-@pytest.mark.parametrize("name", ["logic_fits_tt.toml", "logic_fits_ff.toml"])
+def test_frozen_ss_fits_give_the_loop_bench_figures():
+    # the ss loop bench run printed a 8.581 ps step; its fit puts band 2 at 6594.8, 6487.6 and 6383.4 MHz
+    # at fine 16, 32 and 48, and the bench's sampler at -2 taps as the offset finder placed it at ss
+    from logic_cases import load_fits
+    model, step, offset, corner = load_fits(logic_bench.FITS.parent / "logic_fits_ss.toml")
+    assert corner == "ss"
+    assert step * 1e12 == pytest.approx(8.581, abs=0.001)
+    for fine, mhz in ((16, 6594.8), (32, 6487.6), (48, 6383.4)):
+        assert 1e-6 / model.period(2, fine) == pytest.approx(mhz, abs=0.1)
+    assert round((offset + logic_cases.SAMPLER_SKEW_S) / step) == -2
+
+
+@pytest.mark.parametrize("name", ["logic_fits_tt.toml", "logic_fits_ff.toml", "logic_fits_ss.toml"])
 def test_frozen_fits_keep_t0_signed(name):
     from logic_cases import load_fits
     _, step, _, _ = load_fits(logic_bench.FITS.parent / name)
     assert -3 * step < fit_t0(logic_bench.FITS.parent / name) < 0
+
+
+def gain_reading_distances(name, codes_of):
+    """Largest distance of a gain reading from the target (periods a reference) at each word from 18 to 26 in
+    steps of 0.01, on a frozen file's fits, with the band that an ideal search keeps."""
+    from logic_cases import load_fits
+    from model import loop as L
+    model = load_fits(logic_bench.FITS.parent / name)[0]
+    ratio = functools.lru_cache(maxsize=None)(lambda coarse, fine: 1 / model.period(coarse, fine) / 250e6)
+    distances = []
+    for word in [18 + k / 100 for k in range(801)]:
+        code = 0
+        for bit in (64, 32, 16, 8, 4, 2, 1):
+            if ratio(code | bit, 32) > word:
+                code |= bit
+        band = min({code, min(code + 1, 127)}, key=lambda c: abs(ratio(c, 32) - word))
+        mid = L.Reading(ratio(band, 32), True, False, False, round(8192 * (word - ratio(band, 32))))
+        distances.append(max(abs(ratio(band, fine) - word) for fine in codes_of(mid)))
+    return distances
+
+
+@pytest.mark.parametrize("name", ["logic_fits_tt.toml", "logic_fits_ss.toml", "logic_fits_ff.toml"])
+def test_gain_readings_lie_within_0_3_period_a_reference_at_every_word(name):
+    from model import loop as L
+    assert max(gain_reading_distances(name, L.gain_codes)) < 0.3
+
+
+def test_readings_at_fine_16_and_48_leave_the_window_at_ss():
+    # the old codes put one reading beyond the 0.6 limit at 61 of the 801 words on the ss fits
+    distances = gain_reading_distances("logic_fits_ss.toml", lambda mid: (16, 48))
+    assert sum(d > 0.6 for d in distances) == 61

@@ -39,9 +39,10 @@ def cold(blocks, settings):
 # Cancellation (R9)
 
 def test_cancellation_meets_the_row_with_the_right_lag(blocks, settings):
-    result = F.cancellation(blocks, settings)
+    # a quarter of the bench's starts keeps the test short; these blocks stand well clear of the margin
+    result = F.cancellation(blocks, settings, seeds=range(32))
     assert set(result.gt_codes) == {16}
-    assert len(result.headrooms_db) == len(F.CANCELLATION_SEEDS)
+    assert len(result.headrooms_db) == 32
     assert result.db > 14
     assert result.headroom_db > F.FLOOR_MARGIN_DB
     assert result.band_hz == (112.5e6, 125e6)
@@ -250,7 +251,7 @@ def test_bench_bounds_a_cold_lock_that_never_comes(settings, capsys):
     assert float(printed["cold_lock_us"]) == pytest.approx(1e6 * L.COLD_LIMIT_REFS / FR)
     assert float(printed["cold_lock_us"]) > 10
     assert set(printed) == {"tdc_step_ps", "cold_lock_us"}
-    assert "gain calibration failed" in out.err
+    assert "calibration failed" in out.err and "the fine bank does not tune" in out.err
 
 
 def test_phase_noise_csv_in_dbc(tmp_path):

@@ -241,16 +241,65 @@ def test_band_search_keeps_the_nearest_centre(blocks, settings):
 
 def test_gain_calibration_reads_the_fine_gain(blocks, settings):
     cold = L.cold_lock(blocks, settings, 20.625, seed=0)
-    true = (1 / blocks.period(cold.coarse, 16) - 1 / blocks.period(cold.coarse, 48)) / 32 / FR
-    assert cold.fine_gain == pytest.approx(true, rel=0.02)
+    fast, slow = L.gain_codes(L.Reading(0.0, True, False, False, round(8192 * (20.625 - cold.readings[cold.coarse]))))
+    assert slow - fast == 16
+    true = (1 / blocks.period(cold.coarse, fast) - 1 / blocks.period(cold.coarse, slow)) / 16 / FR
+    assert cold.fine_gain == pytest.approx(true, rel=0.03)
     assert cold.gains.fine_gain == round(8 / cold.fine_gain)
+
+
+def reading(delta):
+    return L.Reading(20.0, True, delta < 0, False, delta)
+
+
+def test_gain_readings_centre_on_the_target():
+    # 16 codes apart, the centre a code for each 1/32 period a reference, rounded, limited to 20 codes
+    assert L.gain_codes(reading(0)) == (24, 40)
+    assert L.gain_codes(reading(-2048)) == (32, 48)
+    assert L.gain_codes(reading(2048)) == (16, 32)
+    assert L.gain_codes(reading(-127)) == (24, 40)
+    assert L.gain_codes(reading(-128)) == (25, 41)
+    assert L.gain_codes(reading(-4915)) == (43, 59)
+    assert L.gain_codes(reading(-9000)) == (44, 60)
+    assert L.gain_codes(reading(9000)) == (4, 20)
+
+
+def test_gain_readings_stay_near_over_the_range(blocks, settings):
+    for word in np.arange(18.0, 26.01, 0.25):
+        cold = L.cold_lock(blocks, settings, float(word), seed=1)
+        assert cold.flag == "", f"N = {word}: {cold.flag}"
+
+
+def test_a_gain_reading_far_from_the_target_fails_the_start(settings):
+    steep = typed.TypedBlocks(fine_span_steps=24.0)
+    gain = (steep.frequency(60, 24) - steep.frequency(60, 25)) / FR
+    assert 8 * gain > 0.6
+    cold = L.cold_lock(steep, settings, 20.625, seed=0)
+    assert not cold.locked
+    assert "gain reading at fine" in cold.flag
+    assert not cold.loop.closed
+
+
+def test_a_reading_past_the_decode_limit_is_broken(blocks, settings):
+    loop = L.Loop(blocks, settings, 20.625, seed=0)
+    loop.visited, loop.reading_refs = [], []
+    loop.run_for(1)
+    ratios = {(c, f): 1 / blocks.period(c, f) / FR for c in range(128) for f in range(65)}
+    # codes 0.52 to 0.58 period a reference from the target: the count keeps up, the words are not placed
+    codes = next(k for k, r in ratios.items() if 0.52 <= r - 20.625 < 0.58)
+    result = L.read_frequency(loop, *codes)
+    assert not result.near and result.broken
+    near_codes = min(ratios, key=lambda k: abs(ratios[k] - 20.625 - 0.3))
+    result = L.read_frequency(loop, *near_codes)
+    assert result.near and not result.broken and result.fast
+    assert result.delta == pytest.approx(8192 * (20.625 - ratios[near_codes]), abs=40)
 
 
 def test_flat_fine_bank_fails_calibration(settings):
     flat = typed.TypedBlocks(fine_span_steps=0.0)
     cold = L.cold_lock(flat, settings, 20.625, seed=0)
     assert not cold.locked
-    assert cold.flag.startswith("gain calibration failed")
+    assert cold.flag.startswith("calibration failed")
     assert not cold.loop.closed
     # left at the searched band and mid fine code
     assert cold.loop.pending[-1][1:] == (cold.coarse, L.FINE_MAX // 2)
@@ -279,26 +328,11 @@ def rtl_parameter(module, name):
     return int(found[0])
 
 
-def calibrator_fine_before(state):
-    """Fine code the calibrator sets for the reading that leads to state."""
-    text = (RTL / "calibrator.sv").read_text()
-    codes = set()
-    for match in re.finditer(rf"s_next\s*<=\s*{state}\s*;", text):
-        before = re.findall(r"fine\s*<=\s*7'd(\d+)\s*;", text[:match.start()])
-        codes.add(int(before[-1]))
-    assert len(codes) == 1, f"readings before {state} at fine codes {codes}"
-    return codes.pop()
-
-
 def rtl_count(module, name):
     if (module, name) == ("calibrator", "DIVIDE_STEPS"):
         last = re.findall(r"if \(step == 5'd(\d+)\) s_state <= S_PRESET;", (RTL / "calibrator.sv").read_text())
         assert len(last) == 1
         return int(last[0]) + 1
-    if (module, name) == ("calibrator", "GAIN_FINE_FAST"):
-        return calibrator_fine_before("S_GAIN_FAST")
-    if (module, name) == ("calibrator", "GAIN_FINE_SLOW"):
-        return calibrator_fine_before("S_GAIN_SLOW")
     return rtl_parameter(module, name)
 
 
@@ -328,9 +362,9 @@ def test_cold_start_runs_the_logic_sequence(blocks, settings):
     # seven search bits, the last code and the next, two gain readings and the reading at the closing codes
     assert len(reads) == 12
     assert max(reads) == L.READING_FULL_REFS
-    # code 64 lies near 5.15625 GHz on these blocks and reads whole; the next trials are far and end once the
-    # divider's count runs out
-    assert reads[0] == L.READING_FULL_REFS
+    # code 64 runs 0.68 period a reference slow on these blocks, so its count runs two cycles out late in the
+    # window; the next trials are farther and end sooner
+    assert L.READING_FULL_REFS - 8 < reads[0] < L.READING_FULL_REFS
     assert all(r < L.READING_FULL_REFS // 2 for r in reads[1:4])
     assert reads[-1] == L.READING_FULL_REFS
     free_run = L.READING_SETUP_REFS + L.logic_count("calibrator", "FIND_REFS")

@@ -50,15 +50,16 @@ corner.
 | transistor run at 6.25 GHz (N = 25): divider cycles counted right, start frequency error, largest lock error over the ten references after the base word (TDC steps) | 16 of 16, +0.002 %, 2.12 | 16 of 16, -0.003 %, 6.99 | 16 of 16, +0.018 %, 9.47 | every cycle | loop bench transistor run in the same .ci/run, every block transistors, started through akeclk_top like the settling run on the loaded DCO's measured codes; in lock in frequency from the start, the lock error being the base word's remainder as it decays (pending ref_spur) |
 | transistor run: code move after a 60 ps REF step at reference 26 | +5 LSB (right sign) | +5 LSB (right sign) | +5 LSB (right sign) | positive | same |
 | phase sweep at 6.5 GHz: largest decoded jump less the REF step (TDC steps), DECODE at its reset value | 0.893; 0.891 with mismatch seed 1 | 0.884 | 0.669; 0.671 with mismatch seed 1 | at most 1 (design review R1) | `signoff sim sweeps/phase_sweep.toml` (make phase-sweep) in a fresh clone of commit 97867ee, TDC, sampler and divider transistors, the logic's decode in Icarus with its own period and offset finder; every word placed from the first, no slip (the Phase sweep document) |
-| relock after standby, to the locked pin (ns) | 188 (N = 25.3) | 156 (N = 25.3) | 224 (N = 25.9) | at most 300 | model bench in the .ci/run of commit a25a0a0 (at ff 364 ns at N = 18 + 2^-10 with the TDC fit read 1.8 ns after REF, a step 0.03 fs longer: pending relock-range-ends), model in the reset configuration (18-bit dither) with DCO and TDC from transistors; five words from 18 + 2^-10 to 26, both drift signs |
-| cold lock, START write to the later of the locked pin and the g_T estimate (us) | 3.98 | 3.72 | 4.11 | at most 10 | model bench runs of this tree as above; the model replays the logic's start from its counts, and of the logic bench's cold starts on this tree all but three lie within 5% of it (start_tt_25.95 at -9.8%, start_ff_25.95 at -7.0% and r3_ff_18.3 at -7.2% are listed) |
-| modulator noise at f_ref/2, cancellation on against off (dB), mean over 32 starts | 15.0 | 14.5 | 15.9 | at least 12 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on this tree's model (t0 kept signed, each level the mean over 32 starts that move the DCO start and the dither's phase), DCO and TDC from transistors |
-| closed-loop bandwidth (MHz) | 7.89 | 7.90 | 7.85 | 6 to 10 | same model bench runs |
-| jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 2.47 / 0.58 / 1.90 | 2.48 / 0.79 / 2.26 | 2.46 / 0.45 / 1.70 | total at most 5 at ss | same model bench runs, reset configuration (dithered residue); no DCO noise term yet |
+| relock after standby, to the locked pin (ns) | 188 (N = 25.3) | 156 (N = 20.625) | 284 (N = 25.3) | at most 300 | model bench, `signoff sim signoff/akeclk.toml model --corner C` on this tree, model in the reset configuration (18-bit dither) with DCO and TDC from transistors; five words from 18 + 2^-10 to 26, both drift signs (at ff 16 ns of margin: pending relock-range-ends) |
+| cold lock, START write to the later of the locked pin and the g_T estimate (us) | 3.98 | 3.72 | 4.11 | at most 10 | same model bench runs; the model replays the logic's start from its counts and gives each reading the calibrator's verdict, and of the logic bench's cold starts on this tree all but two lie within 5% of it (start_tt_25.95 at -6.9% and start_ff_25.95 at -5.0% are listed) |
+| modulator noise at f_ref/2, cancellation on against off (dB), mean over 128 starts | 15.2 | 14.8 | 16.2 | at least 12 | same model bench runs (t0 kept signed, each level the mean over 128 starts that move the DCO start and the dither's phase; the floor check at ss passes by 0.24 dB) |
+| closed-loop bandwidth (MHz) | 8.01 | 7.98 | 8.02 | 6 to 10 | same model bench runs |
+| jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 2.51 / 0.58 / 1.89 | 2.50 / 0.80 / 2.25 | 2.51 / 0.46 / 1.69 | total at most 5 at ss | same model bench runs, reset configuration (dithered residue); no DCO noise term yet |
 | DCO power at 6.25 GHz (mW) | 0.73 | 0.45 | 1.20 | | dco bench, transistors |
 | logic after routing: worst slack slow / fast (ps) | 33.51 / 15.56 (hold; setup 170.11 / 655.12) | | | at least 0 | flow bench, `signoff sim signoff/akeclk.toml flow` of this tree (the loop filter with one product a gain path): akeclk_top on SLVT cells, 23,696 cells, no routing violation; OpenROAD on the kit's slow and fast Liberty. The .ci/run of commit e3a5285 missed setup at the slow corner by 545.63 ps on the paths to the codes (note: Setup at the slow corner on the paths to the codes) |
 | logic: routing violations, cells, area, power | 0, 23,696, 2,688 um2, 2.83 mW | | | 0 | same flow bench run |
-| logic bench: cases failed of those run | 0 of 24, three listed model misses | | | 0 | logic bench (`signoff sim signoff/akeclk.toml logic`) on this tree, akeclk_top under cocotb around the model's blocks at the tt and ff fits with the sampler 3 taps before tap 0 as on transistors: cold starts from FREQUENCY and START alone, a start on saved codes at another frequency, and REF pulses lost or added and a divider slip in lock, each dropping the locked pin within 6 references and locking again |
+| logic bench: cases failed of those run | 0 of 28, two listed model misses | | | 0 | logic bench (`signoff sim signoff/akeclk.toml logic`) on this tree, akeclk_top under cocotb around the model's blocks at the tt, ss and ff fits with the sampler 2 or 3 taps before tap 0 as on transistors: cold starts from FREQUENCY and START alone, a start on saved codes at another frequency, and REF pulses lost or added and a divider slip in lock, each dropping the locked pin within 6 references and locking again |
+| start sweep: cold starts without a held lock, of 161 words from 18 to 26 | 0 | 0 | 0 | | `make start-sweep` on this tree, the logic bench's cold start from FREQUENCY and START alone at every 0.05 on each corner's fits, the model locking at the same starts (the Logic bench document, Start sweep) |
 | logic: unknown outputs after reset | 0 | | | 0 | logic bench, Icarus |
 
 In the .ci/run of commit e6a6952 both loop runs started as the product starts, through akeclk_top from
@@ -82,15 +83,15 @@ slack, cells and violations as the flow row's run. In a fresh clone of commit 97
 beside the phase sweep's runs (eight ngspice processes on the 8 cores), `make lock-typical` built its
 environment, took 55.6 minutes of wall time, printed each of the settling run's references as it came, met
 all four of the loop's rows at tt (phase step 16.13%, frequency step 7.31%) and exited 0.
-The model rows are from `signoff sim signoff/akeclk.toml model --corner C` on this tree (7 to 8 CPU-minutes
-a corner on a loaded machine), in the reset configuration that the registers give: dither on at 18 bits,
-cancellation on and g_T from the estimator. The model's TDC now keeps t0 signed (about -10 ps) and samples tap
-0 at t_REF - t0 as the transistor TDC does, and the cancellation is the mean over 32 starts, because one start's
-floor near f_ref/2 is set by the fine code's own lines and moved by up to 5 dB from start to start (note:
-Cancellation floor set by one start). The jitter row has no total yet because the DCO's own noise has
-not been simulated. Relock misses 300 ns at ff near an integer word, where the dither is off and the fine
-code settles into a slow limit cycle, and the stretch (200 ns) is missed at ff (note: Relock at ff misses
-near an integer word).
+The model rows are from `signoff sim signoff/akeclk.toml model --corner C` on this tree (5.9 to 6.5
+CPU-minutes a corner on a loaded machine), in the reset configuration that the registers give: dither on at 18
+bits, cancellation on and g_T from the estimator. The model's TDC keeps t0 signed (about -10 ps) and samples
+tap 0 at t_REF - t0 as the transistor TDC does, and the cancellation is the mean over 128 starts, because one
+start's floor near f_ref/2 is set by the fine code's own lines and moves by up to 10 dB from start to start
+(note: Cancellation floor set by one start). The jitter row has no total yet because the DCO's own noise has
+not been simulated. Relock at ff reads 284 ns at N = 25.3, 16 ns inside the row, and the stretch (200 ns) is
+missed at ff; near an integer word the ff figure is a slow limit cycle of the fine code that a femtosecond of
+the TDC fit moves (note: Relock at ff misses near an integer word).
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed with their
 reasons in signoff/pending, which CI prints.
@@ -134,6 +135,10 @@ Continuous integration document, CI budget).
 `make phase-sweep` runs the phase sweep of the Phase sweep document at tt, ss and ff, nominal and with one
 mismatch seed (PHASE_SWEEP_CORNERS and PHASE_SWEEP_BENCHES narrow it). It takes 44 to 75 CPU-minutes a run,
 so it stays out of CI, and its figures are recorded in that document.
+
+`make start-sweep` runs the logic bench's cold start from FREQUENCY and START alone at every word from 18 to
+26 in steps of 0.05 on the tt, ss and ff fits (START_SWEEP_JOBS at a time, about 90 CPU-minutes), so it also
+stays out of CI. Its result is recorded in the Logic bench document.
 
 ## Tools
 

@@ -16,16 +16,16 @@ reruns a bench at every corner for each of its planted faults, so the runs colum
 | build (venv, RTL, synthesis) | 1 | 2 | 2 | 0.5 without the venv | 0.5 |
 | tests | 1 | 8 | 8 | 7.4 | 7.4 |
 | flow | 1 | 25 | 25 | 156 | 156 |
-| logic, and its fault | 2 | 6 | 12 | 5.7 | 11.4 |
+| logic, and its fault | 2 | 7 | 14 | 6.8 | 13.6 |
 | loop | 3 | 25 | 75 | 102 to 129 | 346 |
 | div | 3 | 7 | 21 | 11.9 | 36 |
 | dco | 6 | 2 | 12 | 2.1 to 2.2 | 13 |
 | tdc, and its fault | 12 | 1.5 | 18 | 1.4 to 1.5 | 17 |
 | tdc_mismatch | 3 | 4 | 12 | 3.9 | 12 |
-| model, and its fault | 6 | 2.5 | 15 | 4.4 | 26 |
+| model, and its fault | 6 | 2.5 | 15 | 5.9 to 6.5 | 37 |
 | outbuf | 3 | 0.2 | 0.6 | | |
 | spur (not built) | | | 15 | | |
-| frequency step (in the loop's settling run since commit 97867ee) | | | 4 | | |
+| frequency step (in the loop's settling run since commit 97867ee) | | | 2 | | |
 | phase sweep (out of CI) | | | 10 | 44 to 75 | |
 | jitter (not built) | | | 10 | | |
 | total | | | 240 | | about 600 |

@@ -14,7 +14,8 @@ unknown output of akeclk_core after reset.
 
 The bench runs no transistors. It reads tests/cases/logic_fits_tt.toml, which benches/freeze_fits.py made from
 the DCO and TDC runs of a tt loop bench run (`signoff sim signoff/akeclk.toml loop --corner tt`). The file's
-first line names that run. The R3 case reads tests/cases/logic_fits_ff.toml, made the same way from an ff run.
+first line names that run. The ff cases read tests/cases/logic_fits_ff.toml and the ss cases
+tests/cases/logic_fits_ss.toml, made the same way from ff and ss runs.
 At tt the DCO covers about 2.5 to 9.3 GHz, and the TDC step is 5.88 ps. To refresh the file after a change to
 the DCO or TDC, run the loop bench at tt and then
 
@@ -23,8 +24,8 @@ the DCO or TDC, run the loop bench at tt and then
 The TDC's offset (offset_s) is the delay after REF at which model/edges.py samples the DCO with tap 0. It is
 not the TDC fit's own t0, which each file keeps as t0_fit_s (-11.4 ps at tt, -9.2 ps at ff). The freeze sets
 offset_s so that the bench's sampler, which decides 10 ps after REF, lands where the logic's offset finder
-placed the transistor sampler in the Phase sweep document: 3 taps before tap 0 at tt and at ff (2 at ss, which
-has no file). That gives -27.6 ps at tt and -22.6 ps at ff. With the TDC fit's t0 the bench's sampler sat 0 to
+placed the transistor sampler in the Phase sweep document: 3 taps before tap 0 at tt and at ff, and 2 at ss.
+That gives -27.6 ps at tt, -22.6 ps at ff and -27.2 ps at ss. With the TDC fit's t0 the bench's sampler sat 0 to
 2 taps after tap 0, and an offset that small reads the same at every period, so no case could show a decode
 that refolds it (note: The sampler offset kept signed after the calibration). To make a file again from its
 own fits with the present rule, run
@@ -62,6 +63,8 @@ not judge it.
 | near_integer | cold start at N = 25 + 2^-20 | as cold_20.625 |
 | start_tt_18.05, start_tt_25.95 | cold start near the two ends of the range | as cold_20.625 |
 | start_ff_18.05, start_ff_25.95 | the same on the ff fits | as cold_20.625 against the model on the same fits |
+| start_ss_25, start_ss_25.6, start_ss_25.7 | cold start at N = 25 (6.25 GHz), 25.6 and 25.7 on the ss fits, where a gain reading at fine 16 or 48 lay 0.5 period a reference or more from the target | as cold_20.625 against the model on the same fits |
+| start_tt_24.75 | cold start at N = 24.75, at a seed where the reading at fine 16 ran 0.51 period a reference fast | as cold_20.625 |
 | standby_wake | cold start at 20.625, standby for 250 references, wake with the DCO 0.2% fast | cold start as above, DCO and divider stopped in standby, codes held, relock within 75 references (300 ns) and held for 256 |
 | reset_in_search | cold start at 20.625, reset 40 references in, then a new cold start | the reset lands while the calibration runs, leaves busy, lock and `div_rst_n` low and coarse at 64, and the new cold start passes as cold_20.625 |
 | random_phase | after a cold start, six stops and restarts from the calibrated codes, each after a random wait and with the DCO shifted by a random part of a period | the first lock within 5% of the model's and every restart locked within 150 references |
@@ -85,67 +88,81 @@ start-up state, the phase and the DCO's frequency word.
 
 ## Results
 
-`signoff sim signoff/akeclk.toml logic` on this tree took 5.7 CPU-minutes and printed `failures = 0` of 24
-cases, `listed_model_misses = 3` and `unknown_outputs = 0`. The figures are the logic in Icarus around the
-model's blocks at the tt fits, or the ff fits where the case says. The last column is the same bench with
-the logic of commit a7ac201 (rtl/ of that commit, the benches, model and fits of this tree), which took 6.1
-CPU-minutes and printed `failures = 9`.
+`signoff sim signoff/akeclk.toml logic` on this tree took 6.8 CPU-minutes and printed `failures = 0` of 28
+cases, `listed_model_misses = 2` and `unknown_outputs = 0`. The figures are the logic in Icarus around the
+model's blocks at the tt fits, or the ff or ss fits where the case says. The last column is the same bench
+with the logic of commit 2e5b964 (rtl/ of that commit, the benches, model and fits of this tree), which took
+6.0 CPU-minutes and printed `failures = 4`.
 
-| case | result | figure | logic of commit a7ac201 |
+| case | result | figure | logic of commit 2e5b964 |
 |---|---|---|---|
-| cold_20.625 | pass | lock 3.46 µs (reference 866, model 880, -1.6%), coarse 38, fine gain 539, sampler offset -3 taps | same |
-| cold_18.3 | pass | lock 3.53 µs (reference 883, model 882, +0.1%), coarse 49, fine gain 679, sampler offset -2 taps | same |
-| cold_25.7 | pass | lock 3.37 µs (reference 843, model 866, -2.7%), coarse 21, fine gain 357, sampler offset -2 taps | same |
-| near_integer | pass | lock 3.38 µs (reference 846, model 851, -0.6%), coarse 23, fine gain 377, sampler offset -1 tap | same |
-| start_tt_18.05 | pass | lock 3.52 µs (reference 881, model 883, -0.2%), coarse 51, fine gain 705, sampler offset -3 taps | same |
-| start_tt_25.95 | MISS | lock at reference 790 against the model's 876 (-9.8%) | same |
-| start_ff_18.05 | pass | lock 3.62 µs (reference 904, model 908, -0.4%), coarse 115, fine gain 794, sampler offset -1 tap | same |
-| start_ff_25.95 | MISS | lock at reference 852 against the model's 916 (-7.0%) | same |
-| standby_wake | pass | relock 152 ns (model 76 to 156 ns) after a lock at 3.47 µs | same |
-| reset_in_search | pass | lock 3.50 µs after the reset, coarse 38 | same |
-| random_phase | pass | worst of six closes locked after 46 references, first lock at reference 865 (model 880) | same |
-| r3_ff_18.3 | MISS | lock at reference 859 against the model's 926 (-7.2%) | same |
-| saved_codes_tt | pass | lock on the saved codes 21 references after START, decode offset -3 taps as found | FAIL, decode offset +9 against -3 |
-| saved_codes_ff | pass | the same, decode offset -2 taps as found | FAIL, decode offset +15 against -2 |
-| lost_20.625 | pass | locked low after 6 references, `lock_lost` after 8, relock after 26 | FAIL, `lock_lost` after 299 |
-| lost_2_20.625 | pass | the same | FAIL, locked pin high for 1,529 references with the DCO at N = 20.6070 |
-| lost_3_20.625 | pass | the same | FAIL, locked pin high for 1,533 references with the DCO at N = 20.6217 |
-| extra_20.625 | pass | locked low after 3, `lock_lost` after 5, relock after 35 | FAIL, `lock_lost` after 15 |
-| lost_25.7 | pass | locked low after 6, `lock_lost` after 8, relock after 27 | FAIL, locked pin high for 1,490 references with the DCO at N = 25.7341 |
-| lost_ff_18.3 | pass | locked low after 6, `lock_lost` after 8, relock after 59 | FAIL, `lock_lost` after 160 |
-| slip_20.625 | pass | locked low after 6, `lock_lost` after 8, relock after 21 | FAIL, `lock_lost` after 46 |
-| out_of_range | pass | flagged after 233 references at coarse 0 | same |
-| reset_outputs | pass | no unknown output in 2,011 samples | same |
-| reset_test | pass | no failed check after reset of akeclk_core | same |
+| cold_20.625 | pass | lock 3.49 µs (reference 873, model 871, +0.2%), coarse 38, fine gain 546, sampler offset -3 taps | pass |
+| cold_18.3 | pass | lock 3.53 µs (reference 882, model 883, -0.1%), coarse 49, fine gain 676, sampler offset -2 taps | pass |
+| cold_25.7 | pass | lock 3.31 µs (reference 828, model 848, -2.4%), coarse 21, fine gain 360, sampler offset -1 tap | pass |
+| near_integer | pass | lock 3.34 µs (reference 834, model 851, -2.0%), coarse 23, fine gain 372, sampler offset -1 tap | pass |
+| start_tt_18.05 | pass | lock 3.53 µs (reference 882, model 883, -0.1%), coarse 51, fine gain 697, sampler offset -2 taps | pass |
+| start_tt_25.95 | MISS | lock at reference 785 against the model's 843 (-6.9%) | MISS (-6.3%) |
+| start_ff_18.05 | pass | lock 3.62 µs (reference 904, model 908, -0.4%), coarse 115, fine gain 790, sampler offset -1 tap | pass |
+| start_ff_25.95 | MISS | lock at reference 847 against the model's 892 (-5.0%) | pass (-4.5%) |
+| start_ss_25 | pass | lock 3.10 µs (reference 776, model 782, -0.8%), coarse 4, fine gain 320, sampler offset -2 taps | FAIL, no lock, failure cause 2 |
+| start_ss_25.6 | pass | lock 3.00 µs (reference 750, model 782, -4.1%), coarse 3, fine gain 312, sampler offset -1 tap | FAIL, no lock, failure cause 2 |
+| start_ss_25.7 | pass | lock 3.00 µs (reference 749, model 777, -3.6%), coarse 2, fine gain 303, sampler offset -1 tap | FAIL, no lock, failure cause 4 |
+| start_tt_24.75 | pass | lock 3.35 µs (reference 837, model 840, -0.4%), coarse 23, fine gain 381, sampler offset -3 taps | FAIL, no lock, failure cause 4 |
+| standby_wake | pass | relock 152 ns (model 72 to 152 ns) after a lock at 3.52 µs | pass |
+| reset_in_search | pass | lock 3.52 µs after the reset, coarse 38 | pass |
+| random_phase | pass | worst of six closes locked after 46 references, first lock at reference 871 (model 871) | pass |
+| r3_ff_18.3 | pass | period within 0.36%, lock at reference 884 (model 920, -3.9%), coarse 113 | MISS (-6.6%) |
+| saved_codes_tt | pass | lock on the saved codes 34 references after START, decode offset -3 taps as found | pass |
+| saved_codes_ff | pass | the same after 35, decode offset -2 taps as found | pass |
+| lost_20.625 | pass | locked low after 6 references, `lock_lost` after 8, relock after 58 | pass |
+| lost_2_20.625 | pass | low after 6, `lock_lost` after 8, relock after 26 | pass |
+| lost_3_20.625 | pass | low after 6, `lock_lost` after 8, relock after 32 | pass |
+| extra_20.625 | pass | low after 3, `lock_lost` after 5, relock after 77 | pass |
+| lost_25.7 | pass | low after 6, `lock_lost` after 8, relock after 24 | pass |
+| lost_ff_18.3 | pass | low after 6, `lock_lost` after 8, relock after 78 | pass |
+| slip_20.625 | pass | low after 6, `lock_lost` after 8, relock after 19 | pass |
+| out_of_range | pass | flagged after 233 references at coarse 0 | pass |
+| reset_outputs | pass | no unknown output in 2,011 samples | pass |
+| reset_test | pass | no failed check after reset of akeclk_core | pass |
 
-The notes "Lock kept after a lost REF pulse" and "The sampler offset kept signed after the calibration" give
-the causes and fixes of the nine failures. The sampler offset the logic finds sits 1 to 3 taps before tap 0 at
-every word on both fits, as the freeze placed the bench's sampler.
+The four start cases on the ss and tt fits fail on the logic of commit 2e5b964 because a gain reading at fine
+16 or 48 lay too far from the target for the calibrator to use it (note: Gain readings centred on the target).
+The sampler offset the logic finds sits 1 to 3 taps before tap 0 at every word on the three fits, as the
+freeze placed the bench's sampler.
 
 g_T settles at code 16 in every cold start. A case whose own checks pass but whose lock lies more than 5% from
 the model's is printed as MISS when it is listed in LISTED_MODEL_MISSES with its row in signoff/pending, and FAIL
-otherwise; its own checks count as failures either way. start_ff_25.95, start_tt_25.95 and r3_ff_18.3 are such
-cases, all three with the logic earlier than the model. On the earlier fits, whose sampler sat 0 to 2 taps
-after tap 0, cold_18.3 was listed (-6.2%) and r3_ff_18.3 passed; on these fits cold_18.3 lies within 0.1% and
-r3_ff_18.3 keeps band 113 where the model keeps 112. The traces below were taken on the earlier fits. In a
-traced run of start_tt_25.95 the logic's band search
-took a different path once the decision moved near tap 0: from coarse 20 it went to 22, 21, 20, 21 and back to
-20, where with t0 reduced it went to 18, 19 and 20. Its search ended 26 references sooner and the locked pin rose
-40 references sooner. The model, which has no sampler and replays the logic's counts, locked at reference 868
-both ways. In cold_18.3 the reading at coarse 48, next to the final band, took the other sign (down to 40 where
-it went up to 56), and the search then came back through 44, 46 and 47 with readings of 24 to 58 references,
-where the path through 56, 52 and 50 read 70 at each. Both readings near the final band are marginal, and the far
-readings that follow end early in the logic and not in the model. In the earlier traced run of start_ff_25.95 the
-logic's first band reading (coarse 64) ended after 23 references and the one at coarse 60 after 46, where the
-model read all 67 references of each. The logic ends such far readings early since its period estimate now
-follows the free-running DCO, and the model's rule for a far reading does not yet follow it.
+otherwise; its own checks count as failures either way. start_tt_25.95 and start_ff_25.95 are such cases, both
+with the logic earlier than the model. In a traced run of start_tt_25.95 on earlier fits the logic's band
+search took a different path once the sampler's decision moved near tap 0: from coarse 20 it went to 22, 21,
+20, 21 and back to 20, where the model went to 18, 19 and 20, and its search ended 26 references sooner.
+Readings next to the final band are marginal, and a far reading after them can end early in the logic and not
+in the model, because the logic's period estimate follows the free-running DCO and the model's rule for a far
+reading does not.
 
-Before the offset was measured, cold_25.7 without the decode words ended in FAILED with failure cause 1
-(note: A start from FREQUENCY and START alone). Until the calibration's count rule was changed, cold_25.7 and
-near_integer ended in FAILED with failure cause 2 (a fine bank that does not tune), because their gain
-readings ran 0.41 to 0.45 period a reference from the target and the divider's count slipped by two cycles
-within the 64-reference window. The note "Gain readings judged far by the cycle count" gives the traces and the
-rule.
+## Start sweep
+
+`make start-sweep` (benches/start_sweep.py) runs the cold start of the cases above, FREQUENCY and START alone,
+at every word from 18 to 26 in steps of 0.05 on the tt, ss and ff fits, one seed a word (1000 to 1160, the same
+at each corner), so that the gain readings cross every band at each corner. Each start is judged as a cold
+case (lock within 2,500 references and held for 256, no failure flag, coarse within one code and fine-gain
+word within 10% of the model's) and also fails when the model's verdict on the start differs from the logic's.
+Lock references more than 5% from the model's are counted but not judged, as in the bench. It takes about 90
+CPU-minutes, so it stays out of CI, and exits non-zero on any miss.
+
+| fits | starts | logic unlocked | model disagrees | misses | lock over 5% from the model's | worst |
+|---|---|---|---|---|---|---|
+| tt | 161 | 0 | 0 | 0 | 7 | -6.2% |
+| ss | 161 | 0 | 0 | 0 | 17 | -6.2% |
+| ff | 161 | 0 | 0 | 0 | 4 | -5.5% |
+
+That is `python3 benches/start_sweep.py --jobs 7` on this tree, 798 s of wall time on 8 cores. Every lock more
+than 5% from the model's has the logic earlier than the model (pending model-start-counts). The same sweep with
+the logic of commit 2e5b964 (its rtl/, the rest of this tree, 1,586 s with six at a time) left 16 starts
+in FAILED: 15 on the ss fits (N = 22.95, 23.45, 23.95, 24.45, 24.5, 25 to 25.15 and 25.55 to 25.8) and
+N = 24.75 on the tt fits, six with failure cause 2 and ten with cause 4. At each of these words the fits put
+fine 16 or 48 of the kept band 0.51 to 0.71 period a reference from the target (note: Gain readings centred
+on the target).
 
 ## Planted fault
 

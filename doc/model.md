@@ -86,7 +86,7 @@ changed in the model too. The sequence, counted from the START write, is:
 | each reading: divider held, then counting | 4, then up to 67 | calibrator HOLD_REFS, GRAY_START, WINDOW_REFS |
 | coarse search at mid fine | 7 readings | calibrator |
 | the last code and the next, read again, the nearer kept | 2 readings | calibrator |
-| gain readings at fine 16 and 48 | 2 readings | calibrator |
+| gain readings 16 fine codes apart, centred where the kept band's reading puts the target | 2 readings | calibrator GAIN_SPAN, GAIN_CENTRE_SHIFT, GAIN_CENTRE_LIMIT |
 | division and integral preset | 24 | calibrator DIVIDE_STEPS |
 | reading at the closing codes, which refills the period estimate | 1 reading | calibrator |
 | restart to the divider's release | 4 | startup RESTART_REFS |
@@ -97,7 +97,20 @@ follow a near slope (under 0.6 period a reference), two references after the cou
 samples and registers it. A reading's word is the slope over eight words after the release and base words,
 or over the words a far reading has. For example, at N = 20.625 on the tt fits the first three readings (coarse
 64, 32 and 48) end after 11, 29 and 22 references, and the logic's after 12, 27 and 24, and every other reading
-runs the whole 67.
+runs the whole 67. The slope is taken against the target word, as the logic's fully cancelled phase is, so the
+model's words, which keep the modulator's whole steps, have the fraction's drift added back.
+
+Every reading also gets the calibrator's verdict. It is near when its count stayed with the target, every word
+of its slope was placed and the slope is under 0.6 period a reference. The logic's decode predicts the first
+word after the base with no drift, so the model counts the words as placed only while the DCO drifts less than
+half a period a reference (`PLACE_LIMIT`), and a reading past that whose count stayed with the target is
+broken. The last code and the next are kept as the logic keeps them: the first if it is near and the second
+is not near or no nearer, otherwise the second if it is near. The start ends flagged, with the loop open and the
+DCO at mid fine, when neither band is near, when either gain reading is not near, when the two readings differ
+by less than 512 in the logic's slope word (1/16 period a reference), or when the preset integral falls off the
+fine bank. The gain readings' fine codes come from the kept band's reading by the logic's own rounding and
+limit (`gain_codes`), so the model ends a start at a gain reading by the logic's rule. Over the start sweep of
+the Logic bench document the model and the logic locked at the same 483 starts, and neither failed one.
 
 The locked pin is seen three references after the REF edge of the word that decides the lock, so the model
 counts cold lock and relock to that edge. Cold lock is the later of the pin and the end of the g_T estimate,
@@ -128,7 +141,7 @@ against 164 ns (notes: Acquisition gains too weak for relock; Model brought to t
 |---|---|
 | relock_ns | worst relock over N = 18 + 2^-10, 20.625, 25.3, 25.9 and 26, +-0.2% drift and 50 seeds, from the band the search chose and from any neighbour whose centre lies within 0.6 of a coarse step of the target; the wake error is +-200 ps and +-0.49 periods, the largest remainder the base can leave from an error within +-200 ps; time from the REF edge that ends standby to the edge on which the locked pin is seen, for the lock the detector then holds for 32 references |
 | cold_lock_us | worst over those words and 5 seeds, from the START write to the later of the locked pin and the g_T estimate |
-| cancellation_db | DCO phase noise in 112.5 to 125 MHz of the reference-sampled phase (f_ref/2 less f_ref/20 up to f_ref/2), cancellation off over on, at N = 20.625 after g_T trim, modulator dithered; each level is the mean band power over 32 cold starts of 4096 references |
+| cancellation_db | DCO phase noise in 112.5 to 125 MHz of the reference-sampled phase (f_ref/2 less f_ref/20 up to f_ref/2), cancellation off over on, at N = 20.625 after g_T trim, modulator dithered; each level is the mean band power over 128 cold starts of 4096 references |
 | cancellation_headroom_db | the same band with cancellation off over runs that subtract all of g_T P, from the same starts; the bench fails below 15 dB |
 | bandwidth_mhz | -3 dB point of the reference-to-output phase transfer, from the calibrated gain words and the DCO gain at the locked code |
 | jitter_*_ps | terms integrated from 100 kHz to 100 MHz at 5.15625 GHz in the reset configuration: modulator residue, TDC and phase-word quantization, fine-code quantization, and the DCO's own noise when its data exist |
@@ -163,10 +176,10 @@ The divider's edge still moves with P when g_T P is subtracted in full, so the T
 modulator's pattern, and the loop hands the lines of that error to the fine code, which toggles between two
 codes. Where the loop locks against the tap grid decides which lines appear. The floor of one start lies
 anywhere in about 5 dB at ff and 8 dB at ss, but it stays put along a record, so a longer record would not help.
-Each of the three levels is therefore the mean band power over 32 cold starts of 4096 references, whose seeds
+Each of the three levels is therefore the mean band power over 128 cold starts of 4096 references, whose seeds
 move the DCO's start phase, the restart phase and the dither's place in its LFSR sequence. At ss, the widest
-case, 64 starts of the model on the ss bench run's blocks give a headroom of 15.7 dB, and sets of 32 drawn
-from them scatter by 0.26 dB, one standard deviation (note: Cancellation floor set by one start).
+case, separate sets of 32 starts on one run's blocks read headrooms from 14.7 to 15.9 dB, and sets of 128 read
+15.3 and 15.6 dB (note: Cancellation floor set by one start).
 
 The floor also holds the cancellation down. With cancellation on the band sits only 0.8 to 1.6 dB above the
 floor at ss and ff (model, 32 starts), so the figure is close to off over floor. The floor adds to the
@@ -217,88 +230,50 @@ a transistor run.
 
 These are model figures with block parameters from transistors, in the reset configuration (dither on at 18
 bits, cancellation on, g_T from the estimator). Each column is a run of `signoff sim signoff/akeclk.toml model
---corner C` on commit f6ca5b7, which fitted cells/dco.sp (model/dco_fit.py) and measured cells/tdc.sp at the
-corner, schematic netlists as they stood at the run. Each run took 4.7 to 5.2 CPU-minutes, most of it in the
-two blocks' ngspice runs.
-
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| tdc_step_ps | 5.88 | 8.64 | 4.18 | |
-| fine_gain_word | 539 | 465 | 604 | |
-| bandwidth_mhz | 7.80 | 8.04 | 7.80 | 6 to 10 |
-| relock_ns (to the locked pin) | 180 | 180 | 364 | 300 (stretch 200) |
-| worst relock word | 25.3 | 25.3 | 18 + 2^-10 | |
-| cold_lock_us | 3.98 | 3.72 | 4.11 | 10 |
-| cancellation_db | 15.1 | 14.1 | 15.8 | 12 |
-| cancellation_headroom_db | 17.2 | 17.3 | 20.0 | 15 (bench) |
-| jitter_residue_ps | 2.45 | 2.52 | 2.45 | |
-| jitter_tdc_ps | 0.57 | 0.80 | 0.45 | |
-| jitter_fine_ps | 1.91 | 2.25 | 1.70 | |
-| jitter_ps | not given | not given | not given | 5 at ss (stretch 4) |
-
-With t0 kept signed, `signoff sim signoff/akeclk.toml model --corner tt` and `--corner ff` were run on the
-tree of commit 37bd2da with that change (7.4 and 7.9 CPU-minutes, 6.4 and 6.7 minutes of wall time). The fresh TDC
-fits read t0 -11.8 ps at tt and -10.0 ps at ff (steps 5.88 and 4.23 ps). At tt every row printed: tdc_step_ps
-5.88, fine_gain_word 544, bandwidth_mhz 7.89, relock_ns 180, cold_lock_us 3.98, cancellation_db 14.8,
-cancellation_headroom_db 20.0, jitter terms 2.47 / 0.58 / 1.90 ps. The fine gain, the bandwidth and the
-cancellation move with the cells since commit f6ca5b7, not with t0: the model on the same run's blocks with t0
-reduced gives the same fine gain and bandwidth and a cancellation 0.1 dB lower. At ff the run printed
-tdc_step_ps 4.23, fine_gain_word 607, bandwidth_mhz 7.85, relock_ns 364 and cold_lock_us 4.11, and then
-stopped at the floor check near f_ref/2: modulator noise with cancellation off stood 14.6 dB above the floor,
-under the bench's 15 dB, so no noise row was printed. On the same blocks t0 reduced gives 18.8 dB, and t0
-1 ps either side of -10.0 ps gives 17.6 and 17.7 dB, so the check rests on the exact TDC grid at one word and
-seed (note: TDC t0 reduced into one period). The ss column was not rerun.
-
-The floor check was then made to average over starts (Noise configuration), and the model bench was run again
-with t0 signed and that change, `signoff sim signoff/akeclk.toml model --corner C` on the working tree of
-commit 37bd2da. Every row it measures printed at every corner (the jitter total needs the DCO's noise):
+--corner C` on this tree, which fitted cells/dco.sp (model/dco_fit.py) and measured cells/tdc.sp at the
+corner on the schematic netlists. The three ran side by side on a loaded machine.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | tdc_step_ps | 5.88 | 8.58 | 4.23 | |
-| fine_gain_word | 544 | 458 | 607 | |
-| bandwidth_mhz | 7.89 | 7.90 | 7.85 | 6 to 10 |
-| relock_ns (to the locked pin) | 180 | 180 | 364 | 300 (stretch 200) |
+| fine_gain_word | 551 | 462 | 618 | |
+| bandwidth_mhz | 8.01 | 7.98 | 8.02 | 6 to 10 |
+| relock_ns (to the locked pin) | 188 | 156 | 284 | 300 (stretch 200) |
+| worst relock word | 25.3 | 20.625 | 25.3 | |
 | cold_lock_us | 3.98 | 3.72 | 4.11 | 10 |
-| cancellation_db | 15.1 | 14.5 | 15.9 | 12 |
-| cancellation_headroom_db | 18.9 | 15.3 | 17.5 | 15 (bench) |
-| headroom of one start alone (dB) | 16.2 to 21.2 | 12.5 to 18.3 | 14.5 to 19.8 | |
-| jitter_residue_ps | 2.47 | 2.48 | 2.46 | |
-| jitter_tdc_ps | 0.58 | 0.79 | 0.45 | |
-| jitter_fine_ps | 1.90 | 2.26 | 1.70 | |
-| bench CPU (minutes), of it the cancellation (s) | 7.0, 6.6 | 7.7, 15.9 | 8.0, 14.2 | budget 2.5 (Continuous integration document) |
-
-The tt bench run was made with 16 starts (cancellation 15.0 dB, headroom 19.3 dB, one start alone 17.2 to
-21.0 dB) and was not repeated with 32. Its cancellation figures in the table are the model's with 32 starts
-on that run's blocks, outside signoff, and its CPU is that run's. The ss column is the first with t0 signed,
-and its headroom stands only 0.3 dB over the bench's 15 dB. An ss run with 16 starts on the same tree had
-stopped at 14.9 dB. The 32 starts cost about 16 CPU-seconds, which is small beside the ngspice runs of the
-two blocks.
+| cancellation_db | 15.2 | 14.8 | 16.2 | 12 |
+| cancellation_headroom_db | 19.1 | 15.2 | 17.4 | 15 (bench) |
+| headroom of one start alone (dB) | 16.2 to 22.2 | 11.3 to 20.9 | 15.2 to 20.8 | |
+| jitter_residue_ps | 2.51 | 2.50 | 2.51 | |
+| jitter_tdc_ps | 0.58 | 0.80 | 0.46 | |
+| jitter_fine_ps | 1.89 | 2.25 | 1.69 | |
+| jitter_ps | not given | not given | not given | 5 at ss (stretch 4) |
+| bench CPU (minutes), of it the cancellation (s) | 6.2, 54 | 5.9, 53 | 6.5, 50 | budget 2.5 (Continuous integration document) |
 
 The worst relock at each word over both drift signs, to the locked pin, in ns (the deciding word comes 12 ns
 earlier):
 
 | N | tt | ss | ff |
 |---|---|---|---|
-| 18 + 2^-10 | 136 | 132 | 364 |
-| 20.625 | 164 | 152 | 176 |
-| 25.3 | 180 | 180 | 288 |
-| 25.9 | 180 | 144 | 224 |
-| 26 | 144 | 128 | 164 |
+| 18 + 2^-10 | 136 | 128 | 196 |
+| 20.625 | 160 | 156 | 160 |
+| 25.3 | 188 | 156 | 284 |
+| 25.9 | 148 | 144 | 272 |
+| 26 | 136 | 124 | 156 |
 
-The relock row misses at ff near an integer word. At N = 18 + 2^-10 the modulator hardly moves and the dither
-is off there, as the logic's modulator turns it off, so nothing dithers the fine code, which settles into a
-slow limit cycle between two codes while the cancelled error wanders outside the +-2 step window, finer at ff
-(note: Relock at ff misses near an integer word). At ff N = 25.3 keeps 4% of margin. Neither is mended yet,
-and both are listed in signoff/pending.
+At ff the relock row keeps 16 ns at N = 25.3, and near an integer word its figure is a slow limit cycle of the
+fine code. At N = 18 + 2^-10 the modulator hardly moves and the dither is off there, as the logic's modulator
+turns it off, so nothing dithers the fine code, which settles between two codes while the cancelled error
+wanders outside the +-2 step window, finer at ff. On an earlier tree a TDC fit 0.03 fs longer moved that word
+from 196 to 364 ns (note: Relock at ff misses near an integer word). Both are listed in signoff/pending.
 
-The slowest cold start reaches the locked pin at reference 886 at tt, 820 at ss and 927 at ff, and the g_T
+The slowest cold start reaches the locked pin at reference 886 at tt, 820 at ss and 928 at ff, and the g_T
 estimate ends about 105 references after the pin, which sets cold_lock_us. The start counts the calibrator's
 free run at the searched band (FIND_REFS, 96 references), in which the logic finds the sampler offset. The
-logic bench's cold starts on the same tree lie within 5% of the model's for the same word and blocks, except
-start_ff_25.95 at -7.0%, which is listed (the Logic bench document, Results). With t0 signed, cold_18.3
-(-6.2%) and start_tt_25.95 (-9.6%) join it and start_ff_25.95 reads -5.8%. Its wake case relocked in 152 ns
-against the model's 76 to 156 ns for the same word and drift over its wake errors and seeds.
+logic bench's cold starts on this tree lie within 5% of the model's for the same word and blocks, except
+start_tt_25.95 at -6.9% and start_ff_25.95 at -5.0%, which are listed (the Logic bench document, Results).
+Its wake case relocked in 152 ns against the model's 72 to 152 ns for the same word and drift over its wake
+errors and seeds.
 
 ![Phase noise by source](img/phase_noise.png)
 

@@ -119,7 +119,7 @@ A write of CONTROL with start and calibrate set runs the whole start-up. The cou
 | band search | 7 readings | binary search of the coarse code at fine 32, keeping each trial that reads faster than the target |
 | sampler offset | 2 and 96 | the DCO runs free at the searched band while the sampler offset and the period estimate settle, then the offset is checked |
 | nearest band | 2 readings | the last code and the next one, keeping the one nearer the target |
-| gain | 2 readings and 23 | fine 16 and 48 at the kept band, then fine_gain = round(8 / gain) by a restoring divide |
+| gain | 2 readings and 23 | two fine codes 16 apart at the kept band, centred where its fine-32 reading puts the target, then fine_gain = round(8 / gain) by a restoring divide |
 | period | 1 reading | at the calibrated codes, so the loop closes on a period estimate measured there |
 | restart | 2 | divider held with the modulator and P cleared while the codes load, then released on a REF edge |
 | acquisition | 36 | loop closed on the acquisition gains, which run for the first 32 words |

@@ -46,3 +46,12 @@ The fine code's quantization also holds the cancellation figure down: at ss and 
 on sits only 0.8 to 1.6 dB above the floor, and with a continuous fine code the ff cancellation reads 19.6 dB
 against 15.8 dB. Since the floor adds to the modulator's residue, the cancellation of the modulator's own
 noise is at least the figure.
+
+Seen again: once the gain readings were centred on the target (note: Gain readings centred on the target), the
+model bench at ss stopped at the same check with 14.8 dB, the fine-gain word at N = 20.625 having moved from
+458 to 462. The scatter of 32 starts was wider than the draws from 64 had shown. On the ss bench run's blocks,
+four sets of 32 starts on the new model read 14.8, 15.9, 14.7 and 15.7 dB, and three sets on the old model
+15.3, 15.9 and 15.8 dB. Sets of 128 read 15.3 and 15.6 dB on the new model and 15.6 and 15.5 dB on the old.
+
+Fix: each level is now the mean over 128 starts. That costs about 45 CPU-seconds more a corner. The 15 dB
+margin and the 12 dB row are unchanged.
