@@ -43,10 +43,10 @@ corner.
 | TDC range (ps), -40 / 125 C | 385 / 459 | 510 / 612 | 297 / 353 | at least 260 | same tdc bench runs |
 | TDC worst DNL over 16 mismatch seeds (LSB) | 0.241 | 0.283 | 0.222 | at most 0.5 | tdc_mismatch bench in the .ci/run of commit fbcdcb7 (lines parked while REF is high), transistors with a sensitivity model of each flop's offset |
 | divider wrong counts, sampler word errors | 0, 0 | 0, 0 | 0, 0 | | div bench, transistors |
-| settling run: lock declared at reference (model for the same start), held to the run's end | 54 (49), held 4 | 50 (49), held 4 | 50 (57), held 4 | lock | loop bench settling run in the .ci/run of commit e6a6952; TDC, sampler and output buffer transistors, DCO and divider behavioural; started through akeclk_top from FREQUENCY, CODES, CANCEL and START with DECODE at its reset value, the divider released on reference 13 once the logic had measured the period; 60 ps REF step at reference 16 and REF 0.5 % slower from reference 25 |
-| settling run: references run of the model's bound, CPU (min), REF edges on v(ref) / in the logic | 58 of 66, 68.4, 58 / 58 | 54 of 58, 59.9, 54 / 54 | 54 of 66, 71.6, 54 / 54 | every edge seen | same .ci/run; no time reversal and no dropped input in any run of the loop bench |
-| phase step: lock error against the model's for the same start over rows 17 to 25 (the base word's remainder and the 60 ps step; RMS of the difference over the model's RMS) | 3.3 % | 14.6 % | 5.97 % | at most 20 % | same settling runs, against model/loop.py with the period the logic measured |
-| frequency step (REF 0.5 % slower from reference 25): the same over rows 26 to 37 | 5.58 % | 12.74 % | 9.38 % | at most 20 % | same settling runs, against model/loop.py |
+| settling run: lock declared at reference (model for the same start), held to the run's end | 54 (53), held 4 | 50 (49), held 4 | 50 (57), held 4 | lock | loop bench settling run in the .ci/run of commit 2c86a02; TDC, sampler and output buffer transistors, DCO and divider behavioural; started through akeclk_top from FREQUENCY, CODES, CANCEL and START with DECODE at its reset value, the divider released on reference 13 once the logic had measured the period; 60 ps REF step at reference 16 and REF 0.5 % slower from reference 25 |
+| settling run: references run of the model's bound, CPU (min), REF edges on v(ref) / in the logic | 58 of 66, 75.0, 58 / 58 | 54 of 58, 67.3, 54 / 54 | 54 of 66, 75.1, 54 / 54 | every edge seen | same .ci/run; no time reversal and no dropped input in any run of the loop bench |
+| phase step: lock error against the model's for the same start over rows 17 to 25 (the base word's remainder and the 60 ps step; RMS of the difference over the model's RMS) | 5.28 % | 14.6 % | 5.97 % | at most 20 % | same settling runs, against model/loop.py with the period the logic measured |
+| frequency step (REF 0.5 % slower from reference 25): the same over rows 26 to 37 | 12.01 % | 12.74 % | 9.84 % | at most 20 % | same settling runs, against model/loop.py |
 | transistor run at 6.25 GHz (N = 25): divider cycles counted right, start frequency error, largest lock error over the ten references after the base word (TDC steps) | 16 of 16, +0.002 %, 2.12 | 16 of 16, -0.003 %, 6.99 | 16 of 16, +0.018 %, 9.47 | every cycle | loop bench transistor run in the same .ci/run, every block transistors, started through akeclk_top like the settling run on the loaded DCO's measured codes; in lock in frequency from the start, the lock error being the base word's remainder as it decays (pending ref_spur) |
 | transistor run: code move after a 60 ps REF step at reference 26 | +5 LSB (right sign) | +5 LSB (right sign) | +5 LSB (right sign) | positive | same |
 | phase sweep at 6.5 GHz: largest decoded jump less the REF step (TDC steps), DECODE at its reset value | 0.893; 0.891 with mismatch seed 1 | 0.884 | 0.669; 0.671 with mismatch seed 1 | at most 1 (design review R1) | `signoff sim sweeps/phase_sweep.toml` (make phase-sweep) in a fresh clone of commit 97867ee, TDC, sampler and divider transistors, the logic's decode in Icarus with its own period and offset finder; every word placed from the first, no slip (the Phase sweep document) |
@@ -56,16 +56,16 @@ corner.
 | closed-loop bandwidth (MHz) | 8.01 | 7.98 | 8.02 | 6 to 10 | same model bench runs |
 | jitter terms at 5.15625 GHz: residue / TDC / fine code (ps) | 2.51 / 0.58 / 1.89 | 2.50 / 0.80 / 2.25 | 2.51 / 0.46 / 1.69 | total at most 5 at ss | same model bench runs, reset configuration (dithered residue); no DCO noise term yet |
 | DCO power at 6.25 GHz (mW) | 0.73 | 0.45 | 1.20 | | dco bench, transistors |
-| logic after routing: worst slack slow / fast (ps) | 33.51 / 15.56 (hold; setup 170.11 / 655.12) | | | at least 0 | flow bench, `signoff sim signoff/akeclk.toml flow` of this tree (the loop filter with one product a gain path): akeclk_top on SLVT cells, 23,696 cells, no routing violation; OpenROAD on the kit's slow and fast Liberty. The .ci/run of commit e3a5285 missed setup at the slow corner by 545.63 ps on the paths to the codes (note: Setup at the slow corner on the paths to the codes) |
-| logic: routing violations, cells, area, power | 0, 23,696, 2,688 um2, 2.83 mW | | | 0 | same flow bench run |
+| logic after routing: worst slack slow / fast (ps) | 35.44 / 16.73 (hold; setup 92.92 / 686.30) | | | at least 0 | flow bench in the .ci/run of commit 2c86a02 (the loop filter with one product a gain path): akeclk_top on SLVT cells, 24,025 cells, no routing violation; OpenROAD on the kit's slow and fast Liberty. The .ci/run of commit e3a5285 missed setup at the slow corner by 545.63 ps on the paths to the codes (note: Setup at the slow corner on the paths to the codes) |
+| logic: routing violations, cells, area, power | 0, 24,025, 2,712 um2, 2.87 mW | | | 0 | same flow bench run |
 | logic bench: cases failed of those run | 0 of 28, two listed model misses | | | 0 | logic bench (`signoff sim signoff/akeclk.toml logic`) on this tree, akeclk_top under cocotb around the model's blocks at the tt, ss and ff fits with the sampler 2 or 3 taps before tap 0 as on transistors: cold starts from FREQUENCY and START alone, a start on saved codes at another frequency, and REF pulses lost or added and a divider slip in lock, each dropping the locked pin within 6 references and locking again |
 | start sweep: cold starts without a held lock, of 161 words from 18 to 26 | 0 | 0 | 0 | | `make start-sweep` on this tree, the logic bench's cold start from FREQUENCY and START alone at every 0.05 on each corner's fits, the model locking at the same starts (the Logic bench document, Start sweep) |
 | logic: unknown outputs after reset | 0 | | | 0 | logic bench, Icarus |
 
-In the .ci/run of commit e6a6952 both loop runs started as the product starts, through akeclk_top from
+In the .ci/run of commit 2c86a02 both loop runs started as the product starts, through akeclk_top from
 FREQUENCY, CODES, CANCEL and START with DECODE at its reset value, and the logic released the divider on
 reference 13 after measuring the period at every corner. The closed loop reached and held lock at every
-corner after both REF steps: tt at reference 54 (model 49), ss at 50 (model 49) and ff at 50 (model 57).
+corner after both REF steps: tt at reference 54 (model 53), ss at 50 (model 49) and ff at 50 (model 57).
 The model's agreement is judged on the settling run itself, each step over its own window: the phase step
 within 14.6% and the frequency step within 12.74% at every corner. On transistors at 6.25 GHz (N = 25)
 every corner counted all 16 divider cycles right and corrected a late REF edge with the right sign; the run
@@ -76,10 +76,9 @@ engine and no dropped input. How the runs are started, bounded, ended and compar
 Closed loop document.
 
 The block figures at -40 and 125 C come from `signoff sim signoff/akeclk.toml dco --corner C --at temp=T`
-runs; the loop figures from the .ci/run of commit e6a6952 in a fresh clone with an empty HOME (5,990 s of
-wall time and 35,060 CPU-seconds on 8 cores, SIGNOFF OPEN with 23 of 26 items met and only the listed rows
-failing, 3 of 3 faults caught, 542 tests passed and one expected failure), and its flow bench gave the same
-slack, cells and violations as the flow row's run. In a fresh clone of commit 97867ee with an empty HOME,
+runs; the loop and flow figures from the .ci/run of commit 2c86a02 in a fresh clone with an empty HOME (6,274 s
+of wall time and 40,009 CPU-seconds on 8 cores, SIGNOFF OPEN with 23 of 26 items met and only the listed rows
+failing, 3 of 3 faults caught, 578 tests passed and one expected failure). In a fresh clone of commit 97867ee with an empty HOME,
 beside the phase sweep's runs (eight ngspice processes on the 8 cores), `make lock-typical` built its
 environment, took 55.6 minutes of wall time, printed each of the settling run's references as it came, met
 all four of the loop's rows at tt (phase step 16.13%, frequency step 7.31%) and exited 0.

@@ -214,3 +214,26 @@ The product's start adds the twelve references before the divider's release to e
 transistor run at N = 25 carries ten references after its base word and three for its REF step; the
 transistor runs went from about 60 to 141 CPU-minutes and the settling runs from 165 to 200. The ff settling
 run was again the longest job. The budget of 240 CPU-minutes is missed by more than before (ci-time).
+
+The .ci/run of commit 2c86a02, in a fresh clone with an empty HOME on 8 cores with nothing else running, took
+6,274 s of wall time and 40,009 CPU-seconds (667 CPU-minutes), and ended SIGNOFF OPEN with 23 of 26 spec items
+met (only the pending ref_spur, power and jitter rows failed) and 3 of 3 faults caught; 578 tests passed with
+one expected failure. Its spec check took 5,617 s and its fault reruns 553 s, and the tests ran beside the
+sign-off for 4,090 s. The loop runs took the same time points and gave the same rows as in the .ci/run of
+commit 38210ae, but every bench took more CPU on the same circuits: the tt settling run 75.0 CPU-minutes over
+97,697 points, 25.5 CPU-microseconds a device and time point against 19.9, and the dco bench 3.4 to 3.8
+CPU-minutes a run against 2.1 to 2.2. The model bench's 128 cancellation starts add about 45 CPU-seconds a
+corner and the logic bench's four new cases about a CPU-minute.
+
+| bench | CPU-minutes |
+|---|---|
+| loop | 379.7: ff 140.9, ss 113.8, tt 125.0 |
+| loop settling runs | 75.1, 67.3 and 75.0 at ff, ss and tt over 54, 54 and 58 references |
+| loop transistor runs | 63.4, 45.6 and 48.2 over 30 references |
+| flow | 92.1 |
+| div | 36.3 |
+| dco, tdc, tdc_mismatch | 21.7, 15.7, 18.8 |
+| model | 18.7 |
+| logic | 6.1 |
+| fault reruns | 43.6 |
+| all benches | 632.7 |

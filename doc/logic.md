@@ -31,14 +31,15 @@ The two gain readings must be near and placed, or the start ends in FAILED. The 
 words only while the DCO drifts less than about half a period a reference, since the first word after the base
 is predicted with no drift. So the readings are taken 16 fine codes apart and centred on the target as the kept
 band's fine-32 reading places it. The centre moves one code for each 1/32 period a reference of that reading's
-drift (delta / 256 in its slope word, limited to 20 codes). That is the largest fine step at any corner, so the
-centre stops short of the target rather than passing it. On the tt, ss and ff fits neither reading then lies
-more than 0.27 period a reference from the target at any word from 18 to 26, where fine 16 and 48 lay up to
-0.72 away at ss. For example, at N = 25 on the ss fits band 4 runs 0.26 period a reference slow at fine 32,
-so the readings go to fine 16 and 32, 0.13 fast and 0.26 slow, where fine 48 ran 0.65 slow.
+drift (delta / 256 in its slope word, limited to 20 codes). That is more than the largest fine step at any
+corner, so the centre stops short of the target rather than passing it. Computed from the tt, ss and ff fits
+at every 0.01 from 18 to 26, with the band an ideal search keeps, neither reading lies more than 0.27 period
+a reference from the target. For example, at N = 25 on the ss fits band 4 runs 0.26 period a reference slow at
+fine 32, so the readings go to fine 16 and 32, 0.13 fast and 0.26 slow.
 
-After the two gain readings one more reading runs at the calibrated codes, so that the period estimate the loop closes on is measured there and not at the slow reading's code,
-and on the reference that loads the results the top passes them straight to the core.
+After the two gain readings one more reading runs at the calibrated codes, so that the period estimate the
+loop closes on is measured there and not at the slow reading's code, and on the reference that loads the
+results the top passes them straight to the core.
 
 ## Timing
 

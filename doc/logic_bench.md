@@ -90,43 +90,39 @@ start-up state, the phase and the DCO's frequency word.
 
 `signoff sim signoff/akeclk.toml logic` on this tree took 6.8 CPU-minutes and printed `failures = 0` of 28
 cases, `listed_model_misses = 2` and `unknown_outputs = 0`. The figures are the logic in Icarus around the
-model's blocks at the tt fits, or the ff or ss fits where the case says. The last column is the same bench
-with the logic of commit 2e5b964 (rtl/ of that commit, the benches, model and fits of this tree), which took
-6.0 CPU-minutes and printed `failures = 4`.
+model's blocks at the tt fits, or the ff or ss fits where the case says.
 
-| case | result | figure | logic of commit 2e5b964 |
-|---|---|---|---|
-| cold_20.625 | pass | lock 3.49 µs (reference 873, model 871, +0.2%), coarse 38, fine gain 546, sampler offset -3 taps | pass |
-| cold_18.3 | pass | lock 3.53 µs (reference 882, model 883, -0.1%), coarse 49, fine gain 676, sampler offset -2 taps | pass |
-| cold_25.7 | pass | lock 3.31 µs (reference 828, model 848, -2.4%), coarse 21, fine gain 360, sampler offset -1 tap | pass |
-| near_integer | pass | lock 3.34 µs (reference 834, model 851, -2.0%), coarse 23, fine gain 372, sampler offset -1 tap | pass |
-| start_tt_18.05 | pass | lock 3.53 µs (reference 882, model 883, -0.1%), coarse 51, fine gain 697, sampler offset -2 taps | pass |
-| start_tt_25.95 | MISS | lock at reference 785 against the model's 843 (-6.9%) | MISS (-6.3%) |
-| start_ff_18.05 | pass | lock 3.62 µs (reference 904, model 908, -0.4%), coarse 115, fine gain 790, sampler offset -1 tap | pass |
-| start_ff_25.95 | MISS | lock at reference 847 against the model's 892 (-5.0%) | pass (-4.5%) |
-| start_ss_25 | pass | lock 3.10 µs (reference 776, model 782, -0.8%), coarse 4, fine gain 320, sampler offset -2 taps | FAIL, no lock, failure cause 2 |
-| start_ss_25.6 | pass | lock 3.00 µs (reference 750, model 782, -4.1%), coarse 3, fine gain 312, sampler offset -1 tap | FAIL, no lock, failure cause 2 |
-| start_ss_25.7 | pass | lock 3.00 µs (reference 749, model 777, -3.6%), coarse 2, fine gain 303, sampler offset -1 tap | FAIL, no lock, failure cause 4 |
-| start_tt_24.75 | pass | lock 3.35 µs (reference 837, model 840, -0.4%), coarse 23, fine gain 381, sampler offset -3 taps | FAIL, no lock, failure cause 4 |
-| standby_wake | pass | relock 152 ns (model 72 to 152 ns) after a lock at 3.52 µs | pass |
-| reset_in_search | pass | lock 3.52 µs after the reset, coarse 38 | pass |
-| random_phase | pass | worst of six closes locked after 46 references, first lock at reference 871 (model 871) | pass |
-| r3_ff_18.3 | pass | period within 0.36%, lock at reference 884 (model 920, -3.9%), coarse 113 | MISS (-6.6%) |
-| saved_codes_tt | pass | lock on the saved codes 34 references after START, decode offset -3 taps as found | pass |
-| saved_codes_ff | pass | the same after 35, decode offset -2 taps as found | pass |
-| lost_20.625 | pass | locked low after 6 references, `lock_lost` after 8, relock after 58 | pass |
-| lost_2_20.625 | pass | low after 6, `lock_lost` after 8, relock after 26 | pass |
-| lost_3_20.625 | pass | low after 6, `lock_lost` after 8, relock after 32 | pass |
-| extra_20.625 | pass | low after 3, `lock_lost` after 5, relock after 77 | pass |
-| lost_25.7 | pass | low after 6, `lock_lost` after 8, relock after 24 | pass |
-| lost_ff_18.3 | pass | low after 6, `lock_lost` after 8, relock after 78 | pass |
-| slip_20.625 | pass | low after 6, `lock_lost` after 8, relock after 19 | pass |
-| out_of_range | pass | flagged after 233 references at coarse 0 | pass |
-| reset_outputs | pass | no unknown output in 2,011 samples | pass |
-| reset_test | pass | no failed check after reset of akeclk_core | pass |
+| case | result | figure |
+|---|---|---|
+| cold_20.625 | pass | lock 3.49 µs (reference 873, model 871, +0.2%), coarse 38, fine gain 546, sampler offset -3 taps |
+| cold_18.3 | pass | lock 3.53 µs (reference 882, model 883, -0.1%), coarse 49, fine gain 676, sampler offset -2 taps |
+| cold_25.7 | pass | lock 3.31 µs (reference 828, model 848, -2.4%), coarse 21, fine gain 360, sampler offset -1 tap |
+| near_integer | pass | lock 3.34 µs (reference 834, model 851, -2.0%), coarse 23, fine gain 372, sampler offset -1 tap |
+| start_tt_18.05 | pass | lock 3.53 µs (reference 882, model 883, -0.1%), coarse 51, fine gain 697, sampler offset -2 taps |
+| start_tt_25.95 | MISS | lock at reference 785 against the model's 843 (-6.9%) |
+| start_ff_18.05 | pass | lock 3.62 µs (reference 904, model 908, -0.4%), coarse 115, fine gain 790, sampler offset -1 tap |
+| start_ff_25.95 | MISS | lock at reference 847 against the model's 892 (-5.0%) |
+| start_ss_25 | pass | lock 3.10 µs (reference 776, model 782, -0.8%), coarse 4, fine gain 320, sampler offset -2 taps |
+| start_ss_25.6 | pass | lock 3.00 µs (reference 750, model 782, -4.1%), coarse 3, fine gain 312, sampler offset -1 tap |
+| start_ss_25.7 | pass | lock 3.00 µs (reference 749, model 777, -3.6%), coarse 2, fine gain 303, sampler offset -1 tap |
+| start_tt_24.75 | pass | lock 3.35 µs (reference 837, model 840, -0.4%), coarse 23, fine gain 381, sampler offset -3 taps |
+| standby_wake | pass | relock 152 ns (model 72 to 152 ns) after a lock at 3.52 µs |
+| reset_in_search | pass | lock 3.52 µs after the reset, coarse 38 |
+| random_phase | pass | worst of six closes locked after 46 references, first lock at reference 871 (model 871) |
+| r3_ff_18.3 | pass | period within 0.36%, lock at reference 884 (model 920, -3.9%), coarse 113 |
+| saved_codes_tt | pass | lock on the saved codes 34 references after START, decode offset -3 taps as found |
+| saved_codes_ff | pass | the same after 35, decode offset -2 taps as found |
+| lost_20.625 | pass | locked low after 6 references, `lock_lost` after 8, relock after 58 |
+| lost_2_20.625 | pass | low after 6, `lock_lost` after 8, relock after 26 |
+| lost_3_20.625 | pass | low after 6, `lock_lost` after 8, relock after 32 |
+| extra_20.625 | pass | low after 3, `lock_lost` after 5, relock after 77 |
+| lost_25.7 | pass | low after 6, `lock_lost` after 8, relock after 24 |
+| lost_ff_18.3 | pass | low after 6, `lock_lost` after 8, relock after 78 |
+| slip_20.625 | pass | low after 6, `lock_lost` after 8, relock after 19 |
+| out_of_range | pass | flagged after 233 references at coarse 0 |
+| reset_outputs | pass | no unknown output in 2,011 samples |
+| reset_test | pass | no failed check after reset of akeclk_core |
 
-The four start cases on the ss and tt fits fail on the logic of commit 2e5b964 because a gain reading at fine
-16 or 48 lay too far from the target for the calibrator to use it (note: Gain readings centred on the target).
 The sampler offset the logic finds sits 1 to 3 taps before tap 0 at every word on the three fits, as the
 freeze placed the bench's sampler.
 
@@ -157,12 +153,7 @@ CPU-minutes, so it stays out of CI, and exits non-zero on any miss.
 | ff | 161 | 0 | 0 | 0 | 4 | -5.5% |
 
 That is `python3 benches/start_sweep.py --jobs 7` on this tree, 798 s of wall time on 8 cores. Every lock more
-than 5% from the model's has the logic earlier than the model (pending model-start-counts). The same sweep with
-the logic of commit 2e5b964 (its rtl/, the rest of this tree, 1,586 s with six at a time) left 16 starts
-in FAILED: 15 on the ss fits (N = 22.95, 23.45, 23.95, 24.45, 24.5, 25 to 25.15 and 25.55 to 25.8) and
-N = 24.75 on the tt fits, six with failure cause 2 and ten with cause 4. At each of these words the fits put
-fine 16 or 48 of the kept band 0.51 to 0.71 period a reference from the target (note: Gain readings centred
-on the target).
+than 5% from the model's has the logic earlier than the model (pending model-start-counts).
 
 ## Planted fault
 

@@ -22,8 +22,9 @@ Fix, in rtl/calibrator.sv and the same rule in model/loop.py: the gain readings 
 and centred on the target as the kept band's fine-32 reading places it. The centre moves one code for each
 1/32 period a reference of that reading's drift, which is more than the largest fine step at any corner, so
 the centre stops short of the target and never passes it. The divide for the fine-gain word takes the 16-code
-span. From the fits, neither reading now lies more than 0.24, 0.27 and 0.20 period a reference from the target
-at any word from 18 to 26 at tt, ss and ff (tests/test_logic_bench.py checks 0.3). The model now gives every
+span. Computed from the fits at every 0.01 from 18 to 26, with the band an ideal search keeps, neither reading
+now lies more than 0.24, 0.27 and 0.20 period a reference from the target at tt, ss and ff
+(tests/test_logic_bench.py checks 0.3). The model now gives every
 reading the calibrator's verdict, near, broken or far, with its slope taken against the target as the logic's
 cancelled phase is, and ends the start flagged where the logic ends it in FAILED.
 
