@@ -87,6 +87,7 @@ def judge_cold(figures):
           f"flags cal_failed {cal_failed}, lock_lost {lock_lost}, refused {refused}")
     check(abs(coarse - expected) <= COARSE_TOLERANCE, f"coarse {coarse} against the model's {expected}")
     gain, model_gain, gt, model_gt = need(figures, "fine_gain", "model_fine_gain", "gt_code", "model_gt_code")
+    check(model_gain is not None, f"the model's start ended flagged: {figures.get('model_flag')}")
     check(abs(gain / model_gain - 1) <= FINE_GAIN_TOLERANCE, f"fine-gain word {gain} against the model's {model_gain}")
     check(abs(gt - model_gt) <= GT_TOLERANCE, f"g_T code {gt} against the model's {model_gt}")
     model_lock, = need(figures, "model_lock_refs")
@@ -197,7 +198,8 @@ RULES = {
     "cold_20.625": judge_cold, "cold_18.3": judge_cold, "cold_25.7": judge_cold, "near_integer": judge_cold,
     "start_tt_18.05": judge_cold, "start_tt_25.95": judge_cold, "start_ff_18.05": judge_cold,
     "start_ff_25.95": judge_cold, "start_ss_25": judge_cold, "start_ss_25.6": judge_cold,
-    "start_ss_25.7": judge_cold, "start_tt_24.75": judge_cold, "saved_codes_tt": judge_saved_codes, "saved_codes_ff": judge_saved_codes,
+    "start_ss_25.7": judge_cold, "start_tt_24.75": judge_cold, "saved_codes_tt": judge_saved_codes,
+    "saved_codes_ff": judge_saved_codes,
     "standby_wake": judge_standby, "reset_in_search": judge_reset, "random_phase": judge_phase,
     "r3_ff_18.3": judge_like_pairs, "out_of_range": judge_out_of_range, "reset_outputs": judge_reset_outputs,
     "lost_20.625": judge_fault_in_lock, "lost_2_20.625": judge_fault_in_lock, "lost_3_20.625": judge_fault_in_lock,

@@ -342,7 +342,8 @@ async def cold_start(bench, n, started=None):
     model = bench.model_cold_lock()
     figures.update(cal_failed=pins["cal_failed"], lock_lost=pins["lock_lost"], refused=pins["refused"],
                    coarse=pins["coarse"], expected_coarse=model.coarse, gt_code=result >> 24 & 31,
-                   model_gt_code=model.gt_code, fine_gain=result >> 8 & 4095, model_fine_gain=model.gains.fine_gain,
+                   model_gt_code=model.gt_code, fine_gain=result >> 8 & 4095,
+                   model_fine_gain=None if model.gains is None else model.gains.fine_gain, model_flag=model.flag,
                    model_lock_refs=model.pin_reference, state=status >> 24 & 15, failure_cause=status >> 16 & 7)
     bench.model_start = model
     # the offset the logic found, beside the one the benches used to compute from the fits (printed, not judged)

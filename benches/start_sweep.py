@@ -9,16 +9,14 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
-from logic_bench import COARSE_TOLERANCE, COLD_LOCK_REFS, FINE_GAIN_TOLERANCE, MODEL_LOCK_TOLERANCE, TOP, build
+from logic_bench import MODEL_LOCK_TOLERANCE, TOP, CaseFailure, ModelMismatch, build, judge_cold
 from logic_cases import SWEEP_CASE
 from rtl_run import ROOT, RTL, BenchError
 
 FITS = {corner: ROOT / "tests" / "cases" / f"logic_fits_{corner}.toml" for corner in ("tt", "ss", "ff")}
 FIRST_WORD, LAST_WORD, WORD_STEP = 18.0, 26.0, 0.05
 # seeds move the DCO's start and the sampler's late resolutions; each word takes the next
-FIRST_SEED = int(os.environ.get("SWEEP_FIRST_SEED", 1000))
+FIRST_SEED = 1000
 
 
 def words(first=FIRST_WORD, last=LAST_WORD, step=WORD_STEP):
@@ -46,28 +44,36 @@ def run_start(work, runner_rtl, corner, word, seed):
         return {"error": f"simulation stopped: {error}"}
     if not result.exists():
         return {"error": "no result"}
-    record = json.loads(result.read_text())
+    try:
+        record = json.loads(result.read_text())
+    except json.JSONDecodeError:
+        return {"error": "result is not JSON"}
     if "error" in record:
         return {"error": record["error"]}
     return record["figures"]
 
 
 def verdict(figures):
-    """(logic locked, model locked, list of misses) of one start's figures."""
+    """(logic locked, model locked, list of misses) of one start's figures.
+
+    A start is judged as the bench's cold cases are, except that a lock more than the tolerance from the
+    model's is counted apart and not judged; a model that does not lock beside a locked logic is a miss.
+    """
     if "error" in figures:
         return False, None, [figures["error"]]
     lock, model = figures.get("lock_refs"), figures.get("model_lock_refs")
     misses = []
-    if lock is None or lock > COLD_LOCK_REFS or figures.get("held") is not True or figures.get("cal_failed"):
-        misses.append(f"no held lock (state {figures.get('state')}, failure cause {figures.get('failure_cause')})")
-    if (lock is not None) != (model is not None):
-        misses.append(f"the model {'locks' if model is not None else 'does not lock'} where the logic "
-                      f"{'does' if lock is not None else 'does not'}")
-    if lock is not None and model is not None:
-        if abs(figures["coarse"] - figures["expected_coarse"]) > COARSE_TOLERANCE:
-            misses.append(f"coarse {figures['coarse']} against the model's {figures['expected_coarse']}")
-        if figures.get("model_fine_gain") and abs(figures["fine_gain"] / figures["model_fine_gain"] - 1) > FINE_GAIN_TOLERANCE:
-            misses.append(f"fine gain {figures['fine_gain']} against the model's {figures['model_fine_gain']}")
+    try:
+        judge_cold(figures)
+    except ModelMismatch as mismatch:
+        if model is None:
+            misses.append(str(mismatch))
+    except CaseFailure as failure:
+        misses.append(f"{failure} (state {figures.get('state')}, failure cause {figures.get('failure_cause')})")
+    except (BenchError, TypeError, KeyError, ZeroDivisionError) as error:
+        misses.append(f"unreadable figures: {error}")
+    if lock is None and model is not None:
+        misses.append("the model locks where the logic does not")
     return lock is not None, model is not None, misses
 
 
@@ -91,6 +97,7 @@ def main(argv=None):
     parser.add_argument("--last", type=float, default=LAST_WORD)
     parser.add_argument("--step", type=float, default=WORD_STEP)
     parser.add_argument("--seeds", type=int, default=1, help="seeds a word")
+    parser.add_argument("--first-seed", type=int, default=FIRST_SEED)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--rtl", default=str(RTL), help="the logic to start (default: rtl/)")
     parser.add_argument("--out", default=str(ROOT / "build" / "start_sweep"))
@@ -100,7 +107,7 @@ def main(argv=None):
     work = Path(args.out)
     work.mkdir(parents=True, exist_ok=True)
     corners = args.corners.split(",")
-    starts = [(corner, word, FIRST_SEED + k * args.seeds + s)
+    starts = [(corner, word, args.first_seed + k * args.seeds + s)
               for corner in corners for k, word in enumerate(words(args.first, args.last, args.step))
               for s in range(args.seeds)]
     print(f"# {len(starts)} cold starts of {TOP} from {args.rtl}, {args.jobs} at a time", flush=True)
@@ -111,7 +118,7 @@ def main(argv=None):
             results[start] = jobs[start].result()
             print(line(*start, results[start]), flush=True)
 
-    missed = late = 0
+    missed = 0
     for corner in corners:
         mine = {k: v for k, v in results.items() if k[0] == corner}
         verdicts = [verdict(v) for v in mine.values()]
@@ -125,7 +132,6 @@ def main(argv=None):
               f"misses = {misses}, lock_off_model_over_5pct = {off}, worst_lock_off_model_pct = "
               f"{100 * max(apart, default=float('nan')):.1f}")
         missed += misses
-        late += off
     print(f"starts = {len(starts)}")
     print(f"misses = {missed}")
     print(f"# sweep ran in {time.time() - started:.0f} s", file=sys.stderr)

@@ -3,8 +3,9 @@
 import start_sweep
 from start_sweep import line, verdict, words
 
-LOCKED = {"lock_refs": 780, "held": True, "cal_failed": 0, "coarse": 4, "expected_coarse": 4, "fine_gain": 323,
-          "model_fine_gain": 326, "model_lock_refs": 782, "state": 6, "failure_cause": 0}
+LOCKED = {"lock_refs": 780, "held": True, "cal_failed": 0, "lock_lost": 0, "refused": 0, "coarse": 4,
+          "expected_coarse": 4, "fine_gain": 323, "model_fine_gain": 326, "gt_code": 16, "model_gt_code": 16,
+          "model_lock_refs": 782, "state": 6, "failure_cause": 0}
 
 
 def test_words_cover_the_range_in_steps_of_a_twentieth():
@@ -28,7 +29,19 @@ def test_a_failed_start_is_a_miss_and_so_is_a_model_that_locks_beside_it():
 
 
 def test_a_model_that_fails_where_the_logic_locks_is_a_miss():
-    assert verdict({**LOCKED, "model_lock_refs": None})[2] == ["the model does not lock where the logic does"]
+    assert any("the model does not lock" in miss for miss in verdict({**LOCKED, "model_lock_refs": None})[2])
+    flagged = {**LOCKED, "model_lock_refs": None, "model_fine_gain": None, "model_flag": "calibration failed: x"}
+    assert any("the model's start ended flagged" in miss for miss in verdict(flagged)[2])
+
+
+def test_a_lock_far_from_the_model_is_counted_but_no_miss():
+    assert verdict({**LOCKED, "lock_refs": 700, "model_lock_refs": 800}) == (True, True, [])
+    assert " late" in line("ss", 25.0, 1, {**LOCKED, "lock_refs": 700, "model_lock_refs": 800})
+
+
+def test_flags_and_g_t_are_judged_as_in_the_bench():
+    assert verdict({**LOCKED, "lock_lost": 1})[2]
+    assert verdict({**LOCKED, "gt_code": 12})[2]
 
 
 def test_codes_off_the_model_are_misses_in_either_direction():

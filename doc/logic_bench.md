@@ -140,11 +140,10 @@ reading does not.
 
 `make start-sweep` (benches/start_sweep.py) runs the cold start of the cases above, FREQUENCY and START alone,
 at every word from 18 to 26 in steps of 0.05 on the tt, ss and ff fits, one seed a word (1000 to 1160, the same
-at each corner), so that the gain readings cross every band at each corner. Each start is judged as a cold
-case (lock within 2,500 references and held for 256, no failure flag, coarse within one code and fine-gain
-word within 10% of the model's) and also fails when the model's verdict on the start differs from the logic's.
-Lock references more than 5% from the model's are counted but not judged, as in the bench. It takes about 90
-CPU-minutes, so it stays out of CI, and exits non-zero on any miss.
+at each corner), so that the gain readings cross every band at each corner. Each start is judged by the cold
+cases' rule, and a start that one of the logic and the model locks and the other does not is a miss. A lock
+more than 5% from the model's is counted apart and not judged. The sweep takes about 90 CPU-minutes, so it
+stays out of CI, and exits non-zero on any miss.
 
 | fits | starts | logic unlocked | model disagrees | misses | lock over 5% from the model's | worst |
 |---|---|---|---|---|---|---|
@@ -152,8 +151,9 @@ CPU-minutes, so it stays out of CI, and exits non-zero on any miss.
 | ss | 161 | 0 | 0 | 0 | 17 | -6.2% |
 | ff | 161 | 0 | 0 | 0 | 4 | -5.5% |
 
-That is `python3 benches/start_sweep.py --jobs 7` on this tree, 798 s of wall time on 8 cores. Every lock more
-than 5% from the model's has the logic earlier than the model (pending model-start-counts).
+That is `python3 benches/start_sweep.py --jobs 7` on the tree of commit 2c86a02, 798 s of wall time on 8
+cores, its result files judged again by the cold cases' rule on this tree with the same counts. Every lock
+more than 5% from the model's has the logic earlier than the model (pending model-start-counts).
 
 ## Planted fault
 
